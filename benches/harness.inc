@@ -1,0 +1,25 @@
+* supply, trim pins and load around the macro
+* transients start the supply and the pins at 0 V and ramp them up over tramp
+.param code=16 iload=0 tramp=10u
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
+.param bit4={floor(code/16)-2*floor(code/32)}
+Vdd vdd 0 dc {vdd} PWL(0 0 {tramp} {vdd})
+Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref divot
+
+* trim pins through kit buffers on their own supply
+Vdrive drive 0 dc {vdd} PWL(0 0 {tramp} {vdd})
+Vpin0 pin0 0 dc {bit0*vdd} PWL(0 0 {tramp} {bit0*vdd})
+Vpin1 pin1 0 dc {bit1*vdd} PWL(0 0 {tramp} {bit1*vdd})
+Vpin2 pin2 0 dc {bit2*vdd} PWL(0 0 {tramp} {bit2*vdd})
+Vpin3 pin3 0 dc {bit3*vdd} PWL(0 0 {tramp} {bit3*vdd})
+Vpin4 pin4 0 dc {bit4*vdd} PWL(0 0 {tramp} {bit4*vdd})
+Xpin0 trim0 pin0 drive 0 sg13g2_buf_1
+Xpin1 trim1 pin1 drive 0 sg13g2_buf_1
+Xpin2 trim2 pin2 drive 0 sg13g2_buf_1
+Xpin3 trim3 pin3 drive 0 sg13g2_buf_1
+Xpin4 trim4 pin4 drive 0 sg13g2_buf_1
+
+* load: 10 pF and a sink
+Cload vref 0 10p
+Isink 0 vref dc {iload}

@@ -1,0 +1,12 @@
+Divot startup: supply and trim pins ramp from 0 V over 10 us, output settling
+.include spice/divot.spice
+.include benches/harness.inc
+.option method=gear reltol=1e-4
+
+.control
+save v(vref)
+tran 50n 160u
+linearize v(vref)
+wrdata startup.txt v(vref)
+.endc
+.end

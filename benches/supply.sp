@@ -1,0 +1,13 @@
+Divot supply: idle supply current after start-up, load excluded
+.include spice/divot.spice
+.include benches/harness.inc
+.option method=gear reltol=1e-4
+
+.control
+save i(vdd) v(vref)
+tran 50n 150u
+meas tran idd avg i(vdd) from=130u to=150u
+let idd_ua = -idd*1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

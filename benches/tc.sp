@@ -1,0 +1,9 @@
+Divot tc: mid-code output over -40 to 85 C at the corner's process and supply
+.include spice/divot.spice
+.include benches/harness.inc
+
+.control
+dc temp -40 85 5
+wrdata tc.txt v(vref)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Divot voltage reference: trim procedure and bench measurements."""

@@ -1,0 +1,125 @@
+"""Trim bench: the production trim procedure applied to one ngspice session of the macro.
+
+Run by signoff for each corner and mismatch sample, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR and SIGNOFF_VDD set. Prints vout_raw_mv, code, vout_trim_mv, error_mv and error_pct.
+"""
+
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+from divot import trim
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+MARK = "@@divot@@"
+OSDI = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi"
+SPICEINIT = "\n".join(["set num_threads=1", "set ng_nomodcheck"]
+                      + [f"osdi {os.path.expandvars(OSDI)}/{name}.osdi"
+                         for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]) + "\n"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def deck_text(header, netlist):
+    stdcells = os.path.expandvars(STDCELLS)
+    return "\n".join([
+        "divot trim bench",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {stdcells}",
+        f".include {ROOT / 'spice' / 'divot.spice'}",
+        f".include {ROOT / 'benches' / 'harness.inc'}",
+        ".end",
+        "",
+    ])
+
+
+class Session:
+    """One interactive ngspice, so that the mismatch sample stays the same between readings."""
+
+    def __init__(self, deck, folder):
+        self.process = subprocess.Popen(
+            ["ngspice", "-p"], cwd=folder, text=True,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.log = open(pathlib.Path(folder) / "trim_session.log", "w")
+        self.command(f"source {deck}")
+
+    def command(self, *lines):
+        for line in lines + (f"echo {MARK}",):
+            self.process.stdin.write(line + "\n")
+        self.process.stdin.flush()
+        output = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == MARK:
+                return output
+            output.append(line)
+        raise BenchError("ngspice ended during the session")
+
+    def read_vref_mv(self, code, vdd):
+        lines = [f"alter vpin{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(5)]
+        lines += ["op", 'echo "vref_volts $&v(vref)"']
+        output = self.command(*lines)
+        if any("error" in line.lower() or "singular" in line.lower() for line in output):
+            raise BenchError(f"operating point at code {code} failed")
+        values = [line.split()[1] for line in output if line.startswith("vref_volts ")]
+        if len(values) != 1:
+            raise BenchError(f"no reading of vref at code {code}")
+        value = float(values[0]) * 1e3
+        if not math.isfinite(value):
+            raise BenchError(f"reading at code {code} is {value}")
+        return value
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.process.wait(timeout=60)
+        self.log.close()
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"trim_bench: environment incomplete: {error}", file=sys.stderr)
+        return 2
+    deck = folder / "trim_bench.sp"
+    deck.write_text(deck_text(header, netlist))
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    session = Session(deck.name, folder)
+    try:
+        raw = session.read_vref_mv(trim.MIDDLE_CODE, vdd)
+        print(f"vout_raw_mv = {raw:.3f}")
+        try:
+            code = trim.trim_code(raw)
+        except trim.TrimError as error:
+            # a part outside the trim range is rejected, so it has no trimmed figure
+            print(f"trim_bench: part rejected: {error}")
+            return 0
+        trimmed = session.read_vref_mv(code, vdd)
+    except BenchError as error:
+        print(f"trim_bench: {error}", file=sys.stderr)
+        return 1
+    finally:
+        session.close()
+    error_mv = trimmed - trim.TARGET_MV
+    print(f"code = {code}")
+    print(f"vout_trim_mv = {trimmed:.3f}")
+    print(f"error_mv = {error_mv:.4f}")
+    print(f"error_pct = {error_mv / trim.TARGET_MV * 100:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,146 @@
+import cmath
+import math
+
+import numpy
+import pytest
+
+from divot import measure
+
+
+def first_order_step(final=0.5, tau=5e-6, delay=10e-6, end=160e-6, points=3201):
+    time = numpy.linspace(0, end, points)
+    value = numpy.where(time < delay, 0.0, final * (1 - numpy.exp(-(time - delay) / tau)))
+    return time, value
+
+
+def test_settle_of_known_step():
+    time, value = first_order_step()
+    final, drift, settle = measure.settle_time(time, value)
+    assert final == pytest.approx(0.5, rel=1e-6)
+    assert abs(drift) < 1e-9
+    # 1% of the final value is reached after ln(100) time constants
+    assert settle == pytest.approx(10e-6 + 5e-6 * math.log(100), rel=0.01)
+
+
+def test_settle_counts_late_excursion():
+    time, value = first_order_step()
+    value = value.copy()
+    glitch = (time > 80e-6) & (time < 90e-6)
+    value[glitch] += 0.02
+    _, _, settle = measure.settle_time(time, value)
+    assert settle == pytest.approx(90e-6, abs=0.2e-6)
+
+
+def test_settle_reports_drift_of_a_creeping_output():
+    time, value = first_order_step(tau=200e-6)
+    _, drift, settle = measure.settle_time(time, value)
+    assert drift > 1e-3
+    assert settle > 150e-6
+
+
+def test_settle_refuses_dead_output():
+    time = numpy.linspace(0, 160e-6, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, numpy.zeros_like(time))
+
+
+def test_box_tempco_known_answer():
+    temperature = numpy.arange(-40, 90, 5.0)
+    value = 0.5 + 1e-6 * (temperature - 27) ** 2   # a bow
+    expected = (value.max() - value.min()) / (value.mean() * 125) * 1e6
+    assert measure.box_tempco(temperature, value) == pytest.approx(expected)
+    assert measure.box_tempco(temperature[::-1], value[::-1]) == pytest.approx(expected)
+
+
+def test_box_tempco_of_a_slope():
+    temperature = numpy.array([-40.0, 85.0])
+    value = numpy.array([0.5, 0.5 + 0.5 * 125 * 20e-6])
+    assert measure.box_tempco(temperature, value) == pytest.approx(20 / (1 + 125 * 10e-6), rel=1e-6)
+
+
+def two_pole_loop(frequency, dc_gain, pole1, pole2):
+    s = 1j * frequency
+    return dc_gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def test_phase_margin_of_two_pole_loop():
+    frequency = numpy.logspace(0, 9, 901)
+    gain = two_pole_loop(frequency, 1e4, 10.0, 1e5)
+    margin, unity = measure.phase_margin(frequency, gain)
+    # the exact crossing of the same function
+    w = numpy.logspace(4, 6, 200001)
+    exact = w[numpy.argmin(abs(abs(two_pole_loop(w, 1e4, 10.0, 1e5)) - 1))]
+    expected = 180 + math.degrees(cmath.phase(two_pole_loop(exact, 1e4, 10.0, 1e5)))
+    assert unity == pytest.approx(exact, rel=0.01)
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert 45 < margin < 60
+
+
+def test_phase_margin_lower_for_closer_pole():
+    frequency = numpy.logspace(0, 9, 901)
+    wide, _ = measure.phase_margin(frequency, two_pole_loop(frequency, 1e4, 10.0, 1e6))
+    close, _ = measure.phase_margin(frequency, two_pole_loop(frequency, 1e4, 10.0, 1e4))
+    assert wide > 80 and close < 30
+
+
+def test_phase_margin_refuses_positive_feedback():
+    frequency = numpy.logspace(0, 9, 901)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, -two_pole_loop(frequency, 1e4, 10.0, 1e5))
+
+
+def test_tian_probe_recovers_loaded_loop():
+    # transconductor g from the load side into Za, probe, load Zb: T = g (Za || Zb)
+    frequency = numpy.logspace(3, 9, 61)
+    s = 2j * math.pi * frequency
+    g, za, zb = 1e-3, 1 / (1 / 100e3 + s * 10e-12), 1 / (1 / 50e3 + s * 20e-12)
+    # run 1: unit voltage from the driver side to the load side
+    v_load = (1 / za) / (-g - 1 / za - 1 / zb)
+    v_driver = 1 + v_load
+    # run 2: unit current into the load side, probe current from driver to load side
+    v_node = 1 / (g + 1 / za + 1 / zb)
+    i_probe = v_node / zb - 1
+    gain = measure.tian_loop_gain(v_driver, v_load, i_probe)
+    assert numpy.allclose(gain, g * za * zb / (za + zb), rtol=1e-9)
+
+
+def test_code_errors_known_answer():
+    codes = range(32)
+    outputs = [500.0 * (184 + c) / 200 for c in codes]
+    outputs[2] += 0.7
+    errors = measure.code_errors(codes, outputs)
+    assert errors[16] == 0
+    assert errors[2] == pytest.approx(0.7)
+    assert max(abs(e) for c, e in errors.items() if c != 2) < 1e-9
+
+
+def test_code_errors_swapped_codes_found():
+    codes = list(range(32))
+    outputs = [500.0 * (184 + c) / 200 for c in codes]
+    outputs[2], outputs[28] = outputs[28], outputs[2]
+    errors = measure.code_errors(codes, outputs)
+    assert errors[2] == pytest.approx(65.0)
+    assert errors[28] == pytest.approx(-65.0)
+
+
+def test_code_errors_needs_middle_code():
+    with pytest.raises(measure.MeasureError):
+        measure.code_errors([0, 1], [460.0, 462.5])
+
+
+@pytest.mark.parametrize("text", ["", "1 2 3\n4 5 6\n", "0 1\n1 nan\n", "a b\nc d\n", "0 1\n"])
+def test_read_columns_refuses_garbled(tmp_path, text):
+    path = tmp_path / "data.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(path, 1)
+
+
+def test_read_columns_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(tmp_path / "absent.txt", 1)
+
+
+def test_command_line_failure_exit(tmp_path, capsys):
+    assert measure.main(["tempco", str(tmp_path / "absent.txt")]) == 1
+    assert measure.main(["nothing", "x"]) == 2
