@@ -1,6 +1,7 @@
 Divot codes: every trim code on the transistor ladder, buffer and decoder
 .include spice/divot.spice
 .include benches/harness.inc
+Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref divot
 
 .control
 shell rm -f codes.txt

@@ -5,7 +5,6 @@
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
 .param bit4={floor(code/16)-2*floor(code/32)}
 Vdd vdd 0 dc {vdd} PWL(0 0 {tramp} {vdd})
-Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref divot
 
 * trim pins through kit buffers on their own supply
 Vdrive drive 0 dc {vdd} PWL(0 0 {tramp} {vdd})

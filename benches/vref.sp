@@ -1,6 +1,7 @@
 Divot vref: mid-code output at the corner, 10 pF and a sink
 .include spice/divot.spice
 .include benches/harness.inc
+Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref divot
 
 .control
 op

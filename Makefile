@@ -1,0 +1,48 @@
+# Divot build and checks
+
+SHELL := /bin/bash
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := divot_core divot_mirror divot_startup divot_ladder divot_buffer
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+DECODER := build/decoder/divot_decoder.spice
+BENCHES := vref tc psrr bgr_loop buf_loop startup supply trim codes
+CONFIG := signoff/divot.toml
+
+.PHONY: all netlists decoder main test clean
+
+all: netlists decoder
+
+netlists: $(NETLISTS)
+
+decoder: $(DECODER)
+
+# xschem needs its folder under HOME, and undo in memory when runs start together
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+xschem/divot_ladder.sch: tools/write_ladder.py
+	$(PYTHON) tools/write_ladder.py $@
+
+build/decoder/divot_decoder.v: rtl/divot_decoder.sv tools/synth_decoder.tcl
+	@mkdir -p build/decoder
+	TMPDIR=/tmp TERM=xterm yosys -q -c tools/synth_decoder.tcl > build/decoder/yosys.log
+
+$(DECODER): build/decoder/divot_decoder.v tools/write_decoder_spice.py
+	$(PYTHON) tools/write_decoder_spice.py $< -o $@
+
+# every bench once at the typical corner
+main: all
+	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+# what CI runs
+test: all
+	$(PYTHON) -m pytest -q tests
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,43 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("write_decoder_spice", ROOT / "tools" / "write_decoder_spice.py")
+writer = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(writer)
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return writer.read_cell_ports(writer.default_cells_path())
+
+
+def test_kit_port_order(cells):
+    assert cells["sg13g2_nor2_1"] == ["Y", "A", "B", "VDD", "VSS"]
+    assert cells["sg13g2_tielo"] == ["L_LO", "VDD", "VSS"]
+
+
+def test_tiny_netlist_known_answer(cells):
+    text = writer.write_subckt((CASES / "tiny_mapped.v").read_text(), cells, source="tiny_mapped.v")
+    assert text == (CASES / "tiny_expected.spice").read_text()
+
+
+def test_unknown_cell_fails(cells):
+    with pytest.raises(writer.NetlistError, match="sg13g2_and2_7"):
+        writer.write_subckt((CASES / "unknown_cell.v").read_text(), cells)
+
+
+def test_garbled_netlist_fails(cells):
+    with pytest.raises(writer.NetlistError, match="end of file"):
+        writer.write_subckt((CASES / "garbled.v").read_text(), cells)
+
+
+def test_command_fails_without_output(tmp_path, capsys):
+    output = tmp_path / "decoder.spice"
+    assert writer.main([str(CASES / "unknown_cell.v"), str(output)]) == 1
+    assert "sg13g2_and2_7" in capsys.readouterr().err
+    assert not output.exists()
