@@ -28,10 +28,10 @@ xschem/divot_ladder.sch: tools/write_ladder.py
 
 build/decoder/divot_decoder.v: rtl/divot_decoder.sv tools/synth_decoder.tcl
 	@mkdir -p build/decoder
-	TMPDIR=/tmp TERM=xterm yosys -q -c tools/synth_decoder.tcl > build/decoder/yosys.log
+	TMPDIR=/tmp yosys -q -l build/decoder/synth.log -c tools/synth_decoder.tcl
 
 $(DECODER): build/decoder/divot_decoder.v tools/write_decoder_spice.py
-	$(PYTHON) tools/write_decoder_spice.py $< -o $@
+	$(PYTHON) tools/write_decoder_spice.py $< $@
 
 # every bench once at the typical corner
 main: all
