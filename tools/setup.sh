@@ -1,0 +1,18 @@
+#!/usr/bin/env bash
+# Install what the build and the tests use on a fresh machine
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+if command -v apt-get >/dev/null && [ "$(id -u)" = 0 ]; then
+    export DEBIAN_FRONTEND=noninteractive
+    apt-get update -qq
+    apt-get install -y -qq --no-install-recommends make patch >/dev/null
+fi
+python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+
+missing=0
+for tool in make patch xschem yosys ngspice signoff; do
+    command -v "$tool" >/dev/null || { echo "setup: $tool is not installed"; missing=1; }
+done
+[ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: the IHP SG13G2 kit is not under PDK_ROOT"; missing=1; }
+exit $missing

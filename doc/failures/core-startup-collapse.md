@@ -1,0 +1,9 @@
+# Start-up release followed by a collapse of the core current
+
+The ramp bench (/work/runs/core/tran/tran.py, 10 us ramp from 0 V) first showed the loop reaching a near-zero current state after the start-up had released, at tt and again at ss_cold.
+With every node at 0 V the mirror starts fully on, and the amplifier drives vg up hard and overshoots past the working point.
+The amplifier bias comes from M_AMP, so its tail, its sink and its slew rate all fall with the core current, and at low current the loop creeps back slowly or not at all.
+The start-up pull-up on hold (MP_HOLD on vg) falls with the same current, so hold could not rise in time to re-engage, and the collector-base capacitance of Q_T coupled hold below ground.
+We made the release gradual instead, with a 1 pF C_HOLD from vdd and four Q_S units against one Q_T so that Q_T empties hold with only a quarter of the excess current, and we took Rz to 11 units.
+This starts at tt (33 us), ff_hot (48 us) and ss_cold (96 us), but ss_cold is marginal. With a 3 mV amplifier offset at ss_cold it takes 80 us or 116 us, depending on the sign, and Rz of 12 units or more fails ss_cold outright.
+A start-up that recovers from a deep collapse needs a pull-up on hold that does not scale with the core current.
