@@ -23,8 +23,12 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# generated schematics
 xschem/divot_ladder.sch: tools/write_ladder.py
 	$(PYTHON) tools/write_ladder.py $@
+
+xschem/divot_core.sch xschem/divot_mirror.sch xschem/divot_startup.sch &: tools/write_core.py
+	$(PYTHON) tools/write_core.py xschem
 
 build/decoder/divot_decoder.v: rtl/divot_decoder.sv tools/synth_decoder.tcl
 	@mkdir -p build/decoder

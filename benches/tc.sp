@@ -4,7 +4,11 @@ Divot tc: mid-code output over -40 to 85 C at the corner's process and supply
 Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref divot
 
 .control
-dc temp -40 85 5
-wrdata tc.txt v(vref)
+* two sweeps outwards from 27 C, each step starting from the last
+dc temp 27 -40 -5
+wrdata tc_cold.txt v(vref)
+op
+dc temp 27 85 5
+wrdata tc_hot.txt v(vref)
 .endc
 .end

@@ -1,7 +1,7 @@
 """Trim bench: the production trim procedure applied to one ngspice session of the macro.
 
 Run by signoff for each corner and mismatch sample, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR and SIGNOFF_VDD set. Prints vout_raw_mv, code, vout_trim_mv, error_mv and error_pct.
+and SIGNOFF_DIR set. Prints vout_raw_mv, code, vout_trim_mv, error_mv and error_pct.
 """
 
 import math
@@ -11,32 +11,24 @@ import subprocess
 import sys
 
 from divot import trim
+from divot import settled
+from divot.settled import SPICEINIT, BenchError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MARK = "@@divot@@"
-OSDI = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi"
-SPICEINIT = "\n".join(["set num_threads=1", "set ng_nomodcheck"]
-                      + [f"osdi {os.path.expandvars(OSDI)}/{name}.osdi"
-                         for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]) + "\n"
+CIRCUIT = [
+    f".include {ROOT / 'spice' / 'divot.spice'}",
+    f".include {ROOT / 'benches' / 'harness.inc'}",
+    "Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref divot",
+]
 
 
-class BenchError(RuntimeError):
-    pass
+SETTLE = "tran 0.5u 200u 199u 0.5u"
 
 
 def deck_text(header, netlist):
-    stdcells = os.path.expandvars(STDCELLS)
-    return "\n".join([
-        "divot trim bench",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {stdcells}",
-        f".include {ROOT / 'spice' / 'divot.spice'}",
-        f".include {ROOT / 'benches' / 'harness.inc'}",
-        ".end",
-        "",
-    ])
+    return "\n".join(["divot trim bench", f".include {header}", f".include {netlist}"]
+                      + CIRCUIT + [".end", ""])
 
 
 class Session:
@@ -61,12 +53,17 @@ class Session:
             output.append(line)
         raise BenchError("ngspice ended during the session")
 
-    def read_vref_mv(self, code, vdd):
-        lines = [f"alter vpin{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(5)]
-        lines += ["op", 'echo "vref_volts $&v(vref)"']
-        output = self.command(*lines)
-        if any("error" in line.lower() or "singular" in line.lower() for line in output):
-            raise BenchError(f"operating point at code {code} failed")
+    def read_vref_mv(self, code):
+        """The output at the end of a start-up with the trim pins at `code`.
+
+        The macro has a zero-current state that ngspice's operating-point search can land in,
+        so each reading is the end of a supply ramp, as in the start-up bench; alterparam and
+        reset keep the sample's mismatch.
+        """
+        output = self.command(f"alterparam code = {code}", "reset", "save v(vref)", SETTLE,
+                              "let last = v(vref)[length(v(vref)) - 1]", 'echo "vref_volts $&last"')
+        if any(settled.ERROR.search(line) and "OSDI" not in line for line in output):
+            raise BenchError(f"the start-up at code {code} failed")
         values = [line.split()[1] for line in output if line.startswith("vref_volts ")]
         if len(values) != 1:
             raise BenchError(f"no reading of vref at code {code}")
@@ -90,7 +87,6 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         print(f"trim_bench: environment incomplete: {error}", file=sys.stderr)
         return 2
@@ -99,7 +95,7 @@ def main():
     (folder / ".spiceinit").write_text(SPICEINIT)
     session = Session(deck.name, folder)
     try:
-        raw = session.read_vref_mv(trim.MIDDLE_CODE, vdd)
+        raw = session.read_vref_mv(trim.MIDDLE_CODE)
         print(f"vout_raw_mv = {raw:.3f}")
         try:
             code = trim.trim_code(raw)
@@ -107,7 +103,7 @@ def main():
             # a part outside the trim range is rejected, so it has no trimmed figure
             print(f"trim_bench: part rejected: {error}")
             return 0
-        trimmed = session.read_vref_mv(code, vdd)
+        trimmed = session.read_vref_mv(code)
     except BenchError as error:
         print(f"trim_bench: {error}", file=sys.stderr)
         return 1

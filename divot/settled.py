@@ -1,0 +1,185 @@
+"""Run a bench deck from the state the macro settles in after its supply ramp.
+
+The macro has a zero-current state besides its working one, and ngspice's own search for an
+operating point (gmin and source stepping, then a transient from the sources' time-zero values)
+does not reliably reach the working state. So each bench is run in two passes:
+
+1. the settling pass: the bench's circuit, with the supply and trim pins ramped from 0 V as the
+   harness does, run to 150 us; every node voltage at the end becomes a .nodeset;
+2. the bench's own deck, with those nodesets, so that its operating points start from the
+   settled state. The pass checks that its first operating point gives the settled output
+   within 1 mV, and fails otherwise.
+
+Used by signoff as a command bench:  python3 -m divot.settled benches/NAME.sp [--measure KIND FILE]
+with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. Prints the deck's "name = number" lines.
+"""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+OSDI = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi"
+SPICEINIT = "\n".join(["set num_threads=1", "set ng_nomodcheck"]
+                      + [f"osdi {os.path.expandvars(OSDI)}/{name}.osdi"
+                         for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]) + "\n"
+SETTLE_END = "150u"
+SETTLE_FROM = "149u"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?|[-+]?nan|[-+]?inf)\s*$")
+# a singular-matrix warning that ngspice recovers from is no error; the check of the first
+# operating point against the settled output still stands behind it
+ERROR = re.compile(r"\berror\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
+TOLERANCE_MV = 1.0
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def split_deck(text):
+    """The deck's circuit lines (title and .end dropped) and its .control section."""
+    lines = text.splitlines()
+    try:
+        start = next(k for k, line in enumerate(lines) if line.strip().lower() == ".control")
+        end = next(k for k, line in enumerate(lines) if line.strip().lower() == ".endc")
+    except StopIteration:
+        raise BenchError("the deck has no .control section") from None
+    circuit = [line for line in lines[1:start] if line.strip().lower() != ".end"]
+    return circuit, lines[start + 1:end]
+
+
+def absolute_includes(lines):
+    out = []
+    for line in lines:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not os.path.isabs(words[1]):
+            line = f".include {ROOT / words[1]}"
+        out.append(line)
+    return out
+
+
+def parameters(environ):
+    """The bench parameters that signoff sets for this run, after the harness's defaults."""
+    return [f".param {name}={environ['SIGNOFF_' + name.upper()]}"
+            for name in ("code", "iload") if "SIGNOFF_" + name.upper() in environ]
+
+
+def run_ngspice(deck, folder, log_name, timeout=1800):
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, text=True,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck.name}: ngspice took longer than {timeout} s") from None
+    (folder / log_name).write_text(result.stdout)
+    errors = [line.strip() for line in result.stdout.splitlines()
+              if ERROR.search(line) and "OSDI" not in line]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit status {result.returncode}"
+        raise BenchError(f"{deck.name}: {detail} (see {log_name})")
+    return result.stdout
+
+
+def read_last_point(path):
+    """Every node voltage at the last point of an ASCII raw file."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split("\t")[2] for k in range(count)]
+        values_at = lines.index("Values:") + 1
+    except (OSError, StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"{path}: unreadable raw file: {error}") from None
+    values = [line.split()[-1] for line in lines[values_at:] if line.strip()]
+    if len(values) < count:
+        raise BenchError(f"{path}: no complete point")
+    last = [float(value) for value in values[-count:]]
+    if not all(math.isfinite(value) for value in last):
+        raise BenchError(f"{path}: a settled value is not a finite number")
+    return dict(zip(names, last))
+
+
+def nodesets(voltages):
+    """.nodeset lines for the nets of the netlist, not the devices' own internal nodes."""
+    lines = []
+    for name, value in sorted(voltages.items()):
+        if not name.startswith("v(") or name.startswith("v(n.") or "#" in name:
+            continue
+        lines.append(f".nodeset {name}={value:.9g}")
+    if not lines:
+        raise BenchError("the settling pass gave no node voltages")
+    return "\n".join(lines) + "\n"
+
+
+def settle(folder, header, netlist, circuit):
+    """Run the settling pass and write nodeset.inc; returns the settled output in mV."""
+    deck = folder / "settle.sp"
+    deck.write_text("\n".join(
+        ["divot settling pass: supply and trim pins ramp from 0 V", f".include {header}",
+         f".include {netlist}"] + circuit
+        + [".control", "save all", f"tran 0.5u {SETTLE_END} {SETTLE_FROM} 0.5u",
+           "set filetype=ascii", "write settle.raw", ".endc", ".end", ""]))
+    run_ngspice(deck, folder, "settle.log")
+    voltages = read_last_point(folder / "settle.raw")
+    (folder / "settle.raw").unlink()
+    (folder / "nodeset.inc").write_text(nodesets(voltages))
+    if "v(vref)" not in voltages:
+        raise BenchError("the settling pass has no v(vref)")
+    return voltages["v(vref)"] * 1e3
+
+
+def bench(folder, header, netlist, circuit, control, settled_mv):
+    """Run the bench's own control section from the settled state and return its output."""
+    deck = folder / "bench.sp"
+    check = ["op", 'echo "divot_settled_check $&v(vref)"']
+    deck.write_text("\n".join(
+        ["divot bench from the settled state", f".include {header}", f".include {netlist}"]
+        + circuit + [".include nodeset.inc", ".control"] + check + control + [".endc", ".end", ""]))
+    output = run_ngspice(deck, folder, "bench.log")
+    checks = [line.split()[1] for line in output.splitlines() if line.startswith("divot_settled_check ")]
+    if len(checks) != 1:
+        raise BenchError("the bench printed no check of its operating point")
+    op_mv = float(checks[0]) * 1e3
+    if not abs(op_mv - settled_mv) <= TOLERANCE_MV:
+        raise BenchError(f"the operating point gives {op_mv:.3f} mV against {settled_mv:.3f} mV settled, "
+                         "so it left the working state")
+    return output
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m divot.settled")
+    parser.add_argument("deck")
+    parser.add_argument("--measure", nargs="+", metavar="ARG",
+                        help="KIND FILE...: run divot.measure KIND on files the deck wrote in the run folder")
+    args = parser.parse_args(argv)
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as error:
+        print(f"settled: environment incomplete: {error}", file=sys.stderr)
+        return 2
+    try:
+        circuit, control = split_deck((ROOT / args.deck).read_text())
+        circuit = absolute_includes(circuit) + parameters(os.environ)
+        settled_mv = settle(folder, header, netlist, circuit)
+        print(f"settled_vref_mv = {settled_mv:.4f}")
+        output = bench(folder, header, netlist, circuit, control, settled_mv)
+    except (OSError, BenchError) as error:
+        print(f"settled: {error}", file=sys.stderr)
+        return 1
+    for line in output.splitlines():
+        if FIGURE.match(line) and not line.lstrip().startswith("divot_settled_check"):
+            print(line.strip())
+    if args.measure:
+        from divot import measure
+        return measure.main([args.measure[0]] + [str(folder / name) for name in args.measure[1:]])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
