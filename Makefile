@@ -39,7 +39,7 @@ $(DECODER): build/decoder/divot_decoder.v tools/write_decoder_spice.py
 
 # every bench once at the typical corner
 main: all
-	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0
 
 # what CI runs
 test: all

@@ -1,9 +1,8 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, with only the specification and the plan
-in hand. They worked concrete cases through it by arithmetic and from the kit's model cards, and
-reported faults with a failing case each. A second reading of the plan added findings 12 to 14.
+Findings 1 to 11 come from the review of the plan, each with a failing case worked by arithmetic
+and from the kit's model cards; a second reading of the plan added findings 12 to 14.
 The table keeps each finding, the fix in the design, and the row or run of ``signoff run
 signoff/divot.toml`` that covers it. Rows marked open are on ``signoff/pending``.
 
@@ -57,8 +56,10 @@ signoff/divot.toml`` that covers it. Rows marked open are on ``signoff/pending``
      - With a few millivolts of offset the zero-current state holds up to 0.44 of the working
        current at tt and 0.58 at ss_cold, and CI ran start-up on nominal devices only.
      - serious
-     - The start-up releases on a copy of the core current against a VBE across rhigh.
-       Start-up also runs on 30 mismatch samples.
+     - The start-up releases on a copy of the core current against a VBE across rhigh, and a
+       lift of long PMOS devices gated by that copy holds the start-up on while the copy is
+       near zero, so the zero-current state is no DC solution. Start-up also runs on 30
+       mismatch samples.
      - startup_time at every corner, startup_time_mismatch, startup_time_mismatch_cold
    * - 7
      - A reading of 462.5 mV passed the planned window and gave code 32.2, which wraps to 0, and

@@ -8,8 +8,8 @@ P = dict(
     # mirror
     mm_w=9.0, mm_l=9.0, mm_ng=3, amp_w=2.25, buf_w=3.0, ms_l=9.0,
     # start-up
-    sc_w=3.0, sc_l=9.0, rs_w=0.5, rs_l=100.0, n_rs=32, pu_w=0.15, pu_l=10.0, n_pu=16, pu_tap=0, hv_w=0.15, hv_l=9.0,
-    n_pd=1, pd_w=1.0, pd_l=1.0, cu_w=18.0, cu_l=18.0, n_qt=1, n_qs=1, selft=0,
+    sc_w=3.0, sc_l=9.0, rs_w=0.5, rs_l=100.0, n_rs=32, pu_w=0.15, pu_l=10.0, n_pu=24, pu_tap=0, hv_w=0.15, hv_l=9.0,
+    n_pd=1, pd_w=1.0, pd_l=1.0, cu_w=18.0, cu_l=18.0, n_qt=2, n_qs=1, selft=0,
 )
 OUT = sys.argv[1] if len(sys.argv) > 1 else "."
 if len(sys.argv) > 2:
@@ -137,8 +137,8 @@ for i in range(P["n_qs"]):
     s.npn(f"Q_S_{i + 1}", 60 - 120 * i, 200, "sense", "sense", "vss")
 for i in range(P["n_qt"]):
     s.npn(f"Q_T_{i + 1}", 260 + 120 * i, 200, "hold", "sense", "vss")
-s.text("one Q_T against one Q_S, so Q_T takes half of the copy current above VBE over R_S", -400, 280)
-s.text("and the lift on hold shifts the threshold by little", -400, 305)
+s.text(f"{P['n_qt']} Q_T units against {P['n_qs']} Q_S, so Q_T sinks {P['n_qt'] / P['n_qs']:g} times the copy current above VBE over R_S", -400, 280)
+s.text("and holds hold low against the lift in operation; the lift on hold shifts the threshold by little", -400, 305)
 s.chain("rhigh", "R_S", 300 + 120 * P["n_qt"], 200, "sense", "vss", P["n_rs"], P["rs_w"], P["rs_l"], dx=60, net="rs")
 r_s = P["n_rs"] * rhigh_ohm(P["rs_w"], P["rs_l"])
 s.text(f"R_S about {r_s / 1e6:.1f} MOhm, release at about 0.6 of the working current at 27 C and 0.7 at -40 C", 500, 280)

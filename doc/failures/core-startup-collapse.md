@@ -4,6 +4,13 @@ The ramp bench (/work/runs/core/tran/tran.py, 10 us ramp from 0 V) first showed 
 With every node at 0 V the mirror starts fully on, and the amplifier drives vg up hard and overshoots past the working point.
 The amplifier bias comes from M_AMP, so its tail, its sink and its slew rate all fall with the core current, and at low current the loop creeps back slowly or not at all.
 The start-up pull-up on hold (MP_HOLD on vg) falls with the same current, so hold could not rise in time to re-engage, and the collector-base capacitance of Q_T coupled hold below ground.
-We made the release gradual instead, with a 1 pF C_HOLD from vdd and four Q_S units against one Q_T so that Q_T empties hold with only a quarter of the excess current, and we took Rz to 11 units.
+The release was made gradual instead, with a 1 pF C_HOLD from vdd and four Q_S units against one Q_T so that Q_T empties hold with only a quarter of the excess current, and Rz went to 11 units.
 This starts at tt (33 us), ff_hot (48 us) and ss_cold (96 us), but ss_cold is marginal. With a 3 mV amplifier offset at ss_cold it takes 80 us or 116 us, depending on the sign, and Rz of 12 units or more fails ss_cold outright.
 A start-up that recovers from a deep collapse needs a pull-up on hold that does not scale with the core current.
+
+Fix. The pull-up on hold is now a lift of 16 long, narrow PMOS devices in series whose gates sit
+on sense, the start-up's copy of the core current across Q_S and R_S. With no core current sense
+is at 0 V and the lift holds hold at vdd, so the zero-current state is no solution at all; in
+operation sense is a VBE and the lift passes a few nA, far below what Q_T sinks. Q_S is one unit
+against one Q_T, and C_HOLD is 18 um square. With the 80 um square Cc the whole macro starts in
+19 us at tt, 43 us at ss_cold and 13 us at ff_hot (run lead/v6).

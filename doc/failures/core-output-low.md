@@ -1,0 +1,12 @@
+# Untrimmed output 4.6% low
+
+The first whole-macro run at tt gave 477.1 mV at code 16, inside the trim range but 23 mV below
+its middle, with 0.287 uA in the ladder.
+
+Cause. The core resistors had been sized from hand estimates of the rhigh sheet resistance and
+of VBE at the working current, and the ladder current came out 4.6% short.
+
+Fix. The unit lengths of R1 (rhigh and rppd) and R2 were scaled down together, which keeps the
+ratio that sets the temperature coefficient: rhigh 17.46 to 16.66 um, rppd 14.8 to 14.12 um.
+The output is 500.17 mV at tt, 502.11 mV at ss_cold and 500.16 mV at ff_hot (runs lead/s3,
+lead/c_ss_cold and lead/c_ff_hot2).

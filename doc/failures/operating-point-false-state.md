@@ -1,0 +1,23 @@
+# Operating points that leave the working state
+
+The first benches took each reading from an ngspice operating point. At tt the vref bench printed
+509.6 mV, 1.5 uA of supply current and, with a 1 uA sink, 837 mV, while the start-up transient of
+the same netlist settled at 500.17 mV and 3.54 uA (runs lead/t3 and lead/s2).
+
+Cause. The macro has a zero-current state beside its working one, and ngspice's search for an
+operating point did not reach the working one. Gmin and source stepping failed, and the last
+resort, a transient from the sources' time-zero values, started from the PWL sources of the harness
+at 0 V and ended in a half-started state. With the kit's default self-heating on each npn13G2,
+the thermal nodes also went to NaN during the search ("temperature limiting function received
+NaN", run lead/t4), and a search took 1.5 to 10 minutes. Nodesets of a few nodes did not help.
+Running the operating point after a transient does not help either: ngspice starts each operating
+point afresh.
+
+Fix. The npn13G2 instances carry selft=0: at 70 nA a unit warms by millikelvin, and the thermal
+node only slowed the solver (a 120 us start-up went from 24 s to 4 s). Benches that need an
+operating point run in two passes (divot/settled.py): a start-up transient to 150 us, whose node
+voltages become .nodesets, then the bench's own deck, whose first operating point must give the
+settled output within 1 mV or the run fails. With all nets set the operating point converges in
+0.5 s to 500.17 mV and 3.54 uA. The codes and trim benches read each code at the end of its own
+start-up instead, since nodesets of code 16 slowed the operating points of other codes to a
+minute and a half each.
