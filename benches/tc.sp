@@ -4,11 +4,15 @@ Divot tc: mid-code output over -40 to 85 C at the corner's process and supply
 Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref divot
 
 .control
-* two sweeps outwards from 27 C, each step starting from the last
-dc temp 27 -40 -5
-wrdata tc_cold.txt v(vref)
-op
-dc temp 27 85 5
-wrdata tc_hot.txt v(vref)
+* each temperature from its own supply ramp, so that no step of a sweep can carry a false state
+* along; 12.5 C steps miss the bottom of the bowl by microvolts
+save v(vref)
+shell rm -f tc.txt
+foreach t -40 -27.5 -15 -2.5 10 22.5 35 47.5 60 72.5 85
+  option temp = $t
+  tran 0.5u 150u 149u 0.5u
+  let last = v(vref)[length(v(vref)) - 1]
+  echo "$t $&last" >> tc.txt
+end
 .endc
 .end

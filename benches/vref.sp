@@ -4,21 +4,27 @@ Divot vref: mid-code output at the corner, 10 pF and a sink
 Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref divot
 
 .control
-op
-let vref_mv = v(vref)*1000
-let offset_mv = (v(xdut.xassembly.va) - v(xdut.xassembly.vb))*1000
-let idd_ua = -i(vdd)*1e6
+* every reading at the end of a start-up from a supply ramp: an operating point found afresh can
+* land in the zero-current state, where a sink pushes vref to the supply
+save v(vref) v(xdut.xassembly.va) v(xdut.xassembly.vb) i(vdd)
+tran 0.5u 200u 199u 0.5u
+let last = length(v(vref)) - 1
+let vref_mv = v(vref)[last]*1000
+let offset_mv = (v(xdut.xassembly.va)[last] - v(xdut.xassembly.vb)[last])*1000
+let idd_ua = -i(vdd)[last]*1e6
 echo "vref_mv = $&vref_mv"
 echo "va_minus_vb_mv = $&offset_mv"
-echo "idd_op_ua = $&idd_ua"
+echo "idd_ua = $&idd_ua"
 
 * load regulation from no sink to 1 uA
-alter isink dc = 0
-op
-set unloaded = "$&v(vref)"
-alter isink dc = 1u
-op
-let load_reg_mv = (v(vref) - $unloaded)*1000
+alterparam iload = 0
+reset
+tran 0.5u 200u 199u 0.5u
+let unloaded = v(vref)[length(v(vref)) - 1]
+alterparam iload = 1u
+reset
+tran 0.5u 200u 199u 0.5u
+let load_reg_mv = (v(vref)[length(v(vref)) - 1] - tran2.unloaded)*1000
 echo "load_reg_mv = $&load_reg_mv"
 .endc
 .end

@@ -5,7 +5,7 @@ operating point (gmin and source stepping, then a transient from the sources' ti
 does not reliably reach the working state. So each bench is run in two passes:
 
 1. the settling pass: the bench's circuit, with the supply and trim pins ramped from 0 V as the
-   harness does, run to 150 us; every node voltage at the end becomes a .nodeset;
+   harness does, run to 300 us; every node voltage at the end becomes a .nodeset;
 2. the bench's own deck, with those nodesets, so that its operating points start from the
    settled state. The pass checks that its first operating point gives the settled output
    within 1 mV, and fails otherwise.
@@ -27,8 +27,8 @@ OSDI = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi"
 SPICEINIT = "\n".join(["set num_threads=1", "set ng_nomodcheck"]
                       + [f"osdi {os.path.expandvars(OSDI)}/{name}.osdi"
                          for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]) + "\n"
-SETTLE_END = "150u"
-SETTLE_FROM = "149u"
+SETTLE_END = "300u"
+SETTLE_FROM = "299u"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?|[-+]?nan|[-+]?inf)\s*$")
 # a singular-matrix warning that ngspice recovers from is no error; the check of the first
 # operating point against the settled output still stands behind it

@@ -15,9 +15,12 @@ point afresh.
 
 Fix. The npn13G2 instances carry selft=0: at 70 nA a unit warms by millikelvin, and the thermal
 node only slowed the solver (a 120 us start-up went from 24 s to 4 s). Benches that need an
-operating point run in two passes (divot/settled.py): a start-up transient to 150 us, whose node
+operating point run in two passes (divot/settled.py): a start-up transient to 300 us, whose node
 voltages become .nodesets, then the bench's own deck, whose first operating point must give the
 settled output within 1 mV or the run fails. With all nets set the operating point converges in
-0.5 s to 500.17 mV and 3.54 uA. The codes and trim benches read each code at the end of its own
-start-up instead, since nodesets of code 16 slowed the operating points of other codes to a
-minute and a half each.
+0.5 s to 500.17 mV and 3.54 uA. The benches whose figures are DC values (vref, tc, codes and trim) read
+them at the end of a start-up transient instead: nodesets of code 16 slowed the operating points
+of other codes to a minute and a half each, a temperature sweep at ff_hot from the settled state
+ran for over 12 minutes, and at ss_cold with a 1 uA sink the operating point left the working
+state (see buffer-loop-operating-point-ss-cold.md). The psrr, bgr_loop and buf_loop benches keep
+the two passes.
