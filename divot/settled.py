@@ -7,10 +7,11 @@ does not reliably reach the working state. So each bench is run in two passes:
 1. the settling pass: the bench's circuit, with the supply and trim pins ramped from 0 V as the
    harness does, run to 300 us; every node voltage at the end becomes a .nodeset;
 2. the bench's own deck, with those nodesets, so that its operating points start from the
-   settled state. The pass checks that its first operating point gives the settled output
-   within 1 mV, and fails otherwise.
+   settled state (with --rshunt, 1 TOhm from each node to ground to help Newton). The pass
+   checks that its first operating point gives the settled output within 1 mV, and fails
+   otherwise.
 
-Used by signoff as a command bench:  python3 -m divot.settled benches/NAME.sp [--measure KIND FILE]
+Used by signoff as a command bench:  python3 -m divot.settled benches/NAME.sp [--rshunt] [--measure KIND FILE...]
 with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. Prints the deck's "name = number" lines.
 """
 
@@ -34,6 +35,10 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)
 # operating point against the settled output still stands behind it
 ERROR = re.compile(r"\berror\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 TOLERANCE_MV = 1.0
+# 1 TOhm from every node to ground, for the buffer loop: at ss_cold with a 1 uA sink Newton does
+# not converge from the nodesets without it. It is not used where it is not needed, since the
+# start-up's hold node runs on picoamperes when hot and a dc sweep at ss_cold jumped states with it
+SHUNT = ".option rshunt=1e12"
 
 
 class BenchError(RuntimeError):
@@ -132,13 +137,14 @@ def settle(folder, header, netlist, circuit):
     return voltages["v(vref)"] * 1e3
 
 
-def bench(folder, header, netlist, circuit, control, settled_mv):
+def bench(folder, header, netlist, circuit, control, settled_mv, shunt=False):
     """Run the bench's own control section from the settled state and return its output."""
     deck = folder / "bench.sp"
     check = ["op", 'echo "divot_settled_check $&v(vref)"']
     deck.write_text("\n".join(
         ["divot bench from the settled state", f".include {header}", f".include {netlist}"]
-        + circuit + [".include nodeset.inc", ".control"] + check + control + [".endc", ".end", ""]))
+        + circuit + [".include nodeset.inc"] + ([SHUNT] if shunt else []) + [".control"]
+        + check + control + [".endc", ".end", ""]))
     output = run_ngspice(deck, folder, "bench.log")
     checks = [line.split()[1] for line in output.splitlines() if line.startswith("divot_settled_check ")]
     if len(checks) != 1:
@@ -153,6 +159,7 @@ def bench(folder, header, netlist, circuit, control, settled_mv):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m divot.settled")
     parser.add_argument("deck")
+    parser.add_argument("--rshunt", action="store_true", help="1 TOhm from each node to ground in the bench pass")
     parser.add_argument("--measure", nargs="+", metavar="ARG",
                         help="KIND FILE...: run divot.measure KIND on files the deck wrote in the run folder")
     args = parser.parse_args(argv)
@@ -168,7 +175,7 @@ def main(argv=None):
         circuit = absolute_includes(circuit) + parameters(os.environ)
         settled_mv = settle(folder, header, netlist, circuit)
         print(f"settled_vref_mv = {settled_mv:.4f}")
-        output = bench(folder, header, netlist, circuit, control, settled_mv)
+        output = bench(folder, header, netlist, circuit, control, settled_mv, args.rshunt)
     except (OSError, BenchError) as error:
         print(f"settled: {error}", file=sys.stderr)
         return 1

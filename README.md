@@ -23,7 +23,39 @@ PMOS-input five-transistor amplifier in unity gain buffers the tap onto vref.
 
 ## Results
 
-RESULTS
+The table is the one `signoff run signoff/divot.toml` wrote in build/signoff/divot/spec/table.md,
+in the CI run (.ci/run with an empty HOME) on a clean clone of commit 6035a60, 2026-12-25. Every
+figure is from ngspice on the schematic netlists, with no layout extracted. The run ended in
+SIGNOFF OPEN: the rows not measured or missed are on signoff/pending with their reasons (the
+buffer's phase margin at ss_cold with a 1 uA sink, the Verilog-A model and the decoder's logic
+bench and flow, which are not built yet), and the supply current misses only its stretch goal.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output after trim at 27 C, typical, 10 pF load | at least -1.5, at most 1.5 | 0.164 | mV | tt | 0.164 | 0.164 | met on the schematic |
+| Mid-code output, 10 pF with no sink and with a 1 uA sink, inside the trim range | at least 465.2, at most 543.4 | 528.55 | mV | ss_cold iload=1u | 500.07 | 528.55 | met on the schematic |
+| Temperature coefficient, box method, -40 to 85 C | at most 60 | 11.768 | ppm/C | ss_cold | 2.431 | 11.768 | met on the schematic |
+| Temperature coefficient, box method, -40 to 85 C (stretch) | at most 25 | 11.768 | ppm/C | ss_cold | 2.431 | 11.768 | met on the schematic (stretch) |
+| Mid-code output before trim, every mismatch sample inside the trim range | at least 465.2, at most 543.4 | 526.95 | mV | tt sample 12 | 482.36 | 526.95 | met on the schematic |
+| Output after trim at 27 C, every mismatch sample within 0.4% of 500 mV | at least -0.4, at most 0.4 | 0.2808 | % | tt sample 30 | -0.2048 | 0.2808 | met on the schematic |
+| DC supply rejection | at least 40 | 48.898 | dB | ff_hot | 48.898 | 56.425 | met on the schematic |
+| Phase margin of the bandgap loop | at least 50 | 53.09 | deg | ff_hot | 53.09 | 74.05 | met on the schematic |
+| Phase margin of the output buffer, 10 pF load, with no sink and with a 1 uA sink | at least 50 |  | deg |  |  |  | not measured |
+| Output within 1% of its final value, from the start of a 10 us supply ramp | at most 100 | 37.17 | us | ss_cold | 13.08 | 37.17 | met on the schematic |
+| Start-up as above on every mismatch sample, since offset decides whether a false state holds | at most 100 | 21.45 | us | tt sample 8 | 11.27 | 21.45 | met on the schematic |
+| Supply current, load excluded | at most 4 | 3.541 | uA | tt | 3.541 | 3.541 | met on the schematic |
+| Supply current, load excluded (stretch) | at most 1.5 | 3.541 | uA | tt | 3.541 | 3.541 | missed on the schematic (stretch) |
+| Verilog-A model against the transistors, output over -40 to 85 C, largest difference | at most 1 |  | mV |  |  |  | not measured |
+| Trim decoder, self-checking bench against its model, failed checks | at most 0 |  |  |  |  |  | not measured |
+| Trim decoder, outputs unknown after power-up with every input driven | at most 0 |  |  |  |  |  | not measured |
+| Trim decoder after routing, worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Trim decoder after routing, worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Trim decoder after routing, router and DRC violations | at most 0 |  |  |  |  |  | not measured |
+| Output at the end of the start-up transient, inside the trim range, so that a false state fails | at least 465.2, at most 543.4 | 500.07 | mV | ff_hot | 500.07 | 502.11 | met on the schematic |
+| Output at the end of the start-up transient on every mismatch sample, inside the trim range | at least 465.2, at most 543.4 | 526.95 | mV | tt sample 12 | 482.36 | 526.95 | met on the schematic |
+| Change of the output over the last 30 us of the start-up transient, so that a creeping output fails | at least -0.5, at most 0.5 | -0 | mV | tt | -0 | -0 | met on the schematic |
+| Start-up on every mismatch sample at ss_cold, where the false state reaches furthest | at most 100 | 57.89 | us | ss_cold sample 8 | 23.15 | 57.89 | met on the schematic |
+| Every trim code on the transistor ladder, buffer and decoder, against V(16) (184 + code)/200 | at most 0.5 | 0.2801 | mV | tt | 0.2801 | 0.2801 | met on the schematic |
 
 ## Getting started
 
@@ -42,6 +74,13 @@ is signed off. SIGNOFF OPEN means that every failing item is on the pending list
 
 While working on one block, `signoff sim signoff/divot.toml BENCH --corner tt` runs one bench at
 one corner.
+
+The macro has a zero-current state beside its working one, and ngspice's own operating-point
+search does not reliably reach the working state. So the benches read DC figures at the end of a
+start-up from a 10 us supply ramp (vref, tc, codes, trim), and the benches that need an operating
+point (psrr, bgr_loop, buf_loop) run through `python3 -m divot.settled`, which first runs that
+start-up and hands its node voltages to the operating point as nodesets
+(doc/failures/operating-point-false-state.md).
 
 ## Ports
 
@@ -66,10 +105,11 @@ Readings from 465.2 to 543.4 mV can be trimmed, since codes 31 and 0 bring exact
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics (the ladder's is written by tools/write_ladder.py) |
+| xschem/ | leaf schematics: the buffer's is hand-drawn, the ladder's is written by tools/write_ladder.py, and the core, mirror and start-up by tools/write_core.py |
 | spice/divot.spice | hand-written top assembly |
 | rtl/ | trim decoder in SystemVerilog, mapped onto kit cells by tools/synth_decoder.tcl |
 | benches/ | ngspice benches of the whole macro |
-| divot/ | trim procedure and the measurements the benches use |
+| divot/ | trim procedure, the measurements the benches use, the trim bench and the settling pass |
+| tests/ | pytest cases, and the planted fault that signoff applies to a copy (tests/faults/) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and notes on design failures |

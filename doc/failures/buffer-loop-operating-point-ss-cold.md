@@ -7,10 +7,14 @@ settles at 528.55 mV, while ngspice's Newton from those nodesets fails, even wit
 iterations or with KLU, and its fallback, a transient from the sources' time-zero values, ends
 with vref at 1215 mV.
 
-Cause. Not found yet. The buffer's tail has its least room at ss_cold with a sink (about
-0.115 V), and the operating point search does not converge from the settled node voltages
-there.
+Cause. Newton does not converge from the settled node voltages there. The buffer's tail has its
+least room at ss_cold with a sink (about 0.115 V), and some nodes of the start-up (the lift's
+stack and hold) carry picoamperes in the cold, which leaves their rows of the matrix nearly
+empty.
 
-What stands. The row buffer_phase_margin is pending at that point with the figures measured
-elsewhere. The vref bench, which had the same trouble, now reads the output at the end of a
-200 us start-up, and so do the tc, codes and trim benches.
+Fix. The buffer loop's bench pass adds 1 TOhm from every node to ground (`--rshunt` of
+divot/settled.py), and Newton then converges in 1.5 s to 528.552 mV, the settled value (run
+lead/r3, c1.sp). 10 GOhm moved the output by 13 mV, so the shunt is kept at 1 TOhm. It is not
+used in the other benches: with it, the supply sweep of the psrr bench at ss_cold jumped states
+(-18 dB, run lead/r4) and the bandgap loop's figures at ff_hot moved. The buffer's phase margin
+at ss_cold with a 1 uA sink is 82.9 degrees (run lead/r5).
