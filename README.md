@@ -24,11 +24,11 @@ PMOS-input five-transistor amplifier in unity gain buffers the tap onto vref.
 ## Results
 
 The table is the one `signoff run signoff/divot.toml` wrote in build/signoff/divot/spec/table.md,
-in the CI run (.ci/run with an empty HOME) on a clean clone of commit 6035a60, 2026-12-25. Every
+in the CI run (.ci/run with an empty HOME) on a clean clone of commit 8c31ab6, 2026-12-25. Every
 figure is from ngspice on the schematic netlists, with no layout extracted. The run ended in
-SIGNOFF OPEN: the rows not measured or missed are on signoff/pending with their reasons (the
-buffer's phase margin at ss_cold with a 1 uA sink, the Verilog-A model and the decoder's logic
-bench and flow, which are not built yet), and the supply current misses only its stretch goal.
+SIGNOFF OPEN: every transistor row is met at each of its corners, the supply current misses only
+its stretch goal, and the rows of the parts not built yet (the Verilog-A model, and the decoder's
+logic bench and flow) are on signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -40,7 +40,7 @@ bench and flow, which are not built yet), and the supply current misses only its
 | Output after trim at 27 C, every mismatch sample within 0.4% of 500 mV | at least -0.4, at most 0.4 | 0.2808 | % | tt sample 30 | -0.2048 | 0.2808 | met on the schematic |
 | DC supply rejection | at least 40 | 48.898 | dB | ff_hot | 48.898 | 56.425 | met on the schematic |
 | Phase margin of the bandgap loop | at least 50 | 53.09 | deg | ff_hot | 53.09 | 74.05 | met on the schematic |
-| Phase margin of the output buffer, 10 pF load, with no sink and with a 1 uA sink | at least 50 |  | deg |  |  |  | not measured |
+| Phase margin of the output buffer, 10 pF load, with no sink and with a 1 uA sink | at least 50 | 79.45 | deg | ff_hot iload=0 | 79.45 | 82.86 | met on the schematic |
 | Output within 1% of its final value, from the start of a 10 us supply ramp | at most 100 | 37.17 | us | ss_cold | 13.08 | 37.17 | met on the schematic |
 | Start-up as above on every mismatch sample, since offset decides whether a false state holds | at most 100 | 21.45 | us | tt sample 8 | 11.27 | 21.45 | met on the schematic |
 | Supply current, load excluded | at most 4 | 3.541 | uA | tt | 3.541 | 3.541 | met on the schematic |

@@ -18,3 +18,6 @@ Tries, each bgr_loop at ff_hot and tt, then start-up at ss_cold:
 
 Fix. Cc is 80 um square (about 10 pF) with Rz at 11 units. The margin at ff_hot is thin; an
 amplifier bias that does not follow the core current would let Rz grow without slowing start-up.
+
+In the CI run of commit 8c31ab6, after the start-up's lift and Q_T changes, the margins are 53.1,
+60.9 and 74.1 degrees at ff_hot, tt and ss_cold.
