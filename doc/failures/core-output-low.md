@@ -8,5 +8,5 @@ of VBE at the working current, and the ladder current came out 4.6% short.
 
 Fix. The unit lengths of R1 (rhigh and rppd) and R2 were scaled down together, which keeps the
 ratio that sets the temperature coefficient: rhigh 17.46 to 16.66 um, rppd 14.8 to 14.12 um.
-The output is 500.17 mV at tt, 502.11 mV at ss_cold and 500.16 mV at ff_hot (runs lead/s3,
-lead/c_ss_cold and lead/c_ff_hot2).
+The output is 500.17 mV at tt, 502.11 mV at ss_cold and 500.16 mV at ff_hot (runs design/s3,
+design/c_ss_cold and design/c_ff_hot2).

@@ -13,4 +13,4 @@ on sense, the start-up's copy of the core current across Q_S and R_S. With no co
 is at 0 V and the lift holds hold at vdd, so the zero-current state is no solution at all; in
 operation sense is a VBE and the lift passes a few nA, far below what Q_T sinks. Q_S is one unit
 against one Q_T, and C_HOLD is 18 um square. With the 80 um square Cc the whole macro starts in
-19 us at tt, 43 us at ss_cold and 13 us at ff_hot (run lead/v6).
+19 us at tt, 43 us at ss_cold and 13 us at ff_hot (run design/v6).

@@ -2,14 +2,14 @@
 
 The first benches took each reading from an ngspice operating point. At tt the vref bench printed
 509.6 mV, 1.5 uA of supply current and, with a 1 uA sink, 837 mV, while the start-up transient of
-the same netlist settled at 500.17 mV and 3.54 uA (runs lead/t3 and lead/s2).
+the same netlist settled at 500.17 mV and 3.54 uA (runs design/t3 and design/s2, in /work/runs).
 
 Cause. The macro has a zero-current state beside its working one, and ngspice's search for an
 operating point did not reach the working one. Gmin and source stepping failed, and the last
 resort, a transient from the sources' time-zero values, started from the PWL sources of the harness
 at 0 V and ended in a half-started state. With the kit's default self-heating on each npn13G2,
 the thermal nodes also went to NaN during the search ("temperature limiting function received
-NaN", run lead/t4), and a search took 1.5 to 10 minutes. Nodesets of a few nodes did not help.
+NaN", run design/t4), and a search took 1.5 to 10 minutes. Nodesets of a few nodes did not help.
 Running the operating point after a transient does not help either: ngspice starts each operating
 point afresh.
 

@@ -1,11 +1,11 @@
 # Start-up under mismatch at ss_cold
 
-The first full `signoff run` after the start-up rework (run lead/run1) met every start-up row at
+The first full `signoff run` after the start-up rework (run design/run1) met every start-up row at
 the corners and on the 30 samples at tt, but 2 of the 30 samples at ss_cold (seeds 8 and 20)
 ended the 160 us transient at 276 mV and 255 mV, still moving by 25 mV and 6 mV over the last
 20 us.
 
-Cause. Seed 8 rerun to 400 us with the inner nodes saved (run lead/s8) shows a slow relaxation
+Cause. Seed 8 rerun to 400 us with the inner nodes saved (run design/s8) shows a slow relaxation
 rather than a stuck state. The start-up pulls vg to 0 V, the core overshoots (vb reaches 0.82 V at
 10 us), the amplifier then drives vg high and the core current collapses to 0.15 uA. The
 amplifier's bias follows the core current, so it is nearly off, and only the lift on hold
@@ -13,7 +13,7 @@ restarts the core. In the cold, slow corner the lift is far from off while the c
 sits near 0.5 V, hold stays near 0.3 V, and MN_PULL fights the amplifier partly on, so the core
 swings between 0.2 and 0.3 V of output without settling.
 
-Tries, each 30 start-up samples at ss_cold (runs lead/wa to lead/wh); failing samples, worst
+Tries, each 30 start-up samples at ss_cold (runs design/wa to design/wh); failing samples, worst
 start-up:
 - MN_PULL four times wider: 4 fail.
 - lift of 8 devices instead of 16: 9 fail.
