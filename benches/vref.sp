@@ -16,15 +16,22 @@ echo "vref_mv = $&vref_mv"
 echo "va_minus_vb_mv = $&offset_mv"
 echo "idd_ua = $&idd_ua"
 
-* load regulation from no sink to 1 uA
-alterparam iload = 0
+* load regulation from no sink to 1 uA: one more start-up at the other load than this run's
+let sink = @isink[dc]
+let here = v(vref)[last]
+if sink = 0
+  alterparam iload = 1u
+else
+  alterparam iload = 0
+end
 reset
 tran 0.5u 200u 199u 0.5u
-let unloaded = v(vref)[length(v(vref)) - 1]
-alterparam iload = 1u
-reset
-tran 0.5u 200u 199u 0.5u
-let load_reg_mv = (v(vref)[length(v(vref)) - 1] - tran2.unloaded)*1000
+let there = v(vref)[length(v(vref)) - 1]
+if tran1.sink = 0
+  let load_reg_mv = (there - tran1.here)*1000
+else
+  let load_reg_mv = (tran1.here - there)*1000
+end
 echo "load_reg_mv = $&load_reg_mv"
 .endc
 .end

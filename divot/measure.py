@@ -138,10 +138,8 @@ def _startup(path):
     print(f"settle_us = {settle * 1e6:.2f}")
 
 
-def _tempco(*paths):
-    sweeps = [read_columns(path, 1) for path in paths]
-    temperature = numpy.concatenate([sweep[0] for sweep in sweeps])
-    vref = numpy.concatenate([sweep[1][0] for sweep in sweeps])
+def _tempco(path):
+    temperature, (vref,) = read_columns(path, 1)
     print(f"tc_ppm = {box_tempco(temperature, vref):.3f}")
     print(f"vref_min_mv = {vref.min() * 1e3:.3f}")
     print(f"vref_max_mv = {vref.max() * 1e3:.3f}")
@@ -163,11 +161,11 @@ COMMANDS = {"loop": _loop, "startup": _startup, "tempco": _tempco, "codes": _cod
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) < 2 or argv[0] not in COMMANDS or (len(argv) > 2 and argv[0] != "tempco"):
-        print(f"usage: python3 -m divot.measure {{{','.join(COMMANDS)}}} FILE (tempco: FILE...)", file=sys.stderr)
+    if len(argv) != 2 or argv[0] not in COMMANDS:
+        print(f"usage: python3 -m divot.measure {{{','.join(COMMANDS)}}} FILE", file=sys.stderr)
         return 2
     try:
-        COMMANDS[argv[0]](*argv[1:])
+        COMMANDS[argv[0]](argv[1])
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -11,7 +11,7 @@ does not reliably reach the working state. So each bench is run in two passes:
    checks that its first operating point gives the settled output within 1 mV, and fails
    otherwise.
 
-Used by signoff as a command bench:  python3 -m divot.settled benches/NAME.sp [--rshunt] [--measure KIND FILE...]
+Used by signoff as a command bench:  python3 -m divot.settled benches/NAME.sp [--rshunt] [--measure KIND FILE]
 with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. Prints the deck's "name = number" lines.
 """
 
@@ -73,6 +73,11 @@ def parameters(environ):
             for name in ("code", "iload") if "SIGNOFF_" + name.upper() in environ]
 
 
+def error_lines(lines):
+    """The lines of ngspice output that void a run (the models' own OSDI notes aside)."""
+    return [line.strip() for line in lines if ERROR.search(line) and "OSDI" not in line]
+
+
 def run_ngspice(deck, folder, log_name, timeout=1800):
     (folder / ".spiceinit").write_text(SPICEINIT)
     try:
@@ -81,8 +86,7 @@ def run_ngspice(deck, folder, log_name, timeout=1800):
     except subprocess.TimeoutExpired:
         raise BenchError(f"{deck.name}: ngspice took longer than {timeout} s") from None
     (folder / log_name).write_text(result.stdout)
-    errors = [line.strip() for line in result.stdout.splitlines()
-              if ERROR.search(line) and "OSDI" not in line]
+    errors = error_lines(result.stdout.splitlines())
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit status {result.returncode}"
         raise BenchError(f"{deck.name}: {detail} (see {log_name})")
@@ -160,8 +164,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m divot.settled")
     parser.add_argument("deck")
     parser.add_argument("--rshunt", action="store_true", help="1 TOhm from each node to ground in the bench pass")
-    parser.add_argument("--measure", nargs="+", metavar="ARG",
-                        help="KIND FILE...: run divot.measure KIND on files the deck wrote in the run folder")
+    parser.add_argument("--measure", nargs=2, metavar=("KIND", "FILE"),
+                        help="run divot.measure KIND on FILE, written by the deck in the run folder")
     args = parser.parse_args(argv)
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -184,7 +188,7 @@ def main(argv=None):
             print(line.strip())
     if args.measure:
         from divot import measure
-        return measure.main([args.measure[0]] + [str(folder / name) for name in args.measure[1:]])
+        return measure.main([args.measure[0], str(folder / args.measure[1])])
     return 0
 
 

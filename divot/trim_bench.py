@@ -11,8 +11,7 @@ import subprocess
 import sys
 
 from divot import trim
-from divot import settled
-from divot.settled import SPICEINIT, BenchError
+from divot.settled import SPICEINIT, BenchError, error_lines
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MARK = "@@divot@@"
@@ -62,7 +61,7 @@ class Session:
         """
         output = self.command(f"alterparam code = {code}", "reset", "save v(vref)", SETTLE,
                               "let last = v(vref)[length(v(vref)) - 1]", 'echo "vref_volts $&last"')
-        if any(settled.ERROR.search(line) and "OSDI" not in line for line in output):
+        if error_lines(output):
             raise BenchError(f"the start-up at code {code} failed")
         values = [line.split()[1] for line in output if line.startswith("vref_volts ")]
         if len(values) != 1:
@@ -87,7 +86,7 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    except (KeyError, ValueError) as error:
+    except KeyError as error:
         print(f"trim_bench: environment incomplete: {error}", file=sys.stderr)
         return 2
     deck = folder / "trim_bench.sp"

@@ -145,11 +145,3 @@ def test_command_line_failure_exit(tmp_path, capsys):
     assert measure.main(["tempco", str(tmp_path / "absent.txt")]) == 1
     assert measure.main(["nothing", "x"]) == 2
 
-
-def test_tempco_command_joins_sweeps(tmp_path, capsys):
-    cold, hot = tmp_path / "cold.txt", tmp_path / "hot.txt"
-    cold.write_text("27 0.5\n-40 0.499\n")
-    hot.write_text("27 0.5\n85 0.5005\n")
-    assert measure.main(["tempco", str(cold), str(hot)]) == 0
-    figure = float(capsys.readouterr().out.split("tc_ppm = ")[1].split()[0])
-    assert figure == pytest.approx(0.0015 / (0.5 * 125) * 1e6, rel=1e-3)

@@ -8,8 +8,8 @@ P = dict(
     # mirror
     mm_w=9.0, mm_l=9.0, mm_ng=3, amp_w=2.25, buf_w=3.0, ms_l=9.0,
     # start-up
-    sc_w=3.0, sc_l=9.0, rs_w=0.5, rs_l=100.0, n_rs=32, pu_w=0.15, pu_l=10.0, n_pu=24, pu_tap=0, hv_w=0.15, hv_l=9.0,
-    n_pd=1, pd_w=1.0, pd_l=1.0, cu_w=18.0, cu_l=18.0, n_qt=2, n_qs=1, selft=0,
+    sc_w=3.0, sc_l=9.0, rs_w=0.5, rs_l=100.0, n_rs=32, pu_w=0.15, pu_l=10.0, n_pu=24, hv_w=0.15, hv_l=9.0,
+    pd_w=1.0, pd_l=1.0, cu_w=18.0, cu_l=18.0, n_qt=2, n_qs=1, selft=0,
 )
 OUT = sys.argv[1] if len(sys.argv) > 1 else "."
 if len(sys.argv) > 2:
@@ -142,10 +142,9 @@ s.text("and holds hold low against the lift in operation; the lift on hold shift
 s.chain("rhigh", "R_S", 300 + 120 * P["n_qt"], 200, "sense", "vss", P["n_rs"], P["rs_w"], P["rs_l"], dx=60, net="rs")
 r_s = P["n_rs"] * rhigh_ohm(P["rs_w"], P["rs_l"])
 s.text(f"R_S about {r_s / 1e6:.1f} MOhm, release at about 0.6 of the working current at 27 C and 0.7 at -40 C", 500, 280)
-pu_gate = "sense" if P["pu_tap"] == 0 else ("vss" if P["pu_tap"] < 0 else f"rs_{P['pu_tap']}")
 nodes = ["vdd"] + [f"lift_{i}" for i in range(1, P["n_pu"])] + ["hold"]
 for i in range(P["n_pu"]):
-    s.mos("pmos", f"MP_LIFT_{i + 1}", 260 + 200 * i, -200, nodes[i + 1], pu_gate, nodes[i], "vdd", P["pu_w"], P["pu_l"])
+    s.mos("pmos", f"MP_LIFT_{i + 1}", 260 + 200 * i, -200, nodes[i + 1], "sense", nodes[i], "vdd", P["pu_w"], P["pu_l"])
 s.text(f"lift on hold, {P['n_pu']} long narrow devices in series with their gates on sense", 320, -270)
 s.text("With no core current sense sits at 0 V and the lift holds hold at vdd, so the zero-current state is no solution.", 320, -245)
 s.text("In operation sense is a VBE and the lift passes a few nA at most, well below what Q_T sinks.", 320, -225)
@@ -155,9 +154,7 @@ if P["hv_w"] > 0:
 if P["cu_w"] > 0:
     s.cap("C_HOLD", 460, 0, "vdd", "hold", P["cu_w"], P["cu_l"])
     s.text("lifts hold with the supply ramp and slows the release", 520, 30)
-nodes = ["vg"] + [f"pull_{i}" for i in range(1, P["n_pd"])] + ["vss"]
-for i in range(P["n_pd"]):
-    s.mos("nmos", f"MN_PULL_{i + 1}" if P["n_pd"] > 1 else "MN_PULL", 260 + 200 * i, 420, nodes[i], "hold", nodes[i + 1], "vss", P["pd_w"], P["pd_l"])
+s.mos("nmos", "MN_PULL", 260, 420, "vg", "hold", "vss", "vss", P["pd_w"], P["pd_l"])
 s.text("overrides the amplifier's second stage even with its gate at 0 V", 320, 460)
 s.save(os.path.join(OUT, "divot_startup.sch"))
 print("R1 %.0f R2 %.0f unit %.0f" % (r1, P["n_r2"] * unit, unit))
