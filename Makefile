@@ -9,7 +9,7 @@ DECODER := build/decoder/divot_decoder.spice
 BENCHES := vref tc psrr bgr_loop buf_loop startup supply trim codes
 CONFIG := signoff/divot.toml
 
-.PHONY: all netlists decoder main test clean
+.PHONY: all netlists decoder main test clean crossings
 
 all: netlists decoder
 
@@ -23,12 +23,9 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-# generated schematics
+# the ladder's schematic is generated, since it is a regular string of units
 xschem/divot_ladder.sch: tools/write_ladder.py
 	$(PYTHON) tools/write_ladder.py $@
-
-xschem/divot_core.sch xschem/divot_mirror.sch xschem/divot_startup.sch &: tools/write_core.py
-	$(PYTHON) tools/write_core.py xschem
 
 build/decoder/divot_decoder.v: rtl/divot_decoder.sv tools/synth_decoder.tcl
 	@mkdir -p build/decoder
@@ -47,6 +44,10 @@ test: all
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+
+# once on a finished circuit, outside CI
+crossings: all
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build

@@ -22,3 +22,7 @@ Xpin4 trim4 pin4 drive 0 sg13g2_buf_1
 * load: 10 pF and a sink
 Cload vref 0 10p
 Isink 0 vref dc {iload}
+
+* Gear integration: the trapezoidal rule stopped with a timestep too small at a Q1 unit under
+* the 1 uA sink at ss MOS, bcs passives, 1.08 V, -40 C
+.option method=gear

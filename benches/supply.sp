@@ -2,7 +2,6 @@ Divot supply: idle supply current after start-up, load excluded
 .include spice/divot.spice
 .include benches/harness.inc
 Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref divot
-.option method=gear reltol=1e-4
 
 .control
 save i(vdd) v(vref)

@@ -6,6 +6,10 @@ import sys
 import numpy
 
 
+# lowest reading that the trim can bring to 500 mV, in volts
+TRIM_LOWEST = 0.4652
+
+
 class MeasureError(ValueError):
     pass
 
@@ -53,6 +57,25 @@ def settle_time(time, value, band=0.01, window=10e-6, drift_window=20e-6):
     e1 = abs(value[index + 1] - final) - band * final
     crossing = t0 + (t1 - t0) * e0 / (e0 - e1) if e0 != e1 else t1
     return final, drift, float(crossing)
+
+
+def peak_and_dip(time, value, threshold):
+    """First peak of a rising output and its lowest value after it first reaches `threshold`.
+
+    The first peak is the largest value before the output next falls below `threshold`, or the
+    largest of the record where it never does. A start-up that collapses after its first peak
+    shows a dip far below the threshold, long before it becomes a limit cycle.
+    """
+    time = numpy.asarray(time, dtype=float)
+    value = numpy.asarray(value, dtype=float)
+    above = numpy.nonzero(value >= threshold)[0]
+    if len(above) == 0:
+        raise MeasureError(f"the output never reaches {threshold:g}")
+    start = int(above[0])
+    rest = value[start:]
+    below = numpy.nonzero(rest < threshold)[0]
+    first = rest[:below[0]] if len(below) else rest
+    return float(first.max()), float(rest.min())
 
 
 def box_tempco(temperature, value):
@@ -133,9 +156,13 @@ def _loop(path):
 def _startup(path):
     time, (vref,) = read_columns(path, 1)
     final, drift, settle = settle_time(time, vref)
+    peak, dip = peak_and_dip(time, vref, TRIM_LOWEST)
     print(f"final_mv = {final * 1e3:.3f}")
     print(f"final_drift_mv = {drift * 1e3:.4f}")
     print(f"settle_us = {settle * 1e6:.2f}")
+    print(f"peak_mv = {peak * 1e3:.3f}")
+    print(f"overshoot_mv = {(peak - final) * 1e3:.3f}")
+    print(f"dip_mv = {dip * 1e3:.3f}")
 
 
 def _tempco(path):

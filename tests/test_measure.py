@@ -44,6 +44,39 @@ def test_settle_refuses_dead_output():
         measure.settle_time(time, numpy.zeros_like(time))
 
 
+def test_peak_and_dip_of_a_clean_rise():
+    time, value = first_order_step()
+    peak, dip = measure.peak_and_dip(time, value, 0.4652)
+    assert peak == pytest.approx(0.5, rel=1e-4)
+    assert dip == pytest.approx(0.4652, abs=2e-3)
+
+
+def test_peak_and_dip_of_a_collapse():
+    time = numpy.linspace(0, 100e-6, 2001)
+    value = numpy.interp(time, [0, 10e-6, 15e-6, 25e-6, 40e-6, 50e-6, 100e-6],
+                         [0, 0, 0.65, 0.2, 0.2, 0.5, 0.5])
+    peak, dip = measure.peak_and_dip(time, value, 0.4652)
+    assert peak == pytest.approx(0.65, abs=1e-4)
+    assert dip == pytest.approx(0.2, abs=1e-4)
+
+
+def test_peak_is_the_first_of_two():
+    time = numpy.linspace(0, 100e-6, 1001)
+    value = numpy.full_like(time, 0.1)
+    value[(time > 10e-6) & (time < 20e-6)] = 0.55
+    value[(time > 50e-6) & (time < 60e-6)] = 0.70
+    value[time >= 60e-6] = 0.5
+    peak, dip = measure.peak_and_dip(time, value, 0.4652)
+    assert peak == pytest.approx(0.55)
+    assert dip == pytest.approx(0.1)
+
+
+def test_peak_and_dip_refuses_output_that_never_rises():
+    time = numpy.linspace(0, 100e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_and_dip(time, numpy.full_like(time, 0.3), 0.4652)
+
+
 def test_box_tempco_known_answer():
     temperature = numpy.arange(-40, 90, 5.0)
     value = 0.5 + 1e-6 * (temperature - 27) ** 2   # a bow

@@ -1,0 +1,103 @@
+"""Run the benches once at the crossings of the specification's ranges and write doc/crossings.rst."""
+
+import csv
+import pathlib
+import subprocess
+import sys
+
+CONFIG = "benches/crossings.toml"
+CROSSINGS = ["ss_hot_low", "ff_cold_high", "ff_cold_low", "ff_hot_low", "ss_cold_high", "ss_bcs_cold",
+             "ss_bcs_hot", "ff_wcs_cold", "ff_wcs_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot"]
+PASSIVES_CROSSED = ["ss_bcs_cold", "ss_bcs_hot", "ff_wcs_cold", "ff_wcs_hot"]
+BENCHES = ["vref", "startup", "bgr_loop", "buf_loop", "psrr"]
+OUT = pathlib.Path("build/crossings")
+
+# figure columns of the record: row of the configuration, the condition in its "where", heading
+COLUMNS = [
+    ("output_in_trim_range", "iload=0", "vref, no sink (mV)"),
+    ("output_in_trim_range", "iload=1u", "vref, 1 uA sink (mV)"),
+    ("startup_time", "", "start-up (us)"),
+    ("startup_dip", "", "lowest after 465.2 mV (mV)"),
+    ("bandgap_loop_phase_margin", "", "bandgap loop (deg)"),
+    ("buffer_phase_margin", "iload=0", "buffer, no sink (deg)"),
+    ("buffer_phase_margin", "iload=1u", "buffer, 1 uA sink (deg)"),
+    ("supply_rejection", "", "PSRR (dB)"),
+    ("tempco", "", "TC (ppm/C)"),
+]
+
+
+def simulate(benches, corners, samples, folder):
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners),
+               "--samples", str(samples), "--out", str(folder)]
+    print(" ".join(command), flush=True)
+    result = subprocess.run(command)
+    if result.returncode != 0:
+        raise SystemExit(f"crossings: signoff sim exited with {result.returncode}")
+    return read_values(folder / "spec" / "values.csv")
+
+
+def read_values(path):
+    try:
+        with open(path, newline="") as handle:
+            return list(csv.DictReader(handle))
+    except OSError as error:
+        raise SystemExit(f"crossings: {error}")
+
+
+def figure(values, row, corner, condition):
+    for entry in values:
+        where = entry["where"].split()
+        if entry["row"] == row and where[0] == corner and (not condition or condition in where[1:]):
+            return entry["value"]
+    return ""
+
+
+def table(headings, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [headings] + rows:
+        lines.append("   * - " + cells[0])
+        lines.extend("     - " + cell for cell in cells[1:])
+    return lines
+
+
+def main():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True).stdout.strip()
+    values = simulate(BENCHES, CROSSINGS, 0, OUT / "benches")
+    values += simulate(["tc"], PASSIVES_CROSSED, 0, OUT / "tc")
+
+    dips = sorted((float(figure(values, "startup_dip", corner, "") or "inf"), corner) for corner in CROSSINGS)
+    lowest = [corner for _, corner in dips[:2]]
+    samples = simulate(["startup"], lowest, 30, OUT / "mismatch")
+
+    rows = [[corner] + [figure(values, row, corner, condition) or "not run" for row, condition, _ in COLUMNS]
+            for corner in CROSSINGS]
+    sample_rows = []
+    for corner in lowest:
+        for row in ("startup_time", "startup_dip", "startup_final_output"):
+            found = [float(entry["value"]) for entry in samples
+                     if entry["row"].startswith(row) and entry["where"].split()[0] == corner
+                     and "sample" in entry["where"]]
+            sample_rows.append([corner, row, str(len(found)), f"{min(found):g}" if found else "none",
+                                f"{max(found):g}" if found else "none"])
+
+    text = ["Crossings", "=========", "",
+            f"Made by ``make crossings`` on commit {commit}{' with uncommitted changes' if dirty else ''}, "
+            "on the schematic netlists. Each crossing ran vref, startup, bgr_loop, buf_loop and psrr once on "
+            "nominal devices, tc where the passives are crossed, and startup on 30 mismatch samples at the two "
+            "crossings with the lowest output after first reaching 465.2 mV. "
+            "The limits are the specification's: 465.2 to 543.4 mV for vref, 100 us for the start-up, "
+            "50 degrees for either loop (55 kept for the bandgap loop), 40 dB of PSRR, 60 ppm/C, "
+            "and 400 mV for the lowest output after first reaching the trim range. "
+            "An empty cell or 'not run' is a bench that gave no figure there.", ""]
+    text += table(["Crossing"] + [heading for _, _, heading in COLUMNS], rows)
+    text += ["", "Start-up on 30 mismatch samples", "-------------------------------", ""]
+    text += table(["Crossing", "Row", "Samples", "Least", "Greatest"], sample_rows)
+    pathlib.Path("doc/crossings.rst").write_text("\n".join(text) + "\n")
+    print("crossings: wrote doc/crossings.rst")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
