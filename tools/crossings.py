@@ -1,6 +1,7 @@
 """Run the benches once at the crossings of the specification's ranges and write doc/crossings.rst."""
 
 import csv
+import os
 import pathlib
 import subprocess
 import sys
@@ -11,6 +12,7 @@ CROSSINGS = ["ss_hot_low", "ff_cold_high", "ff_cold_low", "ff_hot_low", "ss_cold
 PASSIVES_CROSSED = ["ss_bcs_cold", "ss_bcs_hot", "ff_wcs_cold", "ff_wcs_hot"]
 BENCHES = ["vref", "startup", "bgr_loop", "buf_loop", "psrr"]
 OUT = pathlib.Path("build/crossings")
+JOBS = os.environ.get("JOBS", "8")
 
 # figure columns of the record: row of the configuration, the condition in its "where", heading
 COLUMNS = [
@@ -27,7 +29,7 @@ COLUMNS = [
 
 
 def simulate(benches, corners, samples, folder):
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners),
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "-j", JOBS,
                "--samples", str(samples), "--out", str(folder)]
     print(" ".join(command), flush=True)
     result = subprocess.run(command)

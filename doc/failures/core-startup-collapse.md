@@ -1,6 +1,6 @@
 # Start-up release followed by a collapse of the core current
 
-The ramp bench (/work/runs/core/tran/tran.py, 10 us ramp from 0 V) first showed the loop reaching a near-zero current state after the start-up had released, at tt and again at ss_cold.
+A scratch ramp transient (10 us ramp from 0 V), run on the core before its first commit 2a81f89 and not kept, first showed the loop reaching a near-zero current state after the start-up had released, at tt and again at ss_cold.
 With every node at 0 V the mirror starts fully on, and the amplifier drives vg up hard and overshoots past the working point.
 The amplifier bias comes from M_AMP, so its tail, its sink and its slew rate all fall with the core current, and at low current the loop creeps back slowly or not at all.
 The start-up pull-up on hold (MP_HOLD on vg) falls with the same current, so hold could not rise in time to re-engage, and the collector-base capacitance of Q_T coupled hold below ground.

@@ -2,7 +2,7 @@
 
 The first benches took each reading from an ngspice operating point. At tt the vref bench printed
 509.6 mV, 1.5 uA of supply current and, with a 1 uA sink, 837 mV, while the start-up transient of
-the same netlist settled at 500.17 mV and 3.54 uA (runs design/t3 and design/s2, in /work/runs).
+the same netlist settled at 500.17 mV and 3.54 uA (scratch runs made before commit 4cde0f5 and not kept; the settling pass of divot/settled.py shows the same on any later commit).
 
 Cause. The macro has a zero-current state beside its working one, and ngspice's search for an
 operating point did not reach the working one. Gmin and source stepping failed, and the last
