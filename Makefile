@@ -8,8 +8,14 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 DECODER := build/decoder/divot_decoder.spice
 BENCHES := vref tc psrr bgr_loop buf_loop startup supply trim codes
 CONFIG := signoff/divot.toml
+# trimmed tempco under mismatch, outside CI
+TC_OUT ?= build/tc
+TC_SAMPLES := 30
+TC_GROUPS := npn mirror amplifier resistors
+JOBS ?= 3
+TC_SIM = signoff sim $(CONFIG) tc_trimmed --corner tt --samples $(TC_SAMPLES) -j $(JOBS)
 
-.PHONY: all netlists decoder main test clean crossings
+.PHONY: all netlists decoder main test crossings tc-mismatch tc-split clean
 
 all: netlists decoder
 
@@ -48,6 +54,23 @@ test: all
 # once on a finished circuit, outside CI
 crossings: all
 	$(PYTHON) tools/crossings.py
+
+# The record is written even when runs fail, so that failed samples are recorded too.
+tc-mismatch: all
+	$(PYTHON) tools/tc_record.py stamp $(TC_OUT)/mismatch.stamp --jobs $(JOBS)
+	status=0; $(TC_SIM) --out $(TC_OUT)/mismatch || status=1; \
+	signoff sim $(CONFIG) tc_trimmed --corner tt --samples 0 --out $(TC_OUT)/nominal || status=1; \
+	$(PYTHON) tools/tc_record.py mismatch $(TC_OUT) $(TC_SAMPLES) doc/tc_mismatch.rst || status=1; \
+	exit $$status
+
+# needs the all-groups run of tc-mismatch on the same commit
+tc-split: all
+	$(PYTHON) tools/tc_record.py stamp $(TC_OUT)/split.stamp --jobs $(JOBS)
+	status=0; for group in $(TC_GROUPS); do \
+	  DIVOT_MISMATCH_GROUP=$$group $(TC_SIM) --out $(TC_OUT)/split_$$group || status=1; \
+	done; \
+	$(PYTHON) tools/tc_record.py split $(TC_OUT) $(TC_SAMPLES) doc/tc_split.rst || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -59,16 +59,20 @@ class Session:
         so each reading is the end of a supply ramp, as in the start-up bench; alterparam and
         reset keep the sample's mismatch.
         """
-        output = self.command(f"alterparam code = {code}", "reset", "save v(vref)", SETTLE,
+        return self.settled_mv([f"alterparam code = {code}", "reset"], f"at code {code}")
+
+    def settled_mv(self, setup, where):
+        """The output at the end of a start-up, run after the control lines `setup`."""
+        output = self.command(*setup, "save v(vref)", SETTLE,
                               "let last = v(vref)[length(v(vref)) - 1]", 'echo "vref_volts $&last"')
         if error_lines(output):
-            raise BenchError(f"the start-up at code {code} failed")
+            raise BenchError(f"the start-up {where} failed")
         values = [line.split()[1] for line in output if line.startswith("vref_volts ")]
         if len(values) != 1:
-            raise BenchError(f"no reading of vref at code {code}")
+            raise BenchError(f"no reading of vref {where}")
         value = float(values[0]) * 1e3
         if not math.isfinite(value):
-            raise BenchError(f"reading at code {code} is {value}")
+            raise BenchError(f"reading {where} is {value}")
         return value
 
     def close(self):

@@ -1,0 +1,105 @@
+"""Temperature coefficient of one part after production trim.
+
+The part is read at code 16 and 27 C as the trim bench does, the code comes from divot.trim,
+and the trimmed output is then read at the tc bench's temperatures in the same ngspice session,
+so that the mismatch sample stays the same. With DIVOT_MISMATCH_GROUP set, mismatch is left on
+for that group of devices alone (divot.mismatch).
+"""
+
+import os
+import pathlib
+import sys
+
+from divot import measure, mismatch, trim
+from divot.settled import SPICEINIT, BenchError
+from divot.trim_bench import Session, deck_text
+
+TEMPERATURES = (-40, -27.5, -15, -2.5, 10, 22.5, 35, 47.5, 60, 72.5, 85)
+# any reading outside these is a dead or false state, not a part
+LOWEST_MV = 400.0
+HIGHEST_MV = 600.0
+
+
+class ReadingError(ValueError):
+    pass
+
+
+def check_readings(readings):
+    """Refuse a set of (where, mV) readings if any is missing, not finite or out of range."""
+    if not readings:
+        raise ReadingError("no readings")
+    bad = [f"{where}: {value}" for where, value in readings
+           if not isinstance(value, (int, float)) or not LOWEST_MV <= value <= HIGHEST_MV]
+    if bad:
+        raise ReadingError(f"outside {LOWEST_MV:g} to {HIGHEST_MV:g} mV: {'; '.join(bad)}")
+
+
+def write_tempco_file(path, readings):
+    """The tc bench's file: temperature and output in volts, one line each."""
+    with open(path, "w") as out:
+        for temperature, value_mv in readings:
+            out.write(f"{temperature:g} {value_mv / 1e3:.9g}\n")
+
+
+def measure_part(session):
+    raw = session.read_vref_mv(trim.MIDDLE_CODE)
+    check_readings([("code 16 at 27 C", raw)])
+    code = trim.trim_code(raw)
+    trimmed = session.read_vref_mv(code)
+    over_temperature = [(temperature, session.settled_mv([f"option temp = {temperature:g}"],
+                                                         f"at {temperature:g} C"))
+                        for temperature in TEMPERATURES]
+    return raw, code, trimmed, over_temperature
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as error:
+        print(f"tc_trimmed: environment incomplete: {error}", file=sys.stderr)
+        return 2
+    text = deck_text(header, netlist)
+
+    group = os.environ.get(mismatch.VARIABLE)
+    if group is not None:
+        try:
+            text, on, off = mismatch.restrict(group, text, folder)
+        except mismatch.GroupError as error:
+            print(f"tc_trimmed: {error}", file=sys.stderr)
+            return 1
+        print(f"tc_trimmed: mismatch on for group {group} alone")
+        print(f"mismatch_on = {on}")
+        print(f"mismatch_off = {off}")
+
+    deck = folder / "tc_trimmed.sp"
+    deck.write_text(text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    session = Session(deck.name, folder)
+    try:
+        raw, code, trimmed, over_temperature = measure_part(session)
+    except (BenchError, ReadingError, trim.TrimError) as error:
+        print(f"tc_trimmed: {error}", file=sys.stderr)
+        return 1
+    finally:
+        session.close()
+
+    print(f"code = {code}")
+    print(f"vout_raw_mv = {raw:.3f}")
+    print(f"vout_trim_mv = {trimmed:.3f}")
+    path = folder / "tc.txt"
+    write_tempco_file(path, over_temperature)
+    if measure.main(["tempco", str(path)]) != 0:
+        return 1
+    try:
+        check_readings([(f"code {code} at 27 C", trimmed)]
+                       + [(f"code {code} at {t:g} C", value) for t, value in over_temperature])
+    except ReadingError as error:
+        print(f"tc_trimmed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
