@@ -38,12 +38,13 @@ class Part:
         return f"{'/'.join(sorted(self.devices))} in {self.cell}" + (f" named {self.names}" if self.names else "")
 
 
-# Parts go by cell and device kind, so that they follow the generator when it adds or renames
-# units. The mirror's copies are picked by name (XM_A, XM_B, XM_O, or units such as XM_A_2),
-# since M_AMP and M_BUF sit in the same cell with the same device.
+# Parts go by cell and device kind, so that they follow the schematics when units are added or
+# renamed. The mirror's copies and their source resistors are picked by name (XM_A, XM_RADEG[3]),
+# since M_AMP, M_BUF and their resistors sit in the same cell with the same devices.
 GROUPS = {
     "npn": (Part("divot_core", BIPOLARS),),
-    "mirror": (Part("divot_mirror", MOS, r"xm_[abo](_?\d+)?"),),
+    "mirror": (Part("divot_mirror", MOS, r"xm_[abo](_?\d+)?"),
+               Part("divot_mirror", RESISTORS, r"xr[abo]deg(\[\d+\]|_\d+)?")),
     "amplifier": (Part("divot_core", MOS),),
     "resistors": (Part("divot_core", RESISTORS), Part("divot_ladder", RESISTORS)),
 }

@@ -14,11 +14,14 @@ XMP_LOADA s1 s1 vdd vdd sg13_lv_pmos
 + w=1u l=8u ng=1 m=1
 XCC miller vg cap_cmim w=80e-6 l=80e-6 m=1
 .ends
-.subckt divot_mirror vdd vg va vb top nbias ibuf
-XM_A va vg vdd vdd sg13_lv_pmos w=9u l=9u ng=3 m=1
-XM_B vb vg vdd vdd sg13_lv_pmos w=9u l=9u ng=3 m=1
+.subckt divot_mirror vdd vss vg va vb top nbias ibuf
+XRADEG[0] vdd source_a vss rhigh w=0.5e-6 l=15.83e-6 m=1 b=0
+XM_A va vg source_a vdd sg13_lv_pmos w=9u l=9u ng=3 m=1
+XRBDEG[0] vdd source_b vss rhigh w=0.5e-6 l=15.83e-6 m=1 b=0
+XM_B vb vg source_b vdd sg13_lv_pmos w=9u l=9u ng=3 m=1
 XM_O top vg vdd vdd sg13_lv_pmos w=9u l=9u ng=3 m=1 mm_ok=1
-XM_AMP nbias vg vdd vdd sg13_lv_pmos w=2.25u l=9u ng=1 m=1
+XRAMP[0] vdd source_amp vss rhigh w=0.5e-6 l=126.64e-6 m=1 b=0
+XM_AMP nbias vg source_amp vdd sg13_lv_pmos w=2.25u l=9u ng=1 m=1
 XM_BUF ibuf vg vdd vdd sg13_lv_pmos w=3u l=9u ng=1 m=1
 .ends
 .subckt divot_ladder vdd vss top tap sel0
@@ -34,11 +37,11 @@ Xwire vg 0 cparasitic c=25f
 """
 
 INSTANCES = ["XQ1_1", "XQ1_2", "XQ2_1", "XR1H_1", "XR1P_1", "XMN_INA", "XMP_LOADA", "XCC",
-             "XM_A", "XM_B", "XM_O", "XM_AMP", "XM_BUF", "XR1", "XR2", "XMN0", "XQ_S_1", "XMP_COPY"]
+             "XM_A", "XM_B", "XM_O", "XM_AMP", "XM_BUF", "XRADEG[0]", "XRBDEG[0]", "XRAMP[0]", "XR1", "XR2", "XMN0", "XQ_S_1", "XMP_COPY"]
 
 ON = {
     "npn": {"XQ1_1", "XQ1_2", "XQ2_1"},
-    "mirror": {"XM_A", "XM_B", "XM_O"},
+    "mirror": {"XM_A", "XM_B", "XM_O", "XRADEG[0]", "XRBDEG[0]"},
     "amplifier": {"XMN_INA", "XMP_LOADA"},
     "resistors": {"XR1H_1", "XR1P_1", "XR1", "XR2"},
 }
@@ -86,7 +89,7 @@ def test_more_units_and_new_names_follow(tmp_path):
     _, on, _ = mismatch.restrict("npn", netlist, tmp_path)
     assert on == 3 + 22
     text, on, _ = mismatch.restrict("mirror", netlist, tmp_path)
-    assert on == 4
+    assert on == 4 + 2
     assert "mm_ok=0" in statement_of(text, "XM_AMP")
 
 

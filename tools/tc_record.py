@@ -24,7 +24,7 @@ RECORDS = ("doc/tc_mismatch.rst", "doc/tc_split.rst")
 
 GROUP_TEXT = {
     "npn": ("npn13G2 units", "every npn13G2 of divot_core (the Q1 and Q2 units)"),
-    "mirror": ("core mirror", "M_A, M_B and M_O of divot_mirror"),
+    "mirror": ("core mirror", "M_A, M_B and M_O of divot_mirror, with their source resistors"),
     "amplifier": ("error amplifier", "every MOS of divot_core"),
     "resistors": ("resistors", "every rhigh and rppd of divot_core and of divot_ladder"),
 }
@@ -302,10 +302,11 @@ def split_record(folder, samples, target="tc-split"):
         "",
         table(["Group", "Name", "Devices with mismatch"], group_rows),
         "The groups are picked by cell and device kind, and the mirror's copies by name, so they "
-        "follow the generator when it adds or renames units. Every device in no group keeps "
+        "follow the schematics when units are added or renamed. Every device in no group keeps "
         "mm_ok=0 in every group run: the output buffer, the start-up, the decoder and the bench's "
         "trim pin drivers (kit standard cells, rewritten in a copy of the kit's file), M_AMP and "
-        "M_BUF of the mirror, the ladder's switches and the Miller capacitor.",
+        "M_BUF of the mirror with their resistors and the amplifier's bias floor, the ladder's "
+        "switches and the Miller capacitor.",
         "",
         "Results",
         "-------",
