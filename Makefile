@@ -50,3 +50,27 @@ test: all
 
 clean:
 	rm -rf build
+
+# Layout of the core, drawn by Magic from one script
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS := build/layout/divot_core.gds
+CORE_EXTRACTED := build/layout/divot_core.spice
+
+.PHONY: layout layout-plot
+
+layout: $(CORE_GDS) $(CORE_EXTRACTED)
+
+# Magic writes rppd and rhigh without EXTBlock and nSD, which the second step adds
+$(CORE_GDS): tools/draw_core.tcl tools/mark_resistors.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) tools/draw_core.tcl > build/layout/draw.log 2>&1
+	@grep -q "Generating output for cell divot_core" build/layout/draw.log || { tail -n 20 build/layout/draw.log; exit 1; }
+	$(PYTHON) tools/mark_resistors.py build/layout/divot_core_magic.gds $@
+
+# Magic's extraction with selft=0 on every npn13G2 and no dummies, the netlist that is signed off
+$(CORE_EXTRACTED): $(CORE_GDS) build/xschem/divot_core.spice tools/core_netlist.py
+	signoff extract signoff/divot_core.toml divot_core -D extracted= -j 2
+	$(PYTHON) tools/core_netlist.py build/extracted/divot_core.spice $@
+
+layout-plot: $(CORE_GDS)
+	$(PYTHON) tools/plot_layout.py $(CORE_GDS) divot_core doc/divot_core_layout.png

@@ -1,0 +1,52 @@
+"""Write the simulated netlist of the core from Magic's extraction.
+
+Every npn13G2 gets selft=0, as in the schematic. Magic gives an npn13G2 only its size, so the
+kit's default selft=1 would add a thermal node to each unit, which moves the operating point and
+makes transients about six times slower.
+
+Dummies are dropped: npn13G2 units whose collector, base and emitter are all on one net, and
+resistor strips with both ends on one net. They carry no current, and LVS drops them too. A
+shorted npn13G2 makes ngspice's operating point singular, so it falls back to gmin stepping and
+can land in another state.
+"""
+
+import re
+import sys
+
+
+RESISTORS = ("rhigh", "rppd", "rsil")
+
+
+def dummy(words):
+    if len(words) > 5 and words[5].lower() == "npn13g2":
+        return len(set(words[1:4])) == 1
+    if len(words) > 4 and words[4].lower() in RESISTORS:
+        return words[1] == words[2]
+    return False
+
+
+def main(source, target):
+    lines = open(source).read().splitlines()
+    if not lines or not lines[0].startswith("* "):
+        sys.exit(f"{source}: not an extracted netlist")
+    out = [lines[0] + ", with selft=0 on every npn13G2 and no dummies (tools/core_netlist.py)"]
+    bipolars = dropped = 0
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0][0] in "Xx" and dummy(words):
+            dropped += 1
+            continue
+        if len(words) > 5 and words[0][0] in "Xx" and words[5].lower() == "npn13g2":
+            if re.search(r"\bselft\s*=", line, re.IGNORECASE):
+                sys.exit(f"{source}: an npn13G2 already sets selft: {line}")
+            line += " selft=0"
+            bipolars += 1
+        out.append(line)
+    if bipolars == 0:
+        sys.exit(f"{source}: no npn13G2 found")
+    open(target, "w").write("\n".join(out) + "\n")
+    print(f"{target}: {bipolars} npn13G2 with selft=0, {dropped} dummies dropped")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])
