@@ -1,18 +1,18 @@
 # Divot core layout: bipolar array, R1, R2A, R2B and the error amplifier (Magic, IHP SG13G2)
 
 # Unit counts
-set q1_units 8
-set q2_units 64
+set q1_units 24
+set q2_units 192
 set r1_high_units 7
 set r1_ppd_units 2
-set r2_units 64
-set rz_units 11
+set r2_units 67
+set rz_units 5
 set bias_units 0
 set dummy_strips 2
 
 # Unit resistors, width and length in um
-set rhigh_size {0.5 16.66}
-set rppd_size {0.5 14.12}
+set rhigh_size {0.5 15.83}
+set rppd_size {0.5 13.5}
 
 # Transistors: total width and length in um, and fingers
 set mn_bias {1 4 1}
@@ -23,7 +23,7 @@ set mn_input {8 2}    ;# each device drawn as two halves
 set mp_stage2 {8 8 8}
 
 # Miller capacitor width and length in um, drawn in parts of at most 5625 um2 (MIM.g)
-set cc_size {80 80}
+set cc_size {45 45}
 
 set magic_gds build/layout/divot_core_magic.gds
 
