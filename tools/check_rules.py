@@ -1,0 +1,199 @@
+#!/usr/bin/env python3
+"""Measures the SG13G2 latch-up rule LU.b and the wide-metal spacing rules on a GDS layout."""
+import argparse
+import math
+import pathlib
+import sys
+
+import klayout.db as db
+
+# GDS layers, as in the kit's layers_def.drc
+ACTIV = (1, 0)
+CONT = (6, 0)
+NSD_BLOCK = (7, 21)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+PSD = (14, 0)
+IND = (27, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+PWELL_BLOCK = (46, 21)
+METAL4 = (50, 0)
+METAL5 = (67, 0)
+TOPMETAL2 = (134, 0)
+
+LU_B_UM = 20.0
+CIRCLE_POINTS = 256
+RESOLUTION_UM = 0.001
+
+# group, layer, space, width, parallel run (um), layer whose shapes are never the wide line
+SPACING_RULES = [("m1", METAL1, 0.22, 0.3, 1.0, None)]
+SPACING_RULES += [("m2_m5", layer, 0.24, 0.39, 1.0, None) for layer in (METAL2, METAL3, METAL4, METAL5)]
+SPACING_RULES += [("10um", layer, 0.6, 10.0, 10.0, None) for layer in (METAL1, METAL2, METAL3, METAL4, METAL5)]
+SPACING_RULES += [("tm2", TOPMETAL2, 5.0, 5.0, 50.0, IND)]
+GROUPS = ["m1", "m2_m5", "10um", "tm2"]
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+class CannotJudge(Exception):
+    pass
+
+
+class Drawing:
+    def __init__(self, path, top_name):
+        path = pathlib.Path(path)
+        if not path.is_file():
+            raise CannotJudge(f"{path}: no such file")
+        with open(path, "rb") as stream:
+            if stream.read(4) != GDS_HEADER:
+                raise CannotJudge(f"{path} is not a GDS file")
+
+        self.layout = db.Layout()
+        try:
+            self.layout.read(str(path))
+        except RuntimeError as error:
+            raise CannotJudge(f"{path} cannot be read: {error}") from None
+
+        if top_name:
+            self.top = self.layout.cell(top_name)
+            if self.top is None:
+                raise CannotJudge(f"{path} has no cell {top_name}")
+        else:
+            tops = self.layout.top_cells()
+            if len(tops) != 1:
+                names = ", ".join(cell.name for cell in tops) or "none"
+                raise CannotJudge(f"{path} has {len(tops)} top cells ({names}), so one must be chosen with --top")
+            self.top = tops[0]
+
+        if not any(self.drawn(index) for index in self.layout.layer_indexes()):
+            raise CannotJudge(f"{path}: cell {self.top.name} holds no shapes on any layer")
+
+        self.dbu = self.layout.dbu
+
+    def drawn(self, index):
+        shapes = self.top.begin_shapes_rec(index)
+        shapes.shape_flags = db.Shapes.SBoxes | db.Shapes.SPolygons | db.Shapes.SPaths
+        return not shapes.at_end()
+
+    def region(self, layer):
+        index = self.layout.find_layer(*layer)
+        if index is None:
+            return db.Region()
+        region = db.Region(self.top.begin_shapes_rec(index))
+        region.merge()
+        return region
+
+    def units(self, microns):
+        return round(microns / self.dbu)
+
+
+# LU.b
+
+def grown(region, radius):
+    # The circle is drawn around the disk with edge normals on the axes and diagonals,
+    # so distances in those directions are exact and others are at most 0.008 % long.
+    if radius <= 0:
+        return region.dup()
+    outer = radius / math.cos(math.pi / CIRCLE_POINTS)
+    step = 2 * math.pi / CIRCLE_POINTS
+    points = [db.Point(round(outer * math.cos((k + 0.5) * step)), round(outer * math.sin((k + 0.5) * step)))
+              for k in range(CIRCLE_POINTS)]
+    return region.minkowski_sum(db.Polygon(points)).merged()
+
+
+def latchup(drawing):
+    activ = drawing.region(ACTIV)
+    outside_pwell = drawing.region(NWELL) + drawing.region(PWELL_BLOCK)
+    psd = drawing.region(PSD)
+
+    # N+ is Activ without pSD, and nSD block keeps npn13G2 regions out as in the kit deck
+    nplus = activ - (psd + drawing.region(NSD_BLOCK)) - outside_pwell
+
+    # A tie counts only with a contact on it. The kit deck takes any pSD Activ, so there the
+    # uncontacted ring of an npn13G2 cell is a tie, while here its collector needs a real one.
+    ties = ((activ & psd) - outside_pwell).overlapping(drawing.region(CONT))
+
+    limit = drawing.units(LU_B_UM)
+    far = nplus - grown(ties, limit)
+    violations = far.count()
+
+    if nplus.is_empty():
+        return violations, 0.0
+    if ties.is_empty():
+        return violations, math.inf
+
+    # bisect on the radius that first covers every N+ point
+    if far.is_empty():
+        low, high = 0, limit
+    else:
+        box = nplus.bbox() + ties.bbox()
+        low, high = limit, math.ceil(math.hypot(box.width(), box.height())) + 1
+    remaining = nplus
+    step = max(1, drawing.units(RESOLUTION_UM))
+    while high - low > step:
+        middle = (low + high) // 2
+        uncovered = remaining - grown(ties, middle)
+        if uncovered.is_empty():
+            high = middle
+        else:
+            low, remaining = middle, uncovered
+    return violations, high * drawing.dbu
+
+
+# Wide-metal spacing
+
+def wide_spacing(drawing, layer, space, width, run, excluded):
+    metal = drawing.region(layer)
+    source = metal - drawing.region(excluded) if excluded else metal
+    half = drawing.units(width / 2)
+    wide = source.sized(-half).sized(half)
+
+    # a run longer than the bound, as the kit's projection_limits(run + 1 nm, nil)
+    pairs = metal.separation_check(wide, drawing.units(space), min_projection=drawing.units(run) + 1)
+    if pairs.is_empty():
+        return 0, None
+
+    # both lines wide report one gap twice, so the gaps are merged before counting
+    markers = db.Region([pair.polygon(0) for pair in pairs.each()]).merged()
+    smallest = min(pair.distance() for pair in pairs.each()) * drawing.dbu
+    return markers.count(), smallest
+
+
+def main():
+    parser = argparse.ArgumentParser(description="LU.b and wide-metal spacing of an SG13G2 GDS layout")
+    parser.add_argument("gds", help="GDS file")
+    parser.add_argument("--top", help="cell to check (default: the single top cell)")
+    arguments = parser.parse_args()
+
+    try:
+        drawing = Drawing(arguments.gds, arguments.top)
+        lu_b_violations, lu_b_worst = latchup(drawing)
+
+        counts = dict.fromkeys(GROUPS, 0)
+        smallest = dict.fromkeys(GROUPS)
+        for group, layer, space, width, run, excluded in SPACING_RULES:
+            count, gap = wide_spacing(drawing, layer, space, width, run, excluded)
+            counts[group] += count
+            if gap is not None and (smallest[group] is None or gap < smallest[group]):
+                smallest[group] = gap
+    except CannotJudge as error:
+        print(f"check_rules: {error}", file=sys.stderr)
+        return 1
+    except RuntimeError as error:
+        print(f"check_rules: klayout failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"lu_b_violations = {lu_b_violations}")
+    print(f"lu_b_worst_um = {lu_b_worst:.3f}")
+    print(f"wide_metal_violations = {sum(counts.values())}")
+    for group in GROUPS:
+        print(f"wide_metal_{group}_violations = {counts[group]}")
+    for group in GROUPS:
+        if smallest[group] is not None:
+            print(f"wide_metal_{group}_min_space_um = {smallest[group]:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
