@@ -11,7 +11,7 @@ Xassembly vdd vss trim0 trim1 trim2 trim3 trim4 vref vg vg vref divot_loops
 * core loop
 Xcore vdd vss va vb vg_drive nbias divot_core
 Xmirror vdd vss vg va vb top nbias ibuf divot_mirror
-Xstartup vdd vss vg divot_startup
+Xstartup vdd vss vg vb divot_startup
 
 * trim path
 Xdecoder trim0 trim1 trim2 trim3 trim4

@@ -6,6 +6,7 @@ import pathlib
 import sys
 
 import klayout.db as db
+import numpy
 
 # GDS layers, as in the kit's layers_def.drc
 ACTIV = (1, 0)
@@ -99,7 +100,26 @@ def grown(region, radius):
     step = 2 * math.pi / CIRCLE_POINTS
     points = [db.Point(round(outer * math.cos((k + 0.5) * step)), round(outer * math.sin((k + 0.5) * step)))
               for k in range(CIRCLE_POINTS)]
-    return region.minkowski_sum(db.Polygon(points)).merged()
+    return filled(region, radius).minkowski_sum(db.Polygon(points)).merged()
+
+
+def filled(region, radius):
+    """The region with every hole closed that the growth by `radius` would cover anyway.
+
+    Each point of a hole lies within half the smaller side of the hole's box from the hole's edge,
+    so a hole no wider than twice the radius is covered. A ring of ties around every bipolar unit
+    would otherwise make the sum take minutes.
+    """
+    result = db.Region()
+    for polygon in region.each():
+        kept = db.Polygon(list(polygon.each_point_hull()), True)
+        for index in range(polygon.holes()):
+            points = list(polygon.each_point_hole(index))
+            box = db.Polygon(points).bbox()
+            if min(box.width(), box.height()) > 2 * radius:
+                kept.insert_hole(points)
+        result.insert(kept)
+    return result
 
 
 def latchup(drawing):
@@ -123,22 +143,82 @@ def latchup(drawing):
     if ties.is_empty():
         return violations, math.inf
 
-    # bisect on the radius that first covers every N+ point
-    if far.is_empty():
-        low, high = 0, limit
-    else:
-        box = nplus.bbox() + ties.bbox()
-        low, high = limit, math.ceil(math.hypot(box.width(), box.height())) + 1
-    remaining = nplus
-    step = max(1, drawing.units(RESOLUTION_UM))
-    while high - low > step:
-        middle = (low + high) // 2
-        uncovered = remaining - grown(ties, middle)
-        if uncovered.is_empty():
-            high = middle
-        else:
-            low, remaining = middle, uncovered
-    return violations, high * drawing.dbu
+    return violations, worst_distance(nplus, ties) * drawing.dbu
+
+
+def worst_distance(nplus, ties, step=20):
+    """Largest distance from a point of N+ to the nearest tie, in database units.
+
+    The points are the vertices of every N+ polygon, points along its edges and a grid inside it,
+    `step` apart, each measured exactly to the edges of the ties, and then every database unit
+    within a step of the farthest of them.
+    A sum of the ties with a circle at each radius of a search took minutes on the bipolar array,
+    whose units each sit in a ring of ties.
+    """
+    edges = numpy.array([[edge.p1.x, edge.p1.y, edge.p2.x, edge.p2.y] for edge in ties.edges().each()],
+                        dtype=float)
+    worst = 0.0
+    for polygon in nplus.each():
+        points = sample_points(polygon, step)
+        box = polygon.bbox()
+        reach = 0.0
+        for margin in (max(worst, 1.0) * 2, math.inf):
+            near = edges
+            if math.isfinite(margin):
+                keep = ((numpy.maximum(edges[:, 0], edges[:, 2]) >= box.left - margin)
+                        & (numpy.minimum(edges[:, 0], edges[:, 2]) <= box.right + margin)
+                        & (numpy.maximum(edges[:, 1], edges[:, 3]) >= box.bottom - margin)
+                        & (numpy.minimum(edges[:, 1], edges[:, 3]) <= box.top + margin))
+                near = edges[keep]
+            if len(near) == 0:
+                continue
+            distances = point_to_edges(points, near)
+            best = int(distances.argmax())
+            # a finer grid around the farthest sample finds the peak between samples
+            fine = refined(polygon, points[best], step)
+            reach = max(float(distances[best]), float(point_to_edges(fine, near).max()) if len(fine) else 0.0)
+            # a farther tie can't be nearer than the margin, so the figure stands within it
+            if reach <= margin - max(box.width(), box.height()):
+                break
+        worst = max(worst, reach)
+    return worst
+
+
+def sample_points(polygon, step):
+    points = [(point.x, point.y) for point in polygon.each_point_hull()]
+    for edge in polygon.each_edge():
+        count = int(edge.length() // step)
+        for k in range(1, count):
+            points.append((edge.p1.x + (edge.p2.x - edge.p1.x) * k / count,
+                           edge.p1.y + (edge.p2.y - edge.p1.y) * k / count))
+    box = polygon.bbox()
+    for x in range(box.left + step // 2, box.right, step):
+        for y in range(box.bottom + step // 2, box.top, step):
+            if polygon.inside(db.Point(x, y)):
+                points.append((x, y))
+    return numpy.array(points, dtype=float)
+
+
+def refined(polygon, centre, step):
+    x0, y0 = int(centre[0]), int(centre[1])
+    points = [(x, y) for x in range(x0 - step, x0 + step + 1) for y in range(y0 - step, y0 + step + 1)
+              if polygon.inside(db.Point(x, y))]
+    return numpy.array(points, dtype=float)
+
+
+def point_to_edges(points, edges):
+    """Each point's distance to the nearest of the edges."""
+    nearest = numpy.full(len(points), numpy.inf)
+    start, end = edges[:, 0:2], edges[:, 2:4]
+    direction = end - start
+    length = numpy.maximum((direction ** 2).sum(axis=1), 1e-12)
+    for first in range(0, len(points), 256):
+        chunk = points[first:first + 256, None, :]
+        share = numpy.clip(((chunk - start) * direction).sum(axis=2) / length, 0.0, 1.0)
+        foot = start + share[:, :, None] * direction
+        distance = numpy.sqrt(((chunk - foot) ** 2).sum(axis=2)).min(axis=1)
+        nearest[first:first + 256] = numpy.minimum(nearest[first:first + 256], distance)
+    return nearest
 
 
 # Wide-metal spacing

@@ -29,7 +29,7 @@ COLUMNS = [
 
 
 def simulate(benches, corners, samples, folder):
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "-j", JOBS,
+    command = ["signoff", "sim", CONFIG, *benches, "--schematic", "--corner", ",".join(corners), "-j", JOBS,
                "--samples", str(samples), "--out", str(folder)]
     print(" ".join(command), flush=True)
     result = subprocess.run(command)

@@ -176,6 +176,12 @@ proc bipolar_array {y0} {
             set ox [expr {$left + $gi * $pitch_x + 3.35}]
             place npn13G2 $ox $oy
 
+            # The kit cell's substrate ring has no contact, so each row's rings are joined into
+            # one strip that meets the contacted ring around the array, for LU.b.
+            if {$gi < $cols + 1} {
+                rect psd [expr {$ox + 3.0}] [expr {$oy - 0.5}] [expr {$ox + 3.7}] [expr {$oy + 0.5}]
+            }
+
             # collector to base
             rect m1 [expr {$ox + 0.6}] [expr {$oy - 1.26}] [expr {$ox + 0.975}] [expr {$oy + 1.25}]
             if {$gi == 0 || $gj == 0 || $gi == $cols + 1 || $gj == $rows + 1} {
@@ -191,6 +197,9 @@ proc bipolar_array {y0} {
             via via2 [expr {$ox + 0.8}] $track
             set last_active [expr {$ox + 0.955}]
         }
+
+        rect psd [expr {$block_left + 0.3}] [expr {$oy - 0.5}] [expr {$left + 0.35}] [expr {$oy + 0.5}]
+        rect psd [expr {$right - 0.35}] [expr {$oy - 0.5}] [expr {$right + 1.1}] [expr {$oy + 0.5}]
 
         # emitters of the row, tied to the ring on the way to vss
         rect m2 [expr {$block_left - 0.755}] [expr {$oy - 0.6}] [expr {$right - 0.5}] [expr {$oy + 0.6}]

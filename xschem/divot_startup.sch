@@ -8,6 +8,7 @@ T {divot_startup: holds vg low until the core current is up} -560 -560 0 0 0.5 0
 C {iopin.sym} -520 -440 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -520 -400 0 0 {name=p2 lab=vss}
 C {iopin.sym} -520 -360 0 0 {name=p3 lab=vg}
+C {iopin.sym} -520 -320 0 0 {name=p4 lab=vb}
 T {copy of the core current} 40 -460 0 0 0.35 0.35 {}
 C {sg13g2_pr/rhigh.sym} 100 -300 0 0 {name=RCOPY[6:0] w=0.5e-6 l=47.49e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 100 -330 100 -360 {lab=vdd,rcopy[5:0]}
@@ -92,3 +93,20 @@ T {weak on purpose, a few hundred nA at
 most: it pulls vg down and lets the
 amplifier's second stage win, so the
 core rises without an overshoot} 1140 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 80 0 0 {name=MN_KICK l=60u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1520 50 1520 0 {lab=vb}
+C {lab_pin.sym} 1520 0 0 1 {name=l22 lab=vb}
+N 1480 80 1440 80 {lab=hold}
+C {lab_pin.sym} 1440 80 0 0 {name=l23 lab=hold}
+N 1520 110 1520 180 {lab=vss}
+N 1520 80 1550 80 {lab=vss}
+N 1550 80 1550 180 {lab=vss}
+N 1520 180 1550 180 {lab=vss}
+C {lab_pin.sym} 1520 180 0 0 {name=l24 lab=vss}
+T {draws some tens of nA from vb while hold is
+high. An error at the amplifier's input is one
+the amplifier cannot hold against, so no low-
+current state that a few mV of offset allows
+survives the start-up, as one on vg alone could.
+60 um long, because 10 um lifted the output to
+620 mV before the release at ff, 1.32 V, -40 C} 1440 220 0 0 0.2 0.2 {}
