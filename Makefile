@@ -8,6 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 DECODER := build/decoder/divot_decoder.spice
 BENCHES := vref tc psrr bgr_loop buf_loop startup supply trim codes
 CONFIG := signoff/divot.toml
+CORE_CONFIG := signoff/divot_core.toml
 # trimmed tempco under mismatch, outside CI
 TC_OUT ?= build/tc
 TC_SAMPLES := 30
@@ -17,7 +18,7 @@ TC_SIM = signoff sim $(CONFIG) tc_trimmed --corner tt --samples $(TC_SAMPLES) -j
 
 .PHONY: all netlists decoder main test crossings tc-mismatch tc-split clean
 
-all: netlists decoder
+all: netlists decoder layout
 
 netlists: $(NETLISTS)
 
@@ -50,6 +51,7 @@ test: all
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 # once on a finished circuit, outside CI
 crossings: all

@@ -11,7 +11,7 @@ fi
 python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
 missing=0
-for tool in make patch xschem yosys ngspice signoff; do
+for tool in make patch xschem yosys ngspice magic netgen signoff; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not installed"; missing=1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: the IHP SG13G2 kit is not under PDK_ROOT"; missing=1; }

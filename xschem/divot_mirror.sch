@@ -14,7 +14,7 @@ C {iopin.sym} -520 -240 0 0 {name=p6 lab=top}
 C {iopin.sym} -520 -200 0 0 {name=p7 lab=nbias}
 C {iopin.sym} -520 -160 0 0 {name=p8 lab=ibuf}
 T {core branches and output copy} 60 -460 0 0 0.35 0.35 {}
-C {sg13g2_pr/rhigh.sym} 100 -220 0 0 {name=RADEG[6:0] w=0.5e-6 l=15.83e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 100 -220 0 0 {name=RADEG[6:0] w=2e-6 l=67.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 100 -250 100 -280 {lab=vdd,radeg[5:0]}
 C {lab_pin.sym} 100 -280 0 0 {name=l2 lab=vdd,radeg[5:0]}
 N 100 -190 100 -160 {lab=radeg[5:0],source_a}
@@ -28,7 +28,7 @@ N 100 -40 130 -40 {lab=vdd}
 C {lab_pin.sym} 130 -40 0 1 {name=l6 lab=vdd}
 N 60 -40 20 -40 {lab=vg}
 C {lab_pin.sym} 20 -40 0 0 {name=l7 lab=vg}
-C {sg13g2_pr/rhigh.sym} 340 -220 0 0 {name=RBDEG[6:0] w=0.5e-6 l=15.83e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 340 -220 0 0 {name=RBDEG[6:0] w=2e-6 l=67.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 340 -250 340 -280 {lab=vdd,rbdeg[5:0]}
 C {lab_pin.sym} 340 -280 0 0 {name=l8 lab=vdd,rbdeg[5:0]}
 N 340 -190 340 -160 {lab=rbdeg[5:0],source_b}
@@ -42,7 +42,7 @@ N 340 -40 370 -40 {lab=vdd}
 C {lab_pin.sym} 370 -40 0 1 {name=l12 lab=vdd}
 N 300 -40 260 -40 {lab=vg}
 C {lab_pin.sym} 260 -40 0 0 {name=l13 lab=vg}
-C {sg13g2_pr/rhigh.sym} 580 -220 0 0 {name=RODEG[6:0] w=0.5e-6 l=15.83e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 580 -220 0 0 {name=RODEG[6:0] w=2e-6 l=67.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 580 -250 580 -280 {lab=vdd,rodeg[5:0]}
 C {lab_pin.sym} 580 -280 0 0 {name=l14 lab=vdd,rodeg[5:0]}
 N 580 -190 580 -160 {lab=rodeg[5:0],source_o}
@@ -59,12 +59,13 @@ C {lab_pin.sym} 500 -40 0 0 {name=l19 lab=vg}
 T {81 um2 each in moderate inversion, for
 the 0.35 mV threshold sigma of the pair.
 Seven rhigh units, 330 kOhm, drop about
-100 mV: the ratio error becomes dVth over
-(Id/gm + I R). Id/gm rises with temperature
-while I R falls with rhigh's TC, so the error
-hardly moves over temperature and the trim
-at 27 C removes it. Drain room left at ss_cold:
-about 0.3 V below the source resistor.} 0 80 0 0 0.2 0.2 {}
+108 mV at every corner: the threshold part
+of the ratio error becomes dVth over
+(Id/gm + I R), 3.8 times less, and so does
+its drift with gm/Id over temperature.
+Units 2 um wide, so that their own mismatch,
+1.85% a unit at 0.5 um, stays near 0.5%.
+Drain room left at ss_cold: about 0.3 V.} 0 80 0 0 0.2 0.2 {}
 T {amplifier and buffer bias} 860 -460 0 0 0.35 0.35 {}
 C {sg13g2_pr/rhigh.sym} 900 -220 0 0 {name=RAMP[6:0] w=0.5e-6 l=126.64e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 900 -250 900 -280 {lab=vdd,ramp[5:0]}
