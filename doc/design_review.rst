@@ -2,7 +2,12 @@ Design review
 =============
 
 Findings 1 to 11 come from the review of the plan, each with a failing case worked by arithmetic
-and from the kit's model cards; a second reading of the plan added findings 12 to 14.
+and from the kit's model cards; a second reading of the plan added findings 12 to 14. Findings 15
+to 22 come from runs of the first circuit at crossings of the specification's ranges and under
+mismatch over temperature, and 23 to 27 from a fresh reading of the plan as changed after them.
+Findings 28 to 31 come from one fresh reader who got only the specification, the plan and the
+change to the core (start-up, amplifier bias, compensation, mirror degeneration and bipolar count),
+and who worked by arithmetic from the kit's model cards without simulating.
 The table keeps each finding, the fix in the design, and the row or run of ``signoff run
 signoff/divot.toml`` that covers it. Rows marked open are on ``signoff/pending``.
 
@@ -116,3 +121,127 @@ signoff/divot.toml`` that covers it. Rows marked open are on ``signoff/pending``
      - serious
      - A codes bench steps all 32 codes on the transistor ladder, buffer and decoder at tt.
      - trim_code_error (every code within 0.5 mV of V(16) (184 + code)/200)
+   * - 15
+     - At ff MOS, 1.32 V, -40 C with wcs passives the first circuit's start-up became a limit cycle
+       (33 to 370 mV, 10 us period), and the tc bench there read 190 to 290 mV from -40 to -15 C.
+       The amplifier, biased from the core current, lost its slew with the current it restored,
+       and the start-up's 1/1 pull-down overrode it.
+     - serious
+     - The amplifier's bias diode gets a floor of 40 rhigh units (12 MOhm) from vdd beside M_AMP,
+       now an eighth of M_A. MP_HOLD goes, and MN_PULL is 0.15/10, too weak to override the
+       second stage. The output now rises without overshoot at that crossing (doc/crossings.rst).
+     - corner ff_wcs_cold in signoff/divot.toml, where every row runs; startup_dip
+   * - 16
+     - At ss MOS, 1.32 V, -40 C one of 30 mismatch samples never settled, and the other 29 dipped
+       to 41 to 194 mV after a 640 to 720 mV peak.
+     - serious
+     - As 15.
+     - startup_time_mismatch_cold_high_supply and startup_dip_mismatch_cold_high_supply (30 samples)
+   * - 17
+     - Every start-up overshot to 560 to 700 mV and the core current nearly collapsed after it.
+     - serious
+     - As 15. The startup bench prints the first peak, the overshoot and the lowest output after
+       the output first reaches 465.2 mV.
+     - startup_dip, startup_dip_mismatch, startup_dip_mismatch_cold (at least 400 mV)
+   * - 18
+     - The trimmed TC under mismatch at tt had a mean of 33 ppm/C and a sigma of 32 ppm/C (4 of 30
+       above 60 ppm/C, worst 157) against 2.4 ppm/C on nominal devices. The split by group gave
+       23 ppm/C of sigma from the npn13G2 units and 17 from the core mirror.
+     - serious
+     - Q1 and Q2 are 24 and 192 units, and M_A, M_B and M_O have source degeneration (finding 29).
+     - make tc-mismatch and make tc-split (doc/tc_mismatch.rst, doc/tc_split.rst, and the first
+       circuit's records beside them)
+   * - 19
+     - The bandgap loop kept 51.4 to 53.5 degrees at the hot crossings and 53.1 at ff_hot on the
+       schematic, before extraction adds capacitance. Its nulling resistor of 11 units put a zero
+       below the vg pole and left a gain shelf near 0 dB up to 500 kHz.
+     - serious
+     - The degenerated mirror cuts the loop gain by about 12 dB, so Cc is 45 um square (3 pF) and
+       Rz 5 units, near 1/gm of the second stage. Margins are 74 to 86 degrees at every corner and
+       crossing on the schematic.
+     - bandgap_loop_margin_kept (55 degrees, every corner), bandgap_loop_margin_slow_hot,
+       bandgap_loop_margin_fast_hot_low_supply, and the core's own row on the extracted core
+   * - 20
+     - At ss MOS, 1.08 V, -40 C with bcs passives the vref bench stopped with a timestep too small
+       at a Q1 unit under the 1 uA sink.
+     - minor
+     - The benches integrate with Gear, with 10 TOhm from every node to ground (benches/harness.inc).
+     - corner ss_bcs_cold in signoff/divot.toml
+   * - 21
+     - The core, mirror and start-up schematics were written by a script from a parameter set.
+     - minor
+     - They are drawn xschem schematics with instance arrays for the units. Only the ladder is
+       generated, by its committed script.
+     - reading xschem/
+   * - 22
+     - Failure notes named run folders of the machine.
+     - minor
+     - A note names the bench or make target and the commit that shows the failure.
+     - reading doc/failures/
+   * - 23
+     - With a gain of 4.2 from dVBE to vref, the npn13G2 area error explains 28 to 33 ppm/C of the
+       46 ppm/C slope sigma, so more units alone would not reach the aim.
+     - serious
+     - The spread was split by group before sizing (doc/tc_split_first_circuit.rst), and both the
+       bipolar array and the mirror were changed.
+     - make tc-split on the first circuit and on the current one
+   * - 24
+     - With 24 and 192 units VBE falls to about 0.53 V and steepens, so R2/R1 must be refitted or
+       the TC at tt reaches 100 ppm/C and the untrimmed reading 486 mV.
+     - serious
+     - R2A and R2B are 67 units of 0.5 x 15.83 um, R1 7 such units and 2 rppd units of
+       0.5 x 13.5 um, fitted on temperature sweeps at tt, ss_cold and ff_hot.
+     - tempco, output_in_trim_range, untrimmed_mismatch
+   * - 25
+     - Magic writes only le and we for an npn13G2, so the extracted units would run with the
+       kit's default selft=1, six times slower and at other operating points.
+     - serious
+     - tools/core_netlist.py adds selft=0 to every extracted npn13G2 and drops the shorted dummies,
+       and signoff/divot.toml signs off that netlist. At tt it gives 500.01 mV against 499.98 mV on
+       the schematic.
+     - the extracted rows of signoff/divot.toml and signoff/divot_core.toml, and their run times
+   * - 26
+     - The plan's count of CI runs was half of what the configuration runs.
+     - minor
+     - Run times are kept bench by bench in the README.
+     - the README's table of run times
+   * - 27
+     - The accuracy budget assumed a better mirror and amplifier than the kit gives.
+     - minor
+     - The budget is restated in the plan, and the trim range still holds.
+     - untrimmed_mismatch
+   * - 28
+     - With MN_PULL at 0.15/10 the second stage absorbs the pull with a few mV at the amplifier's
+       input, so while hold is high the loop can settle in a low-current state where offset and
+       pull balance. By arithmetic about 10% of mismatch samples have such a state at ss_cold.
+     - serious
+     - MN_KICK (0.15/60) draws some tens of nA from vb while hold is high. An error at the
+       amplifier's input is one the amplifier cannot hold against. Start-ups from a 1 ms ramp with
+       3 mV of forced offset at tt and ss_cold settled before the kick was added, and the 30-sample
+       start-up rows hold with it.
+     - startup_time_mismatch, startup_time_mismatch_cold, startup_time_mismatch_cold_high_supply
+       and their dip rows; make crossings (30 samples at the two crossings with the lowest dip)
+   * - 29
+     - The change claimed that the degenerated mirror's ratio error stays flat over temperature.
+       It does not: I R stays near 108 mV at every corner, since the current is a bandgap voltage
+       over rhigh, so Id/gm + I R rises from 143 to 164 mV. The cut is 3.8 times, and the kit's
+       1.85% mismatch of a 0.5 um rhigh unit then dominates the pair.
+     - minor
+     - The note is corrected, and the source resistors are 2 um wide (0.5 x 15.83 um units
+       replaced by 2 x 67.4 um of the same resistance), which the same arithmetic puts at 1.8
+       instead of 7.8 ppm/C per pair.
+     - make tc-split (the mirror group includes its source resistors)
+   * - 30
+     - At ff MOS, 1.32 V, -40 C with bcs passives the output fell to 450.7 mV after first reaching
+       465.2 mV, yet mismatch start-ups ran only at slow corners.
+     - minor
+     - No circuit change for it; make crossings runs 30 mismatch start-ups at the two crossings
+       with the lowest dip.
+     - make crossings (doc/crossings.rst)
+   * - 31
+     - The TC at tt was 5.3 ppm/C against the plan's aim of under 5, and one R2 unit moves the slope
+       by 24 ppm/C, so the count is no fine knob.
+     - minor
+     - None yet: the extracted core reads 2.8 ppm/C at tt. A fractional R2 unit would leave the
+       rppd length for the curvature alone.
+     - tempco at tt

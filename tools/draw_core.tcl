@@ -177,7 +177,7 @@ proc bipolar_array {y0} {
             place npn13G2 $ox $oy
 
             # The kit cell's substrate ring has no contact, so each row's rings are joined into
-            # one strip that meets the contacted ring around the array, for LU.b.
+            # one strip, contacted at its ends and tied to the ring around the array, for LU.b.
             if {$gi < $cols + 1} {
                 rect psd [expr {$ox + 3.0}] [expr {$oy - 0.5}] [expr {$ox + 3.7}] [expr {$oy + 0.5}]
             }
@@ -198,8 +198,12 @@ proc bipolar_array {y0} {
             set last_active [expr {$ox + 0.955}]
         }
 
-        rect psd [expr {$block_left + 0.3}] [expr {$oy - 0.5}] [expr {$left + 0.35}] [expr {$oy + 0.5}]
-        rect psd [expr {$right - 0.35}] [expr {$oy - 0.5}] [expr {$right + 1.1}] [expr {$oy + 0.5}]
+        # the row's strip contacted at both ends, in the middle of the end units' rings
+        foreach centre [list [expr {$left + 0.45}] [expr {$right - 0.45}]] \
+                edge [list [expr {$block_left + 0.07}] [expr {$right + 1.33}]] {
+            rect psc [expr {$centre - 0.08}] [expr {$oy - 0.08}] [expr {$centre + 0.08}] [expr {$oy + 0.08}]
+            rect m1 [expr {min($edge, $centre - 0.15)}] [expr {$oy - 0.15}] [expr {max($edge, $centre + 0.15)}] [expr {$oy + 0.15}]
+        }
 
         # emitters of the row, tied to the ring on the way to vss
         rect m2 [expr {$block_left - 0.755}] [expr {$oy - 0.6}] [expr {$right - 0.5}] [expr {$oy + 0.6}]

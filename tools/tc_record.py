@@ -219,7 +219,9 @@ def mismatch_record(folder, samples, target="tc-mismatch"):
         "(max - min) / (mean x 125 C).",
         "",
         f"``make tc-mismatch`` runs the bench on {samples} fixed-seed mismatch samples of the "
-        f"schematic at tt, with the kit's mismatch on for every device. {origin}",
+        f"macro at tt, as signoff/divot.toml simulates it (divot_core extracted from its layout "
+        f"where the configuration gives one, the other leaves as schematics), with the kit's "
+        f"mismatch on for every device. {origin}",
         "",
         "Results",
         "-------",

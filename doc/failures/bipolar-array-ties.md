@@ -1,0 +1,13 @@
+# Collectors of the bipolar array far from a substrate tie
+
+tools/check_rules.py on the layout that make layout drew from commit 618f171 gave
+lu_b_violations = 112 and lu_b_worst_um = 48.3, while the kit's DRC deck passed.
+
+Cause. The kit's npn13G2 cell has a pSD ring with no contact. The kit's LU.b check takes any pSD
+Activ as a tie, so it passed, but an uncontacted ring ties nothing, and the collectors in the middle
+of the 18 by 12 array lay up to 48 um from the contacted ring around it.
+
+Fix. Short pSD strips join each row's unit rings into one strip that meets the contacted ring at
+both ends (commit 07beb59). The worst collector is now 3.4 um from a tie. The planted fault
+tests/faults/array_tie_strips_left_out.patch takes the strips out again and fails the row
+latchup_tie_distance.
