@@ -23,10 +23,6 @@ Xpin4 trim4 pin4 drive 0 sg13g2_buf_1
 Cload vref 0 10p
 Isink 0 vref dc {iload}
 
-* Gear integration: the trapezoidal rule stopped with a timestep too small at a Q1 unit under
-* the 1 uA sink at ss MOS, bcs passives, 1.08 V, -40 C
-.option method=gear
-
-* 10 TOhm from every node to ground: with Gear, the start-up's sense diode stopped a mismatch
-* sample's ramp at -40 C with a timestep too small while it carried no current
-.option rshunt=1e13
+* Trapezoidal integration, named so that no deck changes it. Gear stopped transients of mismatch
+* samples in the cold with a timestep too small at an npn13G2 carrying no current early in the ramp
+.option method=trap

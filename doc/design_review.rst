@@ -165,8 +165,11 @@ signoff/divot.toml`` that covers it. Rows marked open are on ``signoff/pending``
      - At ss MOS, 1.08 V, -40 C with bcs passives the vref bench stopped with a timestep too small
        at a Q1 unit under the 1 uA sink.
      - minor
-     - The benches integrate with Gear, with 10 TOhm from every node to ground (benches/harness.inc).
-     - corner ss_bcs_cold in signoff/divot.toml
+     - The benches now converge there with both loads (doc/crossings.rst). Gear, tried first, stopped
+       mismatch samples in the cold at npn13G2 units with no current, so the benches keep the
+       trapezoidal rule (benches/harness.inc). The buffer loop's operating point with a 1 uA sink
+       still leaves the working state there.
+     - make crossings; the buffer loop there is open on signoff/pending
    * - 21
      - The core, mirror and start-up schematics were written by a script from a parameter set.
      - minor

@@ -7,9 +7,11 @@ output at code 16 and 27 C at the end of a start-up from a 10 us supply ramp, ta
 its own supply ramp, in the same ngspice session so that the mismatch sample stays the same. The
 figure is the box temperature coefficient, (max - min) / (mean x 125 C).
 
-``make tc-mismatch`` runs the bench on 30 fixed-seed mismatch samples of the schematic at tt, with
-the kit's mismatch on for every device. This record was written by ``make tc-mismatch`` on commit
-8960b44 with a clean working tree. The runs took 10 minutes with ``-j 4``.
+``make tc-mismatch`` runs the bench on 30 fixed-seed mismatch samples of the macro at tt, as
+signoff/divot.toml simulates it (divot_core extracted from its layout where the configuration gives
+one, the other leaves as schematics), with the kit's mismatch on for every device. This record was
+written by ``make tc-mismatch`` on commit c24be19 with a clean working tree. The runs took 11
+minutes with ``-j 4``.
 
 Results
 -------
@@ -20,17 +22,17 @@ the value farthest from 16 and from 500 mV.
 =======================  =======  =====  =======  =====
 Figure                   Mean     Sigma  Worst    Unit
 =======================  =======  =====  =======  =====
-Trim code                16.2     4.0    25
-Output at code 16, 27 C  499.87   9.86   478.56   mV
-Trimmed output, 27 C     500.103  0.541  501.308  mV
-Box TC, -40 to 85 C      26.8     21.9   110.1    ppm/C
+Trim code                14.1     5.2    6
+Output at code 16, 27 C  505.20   13.11  525.89   mV
+Trimmed output, 27 C     500.116  0.710  498.718  mV
+Box TC, -40 to 85 C      20.2     15.0   67.1     ppm/C
 =======================  =======  =====  =======  =====
 
-12 of 29 samples are above 25 ppm/C and 1 above 60 ppm/C. With nominal devices the same bench gives
-5.14 ppm/C at code 16.
+9 of 29 samples are above 25 ppm/C and 1 above 60 ppm/C. With nominal devices the same bench gives
+3.23 ppm/C at code 16.
 
 1 samples gave no figure and are left out of the statistics, which makes this run a failure (sample
-3: tc_trimmed: the start-up at -40 C failed).
+1: tc_trimmed: the start-up at -27.5 C failed).
 
 Samples
 -------
@@ -38,34 +40,34 @@ Samples
 ======  ======  ===============  ============  ==========
 Sample  Code    At code 16 (mV)  Trimmed (mV)  TC (ppm/C)
 ======  ======  ===============  ============  ==========
-1       13      507.92           500.408       3.6
-2       22      486.48           501.056       38.9
-3       failed
-4       18      494.91           499.942       12.1
-5       25      478.56           500.016       7.9
-6       14      505.20           500.115       13.1
-7       20      490.00           499.812       10.0
-8       19      492.35           499.617       19.7
-9       12      509.90           499.864       26.6
-10      13      508.69           501.021       110.1
-11      13      508.13           500.605       43.0
-12      13      507.26           499.769       3.3
-13      11      512.41           499.624       21.4
-14      16      499.73           499.726       19.4
-15      14      504.19           499.262       3.8
-16      13      507.18           499.649       43.6
-17      22      486.44           500.632       9.5
-18      17      497.42           499.888       40.6
-19      16      500.14           500.143       31.0
-20      19      493.78           501.308       16.5
-21      17      497.72           500.189       56.6
-22      14      503.93           498.954       19.8
-23      22      485.61           500.031       31.8
-24      17      497.53           500.015       54.9
-25      14      504.80           499.763       36.4
-26      15      502.21           499.682       35.4
-27      13      508.00           500.448       21.9
-28      8       521.38           500.411       16.5
-29      16      500.91           500.912       16.4
-30      23      483.36           500.113       12.3
+1       failed
+2       16      500.02           500.017       14.2
+3       13      508.44           500.981       14.4
+4       13      507.15           499.631       13.1
+5       12      510.52           500.444       12.1
+6       23      482.82           499.570       6.1
+7       13      508.57           500.963       15.4
+8       15      502.19           499.709       3.6
+9       12      509.22           499.129       38.0
+10      7       524.45           500.803       21.7
+11      12      508.96           498.819       11.2
+12      7       524.74           501.169       10.1
+13      17      497.33           499.854       47.7
+14      6       525.89           499.909       22.5
+15      19      492.66           499.972       29.5
+16      12      510.41           500.199       31.3
+17      16      500.26           500.264       31.4
+18      7       523.24           499.631       21.0
+19      10      515.66           500.072       6.9
+20      22      486.26           500.749       35.9
+21      10      514.21           498.718       5.9
+22      17      496.51           498.904       67.1
+23      21      487.67           499.855       17.4
+24      25      479.19           500.944       9.2
+25      16      500.63           500.627       10.0
+26      13      508.34           500.953       39.0
+27      7       524.07           500.717       10.8
+28      10      515.71           500.382       29.8
+29      18      494.50           499.401       3.7
+30      20      491.15           500.972       6.4
 ======  ======  ===============  ============  ==========

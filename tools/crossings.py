@@ -13,6 +13,7 @@ PASSIVES_CROSSED = ["ss_bcs_cold", "ss_bcs_hot", "ff_wcs_cold", "ff_wcs_hot"]
 BENCHES = ["vref", "startup", "bgr_loop", "buf_loop", "psrr"]
 OUT = pathlib.Path("build/crossings")
 JOBS = os.environ.get("JOBS", "8")
+FAILED = []
 
 # figure columns of the record: row of the configuration, the condition in its "where", heading
 COLUMNS = [
@@ -32,9 +33,11 @@ def simulate(benches, corners, samples, folder):
     command = ["signoff", "sim", CONFIG, *benches, "--schematic", "--corner", ",".join(corners), "-j", JOBS,
                "--samples", str(samples), "--out", str(folder)]
     print(" ".join(command), flush=True)
+    # a run that misses a limit or gives no figure still leaves its values, and the record keeps
+    # its failures; only a run that leaves no values stops the target
     result = subprocess.run(command)
     if result.returncode != 0:
-        raise SystemExit(f"crossings: signoff sim exited with {result.returncode}")
+        FAILED.append(f"``signoff sim {' '.join(benches)}`` at {', '.join(corners)} exited with {result.returncode}")
     return read_values(folder / "spec" / "values.csv")
 
 
@@ -93,12 +96,15 @@ def main():
             "50 degrees for either loop (55 kept for the bandgap loop), 40 dB of PSRR, 60 ppm/C, "
             "and 400 mV for the lowest output after first reaching the trim range. "
             "An empty cell or 'not run' is a bench that gave no figure there.", ""]
+    if FAILED:
+        text += ["Runs that ended in a failure, whose figures are in the tables as far as they came:", ""]
+        text += [f"- {line}" for line in FAILED] + [""]
     text += table(["Crossing"] + [heading for _, _, heading in COLUMNS], rows)
     text += ["", "Start-up on 30 mismatch samples", "-------------------------------", ""]
     text += table(["Crossing", "Row", "Samples", "Least", "Greatest"], sample_rows)
     pathlib.Path("doc/crossings.rst").write_text("\n".join(text) + "\n")
     print("crossings: wrote doc/crossings.rst")
-    return 0
+    return 1 if FAILED else 0
 
 
 if __name__ == "__main__":

@@ -7,7 +7,10 @@ Cause. The kit's npn13G2 cell has a pSD ring with no contact. The kit's LU.b che
 Activ as a tie, so it passed, but an uncontacted ring ties nothing, and the collectors in the middle
 of the 18 by 12 array lay up to 48 um from the contacted ring around it.
 
-Fix. Short pSD strips join each row's unit rings into one strip that meets the contacted ring at
-both ends (commit 07beb59). The worst collector is now 3.4 um from a tie. The planted fault
+Fix. Short pSD strips join the unit rings of each row into one strip (commit 07beb59). The first
+try joined each strip to the contacted ring around the array with more pSD Activ, which the kit's
+deck refused 92 times for the 0.2 um pSD enclosure of Activ inside an npn13G2 substrate tie. Each
+strip is now contacted in the rings of its two end units and tied to the array's ring in Metal1
+(commit 9909720). The worst collector is 3.4 um from a tie. The planted fault
 tests/faults/array_tie_strips_left_out.patch takes the strips out again and fails the row
-latchup_tie_distance.
+latchup_tie_distance, with 96 violations.

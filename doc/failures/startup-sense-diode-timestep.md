@@ -6,8 +6,11 @@ warnings on the R_S string. The same deck with the trapezoidal rule, or with 10 
 node to ground, ran to the end and read 498.6 mV.
 
 Cause. Gear integration, which the benches took to get past a Q1 unit under the 1 uA sink at ss
-MOS with bcs passives, struggled at a diode carrying no current through a string of 32 resistors
-in the cold.
+MOS with bcs passives, struggled at npn13G2 units carrying no current early in the ramp in the cold.
+10 TOhm shunts (commit 07beb59) mended sample 3 but not the next ones: make tc-mismatch on c24be19
+lost sample 1 at -27.5 C at an extracted Q2 unit, and make tc-split on 9909720 lost 17 of 30
+samples of its resistor group at -40 C at Q_S, all with a timestep too small.
 
-Fix. benches/harness.inc keeps Gear and adds .option rshunt=1e13 (commit 07beb59). A 10 TOhm shunt
-draws 0.1 pA at 1 V, far below the picoamperes that hold runs on when hot.
+Fix. benches/harness.inc names the trapezoidal rule and no shunts. With it the three failing decks
+run to the end, and the vref and tc benches at ss MOS, bcs passives, 1.08 V, -40 C, where the
+first circuit had failed with the trapezoidal rule, converge with both loads.
