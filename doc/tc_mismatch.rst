@@ -11,7 +11,9 @@ figure is the box temperature coefficient, (max - min) / (mean x 125 C).
 signoff/divot.toml simulates it (divot_core extracted from its layout where the configuration gives
 one, the other leaves as schematics), with the kit's mismatch on for every device. This record was
 written by ``make tc-mismatch`` on commit c24be19 with a clean working tree. The runs took 11
-minutes with ``-j 4``.
+minutes with ``-j 4``. While they ran, the core's layout was redrawn with the bipolar rows contacted
+at their ends (commit 9909720), a change of substrate ties alone, and the samples started after
+that used its extraction.
 
 Results
 -------

@@ -14,6 +14,10 @@ BENCHES = ["vref", "startup", "bgr_loop", "buf_loop", "psrr"]
 OUT = pathlib.Path("build/crossings")
 JOBS = os.environ.get("JOBS", "8")
 FAILED = []
+NOT_RUN = []
+# python3 tools/crossings.py --record-only COMMIT rewrites the record from the run folders that
+# are there, made on COMMIT, without simulating
+RECORD_ONLY = sys.argv[2] if len(sys.argv) == 3 and sys.argv[1] == "--record-only" else ""
 
 # figure columns of the record: row of the configuration, the condition in its "where", heading
 COLUMNS = [
@@ -30,6 +34,12 @@ COLUMNS = [
 
 
 def simulate(benches, corners, samples, folder):
+    if RECORD_ONLY:
+        values = folder / "spec" / "values.csv"
+        if not values.is_file():
+            NOT_RUN.append(f"``signoff sim {' '.join(benches)}`` at {', '.join(corners)}")
+            return []
+        return read_values(values)
     command = ["signoff", "sim", CONFIG, *benches, "--schematic", "--corner", ",".join(corners), "-j", JOBS,
                "--samples", str(samples), "--out", str(folder)]
     print(" ".join(command), flush=True)
@@ -54,6 +64,14 @@ def figure(values, row, corner, condition):
         where = entry["where"].split()
         if entry["row"] == row and where[0] == corner and (not condition or condition in where[1:]):
             return entry["value"]
+    # a row that some run left unmeasured has no values at all, so the buffer's margin is read
+    # from the printed figures of each run
+    if row == "buffer_phase_margin":
+        log = OUT / "benches" / "spec" / "buf_loop" / f"{corner}_{condition.replace('=', '_')}" / "command.log"
+        if log.is_file():
+            for line in log.read_text().splitlines():
+                if line.startswith("pm_deg = "):
+                    return line.split("=")[1].strip()
     return ""
 
 
@@ -66,15 +84,17 @@ def table(headings, rows):
 
 
 def main():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True).stdout.strip()
+    commit = RECORD_ONLY or subprocess.run(["git", "rev-parse", "--short", "HEAD"],
+                                           capture_output=True, text=True).stdout.strip()
+    dirty = "" if RECORD_ONLY else subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                                                  capture_output=True, text=True).stdout.strip()
     values = simulate(BENCHES, CROSSINGS, 0, OUT / "benches")
     values += simulate(["tc"], PASSIVES_CROSSED, 0, OUT / "tc")
 
     dips = sorted((float(figure(values, "startup_dip", corner, "") or "inf"), corner) for corner in CROSSINGS)
     lowest = [corner for _, corner in dips[:2]]
     samples = simulate(["startup"], lowest, 30, OUT / "mismatch")
+
 
     rows = [[corner] + [figure(values, row, corner, condition) or "not run" for row, condition, _ in COLUMNS]
             for corner in CROSSINGS]
@@ -96,6 +116,9 @@ def main():
             "50 degrees for either loop (55 kept for the bandgap loop), 40 dB of PSRR, 60 ppm/C, "
             "and 400 mV for the lowest output after first reaching the trim range. "
             "An empty cell or 'not run' is a bench that gave no figure there.", ""]
+    if NOT_RUN:
+        text += ["Not run in this record, so their figures are missing:", ""]
+        text += [f"- {line}" for line in NOT_RUN] + [""]
     if FAILED:
         text += ["Runs that ended in a failure, whose figures are in the tables as far as they came:", ""]
         text += [f"- {line}" for line in FAILED] + [""]
