@@ -156,10 +156,16 @@ def _loop(path):
 def _startup(path):
     time, (vref,) = read_columns(path, 1)
     final, drift, settle = settle_time(time, vref)
-    peak, dip = peak_and_dip(time, vref, TRIM_LOWEST)
     print(f"final_mv = {final * 1e3:.3f}")
     print(f"final_drift_mv = {drift * 1e3:.4f}")
     print(f"settle_us = {settle * 1e6:.2f}")
+    # an output that never reaches the trim range has no dip, and its rows on the dip go
+    # unmeasured and fail, while the final value above still fails its own row
+    try:
+        peak, dip = peak_and_dip(time, vref, TRIM_LOWEST)
+    except MeasureError as error:
+        print(f"measure: {error}, so no dip", file=sys.stderr)
+        return
     print(f"peak_mv = {peak * 1e3:.3f}")
     print(f"overshoot_mv = {(peak - final) * 1e3:.3f}")
     print(f"dip_mv = {dip * 1e3:.3f}")

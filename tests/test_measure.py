@@ -77,6 +77,17 @@ def test_peak_and_dip_refuses_output_that_never_rises():
         measure.peak_and_dip(time, numpy.full_like(time, 0.3), 0.4652)
 
 
+def test_startup_of_a_low_output_keeps_its_final_value(tmp_path, capsys):
+    time = numpy.linspace(0, 160e-6, 321)
+    value = numpy.interp(time, [0, 10e-6, 160e-6], [0, 0.35, 0.35])
+    path = tmp_path / "startup.txt"
+    numpy.savetxt(path, numpy.column_stack([time, value]))
+    assert measure.main(["startup", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "final_mv = 350.000" in out
+    assert "dip_mv" not in out
+
+
 def test_box_tempco_known_answer():
     temperature = numpy.arange(-40, 90, 5.0)
     value = 0.5 + 1e-6 * (temperature - 27) ** 2   # a bow

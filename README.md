@@ -5,21 +5,29 @@ in IHP SG13G2. It runs from one supply of 1.08 to 1.32 V over -40 to 85 C, draws
 typical, drives 10 pF while sinking up to 1 uA, and is trimmed in production from one reading at
 27 C.
 
-The core is a current-mode (Banba) bandgap of npn13G2 devices at 8:1. A two-stage Miller error
-amplifier holds the two branch nodes equal, so each branch carries Vt ln 8 / R1 + VBE / R2. The
-current-setting resistor R1 mixes rhigh with a share of rppd, whose temperature coefficients differ,
-so that the bipolar current cancels the curvature of VBE. A PMOS mirror copies the branch current
-into a ladder of 215 identical rhigh units, whose tap is picked by a 5-bit trim code, and a
-PMOS-input five-transistor amplifier in unity gain buffers the tap onto vref.
+The core is a current-mode (Banba) bandgap of 24 and 192 separate npn13G2 units at 8:1. A
+two-stage Miller error amplifier holds the two branch nodes equal, so each branch carries
+Vt ln 8 / R1 + VBE / R2. The current-setting resistor R1 mixes rhigh with a share of rppd, whose
+temperature coefficients differ, so that the bipolar current cancels the curvature of VBE. A PMOS
+mirror with rhigh source resistors copies the branch current into a ladder of 215 identical rhigh
+units, whose tap is picked by a 5-bit trim code, and a PMOS-input five-transistor amplifier in
+unity gain buffers the tap onto vref. The amplifier's bias has a floor of its own from vdd, so it
+keeps its slew while the core current is near zero, and the start-up pulls vg down and draws a
+little current from vb until a copy of the core current passes its threshold.
 
 ```
  vdd ──┬───────────┬───────────┬────────────┬─────────────┐
+  RDEG │      RDEG │      RDEG │   RDEG,floor│        RDEG │
     M_A│        M_B│        M_O│       M_AMP│        M_BUF│   gates on vg
        va          vb          top          nbias         ibuf
- 8 Q1 ─┤     R1 ── 64 Q2       ladder ◄── sel[31:0] ◄── decoder ◄── trim[4:0]
+24 Q1 ─┤    R1 ── 192 Q2       ladder ◄── sel[31:0] ◄── decoder ◄── trim[4:0]
  R2A ──┤     R2B ──┤           tap ──► buffer (5T, PMOS input) ──► vref (10 pF, 0 to 1 uA sink)
-       └──► error amplifier (two-stage Miller) ──► vg ◄── start-up
+       └──► error amplifier (two-stage Miller) ──► vg ◄── start-up (also on vb)
 ```
+
+divot_core (the bipolar array, R1, R2A, R2B and the error amplifier) is drawn in Magic by
+tools/draw_core.tcl and every whole-circuit bench simulates it extracted. The other leaves stay
+schematics. The drawn core is shown in doc/divot_core_layout.png.
 
 ## Results
 
@@ -65,15 +73,17 @@ bench at the typical corner, the second runs the tests that CI runs.
     tools/setup.sh && make main
     tools/setup.sh && make test
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice, xschem and
-Yosys, with the IHP SG13G2 kit under `$PDK_ROOT`. `tools/setup.sh` installs the Python packages
-and the system packages the build uses, and stops with a message when one of the tools is missing.
-`make test` runs pytest, prints the open items of `signoff/pending`, and runs
-`signoff run signoff/divot.toml`. The last line of that run is its verdict, and only SIGNOFF PASS
-is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice, xschem,
+Yosys, Magic and netgen, with the IHP SG13G2 kit under `$PDK_ROOT`, and a python3 that imports
+klayout. `tools/setup.sh` installs the Python packages and the system packages the build uses, and
+stops with a message when one of the tools is missing. `make test` builds the netlists, the decoder
+and the core's layout, runs pytest, prints the open items of `signoff/pending`, and runs
+`signoff run signoff/divot.toml` and `signoff run signoff/divot_core.toml`. The last line of each
+run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
+is on the pending list.
 
 While working on one block, `signoff sim signoff/divot.toml BENCH --corner tt` runs one bench at
-one corner.
+one corner, on the extracted core, and `--schematic` runs it on the core's schematic.
 
 The macro has a zero-current state beside its working one, and ngspice's own operating-point
 search does not reliably reach the working state. So the benches read DC figures at the end of a
@@ -81,6 +91,27 @@ start-up from a 10 us supply ramp (vref, tc, codes, trim), and the benches that 
 point (psrr, bgr_loop, buf_loop) run through `python3 -m divot.settled`, which first runs that
 start-up and hands its node voltages to the operating point as nodesets
 (doc/failures/operating-point-false-state.md).
+
+### Layout
+
+`make layout` draws divot_core with Magic (build/layout/divot_core.gds), adds the layers that Magic
+leaves out of rhigh and rppd, and writes the netlist that the benches simulate with
+tools/core_netlist.py. Magic gives an extracted npn13G2 only its size, so that step adds the
+schematic's selft=0 to every unit, and it drops the shorted dummy units and strips, which LVS drops
+too. `make layout-plot` redraws doc/divot_core_layout.png. tools/check_rules.py measures two kit
+rules again on the GDS (LU.b and the wide-metal spacing), for own rows of signoff/divot_core.toml.
+
+### Records outside CI
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make crossings` | vref, startup, bgr_loop, buf_loop and psrr at 13 crossings of the ranges, tc where the passives are crossed, 30 start-up samples at the two crossings with the lowest dip | doc/crossings.rst |
+| `make tc-mismatch` | the production trim at 27 C and the trimmed output over -40 to 85 C on 30 mismatch samples | doc/tc_mismatch.rst |
+| `make tc-split` | the same with mismatch on for one group of devices at a time | doc/tc_split.rst |
+
+The first circuit's records stay beside them (doc/tc_mismatch_first_circuit.rst,
+doc/tc_split_first_circuit.rst). `JOBS` sets the cores, and a 30-sample run takes about 11
+minutes with four.
 
 ## Ports
 
@@ -105,11 +136,12 @@ Readings from 465.2 to 543.4 mV can be trimmed, since codes 31 and 0 bring exact
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics: the buffer's is hand-drawn, the ladder's is written by tools/write_ladder.py, and the core, mirror and start-up by tools/write_core.py |
-| spice/divot.spice | hand-written top assembly |
+| xschem/ | leaf schematics, drawn in xschem, but for the ladder's, which tools/write_ladder.py writes |
+| spice/divot.spice | hand-written top assembly, with estimated wire loads on the nets between leaves |
 | rtl/ | trim decoder in SystemVerilog, mapped onto kit cells by tools/synth_decoder.tcl |
-| benches/ | ngspice benches of the whole macro |
-| divot/ | trim procedure, the measurements the benches use, the trim bench and the settling pass |
-| tests/ | pytest cases, and the planted fault that signoff applies to a copy (tests/faults/) |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and notes on design failures |
+| benches/ | ngspice benches of the whole macro, the core's loop bench and the crossings' configuration |
+| divot/ | trim procedure, the measurements the benches use, the trim and trimmed-TC benches, the settling pass and the mismatch groups |
+| tools/ | the core's layout script, the rule script and the record scripts |
+| tests/ | pytest cases, and the planted faults that signoff applies to a copy (tests/faults/) |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design review, records, the layout picture and notes on design failures |
