@@ -31,12 +31,42 @@ schematics. The drawn core is shown in doc/divot_core_layout.png.
 
 ## Results
 
-The table is the one `signoff run signoff/divot.toml` wrote in build/signoff/divot/spec/table.md,
-in the CI run (.ci/run with an empty HOME) on a clean clone of commit 8c31ab6, 2026-12-25. Every
-figure is from ngspice on the schematic netlists, with no layout extracted. The run ended in
-SIGNOFF OPEN: every transistor row is met at each of its corners, the supply current misses only
-its stretch goal, and the rows of the parts not built yet (the Verilog-A model, and the decoder's
-logic bench and flow) are on signoff/pending.
+The table below is the one that `signoff run signoff/divot.toml` wrote in the CI run (.ci/run with
+an empty HOME) on a clean clone of commit 8c31ab6, the first circuit, with every figure from the
+schematic. The circuit has changed since (doc/design_review.rst, findings 15 to 31), so these
+figures are kept only as the last complete CI record. The CI run of the present circuit, on a clean
+clone of commit ba7902d, had not finished when this README was written, and its table is not here.
+
+For the present circuit these records stand, each named by the run that made it:
+
+| Figure | Value | Netlist | Run |
+|---|---|---|---|
+| Temperature coefficient at tt, nominal devices | 3.23 ppm/C | core extracted | the nominal run of `make tc-mismatch` on c24be19 |
+| Start-up at 13 crossings | 14.1 to 51.0 us, lowest after 465.2 mV at least 465.2 mV | schematic | `make crossings` on c24be19 (doc/crossings.rst) |
+| Bandgap loop at 13 crossings | 76.7 to 86.2 degrees | schematic | the same |
+| Buffer loop at 13 crossings | 79.7 to 83.1 degrees, none at two crossings with a 1 uA sink | schematic | the same, the misses on signoff/pending |
+| Output with a 1 uA sink at 13 crossings | 517.4 to 535.2 mV | schematic | the same |
+| Supply rejection at 13 crossings | 44.1 to 73.3 dB | schematic | the same |
+| Trimmed TC under mismatch at tt, 29 samples | mean 20.2, sigma 15.0, worst 67.1 ppm/C | core extracted | `make tc-mismatch` on c24be19 (doc/tc_mismatch.rst) |
+| Drawn core | DRC clean, LVS matched, 43218 um2 | layout | `signoff run signoff/divot_core.toml --only drc,lvs` on 9909720 |
+| LU.b and wide-metal spacing | 0 violations, worst N+ 3.375 um from a tie | layout | tools/check_rules.py on the GDS that make layout draws from ba7902d |
+
+Run times measured in the CI run of ba7902d on 8 cores, for the runs finished when this README was
+written, and in `make crossings` on c24be19 (schematic core), in seconds a run:
+
+| Bench | Runs (CI) | Median, core extracted | Longest | Runs (crossings) | Median, schematic | Longest |
+|---|---|---|---|---|---|---|
+| vref | 8 | 29 | 538 | 26 | 11 | 23 |
+| tc | 4 | 130 | 175 | not run | | |
+| psrr | 4 | 27 | 158 | 13 | 9 | 106 |
+| bgr_loop | 4 | 33 | 226 | 39 | 17 | 221 |
+| buf_loop | 8 | 35 | 207 | 26 | 12 | 448 |
+| startup | 14 | 70 | 120 | 13 | 24 | 31 |
+| trim | 31 | 28 | 42 | not run | | |
+
+The times are wall times of each run folder with eight runs sharing the machine.
+
+The first circuit's table, from the CI run of 8c31ab6:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
