@@ -200,8 +200,9 @@ signoff/divot.toml`` that covers it. Rows marked open are on ``signoff/pending``
        kit's default selft=1, six times slower and at other operating points.
      - serious
      - tools/core_netlist.py adds selft=0 to every extracted npn13G2 and drops the shorted dummies,
-       and signoff/divot.toml signs off that netlist. At tt it gives 500.01 mV against 499.98 mV on
-       the schematic.
+       and signoff/divot.toml signs off that netlist. At tt the first circuit's extracted core settled
+       at 500.22 mV against 500.16 mV on its schematic (bgr_loop bench of signoff/divot_core.toml,
+       before commit 98ee701).
      - the extracted rows of signoff/divot.toml and signoff/divot_core.toml, and their run times
    * - 26
      - The plan's count of CI runs was half of what the configuration runs.
