@@ -157,8 +157,8 @@ signoff/divot.toml`` that covers it. Rows marked open are on ``signoff/pending``
        below the vg pole and left a gain shelf near 0 dB up to 500 kHz.
      - serious
      - The degenerated mirror cuts the loop gain by about 12 dB, so Cc is 45 um square (3 pF) and
-       Rz 5 units, near 1/gm of the second stage. Margins are 74 to 86 degrees at every corner and
-       crossing on the schematic.
+       Rz 5 units, near 1/gm of the second stage. Margins are 76.7 to 86.2 degrees at the 13
+       crossings on the schematic (make crossings on c24be19).
      - bandgap_loop_margin_kept (55 degrees, every corner), bandgap_loop_margin_slow_hot,
        bandgap_loop_margin_fast_hot_low_supply, and the core's own row on the extracted core
    * - 20
@@ -221,8 +221,8 @@ signoff/divot.toml`` that covers it. Rows marked open are on ``signoff/pending``
      - serious
      - MN_KICK (0.15/60) draws some tens of nA from vb while hold is high. An error at the
        amplifier's input is one the amplifier cannot hold against. Start-ups from a 1 ms ramp with
-       3 mV of forced offset at tt and ss_cold settled before the kick was added, and the 30-sample
-       start-up rows hold with it.
+       3 mV of forced offset at tt and ss_cold settled before the kick was added. The 30-sample
+       start-up rows run on the circuit with the kick in CI.
      - startup_time_mismatch, startup_time_mismatch_cold, startup_time_mismatch_cold_high_supply
        and their dip rows; make crossings (30 samples at the two crossings with the lowest dip)
    * - 29
