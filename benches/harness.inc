@@ -23,6 +23,8 @@ Xpin4 trim4 pin4 drive 0 sg13g2_buf_1
 Cload vref 0 10p
 Isink 0 vref dc {iload}
 
-* Trapezoidal integration, named so that no deck changes it. Gear stopped transients of mismatch
-* samples in the cold with a timestep too small at an npn13G2 carrying no current early in the ramp
-.option method=trap
+* Gear with 10 TOhm from every node to ground. The trapezoidal rule stopped the vref, tc and psrr
+* benches at ss_cold on the extracted core with a timestep too small at an npn13G2 early in the ramp,
+* and Gear alone stopped cold mismatch samples at the start-up's sense diode
+.option method=gear
+.option rshunt=1e13

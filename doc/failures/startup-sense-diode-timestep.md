@@ -14,3 +14,9 @@ samples of its resistor group at -40 C at Q_S, all with a timestep too small.
 Fix. benches/harness.inc names the trapezoidal rule and no shunts. With it the three failing decks
 run to the end, and the vref and tc benches at ss MOS, bcs passives, 1.08 V, -40 C, where the
 first circuit had failed with the trapezoidal rule, converge with both loads.
+
+The trapezoidal rule then stopped the vref, tc and psrr benches at ss_cold on the extracted core,
+at an extracted Q2 unit 4 to 6 us into the ramp, in the CI run of ba7902d. benches/harness.inc went
+back to Gear with 10 TOhm shunts, under which make crossings and make tc-mismatch ran. Neither
+setting converges in every run seen, so this stays open: a bench that retries a failed transient
+with the other method is the fix not yet built.
