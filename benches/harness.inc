@@ -19,12 +19,15 @@ Xpin2 trim2 pin2 drive 0 sg13g2_buf_1
 Xpin3 trim3 pin3 drive 0 sg13g2_buf_1
 Xpin4 trim4 pin4 drive 0 sg13g2_buf_1
 
-* load: 10 pF and a sink
+* load: 10 pF and a sink. The sink ramps with the supply, as a load on an unpowered rail draws
+* nothing: a full sink at 0 V drove vref far below ground in Newton's first steps, and the buffer
+* loop's settling pass at ss_cold with 1 uA never left its first operating point
 Cload vref 0 10p
-Isink 0 vref dc {iload}
+Isink 0 vref dc {iload} PWL(0 0 {tramp} {iload})
 
 * Gear with 10 TOhm from every node to ground. The trapezoidal rule stopped the vref, tc and psrr
 * benches at ss_cold on the extracted core with a timestep too small at an npn13G2 early in the ramp,
-* and Gear alone stopped cold mismatch samples at the start-up's sense diode
+* and Gear alone stopped cold mismatch samples at the start-up's sense diode. The Python benches
+* (divot.settled, divot.trim_bench) run a stopped transient once more with the trapezoidal rule
 .option method=gear
 .option rshunt=1e13

@@ -11,6 +11,11 @@ does not reliably reach the working state. So each bench is run in two passes:
    checks that its first operating point gives the settled output within 1 mV, and fails
    otherwise.
 
+A pass that stops with a timestep too small is run once more with the other integration method
+(benches/harness.inc names Gear; the retry takes the trapezoidal rule), and says so on its output.
+Neither method has converged in every run of this macro, and the two have not failed together
+in any run seen.
+
 Used by signoff as a command bench:  python3 -m divot.settled benches/NAME.sp [--rshunt] [--measure KIND FILE]
 with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. Prints the deck's "name = number" lines.
 """
@@ -35,6 +40,9 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)
 # operating point against the settled output still stands behind it
 ERROR = re.compile(r"\berror\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 TOLERANCE_MV = 1.0
+# the harness's integration method first, then the one a stopped transient is run again with
+METHODS = ("gear", "trap")
+STOPPED = re.compile(r"timestep too small", re.IGNORECASE)
 # 1 TOhm from every node to ground, for the buffer loop: at ss_cold with a 1 uA sink Newton does
 # not converge from the nodesets without it. It is not used where it is not needed, since the
 # start-up's hold node runs on picoamperes when hot and a dc sweep at ss_cold jumped states with it
@@ -43,6 +51,33 @@ SHUNT = ".option rshunt=1e12"
 
 class BenchError(RuntimeError):
     pass
+
+
+def environment(environ=None):
+    """SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR of a command bench's run."""
+    environ = os.environ if environ is None else environ
+    try:
+        return environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], pathlib.Path(environ["SIGNOFF_DIR"])
+    except KeyError as error:
+        raise BenchError(f"environment incomplete: {error}") from None
+
+
+def write_deck(folder, name, text):
+    """The deck in the run folder, with the .spiceinit that loads the kit's compiled models."""
+    deck = pathlib.Path(folder) / name
+    deck.write_text(text)
+    (deck.parent / ".spiceinit").write_text(SPICEINIT)
+    return deck
+
+
+def other_method(text):
+    """The deck with the retry's integration method named ahead of its control section."""
+    lines = text.splitlines()
+    option = f".option method={METHODS[1]}"
+    for k, line in enumerate(lines):
+        if line.strip().lower() in (".control", ".end"):
+            return "\n".join(lines[:k] + [option] + lines[k:]) + "\n"
+    raise BenchError("the deck has neither a .control section nor an .end")
 
 
 def split_deck(text):
@@ -78,7 +113,8 @@ def error_lines(lines):
     return [line.strip() for line in lines if ERROR.search(line) and "OSDI" not in line]
 
 
-def run_ngspice(deck, folder, log_name, timeout=1800):
+def run_once(deck, folder, log_name, timeout):
+    """ngspice in batch mode: its output and the lines that void it."""
     (folder / ".spiceinit").write_text(SPICEINIT)
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, text=True,
@@ -87,10 +123,26 @@ def run_ngspice(deck, folder, log_name, timeout=1800):
         raise BenchError(f"{deck.name}: ngspice took longer than {timeout} s") from None
     (folder / log_name).write_text(result.stdout)
     errors = error_lines(result.stdout.splitlines())
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit status {result.returncode}"
-        raise BenchError(f"{deck.name}: {detail} (see {log_name})")
-    return result.stdout
+    if result.returncode != 0 and not errors:
+        errors = [f"exit status {result.returncode}"]
+    return result.stdout, errors
+
+
+def run_ngspice(deck, folder, log_name, timeout=1800):
+    """Run a deck; one that stops with a timestep too small is run again with the other method."""
+    output, errors = run_once(deck, folder, log_name, timeout)
+    if errors and any(STOPPED.search(line) for line in errors):
+        print(f"settled: {deck.name} stopped with a timestep too small under {METHODS[0]}; "
+              f"run again with {METHODS[1]} (see {log_name})")
+        retry = deck.with_name(f"{deck.stem}_{METHODS[1]}{deck.suffix}")
+        retry.write_text(other_method(deck.read_text()))
+        retry_log = f"{pathlib.Path(log_name).stem}_{METHODS[1]}.log"
+        output, errors = run_once(retry, folder, retry_log, timeout)
+        log_name = retry_log
+        deck = retry
+    if errors:
+        raise BenchError(f"{deck.name}: {errors[0]} (see {log_name})")
+    return output
 
 
 def read_last_point(path):
@@ -168,11 +220,9 @@ def main(argv=None):
                         help="run divot.measure KIND on FILE, written by the deck in the run folder")
     args = parser.parse_args(argv)
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as error:
-        print(f"settled: environment incomplete: {error}", file=sys.stderr)
+        header, netlist, folder = environment()
+    except BenchError as error:
+        print(f"settled: {error}", file=sys.stderr)
         return 2
     try:
         circuit, control = split_deck((ROOT / args.deck).read_text())

@@ -7,11 +7,10 @@ for that group of devices alone (divot.mismatch).
 """
 
 import os
-import pathlib
 import sys
 
 from divot import measure, mismatch, trim
-from divot.settled import SPICEINIT, BenchError
+from divot.settled import BenchError, environment, write_deck
 from divot.trim_bench import Session, deck_text
 
 TEMPERATURES = (-40, -27.5, -15, -2.5, 10, 22.5, 35, 47.5, 60, 72.5, 85)
@@ -54,11 +53,9 @@ def measure_part(session):
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as error:
-        print(f"tc_trimmed: environment incomplete: {error}", file=sys.stderr)
+        header, netlist, folder = environment()
+    except BenchError as error:
+        print(f"tc_trimmed: {error}", file=sys.stderr)
         return 2
     text = deck_text(header, netlist)
 
@@ -73,9 +70,7 @@ def main():
         print(f"mismatch_on = {on}")
         print(f"mismatch_off = {off}")
 
-    deck = folder / "tc_trimmed.sp"
-    deck.write_text(text)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = write_deck(folder, "tc_trimmed.sp", text)
     session = Session(deck.name, folder)
     try:
         raw, code, trimmed, over_temperature = measure_part(session)
@@ -84,6 +79,8 @@ def main():
         return 1
     finally:
         session.close()
+        for note in session.notes:
+            print(f"tc_trimmed: {note}")
 
     print(f"code = {code}")
     print(f"vout_raw_mv = {raw:.3f}")

@@ -5,13 +5,12 @@ and SIGNOFF_DIR set. Prints vout_raw_mv, code, vout_trim_mv, error_mv and error_
 """
 
 import math
-import os
 import pathlib
 import subprocess
 import sys
 
 from divot import trim
-from divot.settled import SPICEINIT, BenchError, error_lines
+from divot.settled import METHODS, STOPPED, BenchError, environment, error_lines, write_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MARK = "@@divot@@"
@@ -31,9 +30,14 @@ def deck_text(header, netlist):
 
 
 class Session:
-    """One interactive ngspice, so that the mismatch sample stays the same between readings."""
+    """One interactive ngspice, so that the mismatch sample stays the same between readings.
+
+    A start-up that stops with a timestep too small is run once more with the other integration
+    method (divot.settled.METHODS), and `notes` says where.
+    """
 
     def __init__(self, deck, folder):
+        self.notes = []
         self.process = subprocess.Popen(
             ["ngspice", "-p"], cwd=folder, text=True,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
@@ -63,10 +67,17 @@ class Session:
 
     def settled_mv(self, setup, where):
         """The output at the end of a start-up, run after the control lines `setup`."""
-        output = self.command(*setup, "save v(vref)", SETTLE,
-                              "let last = v(vref)[length(v(vref)) - 1]", 'echo "vref_volts $&last"')
-        if error_lines(output):
-            raise BenchError(f"the start-up {where} failed")
+        read = ("let last = v(vref)[length(v(vref)) - 1]", 'echo "vref_volts $&last"')
+        output = self.command(*setup, "save v(vref)", SETTLE, *read)
+        errors = error_lines(output)
+        if errors and any(STOPPED.search(line) for line in errors):
+            self.notes.append(f"the start-up {where} stopped with a timestep too small under "
+                              f"{METHODS[0]} and was run again with {METHODS[1]}")
+            output = self.command(f"option method={METHODS[1]}", SETTLE, *read)
+            errors = error_lines(output)
+            self.command(f"option method={METHODS[0]}")
+        if errors:
+            raise BenchError(f"the start-up {where} failed: {errors[0]}")
         values = [line.split()[1] for line in output if line.startswith("vref_volts ")]
         if len(values) != 1:
             raise BenchError(f"no reading of vref {where}")
@@ -87,15 +98,11 @@ class Session:
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as error:
-        print(f"trim_bench: environment incomplete: {error}", file=sys.stderr)
+        header, netlist, folder = environment()
+    except BenchError as error:
+        print(f"trim_bench: {error}", file=sys.stderr)
         return 2
-    deck = folder / "trim_bench.sp"
-    deck.write_text(deck_text(header, netlist))
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = write_deck(folder, "trim_bench.sp", deck_text(header, netlist))
     session = Session(deck.name, folder)
     try:
         raw = session.read_vref_mv(trim.MIDDLE_CODE)
@@ -112,6 +119,8 @@ def main():
         return 1
     finally:
         session.close()
+        for note in session.notes:
+            print(f"trim_bench: {note}")
     error_mv = trimmed - trim.TARGET_MV
     print(f"code = {code}")
     print(f"vout_trim_mv = {trimmed:.3f}")

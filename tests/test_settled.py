@@ -77,3 +77,40 @@ def test_deck_without_control_fails():
 
 def test_signoff_parameters_follow_the_harness():
     assert settled.parameters({"SIGNOFF_ILOAD": "1u", "SIGNOFF_VDD": "1.2"}) == [".param iload=1u"]
+
+
+def test_retry_names_the_other_method_before_control():
+    deck = "title\nR1 a 0 1k\n.option method=gear\n.control\ntran 1n 1u\n.endc\n.end\n"
+    lines = settled.other_method(deck).splitlines()
+    assert settled.METHODS == ("gear", "trap")
+    assert lines.index(".option method=trap") == lines.index(".control") - 1
+    assert lines.index(".option method=trap") > lines.index(".option method=gear")
+
+
+def test_retry_without_control_goes_before_end():
+    lines = settled.other_method("title\nR1 a 0 1k\n.end\n").splitlines()
+    assert lines[-2:] == [".option method=trap", ".end"]
+
+
+def test_retry_of_a_deck_with_no_end_fails():
+    with pytest.raises(settled.BenchError):
+        settled.other_method("title\nR1 a 0 1k\n")
+
+
+def test_environment_read_and_missing(tmp_path):
+    header, netlist, folder = settled.environment(
+        {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_DIR": str(tmp_path)})
+    assert (header, netlist, folder) == ("h.spice", "n.spice", tmp_path)
+    with pytest.raises(settled.BenchError):
+        settled.environment({"SIGNOFF_HEADER": "h.spice", "SIGNOFF_DIR": str(tmp_path)})
+
+
+def test_deck_written_with_its_spiceinit(tmp_path):
+    deck = settled.write_deck(tmp_path, "bench.sp", "title\n.end\n")
+    assert deck.read_text() == "title\n.end\n"
+    assert "r3_cmc.osdi" in (tmp_path / ".spiceinit").read_text()
+
+
+def test_harness_names_the_first_method():
+    harness = (settled.ROOT / "benches" / "harness.inc").read_text().lower().split()
+    assert f"method={settled.METHODS[0]}" in harness
