@@ -1,12 +1,7 @@
 Crossings
 =========
 
-Made by ``make crossings`` on commit c24be19, on the schematic netlists. Each crossing ran vref, startup, bgr_loop, buf_loop and psrr once on nominal devices, tc where the passives are crossed, and startup on 30 mismatch samples at the two crossings with the lowest output after first reaching 465.2 mV. The limits are the specification's: 465.2 to 543.4 mV for vref, 100 us for the start-up, 50 degrees for either loop (55 kept for the bandgap loop), 40 dB of PSRR, 60 ppm/C, and 400 mV for the lowest output after first reaching the trim range. An empty cell or 'not run' is a bench that gave no figure there.
-
-Not run in this record, so their figures are missing:
-
-- ``signoff sim tc`` at ss_bcs_cold, ss_bcs_hot, ff_wcs_cold, ff_wcs_hot
-- ``signoff sim startup`` at fs_hot, sf_cold
+Made by ``make crossings`` on commit eeb6661, on the schematic netlists. Each crossing ran vref, startup, bgr_loop, buf_loop and psrr once on nominal devices, tc where the passives are crossed, and startup on 30 mismatch samples at the two crossings with the lowest output after first reaching 465.2 mV, at the crossing's supply and, for the rows that name it, at 1.32 V. The limits are the specification's: 465.2 to 543.4 mV for vref, 100 us for the start-up, 50 degrees for either loop (55 kept for the bandgap loop), 40 dB of PSRR, 60 ppm/C, and 400 mV for the lowest output after first reaching the trim range. An empty cell or 'not run' is a bench that gave no figure there.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +22,8 @@ Not run in this record, so their figures are missing:
      - 51.03
      - 465.262
      - 80.72
-     - 81.50
-     - 82.00
+     - 81.5
+     - 82.0
      - 49.8664
      - not run
    * - ff_cold_high
@@ -63,7 +58,7 @@ Not run in this record, so their figures are missing:
      - not run
    * - ss_cold_high
      - 501.579
-     - 529.212
+     - 528.899
      - 36.88
      - 465.402
      - 85.22
@@ -73,34 +68,34 @@ Not run in this record, so their figures are missing:
      - not run
    * - ss_bcs_cold
      - 502.967
-     - 521.336
+     - 521.133
      - 28.31
      - 465.487
      - 80.26
      - 80.59
-     - not run
+     - 80.87
      - 60.5149
-     - not run
+     - 20.747
    * - ss_bcs_hot
      - 501.664
      - 523.043
      - 29.49
      - 465.39
      - 77.63
-     - 79.80
+     - 79.8
      - 79.92
      - 48.9111
-     - not run
+     - 20.747
    * - ff_wcs_cold
      - 498.851
      - 525.618
      - 15.26
      - 470.011
      - 86.24
-     - 82.30
+     - 82.3
      - 82.97
      - 51.7144
-     - not run
+     - 39.838
    * - ff_wcs_hot
      - 500.034
      - 531.996
@@ -110,7 +105,7 @@ Not run in this record, so their figures are missing:
      - 81.41
      - 81.97
      - 44.1173
-     - not run
+     - 29.718
    * - sf_cold
      - 500.672
      - 523.571
@@ -118,7 +113,7 @@ Not run in this record, so their figures are missing:
      - 465.234
      - 82.25
      - 81.57
-     - not run
+     - 82.02
      - 62.9078
      - not run
    * - sf_hot
@@ -160,36 +155,36 @@ Start-up on 30 mismatch samples
 
    * - Crossing
      - Row
-     - Samples
+     - Runs
      - Least
      - Greatest
    * - fs_hot
      - startup_time
-     - 0
-     - none
-     - none
+     - 60
+     - 21.48
+     - 34.24
    * - fs_hot
      - startup_dip
-     - 0
-     - none
-     - none
+     - 60
+     - 444.298
+     - 465.609
    * - fs_hot
      - startup_final_output
-     - 0
-     - none
-     - none
+     - 30
+     - 481.438
+     - 518.173
    * - sf_cold
      - startup_time
-     - 0
-     - none
-     - none
+     - 60
+     - 18.36
+     - 39.94
    * - sf_cold
      - startup_dip
-     - 0
-     - none
-     - none
+     - 60
+     - 440.912
+     - 467.795
    * - sf_cold
      - startup_final_output
-     - 0
-     - none
-     - none
+     - 30
+     - 484.71
+     - 518.556

@@ -18,6 +18,8 @@ NOT_RUN = []
 # python3 tools/crossings.py --record-only COMMIT rewrites the record from the run folders that
 # are there, made on COMMIT, without simulating
 RECORD_ONLY = sys.argv[2] if len(sys.argv) == 3 and sys.argv[1] == "--record-only" else ""
+if len(sys.argv) > 1 and not RECORD_ONLY:
+    raise SystemExit("usage: python3 tools/crossings.py [--record-only COMMIT]")
 
 # figure columns of the record: row of the configuration, the condition in its "where", heading
 COLUMNS = [
@@ -101,9 +103,10 @@ def main():
     sample_rows = []
     for corner in lowest:
         for row in ("startup_time", "startup_dip", "startup_final_output"):
-            found = [float(entry["value"]) for entry in samples
-                     if entry["row"].startswith(row) and entry["where"].split()[0] == corner
-                     and "sample" in entry["where"]]
+            # rows that judge the same run (startup_dip_mismatch and _cold) give it once
+            found = list({entry["where"]: float(entry["value"]) for entry in samples
+                          if entry["row"].startswith(row) and entry["where"].split()[0] == corner
+                          and "sample" in entry["where"]}.values())
             sample_rows.append([corner, row, str(len(found)), f"{min(found):g}" if found else "none",
                                 f"{max(found):g}" if found else "none"])
 
@@ -111,7 +114,8 @@ def main():
             f"Made by ``make crossings`` on commit {commit}{' with uncommitted changes' if dirty else ''}, "
             "on the schematic netlists. Each crossing ran vref, startup, bgr_loop, buf_loop and psrr once on "
             "nominal devices, tc where the passives are crossed, and startup on 30 mismatch samples at the two "
-            "crossings with the lowest output after first reaching 465.2 mV. "
+            "crossings with the lowest output after first reaching 465.2 mV, at the crossing's supply and, "
+            "for the rows that name it, at 1.32 V. "
             "The limits are the specification's: 465.2 to 543.4 mV for vref, 100 us for the start-up, "
             "50 degrees for either loop (55 kept for the bandgap loop), 40 dB of PSRR, 60 ppm/C, "
             "and 400 mV for the lowest output after first reaching the trim range. "
@@ -124,7 +128,7 @@ def main():
         text += [f"- {line}" for line in FAILED] + [""]
     text += table(["Crossing"] + [heading for _, _, heading in COLUMNS], rows)
     text += ["", "Start-up on 30 mismatch samples", "-------------------------------", ""]
-    text += table(["Crossing", "Row", "Samples", "Least", "Greatest"], sample_rows)
+    text += table(["Crossing", "Row", "Runs", "Least", "Greatest"], sample_rows)
     pathlib.Path("doc/crossings.rst").write_text("\n".join(text) + "\n")
     print("crossings: wrote doc/crossings.rst")
     return 1 if FAILED else 0
