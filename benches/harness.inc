@@ -27,7 +27,8 @@ Isink 0 vref dc {iload} PWL(0 0 {tramp} {iload})
 
 * Gear with 10 TOhm from every node to ground. The trapezoidal rule stopped the vref, tc and psrr
 * benches at ss_cold on the extracted core with a timestep too small at an npn13G2 early in the ramp,
-* and Gear alone stopped cold mismatch samples at the start-up's sense diode. The Python benches
-* (divot.settled, divot.trim_bench) run a stopped transient once more with the trapezoidal rule
+* and Gear alone stopped cold mismatch samples at the start-up's sense diode. Every bench runs
+* through divot.deck, divot.settled or divot.trim_bench, which run a stopped transient again with a
+* step of at most 0.1 us (divot.settled.RETRIES)
 .option method=gear
 .option rshunt=1e13

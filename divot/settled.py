@@ -11,10 +11,9 @@ does not reliably reach the working state. So each bench is run in two passes:
    checks that its first operating point gives the settled output within 1 mV, and fails
    otherwise.
 
-A pass that stops with a timestep too small is run once more with the other integration method
-(benches/harness.inc names Gear; the retry takes the trapezoidal rule), and says so on its output.
-Neither method has converged in every run of this macro, and the two have not failed together
-in any run seen.
+A pass that stops with a timestep too small is run again with each setting of RETRIES in turn,
+and says so on its output. No one setting has converged in every run of this macro
+(doc/failures/startup-sense-diode-timestep.md).
 
 Used by signoff as a command bench:  python3 -m divot.settled benches/NAME.sp [--rshunt] [--measure KIND FILE]
 with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. Prints the deck's "name = number" lines.
@@ -40,8 +39,15 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)
 # operating point against the settled output still stands behind it
 ERROR = re.compile(r"\berror\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 TOLERANCE_MV = 1.0
-# the harness's integration method first, then the one a stopped transient is run again with
-METHODS = ("gear", "trap")
+# A transient that stops with a timestep too small is run again with these settings in turn:
+# options and the largest step. Every stop seen came in the cold supply ramp, as npn13G2 units
+# turned on, and a 0.1 us step got through each of them under either integration method
+# (doc/failures/startup-sense-diode-timestep.md).
+RETRIES = (("a step of at most 0.1 us", (), 0.1e-6),
+           ("the trapezoidal rule and a step of at most 0.1 us", ("method=trap",), 0.1e-6),
+           ("a step of at most 20 ns", (), 20e-9))
+RESTORE = ("method=gear",)
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 STOPPED = re.compile(r"timestep too small", re.IGNORECASE)
 # 1 TOhm from every node to ground, for the buffer loop: at ss_cold with a 1 uA sink Newton does
 # not converge from the nodesets without it. It is not used where it is not needed, since the
@@ -70,13 +76,52 @@ def write_deck(folder, name, text):
     return deck
 
 
-def other_method(text):
-    """The deck with the retry's integration method named ahead of its control section."""
+def spice_number(word):
+    """A SPICE number with its scale suffix (1u, 0.5u, 160u, 50n, 1meg)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", word)
+    if not match:
+        raise BenchError(f"not a number: {word!r}")
+    suffix = match.group(2).lower()
+    scale = SUFFIXES.get("meg" if suffix.startswith("meg") else suffix[:1], 1.0) if suffix else 1.0
+    return float(match.group(1)) * scale
+
+
+def limited_step(line, largest):
+    """A tran line whose largest step is at most `largest` seconds; other lines as they are."""
+    words = line.split()
+    if not words or words[0].lower() != "tran":
+        return line
+    values = [word for word in words[1:] if word.lower() != "uic"]
+    if len(values) < 2:
+        raise BenchError(f"a tran line without its step and stop: {line.strip()!r}")
+    step, stop = values[0], values[1]
+    start = values[2] if len(values) > 2 else "0"
+    default = min(spice_number(step), (spice_number(stop) - spice_number(start)) / 50)
+    limit = min(spice_number(values[3]) if len(values) > 3 else default, largest)
+    indent = line[:len(line) - len(line.lstrip())]
+    return f"{indent}tran {step} {stop} {start} {limit:.6g}" + (" uic" if "uic" in words[1:] else "")
+
+
+def retry_text(text, options, largest):
+    """The deck with a retry's options ahead of its control section and its tran steps limited."""
+    lines = with_options(text, options).splitlines()
+    inside = False
+    for k, line in enumerate(lines):
+        word = line.strip().lower()
+        if word in (".control", ".endc"):
+            inside = word == ".control"
+        elif inside:
+            lines[k] = limited_step(line, largest)
+    return "\n".join(lines) + "\n"
+
+
+def with_options(text, options):
+    """The deck with .option lines for `options` ahead of its control section (or its .end)."""
     lines = text.splitlines()
-    option = f".option method={METHODS[1]}"
+    added = [f".option {option}" for option in options]
     for k, line in enumerate(lines):
         if line.strip().lower() in (".control", ".end"):
-            return "\n".join(lines[:k] + [option] + lines[k:]) + "\n"
+            return "\n".join(lines[:k] + added + lines[k:]) + "\n"
     raise BenchError("the deck has neither a .control section nor an .end")
 
 
@@ -128,18 +173,22 @@ def run_once(deck, folder, log_name, timeout):
     return result.stdout, errors
 
 
+def stopped(errors):
+    return any(STOPPED.search(line) for line in errors)
+
+
 def run_ngspice(deck, folder, log_name, timeout=1800):
-    """Run a deck; one that stops with a timestep too small is run again with the other method."""
+    """Run a deck; one that stops with a timestep too small is run again with each retry's options."""
     output, errors = run_once(deck, folder, log_name, timeout)
-    if errors and any(STOPPED.search(line) for line in errors):
-        print(f"settled: {deck.name} stopped with a timestep too small under {METHODS[0]}; "
-              f"run again with {METHODS[1]} (see {log_name})")
-        retry = deck.with_name(f"{deck.stem}_{METHODS[1]}{deck.suffix}")
-        retry.write_text(other_method(deck.read_text()))
-        retry_log = f"{pathlib.Path(log_name).stem}_{METHODS[1]}.log"
-        output, errors = run_once(retry, folder, retry_log, timeout)
-        log_name = retry_log
-        deck = retry
+    text = deck.read_text()
+    for number, (name, options, largest) in enumerate(RETRIES, start=1):
+        if not (errors and stopped(errors)):
+            break
+        print(f"{deck.name} stopped with a timestep too small (see {log_name}); run again with {name}")
+        deck = deck.with_name(f"{pathlib.Path(deck.name).stem.split('_retry')[0]}_retry{number}.sp")
+        deck.write_text(retry_text(text, options, largest))
+        log_name = f"{pathlib.Path(log_name).stem.split('_retry')[0]}_retry{number}.log"
+        output, errors = run_once(deck, folder, log_name, timeout)
     if errors:
         raise BenchError(f"{deck.name}: {errors[0]} (see {log_name})")
     return output

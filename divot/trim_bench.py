@@ -10,7 +10,8 @@ import subprocess
 import sys
 
 from divot import trim
-from divot.settled import METHODS, STOPPED, BenchError, environment, error_lines, write_deck
+from divot.settled import (RESTORE, RETRIES, BenchError, environment, error_lines, limited_step, stopped,
+                           write_deck)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MARK = "@@divot@@"
@@ -32,8 +33,8 @@ def deck_text(header, netlist):
 class Session:
     """One interactive ngspice, so that the mismatch sample stays the same between readings.
 
-    A start-up that stops with a timestep too small is run once more with the other integration
-    method (divot.settled.METHODS), and `notes` says where.
+    A start-up that stops with a timestep too small is run again with each setting of
+    divot.settled.RETRIES in turn, and `notes` says where.
     """
 
     def __init__(self, deck, folder):
@@ -70,12 +71,15 @@ class Session:
         read = ("let last = v(vref)[length(v(vref)) - 1]", 'echo "vref_volts $&last"')
         output = self.command(*setup, "save v(vref)", SETTLE, *read)
         errors = error_lines(output)
-        if errors and any(STOPPED.search(line) for line in errors):
-            self.notes.append(f"the start-up {where} stopped with a timestep too small under "
-                              f"{METHODS[0]} and was run again with {METHODS[1]}")
-            output = self.command(f"option method={METHODS[1]}", SETTLE, *read)
+        for name, options, largest in RETRIES:
+            if not (errors and stopped(errors)):
+                break
+            self.notes.append(f"the start-up {where} stopped with a timestep too small and was run "
+                              f"again with {name}")
+            output = self.command(*(f"option {option}" for option in options),
+                                  limited_step(SETTLE, largest), *read)
             errors = error_lines(output)
-            self.command(f"option method={METHODS[0]}")
+            self.command(*(f"option {option}" for option in RESTORE))
         if errors:
             raise BenchError(f"the start-up {where} failed: {errors[0]}")
         values = [line.split()[1] for line in output if line.startswith("vref_volts ")]

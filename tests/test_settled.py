@@ -79,22 +79,27 @@ def test_signoff_parameters_follow_the_harness():
     assert settled.parameters({"SIGNOFF_ILOAD": "1u", "SIGNOFF_VDD": "1.2"}) == [".param iload=1u"]
 
 
-def test_retry_names_the_other_method_before_control():
+def test_retry_options_go_before_control():
     deck = "title\nR1 a 0 1k\n.option method=gear\n.control\ntran 1n 1u\n.endc\n.end\n"
-    lines = settled.other_method(deck).splitlines()
-    assert settled.METHODS == ("gear", "trap")
-    assert lines.index(".option method=trap") == lines.index(".control") - 1
+    lines = settled.with_options(deck, ("method=trap", "trtol=20")).splitlines()
+    assert lines.index(".option method=trap") == lines.index(".control") - 2
+    assert lines.index(".option trtol=20") == lines.index(".control") - 1
     assert lines.index(".option method=trap") > lines.index(".option method=gear")
 
 
 def test_retry_without_control_goes_before_end():
-    lines = settled.other_method("title\nR1 a 0 1k\n.end\n").splitlines()
+    lines = settled.with_options("title\nR1 a 0 1k\n.end\n", ("method=trap",)).splitlines()
     assert lines[-2:] == [".option method=trap", ".end"]
 
 
 def test_retry_of_a_deck_with_no_end_fails():
     with pytest.raises(settled.BenchError):
-        settled.other_method("title\nR1 a 0 1k\n")
+        settled.with_options("title\nR1 a 0 1k\n", ("method=trap",))
+
+
+def test_stopped_run_is_told_from_other_errors():
+    assert settled.stopped(["doAnalyses: TRAN:  Timestep too small; time = 4.3e-06"])
+    assert not settled.stopped(["Error: unknown subckt: xdut"])
 
 
 def test_environment_read_and_missing(tmp_path):
@@ -111,6 +116,33 @@ def test_deck_written_with_its_spiceinit(tmp_path):
     assert "r3_cmc.osdi" in (tmp_path / ".spiceinit").read_text()
 
 
-def test_harness_names_the_first_method():
-    harness = (settled.ROOT / "benches" / "harness.inc").read_text().lower().split()
-    assert f"method={settled.METHODS[0]}" in harness
+def test_restore_is_the_harness_setting():
+    harness = (settled.ROOT / "benches" / "harness.inc").read_text().lower()
+    assert f".option {settled.RESTORE[0]}" in harness
+
+
+def test_spice_numbers():
+    assert settled.spice_number("0.5u") == pytest.approx(0.5e-6)
+    assert settled.spice_number("50n") == pytest.approx(50e-9)
+    assert settled.spice_number("1meg") == pytest.approx(1e6)
+    assert settled.spice_number("2e-6") == pytest.approx(2e-6)
+    with pytest.raises(settled.BenchError):
+        settled.spice_number("abc")
+
+
+def test_step_limited_only_where_larger():
+    assert settled.limited_step("  tran 0.5u 150u 149u 0.5u", 0.1e-6) == "  tran 0.5u 150u 149u 1e-07"
+    # startup.sp's own step is 50 ns already, so the limit leaves it
+    assert settled.limited_step("tran 50n 160u", 0.1e-6) == "tran 50n 160u 0 5e-08"
+    assert settled.limited_step("tran 1u 100u 0 1u uic", 0.1e-6) == "tran 1u 100u 0 1e-07 uic"
+    assert settled.limited_step("echo tran", 0.1e-6) == "echo tran"
+    with pytest.raises(settled.BenchError):
+        settled.limited_step("tran 1u", 0.1e-6)
+
+
+def test_retry_limits_steps_in_control_only():
+    deck = "title\n* tran 1u 2u\n.control\ntran 0.5u 200u 199u 0.5u\n.endc\n.end\n"
+    lines = settled.retry_text(deck, ("method=trap",), 0.1e-6).splitlines()
+    assert lines[1] == "* tran 1u 2u"
+    assert "tran 0.5u 200u 199u 1e-07" in lines
+    assert lines.index(".option method=trap") < lines.index(".control")

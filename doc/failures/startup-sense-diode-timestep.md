@@ -17,6 +17,29 @@ first circuit had failed with the trapezoidal rule, converge with both loads.
 
 The trapezoidal rule then stopped the vref, tc and psrr benches at ss_cold on the extracted core,
 at an extracted Q2 unit 4 to 6 us into the ramp, in the CI run of ba7902d. benches/harness.inc went
-back to Gear with 10 TOhm shunts, under which make crossings and make tc-mismatch ran. Neither
-setting converges in every run seen, so this stays open: a bench that retries a failed transient
-with the other method is the fix not yet built.
+back to Gear with 10 TOhm shunts, under which make crossings and make tc-mismatch ran. Commit
+eeb6661 added a retry with the trapezoidal rule to the Python benches, and make tc-mismatch on it
+still lost sample 1: at -27.5 C its start-up stopped at 2.9 us at an extracted Q2 unit under Gear
+and at 4.3 us at Q_S under the retry, each with the step at 6.25e-19 s.
+
+Cause, found on that sample in batch decks. The step collapses under the truncation-error control,
+not for want of Newton iterations: 100 iterations a step (itl4) changed nothing, while a step limit
+of 0.1 us or a looser truncation-error tolerance let both methods through. ngspice's default
+trtol of 7 is met at the nearly dead npn13G2 units of the cold ramp only by ever smaller steps.
+
+Fix, first try. benches/harness.inc set trtol=20. The stopped deck then ended at 499.392 mV under
+either method, the same as with a 0.1 us step limit and the default tolerance, but the vref bench
+at ss_cold, which had run under Gear at the default, stopped at 5.3 us at Q_S. Each setting moves
+the cold ramp's steps, and none tried got through every run. Raising gmin to 1e-11 S got through
+too but moved the output by 2.4 mV, so it is not used.
+
+A retry ladder of the trapezoidal rule and then Gear at trtol=20, tried next, still lost 9 of the
+32 codes of the codes bench at ss_cold under its last setting, all at 5.0 to 5.8 us, at Q_S or at
+the first Q1 or Q2 unit of the extracted core.
+
+Fix. The harness stays at Gear with shunts and the default tolerance, and every bench runs through
+a command (divot.deck for the transient decks, divot.settled, divot.trim_bench) that runs a stopped
+transient again with its step limited to 0.1 us, then with the trapezoidal rule as well, then with
+a 20 ns step (divot.settled.RETRIES), and prints where it did. A 0.1 us step took each of those 9
+codes through under Gear at either tolerance, to the same outputs, and the sample that stopped
+under both methods ended at 499.392 mV. A run that stops under all three settings still fails.
