@@ -11,8 +11,9 @@ fi
 python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
 missing=0
-for tool in make patch xschem yosys ngspice magic netgen signoff; do
+for tool in make patch xschem yosys ngspice magic netgen signoff iverilog vvp openroad klayout; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not installed"; missing=1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: the IHP SG13G2 kit is not under PDK_ROOT"; missing=1; }
+[ -f "${FLOW_HOME:-}/platforms/ihp-sg13g2/config.mk" ] || { echo "setup: FLOW_HOME does not hold the OpenROAD flow scripts"; missing=1; }
 exit $missing

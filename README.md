@@ -47,6 +47,8 @@ For the present circuit these records stand, each named by the run that made it:
 | Buffer loop at 13 crossings | 79.7 to 83.1 degrees, none at two crossings with a 1 uA sink | schematic | the same, the misses on signoff/pending |
 | Output with a 1 uA sink at 13 crossings | 517.4 to 535.2 mV | schematic | the same |
 | Supply rejection at 13 crossings | 44.1 to 73.3 dB | schematic | the same |
+| Trim decoder bench, RTL and mapped netlist | 0 failed checks, 0 unknown outputs | Icarus | `signoff sim signoff/divot.toml logic` |
+| Trim decoder after routing, slow and fast corners, 5% derate | setup slack 1.7094 ns, hold slack 2.2125 ns, 0 route violations | routed, extracted by OpenRCX | `signoff sim signoff/divot.toml flow` |
 | Trimmed TC under mismatch at tt, 29 samples | mean 20.2, sigma 15.0, worst 67.1 ppm/C | core extracted | `make tc-mismatch` on c24be19 (doc/tc_mismatch.rst) |
 | Drawn core | DRC clean, LVS matched, 43218 um2 | layout | `signoff run signoff/divot_core.toml --only drc,lvs` on 9909720 |
 | LU.b and wide-metal spacing | 0 violations, worst N+ 3.375 um from a tie | layout | tools/check_rules.py on the GDS that make layout draws from ba7902d |
@@ -104,8 +106,8 @@ bench at the typical corner, the second runs the tests that CI runs.
     tools/setup.sh && make test
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice, xschem,
-Yosys, Magic and netgen, with the IHP SG13G2 kit under `$PDK_ROOT`, and a python3 that imports
-klayout. `tools/setup.sh` installs the Python packages and the system packages the build uses, and
+Yosys, Magic, netgen, Icarus Verilog, OpenROAD and KLayout, with the IHP SG13G2 kit under
+`$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, and a python3 that imports klayout. `tools/setup.sh` installs the Python packages and the system packages the build uses, and
 stops with a message when one of the tools is missing. `make test` builds the netlists, the decoder
 and the core's layout, runs pytest, prints the open items of `signoff/pending`, and runs
 `signoff run signoff/divot.toml` and `signoff run signoff/divot_core.toml`. The last line of each
@@ -130,6 +132,16 @@ tools/core_netlist.py. Magic gives an extracted npn13G2 only its size, so that s
 schematic's selft=0 to every unit, and it drops the shorted dummy units and strips, which LVS drops
 too. `make layout-plot` redraws doc/divot_core_layout.png. tools/check_rules.py measures two kit
 rules again on the GDS (LU.b and the wide-metal spacing), for own rows of signoff/divot_core.toml.
+
+### Trim decoder
+
+The decoder's testbench (benches/decoder_tb.sv) steps through every pair of codes, so each code is
+reached from every other one, and checks each output against its own model of the decoder. It runs
+in Icarus on the RTL and on the netlist that Yosys maps onto the kit's cells, through
+`python3 tools/decoder_bench.py`, which prints the failed checks and unknown outputs of both runs
+together. `python3 tools/flow_decoder.py` places and routes the RTL in the stock OpenROAD flow
+(flow/decoder/, under build/flow, about a minute) and times the routed layout at the platform's slow
+and fast corners. The flow's own `make lvs` fails as installed, so the decoder's layout has no LVS.
 
 ### Records outside CI
 
@@ -169,9 +181,10 @@ Readings from 465.2 to 543.4 mV can be trimmed, since codes 31 and 0 bring exact
 | xschem/ | leaf schematics, drawn in xschem, but for the ladder's, which tools/write_ladder.py writes |
 | spice/divot.spice | hand-written top assembly, with estimated wire loads on the nets between leaves |
 | rtl/ | trim decoder in SystemVerilog, mapped onto kit cells by tools/synth_decoder.tcl |
-| benches/ | ngspice benches of the whole macro, the core's loop bench and the crossings' configuration |
+| benches/ | ngspice benches of the whole macro, the core's loop bench, the crossings' configuration and the decoder's Icarus testbench |
+| flow/decoder/ | the decoder's configuration, constraints and slack report for the OpenROAD flow |
 | divot/ | trim procedure, the measurements the benches use, the trim and trimmed-TC benches, the settling pass and the mismatch groups |
-| tools/ | the core's layout script, the rule script and the record scripts |
+| tools/ | the core's layout script, the rule script, the record scripts and the decoder's bench and flow scripts |
 | tests/ | pytest cases, and the planted faults that signoff applies to a copy (tests/faults/) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | design review, records, the layout picture and notes on design failures |
