@@ -47,8 +47,8 @@ For the present circuit these records stand, each named by the run that made it:
 | Buffer loop at 13 crossings | 79.7 to 83.1 degrees, none at two crossings with a 1 uA sink | schematic | the same, the misses on signoff/pending |
 | Output with a 1 uA sink at 13 crossings | 517.4 to 535.2 mV | schematic | the same |
 | Supply rejection at 13 crossings | 44.1 to 73.3 dB | schematic | the same |
-| Trim decoder bench, RTL and mapped netlist | 0 failed checks, 0 unknown outputs | Icarus | `signoff sim signoff/divot.toml logic` |
-| Trim decoder after routing, slow and fast corners, 5% derate | setup slack 1.7094 ns, hold slack 2.2125 ns, 0 route violations | routed, extracted by OpenRCX | `signoff sim signoff/divot.toml flow` |
+| Trim decoder bench, RTL and mapped netlist | 0 failed checks, 0 unknown outputs | Icarus | `signoff sim signoff/divot.toml logic` on 7efd082 |
+| Trim decoder after routing, slow and fast corners, 5% derate | setup slack 1.7094 ns, hold slack 2.2125 ns, 0 route violations | routed, extracted by OpenRCX | `signoff sim signoff/divot.toml flow` on 7efd082 |
 | Trimmed TC under mismatch at tt, 29 samples | mean 20.2, sigma 15.0, worst 67.1 ppm/C | core extracted | `make tc-mismatch` on c24be19 (doc/tc_mismatch.rst) |
 | Drawn core | DRC clean, LVS matched, 43218 um2 | layout | `signoff run signoff/divot_core.toml --only drc,lvs` on 9909720 |
 | LU.b and wide-metal spacing | 0 violations, worst N+ 3.375 um from a tie | layout | tools/check_rules.py on the GDS that make layout draws from ba7902d |
