@@ -1,18 +1,33 @@
-Divot codes: every trim code on the transistor ladder, buffer and decoder, each read at the end of a start-up
+Divot codes: every trim code on the transistor ladder, buffer and decoder, stepped up after one start-up
 .include spice/divot.spice
 .include benches/harness.inc
-Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref divot
+.param settle=100u window=20u edge=10n
+
+* The macro's trim pins count up from code 0 after the start-up, one code each window, through kit
+* buffers of their own; the harness's pin buffers are left driving nothing
+Xdut vdd 0 count0 count1 count2 count3 count4 vref divot
+Vcount0 step0 0 PULSE(0 {vdd} {settle+window} {edge} {edge} {window-edge} {2*window})
+Vcount1 step1 0 PULSE(0 {vdd} {settle+2*window} {edge} {edge} {2*window-edge} {4*window})
+Vcount2 step2 0 PULSE(0 {vdd} {settle+4*window} {edge} {edge} {4*window-edge} {8*window})
+Vcount3 step3 0 PULSE(0 {vdd} {settle+8*window} {edge} {edge} {8*window-edge} {16*window})
+Vcount4 step4 0 PULSE(0 {vdd} {settle+16*window} {edge} {edge} {16*window-edge} {32*window})
+Xcount0 count0 step0 drive 0 sg13g2_buf_1
+Xcount1 count1 step1 drive 0 sg13g2_buf_1
+Xcount2 count2 step2 drive 0 sg13g2_buf_1
+Xcount3 count3 step3 drive 0 sg13g2_buf_1
+Xcount4 count4 step4 drive 0 sg13g2_buf_1
 
 .control
-* each code from its own supply ramp; alterparam and reset keep the sample's mismatch
+* each code read 0.5 us before the next edge, with the times of settle and window above
 save v(vref)
+tran 0.5u 740u 0 0.5u
 shell rm -f codes.txt
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  alterparam code = $k
-  reset
-  tran 0.5u 150u 149u 0.5u
-  let last = v(vref)[length(v(vref)) - 1]
-  echo "$k $&last" >> codes.txt
+let k = 0
+while k < 32
+  let at = 100e-6 + (k + 1)*20e-6 - 0.5e-6
+  meas tran reading find v(vref) at=$&at
+  echo "$&k $&reading" >> codes.txt
+  let k = k + 1
 end
 .endc
 .end
