@@ -292,3 +292,16 @@ def test_two_top_cells_need_a_choice(tmp_path):
     result = check(gds, "--top", "other")
     assert result.returncode == 0, result.stderr
     assert parse(result.stdout)["lu_b_worst_um"] == math.inf
+
+
+def test_netlist_must_define_the_cell(tmp_path):
+    gds = draw(tmp_path, {"core": tie(0, 0, 2, 2) + nplus(5, 0, 7, 2)})
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt CORE vdd vss\n.ends\n")
+    result = check(gds, "--top", "core", "--netlist", str(netlist))
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout)["lu_b_violations"] == 0
+
+    netlist.write_text("* extracted\n.subckt divot_mirror vdd vss\n.ends\n")
+    assert check(gds, "--top", "core", "--netlist", str(netlist)).returncode != 0
+    assert check(gds, "--top", "core", "--netlist", str(tmp_path / "missing.spice")).returncode != 0

@@ -240,14 +240,29 @@ def wide_spacing(drawing, layer, space, width, run, excluded):
     return markers.count(), smallest
 
 
+def defines(netlist, cell):
+    """Refuse a netlist that does not define `cell` as a subcircuit."""
+    try:
+        text = pathlib.Path(netlist).read_text()
+    except OSError as error:
+        raise CannotJudge(f"netlist unreadable: {error}") from None
+    names = {line.split()[1].lower() for line in text.splitlines()
+             if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    if cell.lower() not in names:
+        raise CannotJudge(f"{netlist} does not define {cell}, so the layout is not that circuit's")
+
+
 def main():
     parser = argparse.ArgumentParser(description="LU.b and wide-metal spacing of an SG13G2 GDS layout")
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("--top", help="cell to check (default: the single top cell)")
+    parser.add_argument("--netlist", help="netlist that must define the checked cell, so that the figures are its own")
     arguments = parser.parse_args()
 
     try:
         drawing = Drawing(arguments.gds, arguments.top)
+        if arguments.netlist:
+            defines(arguments.netlist, arguments.top or drawing.top.name)
         lu_b_violations, lu_b_worst = latchup(drawing)
 
         counts = dict.fromkeys(GROUPS, 0)
