@@ -16,7 +16,7 @@ TC_GROUPS := npn mirror amplifier resistors
 JOBS ?= 3
 TC_SIM = signoff sim $(CONFIG) tc_trimmed --corner tt --samples $(TC_SAMPLES) -j $(JOBS)
 
-.PHONY: all netlists decoder main test crossings tc-mismatch tc-split clean
+.PHONY: all netlists decoder main test crossings tc-mismatch tc-split datasheet-plots clean
 
 all: netlists decoder layout
 
@@ -73,6 +73,17 @@ tc-split: all
 	done; \
 	$(PYTHON) tools/tc_record.py split $(TC_OUT) $(TC_SAMPLES) doc/tc_split.rst || status=1; \
 	exit $$status
+
+# datasheet curves and figures at the three corners, on nominal devices
+DATASHEET_OUT ?= build/datasheet
+DATASHEET_BENCHES := tc startup bgr_loop buf_loop codes vref supply psrr
+
+# --corner judges the rows set at typical alone at every corner too, and signoff sim then exits
+# non-zero for the supply current at ff_hot. The target's status is the script's instead, which
+# fails when any run left a curve or figure missing.
+datasheet-plots: all
+	-signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(DATASHEET_OUT)
+	$(PYTHON) tools/plot_datasheet.py $(DATASHEET_OUT)
 
 clean:
 	rm -rf build

@@ -1,0 +1,221 @@
+import importlib.util
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+spec = importlib.util.spec_from_file_location("plot_datasheet", ROOT / "tools" / "plot_datasheet.py")
+plot = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(plot)
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def write_columns(path, scale, *values):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w") as out:
+        for k, x in enumerate(scale):
+            out.write(" ".join(f"{x:.9e} {v[k]:.9e}" for v in values) + "\n")
+
+
+def single_pole(frequency, dc=1000.0, pole=10.0):
+    return dc / (1 + 1j * frequency / pole)
+
+
+def write_loop(path, frequency, gain):
+    # with equal voltage and current ratios x, the Tian formula gives T = (x - 1) / 2
+    x = 2 * gain + 1
+    load = numpy.ones_like(x)
+    driver = -x * load
+    probe = -x / (1 + x)
+    write_columns(path, frequency, driver.real, driver.imag, load.real, load.imag, probe.real, probe.imag)
+
+
+def write_figures(root, corners=CORNERS):
+    """A command.log for every figure of the table, worth its corner's index plus its row's."""
+    for row, (bench, load, name, _, _) in enumerate(plot.FIGURES):
+        for n, corner in enumerate(corners):
+            folder = root / "spec" / bench / (corner if load is None else f"{corner}_iload_{load}")
+            folder.mkdir(parents=True, exist_ok=True)
+            with open(folder / "command.log", "a") as log:
+                log.write(f"{name} = {n + 10 * row}\n")
+
+
+def make_runs(root, corners=CORNERS):
+    write_figures(root, corners)
+    spec_folder = root / "spec"
+    temperature = numpy.arange(-40, 86, 12.5)
+    time = numpy.linspace(0, 160e-6, 321)
+    frequency = numpy.logspace(0, 8, 161)
+    for n, corner in enumerate(corners):
+        bow = 0.5 + 1e-7 * (temperature - 22.5) ** 2 + n * 1e-3
+        write_columns(spec_folder / "tc" / corner / "tc.txt", temperature, bow)
+        rise = numpy.where(time < 10e-6, 0, 0.5 * (1 - numpy.exp(-(time - 10e-6) / 5e-6)))
+        write_columns(spec_folder / "startup" / corner / "startup.txt", time, rise)
+        write_loop(spec_folder / "bgr_loop" / corner / "bgr_loop.txt", frequency, single_pole(frequency))
+        for load in ("0", "1u"):
+            write_loop(spec_folder / "buf_loop" / f"{corner}_iload_{load}" / "buf_loop.txt", frequency,
+                       single_pole(frequency, pole=100.0))
+        codes = numpy.arange(32)
+        write_columns(spec_folder / "codes" / corner / "codes.txt", codes, 0.5 * (184 + codes) / 200)
+
+
+RECORD = """\
+Trimmed temperature coefficient under mismatch
+==============================================
+
+Samples
+-------
+
+======  ======  ===============  ============  ==========
+Sample  Code    At code 16 (mV)  Trimmed (mV)  TC (ppm/C)
+======  ======  ===============  ============  ==========
+1       failed
+2       16      500.02           500.017       14.2
+3       13      508.44           500.981       67.1
+4       12      510.52           500.444       3.6
+======  ======  ===============  ============  ==========
+"""
+
+
+def test_tc_curve_read_as_written(tmp_path):
+    make_runs(tmp_path)
+    temperature, vref = plot.read_tc(tmp_path, "ss_cold")
+    assert temperature[0] == -40 and temperature[-1] == 85
+    assert vref[0] == pytest.approx(0.501 + 1e-7 * 62.5 ** 2)
+
+
+def test_startup_curve_read_as_written(tmp_path):
+    make_runs(tmp_path)
+    time, vref = plot.read_startup(tmp_path, "tt")
+    assert len(time) == 321
+    assert vref[-1] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_loop_gain_of_a_known_single_pole(tmp_path):
+    make_runs(tmp_path)
+    frequency, gain = plot.read_loop(tmp_path, "bgr_loop", "tt")
+    assert numpy.allclose(gain, single_pole(frequency), rtol=1e-6)
+    margin, unity = plot.loop_margin(frequency, gain)
+    # 1000 times a 10 Hz pole crosses one near 10 kHz with 90 degrees left
+    assert unity == pytest.approx(10e3, rel=0.01)
+    assert margin == pytest.approx(90.06, abs=0.1)
+
+
+def test_buffer_loop_by_load(tmp_path):
+    make_runs(tmp_path)
+    frequency, gain = plot.read_loop(tmp_path, "buf_loop", "ff_hot", "1u")
+    _, unity = plot.loop_margin(frequency, gain)
+    assert unity == pytest.approx(100e3, rel=0.01)
+
+
+def test_codes_sorted_whatever_the_file_order(tmp_path):
+    codes = numpy.arange(31, -1, -1)
+    write_columns(tmp_path / "spec" / "codes" / "tt" / "codes.txt", codes, 0.5 * (184 + codes) / 200)
+    read, vref = plot.read_codes(tmp_path, "tt")
+    assert list(read) == list(range(32))
+    assert vref[0] == pytest.approx(0.46) and vref[31] == pytest.approx(0.5375)
+
+
+def test_codes_refuse_a_missing_code(tmp_path):
+    codes = numpy.arange(31)
+    write_columns(tmp_path / "spec" / "codes" / "tt" / "codes.txt", codes, 0.5 * (184 + codes) / 200)
+    with pytest.raises(plot.DatasheetError):
+        plot.read_codes(tmp_path, "tt")
+
+
+def test_missing_run_fails(tmp_path):
+    make_runs(tmp_path, corners=("tt",))
+    with pytest.raises(plot.DatasheetError, match="no run of tc at ss_cold"):
+        plot.read_tc(tmp_path, "ss_cold")
+
+
+def test_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "spec" / "startup" / "tt" / "startup.txt"
+    path.parent.mkdir(parents=True)
+    path.write_text("0 0\n1e-6 nan\n2e-6 oops\n")
+    with pytest.raises(plot.DatasheetError):
+        plot.read_startup(tmp_path, "tt")
+
+
+def test_loop_with_missing_columns_fails(tmp_path):
+    frequency = numpy.logspace(0, 3, 10)
+    write_columns(tmp_path / "spec" / "bgr_loop" / "tt" / "bgr_loop.txt", frequency, frequency, frequency)
+    with pytest.raises(plot.DatasheetError):
+        plot.read_loop(tmp_path, "bgr_loop", "tt")
+
+
+def test_figure_table_by_corner(tmp_path):
+    write_figures(tmp_path)
+    rows = plot.figure_table(tmp_path)
+    assert len(rows) == len(plot.FIGURES)
+    words, unit, values = rows[1]
+    assert (words, unit) == ("Output at code 16, 1 uA sink", "mV")
+    assert values == [10, 11, 12]
+
+
+def test_figure_table_refuses_a_missing_figure(tmp_path):
+    write_figures(tmp_path)
+    log = tmp_path / "spec" / "supply" / "ff_hot" / "command.log"
+    log.write_text("supply: the transient stopped\n")
+    with pytest.raises(plot.DatasheetError, match="no figure idd_ua"):
+        plot.figure_table(tmp_path)
+
+
+def test_figure_printed_twice_fails(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "command.log").write_text("idd_ua = 3.5\nidd_ua = 3.6\n")
+    with pytest.raises(plot.DatasheetError, match="twice"):
+        plot.read_figures(folder)
+
+
+def test_tc_samples_of_a_record(tmp_path):
+    path = tmp_path / "record.rst"
+    path.write_text(RECORD)
+    tempcos, failed = plot.read_tc_samples(path)
+    assert tempcos == {2: 14.2, 3: 67.1, 4: 3.6}
+    assert failed == [1]
+
+
+def test_tc_samples_refuse_a_garbled_row(tmp_path):
+    path = tmp_path / "record.rst"
+    path.write_text(RECORD.replace("67.1", "6x.1"))
+    with pytest.raises(plot.DatasheetError, match="garbled"):
+        plot.read_tc_samples(path)
+
+
+def test_tc_samples_refuse_a_record_without_samples(tmp_path):
+    path = tmp_path / "record.rst"
+    path.write_text(RECORD.split("Samples\n")[0])
+    with pytest.raises(plot.DatasheetError):
+        plot.read_tc_samples(path)
+    with pytest.raises(plot.DatasheetError):
+        plot.read_tc_samples(tmp_path / "absent.rst")
+
+
+def test_committed_record_reads(tmp_path):
+    tempcos, failed = plot.read_tc_samples(ROOT / "doc" / "tc_mismatch.rst")
+    assert sorted(list(tempcos) + failed) == list(range(1, 31))
+
+
+def test_every_plot_written_small(tmp_path):
+    make_runs(tmp_path / "runs")
+    record = tmp_path / "record.rst"
+    record.write_text(RECORD)
+    out = tmp_path / "doc"
+    assert plot.main([str(tmp_path / "runs"), "--record", str(record), "--out", str(out)]) == 0
+    pictures = sorted(p.name for p in out.glob("*.png"))
+    assert len(pictures) == 6
+    assert (tmp_path / "runs" / "datasheet.csv").read_text().count("\n") == len(plot.FIGURES) + 1
+    for picture in out.glob("*.png"):
+        assert picture.stat().st_size < 60_000, picture.name
+
+
+def test_a_missing_bench_fails_the_run(tmp_path):
+    make_runs(tmp_path / "runs", corners=("tt", "ss_cold"))
+    record = tmp_path / "record.rst"
+    record.write_text(RECORD)
+    assert plot.main([str(tmp_path / "runs"), "--record", str(record), "--out", str(tmp_path / "doc")]) == 1

@@ -1,0 +1,341 @@
+"""Datasheet curves from the signoff sim runs of make datasheet-plots."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from divot import measure  # noqa: E402
+from divot.settled import FIGURE  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"tt": "#1f5fbf", "ss_cold": "#2a9d4b", "ff_hot": "#c8322d"}
+LOADS = {"0": "no sink", "1u": "1 uA sink"}
+
+# small enough for the repository, readable at page width
+SIZE = (5.0, 3.2)
+DPI = 100
+
+# bench, its load, figure, words and unit of the datasheet's figures by corner
+FIGURES = [
+    ("vref", "0", "vref_mv", "Output at code 16, no sink", "mV"),
+    ("vref", "1u", "vref_mv", "Output at code 16, 1 uA sink", "mV"),
+    ("vref", "0", "load_reg_mv", "Load regulation, 0 to 1 uA sink", "mV"),
+    ("tc", None, "tc_ppm", "Temperature coefficient, box, -40 to 85 C", "ppm/C"),
+    ("tc", None, "vref_min_mv", "Lowest output, -40 to 85 C", "mV"),
+    ("tc", None, "vref_max_mv", "Highest output, -40 to 85 C", "mV"),
+    ("psrr", None, "psrr_db", "DC supply rejection", "dB"),
+    ("supply", None, "idd_ua", "Supply current, load excluded", "uA"),
+    ("startup", None, "settle_us", "Start-up to within 1%", "us"),
+    ("startup", None, "overshoot_mv", "Start-up overshoot", "mV"),
+    ("bgr_loop", None, "pm_deg", "Bandgap loop phase margin", "deg"),
+    ("bgr_loop", None, "ugf_khz", "Bandgap loop unity gain", "kHz"),
+    ("bgr_loop", None, "dc_gain_db", "Bandgap loop gain at 1 Hz", "dB"),
+    ("buf_loop", "0", "pm_deg", "Buffer phase margin, no sink", "deg"),
+    ("buf_loop", "1u", "pm_deg", "Buffer phase margin, 1 uA sink", "deg"),
+    ("buf_loop", "0", "ugf_khz", "Buffer unity gain, no sink", "kHz"),
+    ("codes", None, "max_error_mv", "Largest code error against the ratio form", "mV"),
+    ("codes", None, "span_mv", "Trim span, code 0 to 31", "mV"),
+]
+
+TC_LIMIT_PPM = 60.0
+TC_STRETCH_PPM = 25.0
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+# run folders
+
+def run_folder(root, bench, corner, load=None):
+    name = corner if load is None else f"{corner}_iload_{load}"
+    folder = Path(root) / "spec" / bench / name
+    if not folder.is_dir():
+        raise DatasheetError(f"{folder}: no run of {bench} at {name}")
+    return folder
+
+
+def read_figures(folder):
+    """The `name = number` lines of a run's command.log; a name printed twice is refused."""
+    log = Path(folder) / "command.log"
+    try:
+        lines = log.read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{log}: {error}") from None
+    figures = {}
+    for line in lines:
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        if match.group(1) in figures:
+            raise DatasheetError(f"{log}: {match.group(1)} printed twice")
+        figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def figure_table(root):
+    """Rows of words, unit and the value at each corner, for FIGURES."""
+    rows = []
+    for bench, load, name, words, unit in FIGURES:
+        values = []
+        for corner in CORNERS:
+            figures = read_figures(run_folder(root, bench, corner, load))
+            value = figures.get(name)
+            if value is None or not math.isfinite(value):
+                raise DatasheetError(f"{bench} at {corner}: no figure {name}")
+            values.append(value)
+        rows.append((words, unit, values))
+    return rows
+
+
+def write_table(rows, path):
+    lines = ["figure,unit," + ",".join(CORNERS) + ",least,greatest"]
+    for words, unit, values in rows:
+        lines.append(",".join([words, unit] + [f"{v:g}" for v in values + [min(values), max(values)]]))
+    Path(path).write_text("\n".join(lines) + "\n")
+    print(f"wrote {path}")
+
+
+def read_waveform(path):
+    """Scale and value of a wrdata or echo file of one value column."""
+    try:
+        scale, (value,) = measure.read_columns(path, 1)
+    except measure.MeasureError as error:
+        raise DatasheetError(str(error)) from None
+    return scale, value
+
+
+def read_tc(root, corner):
+    temperature, vref = read_waveform(run_folder(root, "tc", corner) / "tc.txt")
+    if not numpy.all(numpy.diff(temperature) > 0):
+        raise DatasheetError(f"tc at {corner}: temperatures not increasing")
+    return temperature, vref
+
+
+def read_startup(root, corner):
+    time, vref = read_waveform(run_folder(root, "startup", corner) / "startup.txt")
+    if not numpy.all(numpy.diff(time) > 0):
+        raise DatasheetError(f"startup at {corner}: times not increasing")
+    return time, vref
+
+
+def read_codes(root, corner):
+    codes, vref = read_waveform(run_folder(root, "codes", corner) / "codes.txt")
+    if sorted(int(c) for c in codes) != list(range(32)) or not numpy.all(codes == numpy.round(codes)):
+        raise DatasheetError(f"codes at {corner}: not every code 0 to 31 once")
+    order = numpy.argsort(codes)
+    return codes[order].astype(int), vref[order]
+
+
+def read_loop(root, bench, corner, load=None):
+    """Frequency and loop gain of a Tian probe run, formed as divot.measure forms it."""
+    path = run_folder(root, bench, corner, load) / f"{bench}.txt"
+    try:
+        frequency, (driver_re, driver_im, load_re, load_im, probe_re, probe_im) = measure.read_columns(path, 6)
+    except measure.MeasureError as error:
+        raise DatasheetError(str(error)) from None
+    gain = measure.tian_loop_gain(driver_re + 1j * driver_im, load_re + 1j * load_im, probe_re + 1j * probe_im)
+    return frequency, gain
+
+
+def loop_margin(frequency, gain):
+    try:
+        return measure.phase_margin(frequency, gain)
+    except measure.MeasureError as error:
+        raise DatasheetError(str(error)) from None
+
+
+# record of make tc-mismatch
+
+def read_tc_samples(path):
+    """TC of every sample of the Samples table of doc/tc_mismatch.rst, and the samples that failed."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    try:
+        start = lines.index("Samples")
+    except ValueError:
+        raise DatasheetError(f"{path}: no Samples section") from None
+    rules = [k for k in range(start, len(lines)) if re.fullmatch(r"=+( +=+)+", lines[k])]
+    if len(rules) < 3:
+        raise DatasheetError(f"{path}: the Samples table is not a simple table")
+    header = lines[rules[0] + 1].split()
+    if header[:2] != ["Sample", "Code"] or header[-1] != "(ppm/C)":
+        raise DatasheetError(f"{path}: unexpected Samples header {lines[rules[0] + 1]!r}")
+
+    tempcos, failed = {}, []
+    for line in lines[rules[1] + 1:rules[2]]:
+        cells = line.split()
+        if not cells:
+            continue
+        try:
+            sample = int(cells[0])
+            if cells[1:] == ["failed"]:
+                failed.append(sample)
+                continue
+            if len(cells) != 5:
+                raise ValueError(line)
+            value = float(cells[4])
+        except ValueError:
+            raise DatasheetError(f"{path}: garbled sample row {line!r}") from None
+        if not math.isfinite(value) or value < 0:
+            raise DatasheetError(f"{path}: sample {sample} has TC {value}")
+        if sample in tempcos or sample in failed:
+            raise DatasheetError(f"{path}: sample {sample} twice")
+        tempcos[sample] = value
+    if not tempcos:
+        raise DatasheetError(f"{path}: no sample with a TC")
+    return tempcos, failed
+
+
+# figures
+
+def new_figure(rows=1):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    pyplot.rcParams.update({"font.size": 8, "axes.titlesize": 8, "legend.fontsize": 7,
+                            "lines.linewidth": 1.2})
+    figure, axes = pyplot.subplots(rows, 1, figsize=SIZE, dpi=DPI, sharex=True, squeeze=False)
+    return figure, [row[0] for row in axes]
+
+
+def save(figure, path, source):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI, metadata={"Comment": f"Made by tools/plot_datasheet.py from {source}"})
+    import matplotlib.pyplot as pyplot
+    pyplot.close(figure)
+    print(f"wrote {path}")
+
+
+def plot_tc(root, path):
+    figure, (axis,) = new_figure()
+    for corner in CORNERS:
+        temperature, vref = read_tc(root, corner)
+        tempco = measure.box_tempco(temperature, vref)
+        axis.plot(temperature, vref * 1e3, "o-", markersize=3, color=COLOURS[corner],
+                  label=f"{corner}, {tempco:.1f} ppm/C")
+    axis.set_xlabel("Temperature (C)")
+    axis.set_ylabel("vref at code 16 (mV)")
+    axis.grid(alpha=0.3)
+    axis.legend()
+    save(figure, path, "the tc bench")
+
+
+def plot_startup(root, path):
+    figure, (axis,) = new_figure()
+    for corner in CORNERS:
+        time, vref = read_startup(root, corner)
+        _, _, settle = measure.settle_time(time, vref)
+        axis.plot(time * 1e6, vref * 1e3, color=COLOURS[corner], label=f"{corner}, settled at {settle * 1e6:.1f} us")
+    axis.axvspan(0, 10, color="0.9", label="supply ramp")
+    axis.set_xlabel("Time from the start of the supply ramp (us)")
+    axis.set_ylabel("vref (mV)")
+    axis.grid(alpha=0.3)
+    axis.legend(loc="lower right")
+    save(figure, path, "the startup bench")
+
+
+def plot_loop(root, bench, path, loads=(None,)):
+    figure, (magnitude, phase) = new_figure(rows=2)
+    for corner in CORNERS:
+        for load in loads:
+            frequency, gain = read_loop(root, bench, corner, load)
+            margin, _ = loop_margin(frequency, gain)
+            label = f"{corner}, {margin:.1f} deg"
+            if load is not None:
+                label = f"{corner}, {LOADS[load]}, {margin:.1f} deg"
+            style = "--" if load not in (None, "0") else "-"
+            magnitude.semilogx(frequency, 20 * numpy.log10(numpy.abs(gain)), style, color=COLOURS[corner], label=label)
+            phase.semilogx(frequency, numpy.degrees(numpy.unwrap(numpy.angle(gain))), style, color=COLOURS[corner])
+    magnitude.axhline(0, color="0.4", linewidth=0.6)
+    phase.axhline(-180, color="0.4", linewidth=0.6)
+    magnitude.set_ylabel("Loop gain (dB)")
+    phase.set_ylabel("Phase (deg)")
+    phase.set_xlabel("Frequency (Hz)")
+    for axis in (magnitude, phase):
+        axis.grid(alpha=0.3, which="both", linewidth=0.4)
+    magnitude.legend(loc="lower left")
+    save(figure, path, f"the {bench} bench")
+
+
+def plot_codes(root, path):
+    figure, (output, error) = new_figure(rows=2)
+    for corner in CORNERS:
+        codes, vref = read_codes(root, corner)
+        errors = measure.code_errors(codes, vref * 1e3)
+        worst = max(abs(e) for e in errors.values())
+        output.plot(codes, vref * 1e3, "o-", markersize=2, color=COLOURS[corner], label=corner)
+        error.plot(codes, [errors[c] for c in codes], "o-", markersize=2, color=COLOURS[corner],
+                   label=f"{corner}, largest {worst:.2f} mV")
+    output.set_ylabel("vref (mV)")
+    error.set_ylabel("Error (mV)")
+    error.set_xlabel("Trim code")
+    error.set_xticks(range(0, 32, 4))
+    for axis in (output, error):
+        axis.grid(alpha=0.3)
+    error.legend(loc="upper right")
+    save(figure, path, "the codes bench")
+
+
+def plot_tc_histogram(record, path):
+    tempcos, failed = read_tc_samples(record)
+    values = list(tempcos.values())
+    figure, (axis,) = new_figure()
+    top = max(max(values), TC_LIMIT_PPM) + 5
+    axis.hist(values, bins=numpy.arange(0, top + 5, 5), color="#1f5fbf", edgecolor="white")
+    axis.axvline(TC_LIMIT_PPM, color="#c8322d", linewidth=1, label=f"limit, {TC_LIMIT_PPM:g} ppm/C")
+    axis.axvline(TC_STRETCH_PPM, color="#c8322d", linewidth=1, linestyle="--",
+                 label=f"stretch, {TC_STRETCH_PPM:g} ppm/C")
+    axis.set_xlabel("Box TC after trim at 27 C, -40 to 85 C (ppm/C)")
+    axis.set_ylabel("Samples")
+    title = f"{len(values)} mismatch samples at tt"
+    if failed:
+        title += f", {len(failed)} without a figure"
+    axis.set_title(title)
+    axis.grid(alpha=0.3, axis="y")
+    axis.legend()
+    save(figure, path, "the Samples table of doc/tc_mismatch.rst")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="tools/plot_datasheet.py")
+    parser.add_argument("runs", help="--out folder of the signoff sim runs")
+    parser.add_argument("--record", default="doc/tc_mismatch.rst")
+    parser.add_argument("--out", default="doc")
+    args = parser.parse_args(argv)
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    plots = [
+        lambda: write_table(figure_table(args.runs), Path(args.runs) / "datasheet.csv"),
+        lambda: plot_tc(args.runs, out / "datasheet_tc.png"),
+        lambda: plot_startup(args.runs, out / "datasheet_startup.png"),
+        lambda: plot_loop(args.runs, "bgr_loop", out / "datasheet_bgr_loop.png"),
+        lambda: plot_loop(args.runs, "buf_loop", out / "datasheet_buf_loop.png", loads=("0", "1u")),
+        lambda: plot_codes(args.runs, out / "datasheet_codes.png"),
+        lambda: plot_tc_histogram(args.record, out / "datasheet_tc_histogram.png"),
+    ]
+
+    # every part is tried, and any that could not be made fails the run
+    failures = 0
+    for plot in plots:
+        try:
+            plot()
+        except (DatasheetError, measure.MeasureError) as error:
+            print(f"plot_datasheet: {error}", file=sys.stderr)
+            failures += 1
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
