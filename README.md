@@ -138,6 +138,7 @@ rules again on the GDS (LU.b and the wide-metal spacing), for own rows of signof
 | `make crossings` | vref, startup, bgr_loop, buf_loop and psrr at 13 crossings of the ranges, tc where the passives are crossed, 30 start-up samples at the two crossings with the lowest dip | doc/crossings.rst |
 | `make tc-mismatch` | the production trim at 27 C and the trimmed output over -40 to 85 C on 30 mismatch samples | doc/tc_mismatch.rst |
 | `make tc-split` | the same with mismatch on for one group of devices at a time | doc/tc_split.rst |
+| `make datasheet-plots` | tc, startup, bgr_loop, buf_loop, codes, vref, supply and psrr at tt, ss_cold and ff_hot on nominal devices, then tools/plot_datasheet.py | the curves in doc/datasheet_*.png and build/datasheet/datasheet.csv, for doc/datasheet.rst |
 
 The first circuit's records stay beside them (doc/tc_mismatch_first_circuit.rst,
 doc/tc_split_first_circuit.rst). `JOBS` sets the cores, and a 30-sample run takes about 11
@@ -174,4 +175,4 @@ Readings from 465.2 to 543.4 mV can be trimmed, since codes 31 and 0 bring exact
 | tools/ | the core's layout script, the rule script and the record scripts |
 | tests/ | pytest cases, and the planted faults that signoff applies to a copy (tests/faults/) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, records, the layout picture and notes on design failures |
+| doc/ | datasheet and its curves, design review, records, the layout picture and notes on design failures |
