@@ -183,3 +183,16 @@ def test_garbled_stamp_fails(tmp_path):
     (tmp_path / "mismatch.stamp").write_text("{not json")
     with pytest.raises(record.RecordError):
         record.read_stamp(tmp_path / "mismatch.stamp")
+
+
+def test_mismatch_record_names_a_start_up_run_again(tmp_path):
+    make_run(tmp_path / "mismatch", [10.0, 20.0, 30.0])
+    log = tmp_path / "mismatch" / "spec" / "tc_trimmed" / "tt_sample_3" / "command.log"
+    log.write_text(log.read_text() + "tc_trimmed: the start-up at -27.5 C stopped with a timestep too "
+                   "small and was run again with a step of at most 0.1 us\n")
+    make_nominal(tmp_path / "nominal")
+    make_stamp(tmp_path / "mismatch.stamp")
+    text, _, failed = record.mismatch_record(tmp_path, 3)
+    assert not failed
+    assert "sample 3, the start-up at -27.5 C stopped" in flat(text)
+    assert "sample 1," not in flat(text)

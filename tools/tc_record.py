@@ -183,6 +183,19 @@ def failure_text(failures):
             f"which makes this run a failure ({listed}).\n")
 
 
+def retry_text(folder, samples):
+    """The start-ups that a sample's session ran again, as its bench printed them."""
+    notes = []
+    for k in range(1, samples + 1):
+        log = Path(folder) / "spec" / BENCH / f"tt_sample_{k}" / "command.log"
+        if log.exists():
+            notes += [f"sample {k}, {line.split(':', 1)[1].strip()}" for line in log.read_text().splitlines()
+                      if line.startswith(f"{BENCH}:") and "was run again" in line]
+    if not notes:
+        return ""
+    return f"\nRun again after a stop, with their figures kept: {'; '.join(notes)}.\n"
+
+
 def mismatch_record(folder, samples, target="tc-mismatch"):
     results = read_run(Path(folder) / "mismatch", samples)
     nominal, nominal_failure = read_sample(Path(folder) / "nominal" / "spec" / BENCH / "tt")
@@ -233,6 +246,7 @@ def mismatch_record(folder, samples, target="tc-mismatch"):
         f"{count_above(tc, STRETCH_PPM)} of {len(tc)} samples are above {STRETCH_PPM:g} ppm/C and "
         f"{count_above(tc, LIMIT_PPM)} above {LIMIT_PPM:g} ppm/C. {nominal_text}",
         failure_text(failures),
+        retry_text(Path(folder) / "mismatch", samples),
         "Samples",
         "-------",
         "",
