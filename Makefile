@@ -16,7 +16,7 @@ TC_GROUPS := npn mirror amplifier resistors
 JOBS ?= 3
 TC_SIM = signoff sim $(CONFIG) tc_trimmed --corner tt --samples $(TC_SAMPLES) -j $(JOBS)
 
-.PHONY: all netlists decoder main test crossings tc-mismatch tc-split datasheet-plots clean
+.PHONY: all netlists decoder main test crossings tc-mismatch tc-split trim-yield datasheet-plots clean
 
 all: netlists decoder layout
 
@@ -84,6 +84,12 @@ DATASHEET_BENCHES := tc startup bgr_loop buf_loop codes vref supply psrr
 datasheet-plots: all
 	-signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(DATASHEET_OUT)
 	$(PYTHON) tools/plot_datasheet.py $(DATASHEET_OUT)
+
+# 1000 parts drawn from the model fitted at tt, beside the records of tc-mismatch and tc-split
+YIELD_OUT ?= build/yield
+trim-yield: all
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out $(YIELD_OUT)/model
+	$(PYTHON) tools/trim_yield.py $(YIELD_OUT)/model/spec/model/tt/command.log $(YIELD_OUT)/parts doc/trim_yield.rst
 
 clean:
 	rm -rf build

@@ -1,0 +1,119 @@
+import importlib.util
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("trim_yield", ROOT / "tools" / "trim_yield.py")
+trim_yield = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(trim_yield)
+
+VA = """module m(a);
+    parameter real density_ratio = 8.0 from (1:inf);
+    parameter real mirror_ratio = 1.0;
+endmodule
+"""
+
+SPLIT = """==================  ==================  =======  ====  =====  =====  ========  ========
+Mismatch on         Commit              Samples  Mean  Sigma  Worst  Above 25  Above 60
+==================  ==================  =======  ====  =====  =====  ========  ========
+All groups          c24be19             29       20.2  15.0   67.1   9         1
+npn13G2 units       9909720             30       21.1  13.0   49.2   11        0
+core mirror         9909720             30       4.7   2.1    11.0   0         0
+error amplifier     9909720             29       6.0   3.7    19.6   0         0
+resistors           9909720             13       12.6  6.4    24.5   0         0
+==================  ==================  =======  ====  =====  =====  ========  ========
+"""
+
+RAW = """Title: parts
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\ttemp-sweep\ttemperature
+\t1\tv(out0)\tvoltage
+\t2\tv(out1)\tvoltage
+Values:
+ 0\t-40
+\t0.5
+\t0.4
+ 1\t85
+\t0.501
+\t0.41
+"""
+
+
+def test_parameter_names_of_the_model(tmp_path):
+    path = tmp_path / "m.va"
+    path.write_text(VA)
+    assert trim_yield.model_parameters(path) == ["density_ratio", "mirror_ratio"]
+
+
+def test_fitted_parameters_read_and_refused(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("model_bench: 30 s\nerror_mv = 0.03\ndensity_ratio = 8\nmirror_ratio = 0.99999\n")
+    assert trim_yield.fitted_parameters(log, ["density_ratio", "mirror_ratio"]) == {
+        "density_ratio": 8.0, "mirror_ratio": 0.99999}
+    log.write_text("density_ratio = 8\n")
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.fitted_parameters(log, ["density_ratio", "mirror_ratio"])
+    log.write_text("density_ratio = 8\ndensity_ratio = 9\nmirror_ratio = 1\n")
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.fitted_parameters(log, ["density_ratio", "mirror_ratio"])
+    log.write_text("density_ratio = eight\nmirror_ratio = 1\n")
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.fitted_parameters(log, ["density_ratio", "mirror_ratio"])
+
+
+def test_split_sigmas(tmp_path):
+    path = tmp_path / "split.rst"
+    path.write_text(SPLIT)
+    sigmas = trim_yield.split_sigmas(path)
+    assert sigmas["npn13G2 units"] == 13.0 and sigmas["resistors"] == 6.4 and sigmas["All groups"] == 15.0
+    path.write_text(SPLIT.replace("core mirror ", "mirror      "))
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.split_sigmas(path)
+
+
+def test_transistor_samples(tmp_path):
+    path = tmp_path / "tc.rst"
+    path.write_text("Sample  Code    At code 16 (mV)  Trimmed (mV)  TC (ppm/C)\n"
+                    "1       13      506.97           499.330       4.7\n"
+                    "2       failed\n"
+                    "3       16      500.02           500.017       14.2\n")
+    raw, tc = trim_yield.transistor_samples(path)
+    assert list(raw) == [506.97, 500.02] and list(tc) == [4.7, 14.2]
+    path.write_text("no table\n")
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.transistor_samples(path)
+
+
+def test_raw_file_points(tmp_path):
+    path = tmp_path / "sweep.raw"
+    path.write_text(RAW)
+    table = trim_yield.read_raw(path)
+    assert list(table["v(out1)"]) == [0.4, 0.41]
+    path.write_text(RAW.replace("\t0.41\n", ""))
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.read_raw(path)
+
+
+def test_box_tc_known_answer():
+    curve = numpy.array([499.0] + [500.0] * 9 + [501.0])
+    assert trim_yield.box_tc(curve) == pytest.approx(2.0 / (500.0 * 125.0) * 1e6)
+
+
+def test_draw_moves_each_term_with_its_group():
+    nominal = {"density_ratio": 8.0, "amplifier_offset": 0.0, "r2": 3.5e6, "mirror_ratio": 1.0,
+               "mirror_ratio_tc1": 0.0}
+    off = dict.fromkeys(trim_yield.GROUPS, 0.0)
+    same = trim_yield.draw(nominal, off, numpy.random.default_rng(1), parts=3)
+    assert all(part == nominal for part in same)
+    mirror = dict(off, **{"core mirror": 1e-3})
+    parts = trim_yield.draw(nominal, mirror, numpy.random.default_rng(1), parts=200)
+    ratios = numpy.array([part["mirror_ratio"] - 1 for part in parts])
+    slopes = numpy.array([part["mirror_ratio_tc1"] for part in parts])
+    assert ratios.std() == pytest.approx(1e-3 * trim_yield.GM_ID_27C, rel=0.15)
+    # a larger copy at 27 C comes with a falling ratio over temperature, as gm/Id falls
+    assert numpy.corrcoef(ratios, slopes)[0, 1] < -0.99
+    assert all(part["density_ratio"] == 8.0 and part["r2"] == 3.5e6 for part in parts)
