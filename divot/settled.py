@@ -158,9 +158,9 @@ def error_lines(lines):
     return [line.strip() for line in lines if ERROR.search(line) and "OSDI" not in line]
 
 
-def run_once(deck, folder, log_name, timeout):
+def run_once(deck, folder, log_name, timeout, spiceinit=SPICEINIT):
     """ngspice in batch mode: its output and the lines that void it."""
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(spiceinit)
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, text=True,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=timeout)
@@ -177,9 +177,9 @@ def stopped(errors):
     return any(STOPPED.search(line) for line in errors)
 
 
-def run_ngspice(deck, folder, log_name, timeout=1800):
+def run_ngspice(deck, folder, log_name, timeout=1800, spiceinit=SPICEINIT):
     """Run a deck; one that stops with a timestep too small is run again with each retry's options."""
-    output, errors = run_once(deck, folder, log_name, timeout)
+    output, errors = run_once(deck, folder, log_name, timeout, spiceinit)
     text = deck.read_text()
     for number, (name, options, largest) in enumerate(RETRIES, start=1):
         if not (errors and stopped(errors)):
@@ -188,7 +188,7 @@ def run_ngspice(deck, folder, log_name, timeout=1800):
         deck = deck.with_name(f"{pathlib.Path(deck.name).stem.split('_retry')[0]}_retry{number}.sp")
         deck.write_text(retry_text(text, options, largest))
         log_name = f"{pathlib.Path(log_name).stem.split('_retry')[0]}_retry{number}.log"
-        output, errors = run_once(deck, folder, log_name, timeout)
+        output, errors = run_once(deck, folder, log_name, timeout, spiceinit)
     if errors:
         raise BenchError(f"{deck.name}: {errors[0]} (see {log_name})")
     return output

@@ -37,12 +37,12 @@ class Session:
     divot.settled.RETRIES in turn, and `notes` says where.
     """
 
-    def __init__(self, deck, folder):
+    def __init__(self, deck, folder, log_name="trim_session.log"):
         self.notes = []
         self.process = subprocess.Popen(
             ["ngspice", "-p"], cwd=folder, text=True,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.log = open(pathlib.Path(folder) / "trim_session.log", "w")
+        self.log = open(pathlib.Path(folder) / log_name, "w")
         self.command(f"source {deck}")
 
     def command(self, *lines):

@@ -1,0 +1,119 @@
+from pathlib import Path
+
+import numpy
+import pytest
+
+from divot import model_bench, model_fit
+from divot.settled import BenchError
+
+CASES = Path(__file__).resolve().parent / "cases"
+TINY = CASES / "tiny_core.spice"
+
+
+def test_tiny_core_geometry():
+    core = model_bench.core_geometry(TINY)
+    assert (core.q1_units, core.q2_units) == (2, 4)
+    assert core.unit == "nx=1 selft=0"
+    assert [d.model for d in core.r1] == ["rhigh", "rhigh", "rppd"]
+    assert [d.name for d in core.r2a] == ["Xr2a0", "Xr2a1", "Xr2a2"]
+    assert [d.name for d in core.r2b] == ["Xr2b0", "Xr2b1", "Xr2b2"]
+    assert core.r1[2].parameters == "l=13.5u w=0.5u"
+
+
+def test_resistor_parts_split_r1_by_type():
+    parts = model_bench.resistor_parts(model_bench.core_geometry(TINY))
+    assert {name: len(chain) for name, chain in parts.items()} == {"r1_rhigh": 2, "r1_rppd": 1, "r2a": 3, "r2b": 3}
+
+
+def test_amplifier_keeps_the_mos_devices():
+    lines = model_bench.amplifier_subcircuit(TINY)
+    assert lines[0] == ".subckt divot_amplifier vdd vss va vb vg nbias"
+    assert [line.split()[0] for line in lines[1:-1]] == ["Xina", "Xinb"]
+
+
+def test_missing_core_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(TINY.read_text().replace("divot_core", "divot_other"))
+    with pytest.raises(BenchError, match="no complete subcircuit"):
+        model_bench.core_geometry(path)
+
+
+def test_unequal_units_fail(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(TINY.read_text().replace("Xq2d emitter2 emitter2 vss vss npn13g2 nx=1",
+                                             "Xq2d emitter2 emitter2 vss vss npn13g2 nx=2"))
+    with pytest.raises(BenchError, match="differ"):
+        model_bench.core_geometry(path)
+
+
+def test_core_without_r2b_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(TINY.read_text().replace("Xr2b2 r2b1 vss vss", "Xr2b2 r2b1 va vss"))
+    with pytest.raises(BenchError, match="R2"):
+        model_bench.core_geometry(path)
+
+
+def test_devices_deck_holds_every_part():
+    text = model_bench.devices_deck("header.spice", "cells.spice", model_bench.core_geometry(TINY))
+    lines = text.splitlines()
+    assert sum(line.startswith("Xq") for line in lines) == len(model_bench.UNIT_CURRENTS)
+    assert "Xr1_rppd_0 r1_rppd_0 0 0 rppd l=13.5u w=0.5u" in lines
+    ladders = [line.split() for line in lines if line.startswith("Xladder")]
+    assert [words[1] for words in ladders] == ["vdd", "vdd", "raised", "raised"]
+    assert all(words[5:37].count(words[1]) == 1 and words[5 + 16] == words[1] for words in ladders)
+    vectors = next(line for line in lines if line.startswith("wrdata")).split()[2:]
+    assert len(vectors) == len(model_bench.UNIT_CURRENTS) + 4 + 8
+
+
+def write_devices(path, columns):
+    rows = []
+    for celsius in model_bench.TEMPERATURES:
+        rows.append(" ".join(f"{celsius:g} {value:.9g}" for value in columns(celsius)))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def devices_columns(celsius):
+    vbes = [0.5 + 0.03 * k for k in range(len(model_bench.UNIT_CURRENTS))]
+    chains = [-model_bench.CHAIN_VOLTAGE / r for r in (360e3, 14e3, 3.4e6, 3.4e6)]
+    # 100 pA into the taps, and 3 pA more at the raised supply
+    leakage = {"vdd": 1e-10, "raised": 1.03e-10}
+    taps = [(current + leakage[supply]) * 200 * 8.3e3 for supply, current in model_bench.LADDER_RUNS]
+    tops = [current * 215 * 8.3e3 for _, current in model_bench.LADDER_RUNS]
+    return vbes + chains + taps + tops
+
+
+def test_devices_read_back(tmp_path):
+    path = tmp_path / "devices.txt"
+    write_devices(path, devices_columns)
+    devices = model_bench.read_devices(path, model_bench.core_geometry(TINY))
+    assert devices.r1(0) == pytest.approx(374e3)
+    assert devices.r2(0) == pytest.approx(3.4e6)
+    resistance, offset = devices.ladder["tap"]
+    assert resistance[0] == pytest.approx(200 * 8.3e3)
+    assert offset[0] / resistance[0] == pytest.approx(1e-10)
+    resistance, offset = devices.ladder["raised"]
+    assert offset[0] / resistance[0] == pytest.approx(1.03e-10)
+
+
+def test_devices_with_a_dead_chain_fail(tmp_path):
+    path = tmp_path / "devices.txt"
+    write_devices(path, lambda celsius: [abs(v) for v in devices_columns(celsius)])
+    with pytest.raises(model_fit.FitError, match="no current"):
+        model_bench.read_devices(path, model_bench.core_geometry(TINY))
+
+
+def test_devices_cut_short_fail(tmp_path):
+    path = tmp_path / "devices.txt"
+    write_devices(path, devices_columns)
+    path.write_text("\n".join(path.read_text().splitlines()[:5]) + "\n")
+    with pytest.raises(model_fit.FitError, match="rows"):
+        model_bench.read_devices(path, model_bench.core_geometry(TINY))
+
+
+def test_output_outside_its_range_fails(tmp_path):
+    path = tmp_path / "model.txt"
+    values = numpy.full(len(model_bench.TEMPERATURES), 0.5)
+    values[3] = 1.19
+    path.write_text("".join(f"{c:g} {v:g}\n" for c, v in zip(model_bench.TEMPERATURES, values)))
+    with pytest.raises(BenchError, match="outside"):
+        model_bench.read_output(path)
