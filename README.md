@@ -48,6 +48,8 @@ For the present circuit these records stand, each named by the run that made it:
 | Output with a 1 uA sink at 13 crossings | 517.4 to 535.2 mV | schematic | the same |
 | Supply rejection at 13 crossings | 44.1 to 73.3 dB | schematic | the same |
 | Trimmed TC under mismatch at tt, 29 samples | mean 20.2, sigma 15.0, worst 67.1 ppm/C | core extracted | `make tc-mismatch` on c24be19 (doc/tc_mismatch.rst) |
+| Model against the transistors, largest difference over -40 to 85 C | 0.032 mV at tt, 0.030 at ss_cold, 0.088 at ff_hot and at ff_wcs_cold | core extracted | `signoff sim signoff/divot.toml model` at each corner on 9afb012 |
+| Supply slope of the output at tt, 1.14 to 1.26 V | 2.55 mV/V from the model, 2.64 mV/V on transistors | core extracted | the model of the tt run above swept over the supply by hand, and `signoff sim signoff/divot.toml psrr --corner tt` on 9afb012 |
 | Drawn core | DRC clean, LVS matched, 43218 um2 | layout | `signoff run signoff/divot_core.toml --only drc,lvs` on 9909720 |
 | LU.b and wide-metal spacing | 0 violations, worst N+ 3.375 um from a tie | layout | tools/check_rules.py on the GDS that make layout draws from ba7902d |
 
@@ -131,6 +133,33 @@ schematic's selft=0 to every unit, and it drops the shorted dummy units and stri
 too. `make layout-plot` redraws doc/divot_core_layout.png. tools/check_rules.py measures two kit
 rules again on the GDS (LU.b and the wide-metal spacing), for own rows of signoff/divot_core.toml.
 
+### Model
+
+model/divot.va is the macro's behavioural model, compiled by OpenVAF. It follows the circuit's
+equations: the pair's currents with va held at vb plus the amplifier's offset and the start-up
+drawing a little from vb, so that the branch carries I = (dVBE - offset)/R1 + (VBE - offset)/R2
+plus that draw, the output copy at the mirror ratio k, which moves with the ladder top against va,
+the tap at V(code) = V(16) (184 + code)/200 with the leakage into the ladder's taps, and the
+buffer's offset and its shift with the sink current. Every term has its own temperature law, and
+the offsets, the mirror ratio and the ladder also have a supply coefficient.
+
+`signoff sim signoff/divot.toml model --corner tt` runs the model bench (divot/model_bench.py). It
+takes the devices from the netlist that signoff hands it and runs them at the corner: one npn13G2
+unit on a grid of currents, R1's rhigh and rppd parts, R2A, R2B and the ladder over temperature,
+then the error amplifier (the MOS devices of divot_core), the mirror, the buffer and the start-up
+with their pins held at the core's working point at each temperature. divot/model_fit.py fits the
+laws, and the bench compiles the model in its run folder, sweeps it over -40 to 85 C, and sweeps
+the macro on transistors over the same temperatures by a DC sweep from the state it settles in at
+-40 C. It prints error_mv, the largest difference, and every fitted parameter, and writes both
+sweeps to model_agreement.txt. A run takes about 35 s on one core.
+
+Three things that a first-order model leaves out are worth 0.05 to 0.2 mV here. The harness's
+10 TOhm shunts draw about 50 pA from the internal nodes of the 192 Q2 units, so the block runs take
+the harness's options. The start-up's pull-down on vb and the leakage into the ladder's taps reach
+0.1 and 0.3 nA at 85 C, so both are terms of the model. And at the header's reltol of 1e-4 the loop
+turns the tolerance on vg into 0.2 mV of output, so the block runs and the transistor sweep
+converge at 1e-6.
+
 ### Records outside CI
 
 | Target | What it runs | Record |
@@ -170,7 +199,8 @@ Readings from 465.2 to 543.4 mV can be trimmed, since codes 31 and 0 bring exact
 | spice/divot.spice | hand-written top assembly, with estimated wire loads on the nets between leaves |
 | rtl/ | trim decoder in SystemVerilog, mapped onto kit cells by tools/synth_decoder.tcl |
 | benches/ | ngspice benches of the whole macro, the core's loop bench and the crossings' configuration |
-| divot/ | trim procedure, the measurements the benches use, the trim and trimmed-TC benches, the settling pass and the mismatch groups |
+| divot/ | trim procedure, the measurements the benches use, the trim, trimmed-TC and model benches, the model's fit, the settling pass and the mismatch groups |
+| model/ | Verilog-A model of the macro |
 | tools/ | the core's layout script, the rule script and the record scripts |
 | tests/ | pytest cases, and the planted faults that signoff applies to a copy (tests/faults/) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
