@@ -104,8 +104,8 @@ def test_box_tc_known_answer():
 
 
 def test_draw_moves_each_term_with_its_group():
-    nominal = {"density_ratio": 8.0, "amplifier_offset": 0.0, "r2": 3.5e6, "mirror_ratio": 1.0,
-               "mirror_ratio_tc1": 0.0}
+    nominal = {"density_ratio": 8.0, "amplifier_offset": 0.0, "amplifier_offset_tc1": 0.0, "r2": 3.5e6,
+               "mirror_ratio": 1.0, "mirror_ratio_tc1": 0.0, "nominal_temperature": 300.15}
     off = dict.fromkeys(trim_yield.GROUPS, 0.0)
     same = trim_yield.draw(nominal, off, numpy.random.default_rng(1), parts=3)
     assert all(part == nominal for part in same)
@@ -117,3 +117,11 @@ def test_draw_moves_each_term_with_its_group():
     # a larger copy at 27 C comes with a falling ratio over temperature, as gm/Id falls
     assert numpy.corrcoef(ratios, slopes)[0, 1] < -0.99
     assert all(part["density_ratio"] == 8.0 and part["r2"] == 3.5e6 for part in parts)
+
+
+def test_amplifier_offset_is_ptat():
+    nominal = {"density_ratio": 8.0, "amplifier_offset": 0.0, "amplifier_offset_tc1": 0.0, "r2": 3.5e6,
+               "mirror_ratio": 1.0, "mirror_ratio_tc1": 0.0, "nominal_temperature": 300.15}
+    scales = dict(dict.fromkeys(trim_yield.GROUPS, 0.0), **{"error amplifier": 1e-3})
+    for part in trim_yield.draw(nominal, scales, numpy.random.default_rng(2), parts=5):
+        assert part["amplifier_offset_tc1"] == pytest.approx(part["amplifier_offset"] / 300.15)

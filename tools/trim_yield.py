@@ -22,7 +22,8 @@ TEMPERATURES = [-40 + 12.5 * k for k in range(11)]
 STRETCH_PPM = 25.0
 LIMIT_PPM = 60.0
 
-# The mirror's ratio error follows its threshold mismatch through gm/Id, which falls from about
+# The pair's offset is taken as PTAT, as a current-factor mismatch gives in weak inversion: a
+# constant offset is trimmed out with the output and leaves almost no slope. The mirror's ratio error follows its threshold mismatch through gm/Id, which falls from about
 # 29 to 18 per volt between -40 and 85 C in M_A and M_O; at 27 C it is about 23 per volt
 GM_ID_27C = 23.1
 GM_ID_SLOPE = -0.088
@@ -31,7 +32,7 @@ GM_ID_SLOPE = -0.088
 GROUPS = {
     "npn13G2 units": ("bipolar area, relative error of the density ratio", 0.02),
     "core mirror": ("mirror threshold mismatch, V", 0.5e-3),
-    "error amplifier": ("amplifier offset, V", 0.5e-3),
+    "error amplifier": ("amplifier offset at 27 C, PTAT, V", 0.5e-3),
     "resistors": ("relative error of R2 against R1", 0.003),
 }
 
@@ -103,7 +104,9 @@ def draw(nominal, scales, rng, parts=PARTS):
     for k in range(parts):
         values = dict(nominal)
         values["density_ratio"] *= 1 + scales["npn13G2 units"] * draws["npn13G2 units"][k]
-        values["amplifier_offset"] += scales["error amplifier"] * draws["error amplifier"][k]
+        offset = scales["error amplifier"] * draws["error amplifier"][k]
+        values["amplifier_offset"] += offset
+        values["amplifier_offset_tc1"] += offset / values["nominal_temperature"]
         values[r2] *= 1 + scales["resistors"] * draws["resistors"][k]
         threshold = scales["core mirror"] * draws["core mirror"][k]
         ratio = 1 + threshold * GM_ID_27C
@@ -196,6 +199,8 @@ def calibrate(folder, osdi, nominal, targets, supply):
             if abs(sigma - targets[group]) <= 0.02 * targets[group]:
                 break
             scale *= targets[group] / sigma
+            if scale > 20 * trial:
+                raise YieldError(f"{group}: the model's term would need a sigma of {scale:.3g}, 20 times the trial")
         scales[group], reached[group] = scale, sigma
     return scales, reached
 
@@ -241,7 +246,7 @@ def main(argv=None):
     parser.add_argument("record", help="the record to write, e.g. doc/trim_yield.rst")
     parser.add_argument("--supply", type=float, default=1.2)
     args = parser.parse_args(argv)
-    folder = Path(args.folder)
+    folder = Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     commit = git("rev-parse", "--short", "HEAD")
     clean = not git("status", "--porcelain", "--untracked-files=no")
@@ -303,7 +308,9 @@ def main(argv=None):
         "term's sigma is scaled until the model's trimmed TC sigma with that group alone meets the group's "
         "sigma in doc/tc_split.rst, on 200 parts. The mirror's ratio error follows its threshold mismatch "
         f"through gm/Id, {GM_ID_27C:g} per volt at 27 C falling by {-GM_ID_SLOPE:g} per volt and kelvin, a "
-        "desk figure for M_A and M_O between -40 and 85 C rather than a fitted one.",
+        "desk figure for M_A and M_O between -40 and 85 C rather than a fitted one. The amplifier's offset "
+        "is taken as PTAT, as a current-factor mismatch of its pair gives in weak inversion, since a constant "
+        "offset is trimmed out with the output and leaves almost no slope (0.2 ppm/C of sigma for 0.5 mV).",
         "",
         table(groups),
         "Results", "-------", "",
