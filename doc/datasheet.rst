@@ -5,8 +5,7 @@ Divot is a 500 mV voltage reference hard macro for the always-on domain of a low
 in IHP SG13G2. It runs from one supply of 1.08 to 1.32 V over -40 to 85 C, draws 3.5 uA at typical,
 drives 10 pF while sinking up to 1 uA, and is trimmed in production from one reading at 27 C.
 
-This is a first draft. Its figures come from simulation alone, and the rows of parts that are not
-built yet are marked as such.
+Every figure here comes from simulation, and each names the run and the netlist that gave it.
 
 Design
 ------
@@ -196,23 +195,26 @@ schematic", because its kind is models, but the divot_core in each run's netlist
      -
      -
      - mV
-     - at most 1 mV at every corner. Not yet built.
+     - at most 1 mV at every corner. Met, 0.030 to 0.088 mV at tt, ss_cold, ff_hot and ff_wcs_cold
+       (``signoff sim signoff/divot.toml model`` on 9afb012, see below).
    * - Trim decoder, self-checking bench and reset test
      -
      -
      -
      -
-     - no failed check and no unknown output. Not yet built.
+     - no failed check and no unknown output. Met, 0 and 0 (CI run of ba6fb2a).
    * - Trim decoder after routing, setup and hold slack, violations
      -
      -
      -
      - ns
-     - no negative slack, no violation. Not yet built.
+     - no negative slack, no violation. Met, setup slack 1.709 ns, hold slack 2.213 ns, 0
+       violations (CI run of ba6fb2a).
 
-The trim bench was not among these runs. At tt the vref bench reads 499.98 mV at code 16, for
-which the trim procedure keeps code 16, so the trimmed output at tt on nominal devices is that
-same reading, 0.02 mV below 500 mV. The trimmed output under mismatch is given in the next section.
+The trim bench was not among these runs. In the CI run of commit ba6fb2a (``.ci/run`` on a clean
+clone, divot_core extracted) it trims the nominal part at tt to 499.983 mV, 0.017 mV below 500 mV.
+That run also covers the fourth corner of the configuration, ff_wcs_cold (ff MOS with wcs passives,
+1.32 V, -40 C), where the temperature coefficient is worst at 40.2 ppm/C, inside the 60 ppm/C row.
 
 The start-up at ss_cold needs the longest, because the core can start only once vdd exceeds VBE
 plus the mirror's gate voltage, near the end of the ramp in the cold. The output approaches its
@@ -235,41 +237,54 @@ Output noise has no bench yet and is not given.
 Mismatch and trim
 -----------------
 
-The rows on mismatch take 30 fixed-seed samples of the kit's device mismatch, at tt. The CI run
-of ``signoff run signoff/divot.toml`` covers them with the trim bench, which was not run for this
-draft. The figures below come from ``make tc-mismatch`` on commit c24be19 (doc/tc_mismatch.rst),
-on the same circuit, with divot_core extracted and the other leaves as schematics. Each sample was
-trimmed at 27 C by divot.trim and then read at 11 temperatures from -40 to 85 C.
+The rows on mismatch take 30 fixed-seed samples of the kit's device mismatch at tt. In the CI run
+of ba6fb2a every sample read between 479.19 and 525.89 mV at code 16, inside the trim range, and
+every trimmed output lay between -0.256% and +0.234% of 500 mV, against the limit of 0.4%.
 
-==============================================  =======  =====  =======  ========  =================================
-Figure, 29 samples at tt                        Mean     Sigma  Worst    Unit      Specification's limit, status
-==============================================  =======  =====  =======  ========  =================================
-Output at code 16, 27 C, before trim            505.20   13.11  525.89   mV        every sample 465.2 to 543.4. Met
-Trimmed output, 27 C                            500.116  0.710  498.718  mV        every sample within 0.4%. Met
-Box TC after trim, -40 to 85 C                  20.2     15.0   67.1     ppm/C     no row under mismatch
-==============================================  =======  =====  =======  ========  =================================
+No row combines temperature and mismatch, so ``make tc-mismatch`` records it outside CI. On commit
+726edde (doc/tc_mismatch.rst, divot_core extracted, the other leaves as schematics) each of the 30
+samples was trimmed at 27 C by divot.trim and then read at 11 temperatures from -40 to 85 C.
 
-The least output before trim was 479.19 mV, so every sample lay inside the trim range. The worst
-trimmed output is 0.26% off, against the limit of 0.4%. One of the 30 samples gave no figure, because
-its start-up at -27.5 C stopped with a timestep too small (doc/failures/startup-sense-diode-timestep.md).
-That run therefore counts as a failure, and the statistics rest on 29 samples.
+==============================================  =======  =====  =======  ========
+Figure, 30 samples at tt                        Mean     Sigma  Worst    Unit
+==============================================  =======  =====  =======  ========
+Output at code 16, 27 C, before trim            505.26   12.89  525.89   mV
+Trimmed output, 27 C                            500.090  0.713  498.718  mV
+Box TC after trim, -40 to 85 C                  19.7     15.1   67.1     ppm/C
+==============================================  =======  =====  =======  ========
 
 The specification holds the temperature coefficient to 60 ppm/C at each corner on nominal devices,
 which is met. Under mismatch the trimmed TC spreads much wider, because the area error of the
-npn13G2 units is PTAT and a trim at 27 C leaves its slope. Of the 29 samples, 9 lie above the
+npn13G2 units is PTAT and a trim at 27 C leaves its slope. Of the 30 samples, 9 lie above the
 25 ppm/C stretch and 1 above 60 ppm/C (67.1 ppm/C), so a production part can miss the 60 ppm/C
-figure even though every corner meets it. The split by mismatch group (doc/tc_split.rst) puts
-the bipolar array first. With mismatch on the npn13G2 units alone the sigma is 13.0 ppm/C, against
-15.0 ppm/C with every group on. A second-order trim over temperature is the way to remove what is
-left, and this macro does not have one.
+figure even though every corner meets it. The split by mismatch group (doc/tc_split.rst) puts the
+bipolar array first, with a sigma of 13.0 ppm/C from the npn13G2 units alone. A second-order trim
+over temperature is the way to remove what is left, and this macro does not have one.
+
+``make trim-yield`` draws 1000 parts from the Verilog-A model, with one mismatch term a group sized
+on that split, and trims each in the same way (doc/trim_yield.rst). Its trimmed TC has a mean of
+21.6 and a sigma of 15.6 ppm/C, with 33% of the parts above 25 ppm/C and 1.8% above 60 ppm/C, and
+its trimmed output at 27 C has a sigma of 0.72 mV. Mean and sigma agree with the 30 transistor
+samples within twice their sampling error. Before trim the model spreads less than the transistors
+(3.9 against 12.9 mV of sigma at code 16), since its terms carry only what moves the slope.
 
 .. figure:: datasheet_tc_histogram.png
 
-   Trimmed box TC of the mismatch samples at tt, from the Samples table of doc/tc_mismatch.rst
-   (``make tc-mismatch`` on c24be19, divot_core extracted), drawn by tools/plot_datasheet.py.
+   Trimmed box TC of the mismatch samples at tt, from the Samples table of doc/tc_mismatch.rst,
+   drawn by tools/plot_datasheet.py.
 
-The yield of the trim over a larger population would come from a ``make trim-yield`` target on
-the model, which does not exist yet, so no yield is given.
+.. figure:: trim_yield_tc.png
+
+   Trimmed box TC of 1000 model parts against the 30 transistor samples, from ``make trim-yield``.
+
+Model
+-----
+
+model/divot.va computes the output from the circuit's equations, with every parameter fitted by
+the model bench to block runs of the transistors at the corner it is given. Against the whole
+macro on transistors, swept from -40 to 85 C, its largest difference is 0.032 mV at tt, 0.030 mV
+at ss_cold, 0.088 mV at ff_hot and 0.088 mV at ff_wcs_cold (``signoff sim signoff/divot.toml model``
+at each corner on commit 9afb012, divot_core extracted).
 
 Production trim
 ---------------
@@ -336,13 +351,14 @@ Layout
 divot_core, which holds the bipolar array, R1, R2A, R2B and the error amplifier, is drawn in Magic
 by tools/draw_core.tcl. Its bounding box in build/layout/divot_core.gds, written by ``make all`` on
 eec65c1 and read with KLayout's Python module, is 163.45 by 264.41 um (43218 um2). The drawing is
-shown in doc/divot_core_layout.png. The mirror, start-up, ladder and buffer are not laid out, and
-the decoder has not been placed and routed, so the area of the whole macro is not known yet.
+shown in doc/divot_core_layout.png. The decoder is placed and routed on its own by the stock
+OpenROAD flow (tools/flow_decoder.py, a 60 um square core). The mirror, start-up, ladder and buffer
+are not laid out, and the macro is not assembled, so the area of the whole macro is not known yet.
 
 Misses and open items
 ---------------------
 
-These figures miss a row or a stretch goal, or are not yet given.
+These figures miss a row or a stretch goal, or are not given.
 
 * The supply current stretch of 1.5 uA is missed, with 3.55 uA at tt. The buffer alone needs its
   2 uA tail at typical, because a five-transistor follower sinks only up to its tail current and
@@ -350,14 +366,9 @@ These figures miss a row or a stretch goal, or are not yet given.
   capability in the specification, the stretch is out of reach for this buffer.
 * The supply current at ff_hot is 5.85 uA, above the 4 uA that the specification sets at typical
   alone.
-* The temperature coefficient stretch of 25 ppm/C is met at every corner on nominal devices but
-  not under mismatch, where 9 of 29 trimmed samples lie above it and 1 lies above 60 ppm/C.
-* The Verilog-A model and its agreement row, the decoder's Icarus bench and its reset test, and the
-  decoder's OpenROAD flow with its slack and violation rows are not yet built.
-* ``make trim-yield`` does not exist yet, so no trim yield is given.
-* The trim bench and the other mismatch rows were not run for this draft. Their figures come from
-  the older ``make tc-mismatch`` run named above.
+* The temperature coefficient stretch of 25 ppm/C is met at tt, ss_cold and ff_hot on nominal
+  devices but missed at ff_wcs_cold (40.2 ppm/C in the CI run of ba6fb2a), and under mismatch 9 of
+  30 trimmed samples lie above it and 1 lies above 60 ppm/C.
 * Output noise is not simulated.
 * The codes bench at ss_cold stopped once with a timestep too small and ran again with a step of
-  at most 0.1 us, as every bench does after such a stop. No setting of the transient has yet run
-  every bench without a retry (signoff/pending, transient_convergence).
+  at most 0.1 us, as every bench does after such a stop (doc/failures/startup-sense-diode-timestep.md).
