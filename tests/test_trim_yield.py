@@ -75,6 +75,19 @@ def test_split_sigmas(tmp_path):
         trim_yield.split_sigmas(path)
 
 
+def test_split_sigmas_by_the_header(tmp_path):
+    path = tmp_path / "split.rst"
+    path.write_text("Mismatch on      Devices           Mean  Sigma  Worst  Above 60\n"
+                    "All groups       every kit device  19.7  15.1   67.1   1\n"
+                    "npn13G2 units    216               21.1  13.0   49.2   0\n"
+                    "core mirror      24                4.7   2.1    11.0   0\n"
+                    "error amplifier  18                6.0   3.6    19.6   0\n"
+                    "resistors        363               13.4  7.6    33.3   0\n")
+    sigmas = trim_yield.split_sigmas(path)
+    assert sigmas == {"All groups": 15.1, "npn13G2 units": 13.0, "core mirror": 2.1,
+                      "error amplifier": 3.6, "resistors": 7.6}
+
+
 def test_transistor_samples(tmp_path):
     path = tmp_path / "tc.rst"
     path.write_text("Sample  Code    At code 16 (mV)  Trimmed (mV)  TC (ppm/C)\n"

@@ -70,11 +70,13 @@ def fitted_parameters(log, names):
 
 def split_sigmas(path):
     """Sigma of the trimmed box TC of each group, and of all groups, from doc/tc_split.rst."""
-    sigmas = {}
+    sigmas, column = {}, None
     for line in Path(path).read_text().splitlines():
         cells = re.split(r"\s{2,}", line.strip())
-        if len(cells) == 8 and (cells[0] in GROUPS or cells[0] == "All groups"):
-            sigmas[cells[0]] = float(cells[4])
+        if cells[0] == "Mismatch on" and "Sigma" in cells:
+            column = cells.index("Sigma")
+        elif column is not None and len(cells) > column and (cells[0] in GROUPS or cells[0] == "All groups"):
+            sigmas[cells[0]] = float(cells[column])
     missing = [group for group in list(GROUPS) + ["All groups"] if group not in sigmas]
     if missing:
         raise YieldError(f"{path}: no sigma for {', '.join(missing)}")
