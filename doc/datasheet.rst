@@ -262,11 +262,12 @@ bipolar array first, with a sigma of 13.0 ppm/C from the npn13G2 units alone. A 
 over temperature is the way to remove what is left, and this macro does not have one.
 
 ``make trim-yield`` draws 1000 parts from the Verilog-A model, with one mismatch term a group sized
-on that split, and trims each in the same way (doc/trim_yield.rst). Its trimmed TC has a mean of
-21.6 and a sigma of 15.6 ppm/C, with 33% of the parts above 25 ppm/C and 1.8% above 60 ppm/C, and
-its trimmed output at 27 C has a sigma of 0.72 mV. Mean and sigma agree with the 30 transistor
-samples within twice their sampling error. Before trim the model spreads less than the transistors
-(3.9 against 12.9 mV of sigma at code 16), since its terms carry only what moves the slope.
+on that split, and trims each in the same way (doc/trim_yield.rst, on commit 00f0bd0). Its
+trimmed TC has a mean of 22.3 and a sigma of 16.1 ppm/C, with 36% of the parts above 25 ppm/C and
+2.2% above 60 ppm/C, and its trimmed output at 27 C has a sigma of 0.73 mV. Mean and sigma agree
+with the 30 transistor samples within twice their sampling error. Before trim the model spreads
+less than the transistors (4.0 against 12.9 mV of sigma at code 16), since its terms carry only
+what moves the slope.
 
 .. figure:: datasheet_tc_histogram.png
 
