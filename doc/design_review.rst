@@ -28,7 +28,7 @@ signoff/divot.toml`` that covers it. Rows marked open are on ``signoff/pending``
      - Q1 is 8 and Q2 is 64 separate npn13G2 instances in divot_core, which brings the bipolar share
        to about 4.9 mV.
      - untrimmed_mismatch (30 samples, trim bench). The spread of the temperature coefficient under
-       mismatch comes with the model and is open.
+       mismatch is recorded by make tc-mismatch, make tc-split and make trim-yield.
    * - 2
      - The core mirror shared too little gate area with a large buffer tail on vg, so the
        mirror matched to about 1.6% and the output sigma reached 17 mV.
@@ -49,7 +49,7 @@ signoff/divot.toml`` that covers it. Rows marked open are on ``signoff/pending``
      - serious
      - The rppd share is in R1, the resistor that sets the bipolar current. R2 and the ladder are
        plain rhigh.
-     - tempco at every corner (tc bench). The model's fit of the share is open.
+     - tempco at every corner (tc bench). The model bench fits rhigh and rppd in R1 from block runs.
    * - 5
      - A buffer tail on vg shared the mirror's moderate inversion and ran out of its 0.13 V of
        room at ss_cold, so a 1 uA sink carried the output to the top of the window.
@@ -84,7 +84,7 @@ signoff/divot.toml`` that covers it. Rows marked open are on ``signoff/pending``
        ratio drifts by more than the model's 1 mV unless the Early voltage is high.
      - minor
      - The model fits the mirror ratio against the drain-voltage difference.
-     - open: model_agreement, with the model
+     - model_agreement (model bench, 0.030 to 0.088 mV at the four corners on 9afb012)
    * - 10
      - A 1 uA sink moves the output by about 23 mV, and the plan did not say at which load the
        accuracy rows are taken.
@@ -95,9 +95,9 @@ signoff/divot.toml`` that covers it. Rows marked open are on ``signoff/pending``
      - The decoder is combinational, so without a virtual clock the timer finds no path and
        the slack rows print nothing.
      - minor
-     - The flow script is to constrain the decoder with a virtual clock and input and output
-       delays, and to fail when no path is timed.
-     - open: decoder_setup_slack and decoder_hold_slack, with the flow
+     - The flow script constrains the decoder with a virtual clock and input and output delays,
+       and fails when an input or output is untimed.
+     - decoder_setup_slack and decoder_hold_slack (flow bench)
    * - 12
      - The start-up rows only ask for settling within 1% of the final value. A sample held in a
        false state near 250 mV, or an output stuck at 0 V, settles to that value and passes.
@@ -158,18 +158,18 @@ signoff/divot.toml`` that covers it. Rows marked open are on ``signoff/pending``
      - serious
      - The degenerated mirror cuts the loop gain by about 12 dB, so Cc is 45 um square (3 pF) and
        Rz 5 units, near 1/gm of the second stage. Margins are 76.7 to 86.2 degrees at the 13
-       crossings on the schematic (make crossings on c24be19).
+       crossings on the schematic (make crossings on eeb6661).
      - bandgap_loop_margin_kept (55 degrees, every corner), bandgap_loop_margin_slow_hot,
        bandgap_loop_margin_fast_hot_low_supply, and the core's own row on the extracted core
    * - 20
      - At ss MOS, 1.08 V, -40 C with bcs passives the vref bench stopped with a timestep too small
        at a Q1 unit under the 1 uA sink.
      - minor
-     - The benches now converge there with both loads (doc/crossings.rst). Gear, tried first, stopped
-       mismatch samples in the cold at npn13G2 units with no current, so the benches keep the
-       trapezoidal rule (benches/harness.inc). The buffer loop's operating point with a 1 uA sink
-       still leaves the working state there.
-     - make crossings; the buffer loop there is open on signoff/pending
+     - The sink now ramps with the supply, and every bench runs a stopped transient again with its
+       step limited to 0.1 us (doc/failures/sink-at-zero-supply.md,
+       doc/failures/startup-sense-diode-timestep.md). Every bench gives its figure there with both
+       loads.
+     - make crossings on eeb6661 (doc/crossings.rst)
    * - 21
      - The core, mirror and start-up schematics were written by a script from a parameter set.
      - minor

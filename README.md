@@ -179,6 +179,7 @@ converge at 1e-6.
 | `make crossings` | vref, startup, bgr_loop, buf_loop and psrr at 13 crossings of the ranges, tc where the passives are crossed, 30 start-up samples at the two crossings with the lowest dip | doc/crossings.rst |
 | `make tc-mismatch` | the production trim at 27 C and the trimmed output over -40 to 85 C on 30 mismatch samples | doc/tc_mismatch.rst |
 | `make tc-split` | the same with mismatch on for one group of devices at a time | doc/tc_split.rst |
+| `make trim-yield` | 1000 parts drawn from the Verilog-A model fitted at tt, each trimmed in production, with mismatch terms sized on the split by group | doc/trim_yield.rst and its two histograms |
 | `make datasheet-plots` | tc, startup, bgr_loop, buf_loop, codes, vref, supply and psrr at tt, ss_cold and ff_hot on nominal devices, then tools/plot_datasheet.py | the curves in doc/datasheet_*.png and build/datasheet/datasheet.csv, for doc/datasheet.rst |
 
 The first circuit's records stay beside them (doc/tc_mismatch_first_circuit.rst,
