@@ -32,72 +32,82 @@ schematics. The drawn core is shown in doc/divot_core_layout.png.
 ## Results
 
 The table below is the one that `signoff run signoff/divot.toml` wrote in the CI run (.ci/run with
-an empty HOME) on a clean clone of commit 8c31ab6, the first circuit, with every figure from the
-schematic. The circuit has changed since (doc/design_review.rst, findings 15 to 31), so these
-figures are kept only as the last complete CI record. The CI run of the present circuit, on a clean
-clone of commit ba7902d, had not finished when this README was written, and its table is not here.
-
-For the present circuit these records stand, each named by the run that made it:
-
-| Figure | Value | Netlist | Run |
-|---|---|---|---|
-| Temperature coefficient at tt, nominal devices | 3.23 ppm/C | core extracted | the nominal run of `make tc-mismatch` on c24be19 |
-| Start-up at 13 crossings | 14.1 to 51.0 us, lowest after 465.2 mV at least 465.2 mV | schematic | `make crossings` on c24be19 (doc/crossings.rst) |
-| Bandgap loop at 13 crossings | 76.7 to 86.2 degrees | schematic | the same |
-| Buffer loop at 13 crossings | 79.7 to 83.1 degrees, none at two crossings with a 1 uA sink | schematic | the same, the misses on signoff/pending |
-| Output with a 1 uA sink at 13 crossings | 517.4 to 535.2 mV | schematic | the same |
-| Supply rejection at 13 crossings | 44.1 to 73.3 dB | schematic | the same |
-| Trim decoder bench, RTL and mapped netlist | 0 failed checks, 0 unknown outputs | Icarus | `signoff sim signoff/divot.toml logic` on 7efd082 |
-| Trim decoder after routing, slow and fast corners, 5% derate | setup slack 1.7094 ns, hold slack 2.2125 ns, 0 route violations | routed, extracted by OpenRCX | `signoff sim signoff/divot.toml flow` on 7efd082 |
-| Trimmed TC under mismatch at tt, 29 samples | mean 20.2, sigma 15.0, worst 67.1 ppm/C | core extracted | `make tc-mismatch` on c24be19 (doc/tc_mismatch.rst) |
-| Model against the transistors, largest difference over -40 to 85 C | 0.032 mV at tt, 0.030 at ss_cold, 0.088 at ff_hot and at ff_wcs_cold | core extracted | `signoff sim signoff/divot.toml model` at each corner on 9afb012 |
-| Supply slope of the output at tt, 1.14 to 1.26 V | 2.55 mV/V from the model, 2.64 mV/V on transistors | core extracted | the model of the tt run above swept over the supply by hand, and `signoff sim signoff/divot.toml psrr --corner tt` on 9afb012 |
-| Drawn core | DRC clean, LVS matched, 43218 um2 | layout | `signoff run signoff/divot_core.toml --only drc,lvs` on 9909720 |
-| LU.b and wide-metal spacing | 0 violations, worst N+ 3.375 um from a tie | layout | tools/check_rules.py on the GDS that make layout draws from ba7902d |
-
-Run times measured in the CI run of ba7902d on 8 cores, for the runs finished when this README was
-written, and in `make crossings` on c24be19 (schematic core), in seconds a run:
-
-| Bench | Runs (CI) | Median, core extracted | Longest | Runs (crossings) | Median, schematic | Longest |
-|---|---|---|---|---|---|---|
-| vref | 8 | 29 | 538 | 26 | 11 | 23 |
-| tc | 4 | 130 | 175 | not run | | |
-| psrr | 4 | 27 | 158 | 13 | 9 | 106 |
-| bgr_loop | 4 | 33 | 226 | 39 | 17 | 221 |
-| buf_loop | 8 | 35 | 207 | 26 | 12 | 448 |
-| startup | 14 | 70 | 120 | 13 | 24 | 31 |
-| trim | 31 | 28 | 42 | not run | | |
-
-The times are wall times of each run folder with eight runs sharing the machine.
-
-The first circuit's table, from the CI run of 8c31ab6:
+an empty HOME) on a clean clone of commit 3fb3c75, which took 16.5 minutes on 8 cores. divot_core
+is simulated extracted from its layout in every whole-circuit bench, and the other leaves as
+schematics; signoff labels the figures of this configuration "on the schematic" because its kind is
+models. The same run signed off divot_core itself (signoff/divot_core.toml: DRC, LVS, extraction,
+the bandgap loop on the extracted core, and the two kit rules measured by tools/check_rules.py).
+Both configurations ended in SIGNOFF PASS, with signoff/pending empty, and no transient in the run
+had to be run again. Only SIGNOFF PASS is signed off. Stretch rows are printed and gate nothing.
+The datasheet, with its curves and the misses of the stretch rows, is doc/datasheet.rst.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output after trim at 27 C, typical, 10 pF load | at least -1.5, at most 1.5 | 0.164 | mV | tt | 0.164 | 0.164 | met on the schematic |
-| Mid-code output, 10 pF with no sink and with a 1 uA sink, inside the trim range | at least 465.2, at most 543.4 | 528.55 | mV | ss_cold iload=1u | 500.07 | 528.55 | met on the schematic |
-| Temperature coefficient, box method, -40 to 85 C | at most 60 | 11.768 | ppm/C | ss_cold | 2.431 | 11.768 | met on the schematic |
-| Temperature coefficient, box method, -40 to 85 C (stretch) | at most 25 | 11.768 | ppm/C | ss_cold | 2.431 | 11.768 | met on the schematic (stretch) |
-| Mid-code output before trim, every mismatch sample inside the trim range | at least 465.2, at most 543.4 | 526.95 | mV | tt sample 12 | 482.36 | 526.95 | met on the schematic |
-| Output after trim at 27 C, every mismatch sample within 0.4% of 500 mV | at least -0.4, at most 0.4 | 0.2808 | % | tt sample 30 | -0.2048 | 0.2808 | met on the schematic |
-| DC supply rejection | at least 40 | 48.898 | dB | ff_hot | 48.898 | 56.425 | met on the schematic |
-| Phase margin of the bandgap loop | at least 50 | 53.09 | deg | ff_hot | 53.09 | 74.05 | met on the schematic |
-| Phase margin of the output buffer, 10 pF load, with no sink and with a 1 uA sink | at least 50 | 79.45 | deg | ff_hot iload=0 | 79.45 | 82.86 | met on the schematic |
-| Output within 1% of its final value, from the start of a 10 us supply ramp | at most 100 | 37.17 | us | ss_cold | 13.08 | 37.17 | met on the schematic |
-| Start-up as above on every mismatch sample, since offset decides whether a false state holds | at most 100 | 21.45 | us | tt sample 8 | 11.27 | 21.45 | met on the schematic |
-| Supply current, load excluded | at most 4 | 3.541 | uA | tt | 3.541 | 3.541 | met on the schematic |
-| Supply current, load excluded (stretch) | at most 1.5 | 3.541 | uA | tt | 3.541 | 3.541 | missed on the schematic (stretch) |
-| Verilog-A model against the transistors, output over -40 to 85 C, largest difference | at most 1 |  | mV |  |  |  | not measured |
-| Trim decoder, self-checking bench against its model, failed checks | at most 0 |  |  |  |  |  | not measured |
-| Trim decoder, outputs unknown after power-up with every input driven | at most 0 |  |  |  |  |  | not measured |
-| Trim decoder after routing, worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Trim decoder after routing, worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Trim decoder after routing, router and DRC violations | at most 0 |  |  |  |  |  | not measured |
-| Output at the end of the start-up transient, inside the trim range, so that a false state fails | at least 465.2, at most 543.4 | 500.07 | mV | ff_hot | 500.07 | 502.11 | met on the schematic |
-| Output at the end of the start-up transient on every mismatch sample, inside the trim range | at least 465.2, at most 543.4 | 526.95 | mV | tt sample 12 | 482.36 | 526.95 | met on the schematic |
-| Change of the output over the last 30 us of the start-up transient, so that a creeping output fails | at least -0.5, at most 0.5 | -0 | mV | tt | -0 | -0 | met on the schematic |
-| Start-up on every mismatch sample at ss_cold, where the false state reaches furthest | at most 100 | 57.89 | us | ss_cold sample 8 | 23.15 | 57.89 | met on the schematic |
-| Every trim code on the transistor ladder, buffer and decoder, against V(16) (184 + code)/200 | at most 0.5 | 0.2801 | mV | tt | 0.2801 | 0.2801 | met on the schematic |
+| Output after trim at 27 C, typical, 10 pF load | at least -1.5, at most 1.5 | -0.017 | mV | tt | -0.017 | -0.017 | met on the schematic |
+| Mid-code output, 10 pF with no sink and with a 1 uA sink, inside the trim range | at least 465.2, at most 543.4 | 529.56 | mV | ss_cold iload=1u | 498.87 | 529.56 | met on the schematic |
+| Temperature coefficient, box method, -40 to 85 C | at most 60 | 40.171 | ppm/C | ff_wcs_cold | 3.232 | 40.171 | met on the schematic |
+| Temperature coefficient, box method, -40 to 85 C (stretch) | at most 25 | 40.171 | ppm/C | ff_wcs_cold | 3.232 | 40.171 | missed on the schematic (stretch) |
+| Mid-code output before trim, every mismatch sample inside the trim range | at least 465.2, at most 543.4 | 479.19 | mV | tt sample 24 | 479.19 | 525.89 | met on the schematic |
+| Output after trim at 27 C, every mismatch sample within 0.4% of 500 mV | at least -0.4, at most 0.4 | -0.2564 | % | tt sample 21 | -0.2564 | 0.2338 | met on the schematic |
+| DC supply rejection | at least 40 | 47.268 | dB | ff_hot | 47.268 | 64.101 | met on the schematic |
+| Phase margin of the bandgap loop | at least 50 | 76.72 | deg | ff_hot | 76.72 | 84.88 | met on the schematic |
+| Phase margin of the output buffer, 10 pF load, with no sink and with a 1 uA sink | at least 50 | 79.59 | deg | ff_hot iload=0 | 79.59 | 83.07 | met on the schematic |
+| Output within 1% of its final value, from the start of a 10 us supply ramp | at most 100 | 44.6 | us | ss_cold | 16.79 | 44.6 | met on the schematic |
+| Start-up as above on every mismatch sample, since offset decides whether a false state holds | at most 100 | 31.87 | us | tt sample 20 | 24.15 | 31.87 | met on the schematic |
+| Supply current, load excluded | at most 4 | 3.5487 | uA | tt | 3.5487 | 3.5487 | met on the schematic |
+| Supply current, load excluded (stretch) | at most 1.5 | 3.5487 | uA | tt | 3.5487 | 3.5487 | missed on the schematic (stretch) |
+| Verilog-A model against the transistors, output over -40 to 85 C, largest difference | at most 1 | 0.0883 | mV | ff_hot | 0.0304 | 0.0883 | met on the schematic |
+| Trim decoder, self-checking bench against its model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Trim decoder, outputs unknown after power-up with every input driven | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Trim decoder after routing, worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 1.7094 | ns | tt | 1.7094 | 1.7094 | met |
+| Trim decoder after routing, worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 2.2125 | ns | tt | 2.2125 | 2.2125 | met |
+| Trim decoder after routing, router and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Output at the end of the start-up transient, inside the trim range, so that a false state fails | at least 465.2, at most 543.4 | 498.87 | mV | ff_wcs_cold | 498.87 | 501.6 | met on the schematic |
+| Output at the end of the start-up transient on every mismatch sample, inside the trim range | at least 465.2, at most 543.4 | 479.19 | mV | tt sample 24 | 479.19 | 525.89 | met on the schematic |
+| Change of the output over the last 30 us of the start-up transient, so that a creeping output fails | at least -0.5, at most 0.5 | 0.0001 | mV | ss_cold | 0 | 0.0001 | met on the schematic |
+| Start-up on every mismatch sample at ss_cold, where the false state reaches furthest | at most 100 | 53.72 | us | ss_cold sample 20 | 31.25 | 53.72 | met on the schematic |
+| Lowest output after the output first reaches 465.2 mV in the start-up, so that a fall back towards the zero-current state fails | at least 400 | 465.29 | mV | ss_cold | 465.29 | 470.76 | met on the schematic |
+| Lowest output after first reaching 465.2 mV on every mismatch sample | at least 400 | 465.23 | mV | tt sample 19 | 465.23 | 465.63 | met on the schematic |
+| Lowest output after first reaching 465.2 mV on every mismatch sample at ss_cold | at least 400 | 454.86 | mV | ss_cold sample 11 | 454.86 | 468.42 | met on the schematic |
+| Start-up on every mismatch sample at ss MOS, wcs passives, -40 C and 1.32 V, where one sample of the first circuit never settled | at most 100 | 39.69 | us | ss_cold vdd=1.32 sample 1 | 19.53 | 39.69 | met on the schematic |
+| Lowest output after first reaching 465.2 mV on every mismatch sample at ss MOS, wcs passives, -40 C and 1.32 V | at least 400 | 461.64 | mV | ss_cold vdd=1.32 sample 1 | 461.64 | 470.08 | met on the schematic |
+| Phase margin of the bandgap loop with 5 degrees kept over the specification's 50, for the wiring and devices of the drawn core | at least 55 | 76.72 | deg | ff_hot | 76.72 | 84.88 | met on the schematic |
+| Phase margin of the bandgap loop at ss MOS, wcs passives, 1.08 V, 85 C, where the first circuit kept 51.4 degrees | at least 55 | 80.13 | deg | ss_cold temp=85 | 80.13 | 80.13 | met on the schematic |
+| Phase margin of the bandgap loop at ff MOS, bcs passives, 1.08 V, 85 C, where the first circuit kept 51.9 degrees | at least 55 | 75.78 | deg | ff_hot vdd=1.08 | 75.78 | 75.78 | met on the schematic |
+| Every trim code on the transistor ladder, buffer and decoder, against V(16) (184 + code)/200 | at most 0.5 | 0.2766 | mV | tt | 0.2766 | 0.2766 | met on the schematic |
+
+Records outside CI, each named by the run that made it:
+
+| Figure | Value | Netlist | Run |
+|---|---|---|---|
+| Start-up at 13 crossings | 14.1 to 51.0 us, lowest after 465.2 mV at least 465.2 mV | schematic | `make crossings` on eeb6661 (doc/crossings.rst) |
+| Start-up on 30 samples at fs_hot and sf_cold | lowest after 465.2 mV at least 440.9 mV | schematic | the same |
+| Bandgap loop at 13 crossings | 76.7 to 86.2 degrees | schematic | the same |
+| Buffer loop at 13 crossings, no sink and 1 uA sink | 79.7 to 83.1 degrees | schematic | the same |
+| Supply rejection at 13 crossings | 44.1 to 73.3 dB | schematic | the same |
+| Temperature coefficient where the passives are crossed | 20.7 to 39.8 ppm/C | schematic | the same |
+| Trimmed TC under mismatch at tt, 30 samples | mean 19.7, sigma 15.1, worst 67.1 ppm/C | core extracted | `make tc-mismatch` on 726edde (doc/tc_mismatch.rst) |
+| Trimmed TC sigma by group | npn13G2 13.0, mirror 2.1, amplifier 3.6, resistors 7.6 ppm/C | core extracted | `make tc-split` on 726edde (doc/tc_split.rst) |
+| Trimmed TC of 1000 model parts | mean 22.3, sigma 16.1 ppm/C, 2.2% above 60 ppm/C | model | `make trim-yield` on 00f0bd0 (doc/trim_yield.rst) |
+| Model against transistors over temperature | 0.030 to 0.088 mV at the four corners | core extracted | `signoff sim signoff/divot.toml model` on 9afb012 |
+
+Run times in the CI run of 3fb3c75, in seconds a run, from the first to the last file of each run
+folder with the runs sharing 8 cores:
+
+| Bench | Runs | Median | Longest |
+|---|---|---|---|
+| vref | 8 | 13 | 16 |
+| tc | 4 | 51 | 54 |
+| psrr | 4 | 10 | 132 |
+| bgr_loop | 6 | 14 | 172 |
+| buf_loop | 8 | 11 | 250 |
+| startup | 94 | 27 | 30 |
+| supply | 1 | 25 | 25 |
+| trim | 31 | 12 | 15 |
+| codes | 1 | 65 | 65 |
+| model | 4 | 33 | 36 |
+| logic | 1 | 0 | 0 |
+| flow | 1 | 46 | 46 |
 
 ## Getting started
 
