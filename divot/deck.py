@@ -13,7 +13,7 @@ import argparse
 import os
 import sys
 
-from divot.settled import (FIGURE, ROOT, BenchError, absolute_includes, environment, parameters,
+from divot.settled import (ROOT, BenchError, absolute_includes, environment, parameters, report,
                            run_ngspice, split_deck, write_deck)
 
 
@@ -42,13 +42,7 @@ def main(argv=None):
     except (OSError, BenchError) as error:
         print(f"deck: {error}", file=sys.stderr)
         return 1
-    for line in output.splitlines():
-        if FIGURE.match(line):
-            print(line.strip())
-    if args.measure:
-        from divot import measure
-        return measure.main([args.measure[0], str(folder / args.measure[1])])
-    return 0
+    return report(output, folder, args.measure)
 
 
 if __name__ == "__main__":

@@ -180,7 +180,7 @@ def stopped(errors):
 def run_ngspice(deck, folder, log_name, timeout=1800, spiceinit=SPICEINIT):
     """Run a deck; one that stops with a timestep too small is run again with each retry's options."""
     output, errors = run_once(deck, folder, log_name, timeout, spiceinit)
-    text = deck.read_text()
+    text = deck.read_text() if stopped(errors) else ""
     for number, (name, options, largest) in enumerate(RETRIES, start=1):
         if not (errors and stopped(errors)):
             break
@@ -282,12 +282,17 @@ def main(argv=None):
     except (OSError, BenchError) as error:
         print(f"settled: {error}", file=sys.stderr)
         return 1
+    return report(output, folder, args.measure)
+
+
+def report(output, folder, measurement=None):
+    """Print a bench's figures, then run divot.measure (KIND, FILE) on a file of its run folder."""
     for line in output.splitlines():
         if FIGURE.match(line) and not line.lstrip().startswith("divot_settled_check"):
             print(line.strip())
-    if args.measure:
+    if measurement:
         from divot import measure
-        return measure.main([args.measure[0], str(folder / args.measure[1])])
+        return measure.main([measurement[0], str(folder / measurement[1])])
     return 0
 
 

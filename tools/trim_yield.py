@@ -13,9 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from divot import trim  # noqa: E402
-from divot.settled import SPICEINIT  # noqa: E402
+from divot.model_bench import VERILOG_A, compile_model  # noqa: E402
+from divot.settled import SPICEINIT, BenchError, run_ngspice, write_deck  # noqa: E402
 
-VERILOG_A = ROOT / "model" / "divot.va"
 PARTS = 1000
 SEED = 1
 TEMPERATURES = [-40 + 12.5 * k for k in range(11)]
@@ -152,13 +152,8 @@ def simulate(folder, osdi, sets, codes, supply):
         lines.append(f".model part{k} divot_model " + " ".join(f"{name}={value:.10g}" for name, value in values.items()))
     lines += [".control", "set filetype=ascii", "op", "write op.raw", f"dc temp {TEMPERATURES[0]:g} "
               f"{TEMPERATURES[-1]:g} {TEMPERATURES[1] - TEMPERATURES[0]:g}", "write sweep.raw", ".endc", ".end", ""]
-    (folder / "parts.sp").write_text("\n".join(lines))
-    (folder / ".spiceinit").write_text(SPICEINIT + f"osdi {osdi}\n")
-    result = subprocess.run(["ngspice", "-b", "parts.sp"], cwd=folder, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    (folder / "parts.log").write_text(result.stdout)
-    if result.returncode != 0 or re.search(r"\berror\b", result.stdout, re.IGNORECASE):
-        raise YieldError(f"ngspice failed in {folder} (see parts.log)")
+    deck = write_deck(folder, "parts.sp", "\n".join(lines))
+    run_ngspice(deck, folder, "parts.log", spiceinit=SPICEINIT + f"osdi {osdi}\n")
     at_27 = read_raw(folder / "op.raw")
     sweep = read_raw(folder / "sweep.raw")
     outputs = [f"v(out{k})" for k in range(len(sets))]
@@ -257,14 +252,11 @@ def main(argv=None):
         nominal = fitted_parameters(args.log, model_parameters())
         targets = split_sigmas(ROOT / "doc" / "tc_split.rst")
         transistor_raw, transistors = transistor_samples(ROOT / "doc" / "tc_mismatch.rst")
-        osdi = folder / "divot.osdi"
-        result = subprocess.run(["openvaf", str(VERILOG_A), "-o", str(osdi)], capture_output=True, text=True)
-        if result.returncode != 0 or not osdi.is_file():
-            raise YieldError(f"openvaf failed: {result.stdout}{result.stderr}")
+        osdi = compile_model(folder)
         scales, reached = calibrate(folder, osdi, nominal, targets, args.supply)
         sets = draw(nominal, scales, numpy.random.default_rng(SEED))
         raw, codes, trimmed, tc, rejected = trimmed_parts(folder / "parts", osdi, sets, args.supply)
-    except (OSError, YieldError) as error:
+    except (OSError, BenchError, YieldError) as error:
         print(f"trim_yield: {error}", file=sys.stderr)
         return 1
 
