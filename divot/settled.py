@@ -59,6 +59,23 @@ class BenchError(RuntimeError):
     pass
 
 
+def read_figures(path):
+    """The `name = number` lines of a bench's output file; a name printed twice is refused."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: {error}") from None
+    figures = {}
+    for line in lines:
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        if match.group(1) in figures:
+            raise BenchError(f"{path}: {match.group(1)} printed twice")
+        figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
 def environment(environ=None):
     """SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR of a command bench's run."""
     environ = os.environ if environ is None else environ

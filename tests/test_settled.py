@@ -146,3 +146,14 @@ def test_retry_limits_steps_in_control_only():
     assert lines[1] == "* tran 1u 2u"
     assert "tran 0.5u 200u 199u 1e-07" in lines
     assert lines.index(".option method=trap") < lines.index(".control")
+
+
+def test_figures_of_an_output_file(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("settled: a note\nidd_ua = 3.5\npm_deg = 80.1\n")
+    assert settled.read_figures(path) == {"idd_ua": 3.5, "pm_deg": 80.1}
+    path.write_text("idd_ua = 3.5\nidd_ua = 3.6\n")
+    with pytest.raises(settled.BenchError, match="twice"):
+        settled.read_figures(path)
+    with pytest.raises(settled.BenchError):
+        settled.read_figures(tmp_path / "absent.log")

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from divot import measure  # noqa: E402
-from divot.settled import FIGURE  # noqa: E402
+from divot import settled  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "#1f5fbf", "ss_cold": "#2a9d4b", "ff_hot": "#c8322d"}
@@ -64,20 +64,10 @@ def run_folder(root, bench, corner, load=None):
 
 def read_figures(folder):
     """The `name = number` lines of a run's command.log; a name printed twice is refused."""
-    log = Path(folder) / "command.log"
     try:
-        lines = log.read_text().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"{log}: {error}") from None
-    figures = {}
-    for line in lines:
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        if match.group(1) in figures:
-            raise DatasheetError(f"{log}: {match.group(1)} printed twice")
-        figures[match.group(1)] = float(match.group(2))
-    return figures
+        return settled.read_figures(Path(folder) / "command.log")
+    except settled.BenchError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def figure_table(root):

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from divot.mismatch import GROUPS  # noqa: E402
-from divot.settled import FIGURE  # noqa: E402
+from divot import settled  # noqa: E402
 
 BENCH = "tc_trimmed"
 NEEDED = ("code", "vout_raw_mv", "vout_trim_mv", "tc_ppm")
@@ -44,19 +44,9 @@ class RecordError(RuntimeError):
 def read_figures(path):
     """The `name = number` lines of a command log; a name printed twice is refused."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise RecordError(f"{path}: {error}") from None
-    figures = {}
-    for line in lines:
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, value = match.group(1), float(match.group(2))
-        if name in figures:
-            raise RecordError(f"{path}: {name} printed twice")
-        figures[name] = value
-    return figures
+        return settled.read_figures(path)
+    except settled.BenchError as error:
+        raise RecordError(str(error)) from None
 
 
 def read_sample(folder):
