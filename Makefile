@@ -3,20 +3,20 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := divot_core divot_mirror divot_startup divot_ladder divot_buffer
+LEAVES := divot_core divot_mirror divot_startup divot_ladder divot_buffer divot_slope
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 DECODER := build/decoder/divot_decoder.spice
 BENCHES := vref tc psrr bgr_loop buf_loop startup supply trim codes
 CONFIG := signoff/divot.toml
 CORE_CONFIG := signoff/divot_core.toml
-# trimmed tempco under mismatch, outside CI
+# trimmed tempco under mismatch by both trim modes, outside CI
 TC_OUT ?= build/tc
 TC_SAMPLES := 30
 TC_GROUPS := npn mirror amplifier resistors
 JOBS ?= 3
 TC_SIM = signoff sim $(CONFIG) tc_trimmed --corner tt --samples $(TC_SAMPLES) -j $(JOBS)
 
-.PHONY: all netlists decoder main test crossings tc-mismatch tc-split trim-yield datasheet-plots clean
+.PHONY: all netlists decoder main test crossings tc-mismatch tc-split trim-yield datasheet-plots slope-constants clean
 
 all: netlists decoder layout
 
@@ -36,7 +36,8 @@ xschem/divot_ladder.sch: tools/write_ladder.py
 
 build/decoder/divot_decoder.v: rtl/divot_decoder.sv tools/synth_decoder.tcl
 	@mkdir -p build/decoder
-	TMPDIR=/tmp yosys -q -l build/decoder/synth.log -c tools/synth_decoder.tcl
+	@[ $${#TMPDIR} -le 40 ] || { echo "TMPDIR is $${#TMPDIR} characters long; abc can hang on a long TMPDIR, so set a shorter one"; exit 1; }
+	yosys -q -l build/decoder/synth.log -c tools/synth_decoder.tcl
 
 $(DECODER): build/decoder/divot_decoder.v tools/write_decoder_spice.py
 	$(PYTHON) tools/write_decoder_spice.py $< $@
@@ -61,6 +62,7 @@ crossings: all
 tc-mismatch: all
 	$(PYTHON) tools/tc_record.py stamp $(TC_OUT)/mismatch.stamp --jobs $(JOBS)
 	status=0; $(TC_SIM) --out $(TC_OUT)/mismatch || status=1; \
+	signoff sim $(CONFIG) tc_two_temperature --corner tt --samples $(TC_SAMPLES) -j $(JOBS) --out $(TC_OUT)/two_temperature || status=1; \
 	signoff sim $(CONFIG) tc_trimmed --corner tt --samples 0 --out $(TC_OUT)/nominal || status=1; \
 	$(PYTHON) tools/tc_record.py mismatch $(TC_OUT) $(TC_SAMPLES) doc/tc_mismatch.rst || status=1; \
 	exit $$status
@@ -90,6 +92,10 @@ YIELD_OUT ?= build/yield
 trim-yield: all
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out $(YIELD_OUT)/model
 	$(PYTHON) tools/trim_yield.py $(YIELD_OUT)/model/spec/model/tt/command.log $(YIELD_OUT)/parts doc/trim_yield.rst
+
+# the second trim mode's constants in divot/trim.py, from nominal runs at tt
+slope-constants: all
+	$(PYTHON) tools/slope_constants.py build/slope_constants --jobs $(JOBS)
 
 clean:
 	rm -rf build

@@ -3,11 +3,12 @@ Divot bgr_loop on the drawn core: the core comes extracted, the other leaves as 
 .include build/xschem/divot_startup.spice
 .include build/xschem/divot_ladder.spice
 .include build/xschem/divot_buffer.spice
+.include build/xschem/divot_slope.spice
 .include build/decoder/divot_decoder.spice
 .include spice/divot.spice
 .include benches/harness.inc
 
-Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref vg_drive vg vref divot_loops
+Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim_sink trim_slope0 trim_slope1 trim_slope2 trim_slope3 vref vg_drive vg vref divot_loops
 Vprobe vg_drive vg dc 0 ac 1
 Iprobe 0 vg dc 0 ac 0
 

@@ -2,7 +2,7 @@ Divot buf_loop: buffer loop gain by a Tian probe between the output and its inve
 .include spice/divot.spice
 .include benches/harness.inc
 
-Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref vg vg fb divot_loops
+Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim_sink trim_slope0 trim_slope1 trim_slope2 trim_slope3 vref vg vg fb divot_loops
 Vprobe vref fb dc 0 ac 1
 Iprobe 0 fb dc 0 ac 0
 

@@ -1,32 +1,45 @@
-Divot codes: every trim code on the transistor ladder, buffer and decoder, stepped up after one start-up
+Divot codes: every ladder tap on the transistor ladder, buffer and decoder, stepped through after one start-up
 .include spice/divot.spice
 .include benches/harness.inc
 .param settle=100u window=20u edge=10n
 
-* The macro's trim pins count up from code 0 after the start-up, one code each window, through kit
-* buffers of their own; the harness's pin buffers are left driving nothing
-Xdut vdd 0 count0 count1 count2 count3 count4 vref divot
+* The trim pins count up from code 0 after the start-up, one code each window, through kit buffers
+* of their own, and the harness's trim buffers are left driving nothing. After code 31 the count
+* wraps to 0 as trim_sink rises, and codes 0 to 9 then reach the ten taps of the sink window alone.
+* The slope pins stay on the harness's buffers.
+Xdut vdd 0 count0 count1 count2 count3 count4 count_sink trim_slope0 trim_slope1 trim_slope2 trim_slope3
++ vref divot
 Vcount0 step0 0 PULSE(0 {vdd} {settle+window} {edge} {edge} {window-edge} {2*window})
 Vcount1 step1 0 PULSE(0 {vdd} {settle+2*window} {edge} {edge} {2*window-edge} {4*window})
 Vcount2 step2 0 PULSE(0 {vdd} {settle+4*window} {edge} {edge} {4*window-edge} {8*window})
 Vcount3 step3 0 PULSE(0 {vdd} {settle+8*window} {edge} {edge} {8*window-edge} {16*window})
 Vcount4 step4 0 PULSE(0 {vdd} {settle+16*window} {edge} {edge} {16*window-edge} {32*window})
+Vcount_sink step_sink 0 PWL(0 0 {settle+32*window} 0 {settle+32*window+edge} {vdd})
 Xcount0 count0 step0 drive 0 sg13g2_buf_1
 Xcount1 count1 step1 drive 0 sg13g2_buf_1
 Xcount2 count2 step2 drive 0 sg13g2_buf_1
 Xcount3 count3 step3 drive 0 sg13g2_buf_1
 Xcount4 count4 step4 drive 0 sg13g2_buf_1
+Xcount_sink count_sink step_sink drive 0 sg13g2_buf_1
 
 .control
-* each code read 0.5 us before the next edge, with the times of settle and window above
+* Each tap is read 0.5 us before the next edge, with the times of settle and window above, and
+* written with its ladder unit (184 to 215 in the first window, then 174 to 183). A failed meas
+* would leave the previous tap's reading in place, so each reading starts at 0 V and fails.
 save v(vref)
-tran 0.5u 740u 0 0.5u
+tran 0.5u 940u 0 0.5u
 shell rm -f codes.txt
 let k = 0
-while k < 32
+while k < 42
   let at = 100e-6 + (k + 1)*20e-6 - 0.5e-6
+  if k < 32
+    let unit = 184 + k
+  else
+    let unit = 174 + k - 32
+  end
+  let reading = 0
   meas tran reading find v(vref) at=$&at
-  echo "$&k $&reading" >> codes.txt
+  echo "$&unit $&reading" >> codes.txt
   let k = k + 1
 end
 .endc

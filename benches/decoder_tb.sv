@@ -4,37 +4,60 @@
 module decoder_tb;
 
   localparam int CODES = 32;
+  localparam int LADDER_CODES = 2 * CODES;
+  localparam int SLOPE_CODES = 16;
+  localparam int TAPS = 42;
+  localparam int WINDOW_STEP = 10;
   localparam time SETTLE = 1ns;
   localparam int REPORTED = 20;
 
   logic [4:0]  trim;
-  logic [31:0] sel;
+  logic        trim_sink;
+  logic [3:0]  trim_slope;
+  logic [41:0] sel;
+  logic [15:0] slope_sel;
 
   int checks = 0;
   int failures = 0;
   int unknowns = 0;
-  bit reached [CODES][CODES];
 
   divot_decoder dut (
-      .trim(trim),
-      .sel (sel)
+      .trim      (trim),
+      .trim_sink (trim_sink),
+      .trim_slope(trim_slope),
+      .sel       (sel),
+      .slope_sel (slope_sel)
   );
 
+  // Ladder codes are numbered 0 to 63 here, window 0 first (trim_sink low), so that a sweep
+  // of one number covers both windows.
+  function automatic int tap_of(input int ladder);
+    return ladder < CODES ? ladder + WINDOW_STEP : ladder - CODES;
+  endfunction
+
   // reference model
-  function automatic logic [31:0] expected_sel(input int code);
-    return 32'd1 << code;
+  function automatic logic [41:0] expected_sel(input int ladder);
+    return 42'd1 << tap_of(ladder);
   endfunction
 
-  function automatic int ones(input logic [31:0] value);
+  function automatic logic [15:0] expected_slope_sel(input int slope);
+    return 16'd1 << slope;
+  endfunction
+
+  function automatic int ones(input logic [41:0] value);
     int count = 0;
-    for (int i = 0; i < 32; i++) if (value[i] === 1'b1) count++;
+    for (int i = 0; i < TAPS; i++) if (value[i] === 1'b1) count++;
     return count;
   endfunction
 
-  function automatic int unknown_bits(input logic [31:0] value);
+  function automatic int unknown_bits(input logic [41:0] value);
     int count = 0;
-    for (int i = 0; i < 32; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) count++;
+    for (int i = 0; i < TAPS; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) count++;
     return count;
+  endfunction
+
+  function automatic string name_of(input int ladder, input int slope);
+    return $sformatf("window %0d code %0d slope %0d", ladder / CODES, ladder % CODES, slope);
   endfunction
 
   task automatic fail(input string what);
@@ -42,55 +65,67 @@ module decoder_tb;
     if (failures <= REPORTED) $display("FAIL at %0t ns: %s", $time, what);
   endtask
 
-  task automatic check_code(input int code, input string where);
-    unknowns += unknown_bits(sel);
+  task automatic check_state(input int ladder, input int slope, input string where);
+    string state;
+    state = name_of(ladder, slope);
+    unknowns += unknown_bits(sel) + unknown_bits({26'd0, slope_sel});
 
     checks++;
-    if (sel !== expected_sel(code))
-      fail($sformatf("code %0d %s: sel %b, expected %b", code, where, sel, expected_sel(code)));
+    if (sel !== expected_sel(ladder))
+      fail($sformatf("%s %s: sel %b, expected %b", state, where, sel, expected_sel(ladder)));
 
     checks++;
     if (ones(sel) != 1 || unknown_bits(sel) != 0)
-      fail($sformatf("code %0d %s: %0d outputs high in %b", code, where, ones(sel), sel));
+      fail($sformatf("%s %s: %0d taps high in %b", state, where, ones(sel), sel));
+
+    checks++;
+    if (slope_sel !== expected_slope_sel(slope))
+      fail($sformatf("%s %s: slope_sel %b, expected %b", state, where, slope_sel,
+                     expected_slope_sel(slope)));
+
+    checks++;
+    if (ones({26'd0, slope_sel}) != 1 || unknown_bits({26'd0, slope_sel}) != 0)
+      fail($sformatf("%s %s: %0d slope switches high in %b", state, where,
+                     ones({26'd0, slope_sel}), slope_sel));
   endtask
 
-  task automatic apply(input int code);
-    trim = code[4:0];
+  task automatic apply(input int ladder, input int slope);
+    trim = 5'(ladder % CODES);
+    trim_sink = ladder >= CODES;
+    trim_slope = 4'(slope);
     #SETTLE;
+  endtask
+
+  // one step from one state to another, each checked
+  task automatic step(input int from_ladder, input int from_slope, input int to_ladder,
+                      input int to_slope);
+    apply(from_ladder, from_slope);
+    check_state(from_ladder, from_slope, "before a step");
+    apply(to_ladder, to_slope);
+    check_state(to_ladder, to_slope, $sformatf("stepped from %s", name_of(from_ladder, from_slope)));
   endtask
 
   initial begin
     // power-up: every input goes from unknown to driven
     #SETTLE;
-    apply(0);
-    check_code(0, "after power-up");
+    apply(0, 0);
+    check_state(0, 0, "after power-up");
 
-    // every code reached from every other code, so from below and from above
-    for (int from = 0; from < CODES; from++) begin
-      for (int to = 0; to < CODES; to++) begin
-        if (to != from) begin
-          apply(from);
-          check_code(from, $sformatf("before the step to %0d", to));
-          apply(to);
-          check_code(to, $sformatf("stepped from %0d", from));
-          reached[to][from] = 1'b1;
-        end
-      end
-    end
+    // every ladder code reached from every other one, the slope code held
+    for (int from = 0; from < LADDER_CODES; from++)
+      for (int to = 0; to < LADDER_CODES; to++)
+        if (to != from) step(from, from % SLOPE_CODES, to, from % SLOPE_CODES);
 
-    // transition coverage
-    for (int to = 0; to < CODES; to++) begin
-      int below, above;
-      below = 0;
-      above = 0;
-      for (int from = 0; from < CODES; from++) begin
-        if (from < to && reached[to][from]) below++;
-        if (from > to && reached[to][from]) above++;
-      end
-      checks++;
-      if (below != to || above != CODES - 1 - to)
-        fail($sformatf("code %0d reached from %0d lower and %0d higher codes", to, below, above));
-    end
+    // every slope code reached from every other one, the ladder code held
+    for (int from = 0; from < SLOPE_CODES; from++)
+      for (int to = 0; to < SLOPE_CODES; to++)
+        if (to != from) step(3 * from + 1, from, 3 * from + 1, to);
+
+    // both codes change in the same step; the slope offset of 1 to 15 never repeats the code
+    for (int from = 0; from < LADDER_CODES; from++)
+      for (int to = 0; to < LADDER_CODES; to++)
+        if (to != from)
+          step(from, from % SLOPE_CODES, to, (from + 1 + to % (SLOPE_CODES - 1)) % SLOPE_CODES);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

@@ -1,7 +1,7 @@
 Divot psrr: DC supply rejection around the corner's supply, inside 1.08 to 1.32 V
 .include spice/divot.spice
 .include benches/harness.inc
-Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref divot
+Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim_sink trim_slope0 trim_slope1 trim_slope2 trim_slope3 vref divot
 
 .control
 let nominal = @vdd[dc]

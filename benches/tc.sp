@@ -1,7 +1,7 @@
 Divot tc: mid-code output over -40 to 85 C at the corner's process and supply
 .include spice/divot.spice
 .include benches/harness.inc
-Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref divot
+Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim_sink trim_slope0 trim_slope1 trim_slope2 trim_slope3 vref divot
 
 .control
 * each temperature from its own supply ramp, so that no step of a sweep can carry a false state

@@ -1,7 +1,7 @@
 Divot vref: mid-code output at the corner, 10 pF and a sink
 .include spice/divot.spice
 .include benches/harness.inc
-Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref divot
+Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim_sink trim_slope0 trim_slope1 trim_slope2 trim_slope3 vref divot
 
 .control
 * every reading at the end of a start-up from a supply ramp: an operating point found afresh can

@@ -9,6 +9,11 @@ import numpy
 # lowest reading that the trim can bring to 500 mV, in volts
 TRIM_LOWEST = 0.4652
 
+# ladder units of the 42 taps, of the first window's 32, and of its code 16
+TAP_UNITS = range(174, 216)
+WINDOW_UNITS = range(184, 216)
+MIDDLE_UNIT = 200
+
 
 class MeasureError(ValueError):
     pass
@@ -144,6 +149,11 @@ def code_errors(codes, outputs, middle=16, base=184, units=200):
     return {code: value - reference * (base + code) / units for code, value in sorted(table.items())}
 
 
+def tap_errors(units, outputs):
+    """Error of each tap's output from V(200) unit / 200, with taps named by their ladder unit."""
+    return code_errors(units, outputs, middle=MIDDLE_UNIT, base=0, units=MIDDLE_UNIT)
+
+
 def _loop(path):
     frequency, (v_driver_re, v_driver_im, v_load_re, v_load_im, i_re, i_im) = read_columns(path, 6)
     gain = tian_loop_gain(v_driver_re + 1j * v_driver_im, v_load_re + 1j * v_load_im, i_re + 1j * i_im)
@@ -179,14 +189,16 @@ def _tempco(path):
 
 
 def _codes(path):
-    codes, (vref,) = read_columns(path, 1)
-    if sorted(int(c) for c in codes) != list(range(32)):
-        raise MeasureError(f"{path}: not every code 0 to 31 once")
-    errors = code_errors(codes, vref * 1e3)
-    worst = max(errors, key=lambda code: abs(errors[code]))
+    units, (vref,) = read_columns(path, 1)
+    if sorted(int(u) for u in units) != list(TAP_UNITS) or not numpy.all(units == numpy.round(units)):
+        raise MeasureError(f"{path}: not every ladder unit {TAP_UNITS[0]} to {TAP_UNITS[-1]} once")
+    errors = tap_errors(units, vref * 1e3)
+    worst = max(errors, key=lambda unit: abs(errors[unit]))
+    window = vref[[int(u) in WINDOW_UNITS for u in units]]
     print(f"max_error_mv = {abs(errors[worst]):.4f}")
-    print(f"worst_code = {worst}")
-    print(f"span_mv = {(vref.max() - vref.min()) * 1e3:.3f}")
+    print(f"worst_unit = {worst}")
+    print(f"span_mv = {(window.max() - window.min()) * 1e3:.3f}")
+    print(f"sink_span_mv = {(vref.max() - vref.min()) * 1e3:.3f}")
 
 
 COMMANDS = {"loop": _loop, "startup": _startup, "tempco": _tempco, "codes": _codes}

@@ -25,8 +25,20 @@ CHAIN_VOLTAGE = 0.1
 # Two ladder currents, so that the ladder's resistance and the leakage into its taps come apart,
 # and the same at a raised supply, which the leakage follows.
 LADDER_CURRENTS = (0.2e-6, 0.4e-6)
+# the ladder's 42 taps start ten units below the first window's code 0
+LADDER_TAPS = 42
+LADDER_WINDOW_STEP = 10
 LADDER_RUNS = tuple((supply, current) for supply in ("vdd", "raised") for current in LADDER_CURRENTS)
 SINKS = (0.25e-6, 0.5e-6, 1e-6)
+# The closed slope switch carries about R2's current. The open ones sit on the taps between the
+# main chain and the closed switch, up to about 50 mV, and leak nanoamperes when hot at ff.
+SWITCH_CURRENT = 150e-9
+LEAKAGE_VOLTS = (5e-3, 40e-3)
+# the transistors against the model at the centre slope code and near each end
+SLOPE_CODES = (1, trim.SLOPE_CENTRE, 14)
+# The transistors settle on a point of the sweep near 27 C, since at -40 C the settling pass at tt
+# stopped with a timestep too small in a trim pin's kit buffer, and its retry took a minute
+SETTLE_CELSIUS = 22.5
 DRAIN_STEP = 0.05
 SUPPLY_STEP = 0.02
 # any output outside these is a dead or false state, not a reference
@@ -36,7 +48,8 @@ BIPOLAR = "npn13g2"
 RESISTORS = ("rhigh", "rppd")
 CAPACITORS = ("cap_cmim", "cap_rfcmim", "cparasitic")
 TRANSISTOR_CIRCUIT = [".include spice/divot.spice", ".include benches/harness.inc",
-                      "Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref divot"]
+                      "Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim_sink"
+                      " trim_slope0 trim_slope1 trim_slope2 trim_slope3 vref divot"]
 # At the header's reltol the loop's gain turns the tolerance on vg into 0.2 mV of output, so the
 # transistor sweep and the block runs converge a hundred times tighter
 TIGHT = ".option reltol=1e-6"
@@ -44,6 +57,7 @@ TIGHT = ".option reltol=1e-6"
 # which can leave the working state
 NODESET_ITERATIONS = ".option itl1=1000"
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+AMPLIFIER_PORTS = ["vdd", "vss", "va", "vb", "vg", "nbias"]
 HARNESS = ROOT / "benches" / "harness.inc"
 
 
@@ -68,7 +82,8 @@ class Device:
 
 @dataclasses.dataclass
 class Core:
-    """The core's bipolar arrays and resistor chains, as the netlist has them."""
+    """The core's bipolar arrays and resistor chains, as the netlist has them. R2A and R2B are
+    their main chains, and each slope string is its short units from tap 0 down, with its taps."""
 
     q1_units: int
     q2_units: int
@@ -76,6 +91,15 @@ class Core:
     r1: list
     r2a: list
     r2b: list
+    short_a: list
+    short_b: list
+    taps_a: list
+    taps_b: list
+    switch: Device
+
+    @property
+    def taps(self):
+        return len(self.taps_a)
 
 
 def read_subcircuit(path, name):
@@ -112,9 +136,9 @@ def read_subcircuit(path, name):
     raise BenchError(f"netlist {path} has no complete subcircuit {name}")
 
 
-def chains(devices, start):
+def chains(devices, start, stops=()):
     """Every chain of resistors from node `start`: through nodes that join two resistors and
-    nothing else, to the first node that does not. Each is (end node, devices)."""
+    nothing else, to the first node that does not or that is in `stops`. Each is (end node, devices)."""
     joined = {}
     for device in devices:
         for node in device.nodes[:2] if device.model in RESISTORS else device.nodes:
@@ -126,24 +150,47 @@ def chains(devices, start):
             chain.append(device)
             node = device.nodes[1] if device.nodes[0] == node else device.nodes[0]
             others = [d for d in joined.get(node, []) if d is not device]
-            if len(others) != 1 or others[0].model not in RESISTORS:
+            if node in stops or len(others) != 1 or others[0].model not in RESISTORS:
                 break
             device = others[0]
         found.append((node, chain))
     return found
 
 
+def slope_string(devices, main, tap, stops):
+    """The units of a slope string from its tap 0, where the main chain ends, down, and its taps in order."""
+    taps, units, previous = [tap], [], main[-1]
+    while True:
+        onward = [(end, chain) for end, chain in chains(devices, taps[-1], stops) if chain[0] is not previous]
+        if not onward:
+            return units, taps
+        if len(onward) > 1 or onward[0][0] not in stops or onward[0][0] in taps:
+            raise BenchError(f"divot_core: the slope string branches or leaves its taps at {taps[-1]}")
+        end, chain = onward[0]
+        units.append(chain)
+        taps.append(end)
+        previous = chain[-1]
+
+
 def core_geometry(path):
-    _, devices = read_subcircuit(path, "divot_core")
+    ports, devices = read_subcircuit(path, "divot_core")
     bipolars = [d for d in devices if d.model == BIPOLAR]
     q1 = [d for d in bipolars if d.nodes[0] == d.nodes[1] == "va"]
-    from_vb = chains(devices, "vb")
-    from_va = chains(devices, "va")
-    r2a = [chain for end, chain in from_va if end == "vss"]
-    r2b = [chain for end, chain in from_vb if end == "vss"]
-    r1 = [(end, chain) for end, chain in from_vb if end != "vss"]
+    # a main chain ends on a pin of the core, its string's tap 0, and R1 on Q2's emitters inside
+    stops = set(ports) - {"vdd", "vss", "va", "vb"}
+    from_vb = chains(devices, "vb", stops)
+    from_va = chains(devices, "va", stops)
+    r2a = [(end, chain) for end, chain in from_va if end in stops]
+    r2b = [(end, chain) for end, chain in from_vb if end in stops]
+    r1 = [(end, chain) for end, chain in from_vb if end not in stops and end != "vss"]
     if not q1 or len(r1) != 1 or len(r2a) != 1 or len(r2b) != 1:
-        raise BenchError("divot_core: expected Q1 on va, one R1 from vb and one R2 from each of va and vb")
+        raise BenchError("divot_core: expected Q1 on va, one R1 from vb and one R2 from each of va and vb "
+                         "to a tap pin")
+    short_a, taps_a = slope_string(devices, r2a[0][1], r2a[0][0], stops)
+    short_b, taps_b = slope_string(devices, r2b[0][1], r2b[0][0], stops)
+    if not short_a or len(taps_a) != len(taps_b):
+        raise BenchError(f"divot_core: slope strings of {len(taps_a)} and {len(taps_b)} taps")
+    switch = slope_switch(path, taps_a, taps_b)
     emitter, r1_chain = r1[0]
     q2 = [d for d in bipolars if d.nodes[0] == d.nodes[1] == emitter]
     if not q2 or len(q1) + len(q2) != len(bipolars):
@@ -151,7 +198,30 @@ def core_geometry(path):
     units = {d.parameters.lower() for d in bipolars}
     if len(units) != 1:
         raise BenchError(f"divot_core: the bipolar units differ ({'; '.join(sorted(units))})")
-    return Core(len(q1), len(q2), units.pop(), r1_chain, r2a[0], r2b[0])
+    return Core(len(q1), len(q2), units.pop(), r1_chain, r2a[0][1], r2b[0][1],
+                [d for chain in short_a for d in chain], [d for chain in short_b for d in chain], taps_a, taps_b,
+                switch)
+
+
+def slope_switch(path, taps_a, taps_b):
+    """The switch of divot_slope on each tap, from the tap to vss. Both switches of tap k share
+    one gate, not shared with another tap, and they must all be alike, since one law serves every
+    code. Returns the one on tap 0 of R2A."""
+    _, devices = read_subcircuit(path, "divot_slope")
+    switches = []
+    for tap in taps_a + taps_b:
+        found = [d for d in devices if d.model in MOS and len(d.nodes) == 4
+                 and {d.nodes[0], d.nodes[2]} == {tap, "vss"}]
+        if len(found) != 1:
+            raise BenchError(f"divot_slope: {len(found)} switches from {tap} to vss")
+        switches.append(found[0])
+    gates = [d.nodes[1] for d in switches]
+    if gates[:len(taps_a)] != gates[len(taps_a):] or len(set(gates)) != len(taps_a):
+        raise BenchError("divot_slope: the switches of a tap of each string do not share a gate of their own")
+    kinds = {(d.model, d.parameters.lower()) for d in switches}
+    if len(kinds) != 1:
+        raise BenchError(f"divot_slope: the switches differ ({'; '.join(sorted(map(' '.join, kinds)))})")
+    return switches[0]
 
 
 def chain_lines(name, chain):
@@ -163,19 +233,28 @@ def chain_lines(name, chain):
 
 
 def ladder_pins(code, supply):
-    return " ".join(supply if k == code else "0" for k in range(trim.CODES))
+    """The ladder's select pins with the tap of `code` in the first window closed."""
+    tap = code + LADDER_WINDOW_STEP
+    return " ".join(supply if k == tap else "0" for k in range(LADDER_TAPS))
 
 
 def resistor_parts(core):
     """Chains of the block run by name; R1 is split by resistor type, and a type that R1 lacks is left out."""
     parts = {"r1_rhigh": [d for d in core.r1 if d.model == "rhigh"],
              "r1_rppd": [d for d in core.r1 if d.model == "rppd"],
-             "r2a": core.r2a, "r2b": core.r2b}
+             "r2a": core.r2a, "r2b": core.r2b, "short_a": core.short_a, "short_b": core.short_b}
     return {name: chain for name, chain in parts.items() if chain}
 
 
+def switch_line(name, switch, drain, gate):
+    """The slope switch with its drain on `drain`, its gate on `gate`, and its source and body on ground."""
+    nodes = {switch.nodes[0]: drain, switch.nodes[1]: gate, "vss": "0"}
+    return f"X{name} {' '.join(nodes[node] for node in switch.nodes)} {switch.model} {switch.parameters}"
+
+
 def devices_deck(header, netlist, core):
-    """The unit on a grid of currents, the parts of R1, R2A, R2B and the ladder, over temperature."""
+    """The unit on a grid of currents, the parts of R1, R2A, R2B and the ladder, and a slope
+    switch closed and open, over temperature."""
     lines = ["divot model: device block runs", f".include {header}", f".include {netlist}", TIGHT]
     lines += harness_options()
     vectors = []
@@ -190,8 +269,15 @@ def devices_deck(header, netlist, core):
         lines += chain_lines(name, chain)
         vectors.append(f"i(v{name})")
 
+    lines += ["* slope switch, closed with its gate at the supply and open at two drain voltages",
+              "Vdd vdd 0 dc {vdd}", f"Ion 0 switch dc {SWITCH_CURRENT}",
+              switch_line("switch_on", core.switch, "switch", "vdd")]
+    for k, volts in enumerate(LEAKAGE_VOLTS):
+        lines += [f"Vleak{k} leak{k} 0 dc {volts}", switch_line(f"switch_off{k}", core.switch, f"leak{k}", "0")]
+    vectors += ["v(switch)"] + [f"i(vleak{k})" for k in range(len(LEAKAGE_VOLTS))]
+
     lines += ["* ladder at the middle code, at two currents and at a raised supply",
-              "Vdd vdd 0 dc {vdd}", f"Vraised raised 0 dc {{vdd + {SUPPLY_STEP}}}"]
+              f"Vraised raised 0 dc {{vdd + {SUPPLY_STEP}}}"]
     for k, (supply, current) in enumerate(LADDER_RUNS):
         lines += [f"Itop{k} 0 top{k} dc {current}",
                   f"Xladder{k} {supply} 0 top{k} tap{k} {ladder_pins(trim.MIDDLE_CODE, supply)} divot_ladder"]
@@ -211,6 +297,9 @@ class Devices:
     unit_vbe: numpy.ndarray
     resistors: dict
     ladder: dict
+    switch: numpy.ndarray
+    leakage: numpy.ndarray
+    taps: int
 
     def ladder_voltage(self, node, index, current):
         resistance, offset = self.ladder[node]
@@ -224,13 +313,34 @@ class Devices:
     def r1(self, index):
         return sum(self.resistors[name][index] for name in ("r1_rhigh", "r1_rppd") if name in self.resistors)
 
-    def r2(self, index):
-        return (self.resistors["r2a"][index] + self.resistors["r2b"][index]) / 2
+    def r2_parts(self, index):
+        """Main chain, one short unit and the closed switch, each the mean of R2A's and R2B's."""
+        main = (self.resistors["r2a"][index] + self.resistors["r2b"][index]) / 2
+        short = (self.resistors["short_a"][index] + self.resistors["short_b"][index]) / (2 * (self.taps - 1))
+        return main, short, self.switch[index]
+
+    def switch_leakage(self, index):
+        """An open switch's leakage against its drain voltage, through the two readings at this temperature."""
+        celsius = self.celsius[index]
+        low, high = LEAKAGE_VOLTS
+        vt = float(model_fit.thermal_voltage(celsius))
+        shape = [1 - math.exp(-volts / vt) for volts in LEAKAGE_VOLTS]
+        at_low, at_high = self.leakage[:, index]
+        dibl = math.log(at_high * shape[0] / (at_low * shape[1])) / (high - low)
+        scale = at_low / (math.exp(dibl * low) * shape[0])
+        return lambda volts: scale * math.exp(dibl * volts) * (1 - math.exp(-volts / vt))
+
+    def r2(self, index, voltage, code=trim.SLOPE_CENTRE):
+        """R2 at `code` with `voltage` across it, as the voltage over its current."""
+        main, short, switch = self.r2_parts(index)
+        current = model_fit.string_current(voltage, main, short, switch, code, self.taps,
+                                           self.switch_leakage(index))
+        return voltage / current
 
 
 def read_devices(path, core):
     names = list(resistor_parts(core))
-    count = len(UNIT_CURRENTS) + len(names) + 2 * len(LADDER_RUNS)
+    count = len(UNIT_CURRENTS) + len(names) + 1 + len(LEAKAGE_VOLTS) + 2 * len(LADDER_RUNS)
     celsius, vectors = model_fit.read_sweep(path, count, rows=len(TEMPERATURES))
     if not numpy.allclose(celsius, TEMPERATURES):
         raise model_fit.FitError(f"{path}: not swept over {TEMPERATURES[0]:g} to {TEMPERATURES[-1]:g} C")
@@ -241,10 +351,16 @@ def read_devices(path, core):
         if not numpy.all(current < 0):
             raise model_fit.FitError(f"{path}: chain {name} carries no current")
         resistors[name] = -CHAIN_VOLTAGE / current
+    first = len(UNIT_CURRENTS) + len(names)
+    switch = vectors[first] / SWITCH_CURRENT
+    # the leakage flows out of each source's positive node, so it reads negative too
+    leakage = -numpy.array(vectors[first + 1:first + 1 + len(LEAKAGE_VOLTS)])
+    if not (numpy.all(switch > 0) and numpy.all(leakage > 0)):
+        raise model_fit.FitError(f"{path}: the slope switch reads no resistance or no leakage")
     runs = len(LADDER_RUNS)
     taps, tops = vectors[-2 * runs:-runs], vectors[-runs:]
     ladder = {"tap": ladder_line(*taps[:2]), "top": ladder_line(*tops[:2]), "raised": ladder_line(*taps[2:])}
-    return Devices(celsius, unit, resistors, ladder)
+    return Devices(celsius, unit, resistors, ladder, switch, leakage, core.taps)
 
 
 def ladder_line(at_low, at_high):
@@ -254,13 +370,17 @@ def ladder_line(at_low, at_high):
     return resistance, at_low - low * resistance
 
 
-def amplifier_subcircuit(path):
-    """The error amplifier alone: the MOS devices of divot_core, with the core's ports.
+def amplifier_subcircuit(path, core):
+    """The error amplifier alone: the MOS devices of divot_core, with the core's ports less the
+    slope taps.
 
     With va and vb held by sources the bipolars and resistors only load them, and leaving them
     out makes each operating point several times faster.
     """
     ports, devices = read_subcircuit(path, "divot_core")
+    ports = [port for port in ports if port not in core.taps_a + core.taps_b]
+    if ports != AMPLIFIER_PORTS:
+        raise BenchError(f"divot_core: ports {' '.join(ports)} besides the taps, expected {' '.join(AMPLIFIER_PORTS)}")
     lines = [f".subckt divot_amplifier {' '.join(ports)}"]
     lines += [f"{d.name} {' '.join(d.nodes)} {d.model} {d.parameters}" for d in devices if d.model in MOS]
     if len(lines) == 1:
@@ -274,16 +394,16 @@ class Blocks:
 
     VECTORS = {"mirror_a": "i(vmirror_a)", "mirror_o": "i(vtop)", "amplifier": "i(vvg)", "vref": "v(vref)"}
 
-    def __init__(self, folder, header, netlist, vdd):
+    def __init__(self, folder, header, netlist, vdd, core):
         self.vdd = vdd
         text = "\n".join([
             "divot model: block runs of the amplifier, the mirror and the buffer",
             f".include {header}", f".include {netlist}", TIGHT]
-            + harness_options() + amplifier_subcircuit(netlist) + [
+            + harness_options() + amplifier_subcircuit(netlist, core) + [
             "Vdd vdd 0 dc {vdd}",
             "Xamplifier vdd 0 va vb vg nbias divot_amplifier",
             "Xmirror vdd 0 vg mirror_a mirror_b top nbias ibuf divot_mirror",
-            "Xbuffer vdd 0 tap vref vref ibuf divot_buffer",
+            "Xbuffer vdd 0 tap vref vref ibuf va divot_buffer",
             "Vva va 0 dc 0.5", "Vvb vb 0 dc 0.5", "Vmirror_a mirror_a 0 dc 0.5", "Vmirror_b mirror_b 0 dc 0.5",
             "Vtop top 0 dc 0.5", "Vvg vg 0 dc 0.6", "Vtap tap 0 dc 0.5", "Isink 0 vref dc 0",
             ".end", ""])
@@ -320,8 +440,15 @@ class Blocks:
 
 
 def solve_core(devices, index, core, offset, startup):
-    return model_fit.solve_core(devices.vbe_of(index), devices.r1(index), devices.r2(index), offset, startup,
-                                core.q1_units, core.q2_units, (UNIT_CURRENTS[0], UNIT_CURRENTS[-1]))
+    """The core at the centre slope code. R2 with its leaking switches is taken at the va that
+    the solution gives, so the core is solved three times."""
+    main, short, switch = devices.r2_parts(index)
+    r2 = main + trim.SLOPE_CENTRE * short + switch
+    for _ in range(3):
+        solved = model_fit.solve_core(devices.vbe_of(index), devices.r1(index), r2, offset, startup,
+                                      core.q1_units, core.q2_units, (UNIT_CURRENTS[0], UNIT_CURRENTS[-1]))
+        r2 = devices.r2(index, solved["vbe1"])
+    return solved
 
 
 def block_point(blocks, devices, index, core, start):
@@ -373,7 +500,7 @@ def block_point(blocks, devices, index, core, start):
 
 
 def run_blocks(folder, header, netlist, vdd, core, devices):
-    blocks = Blocks(folder, header, netlist, vdd)
+    blocks = Blocks(folder, header, netlist, vdd, core)
     points = []
     # vg about a threshold and the source resistors' drop below the supply, no offset, k = 1
     start = (vdd - 0.55, 0.0, 1.0)
@@ -456,17 +583,25 @@ def fit(devices, points, core, vdd):
 
     # resistors and ladder
     laws = {name: devices.resistors[name] for name in ("r1_rhigh", "r1_rppd") if name in devices.resistors}
-    laws["r2_rhigh"] = (devices.resistors["r2a"] + devices.resistors["r2b"]) / 2
+    laws["r2_main"], laws["r2_short"], laws["r2_switch"] = (
+        numpy.array(values) for values in zip(*(devices.r2_parts(k) for k in range(len(celsius)))))
     tap_resistance, tap_offset = devices.ladder["tap"]
     laws["ladder_unit"] = tap_resistance / (trim.BASE_UNITS + trim.MIDDLE_CODE)
-    for name in ("r1_rhigh", "r1_rppd", "r2_rhigh", "ladder_unit"):
+    for name in ("r1_rhigh", "r1_rppd", "r2_main", "r2_short", "r2_switch", "ladder_unit"):
         if name in laws:
             law, residual = model_fit.fit_resistor(celsius, laws[name])
             residuals[f"{name}_ppm"] = residual * 1e6
         else:
             law = (0.0, 0.0, 0.0)
         parameters[name], parameters[f"{name}_tc1"], parameters[f"{name}_tc2"] = law
+    parameters["slope_taps"] = core.taps
+    leakage, dibl, residual = model_fit.fit_switch_leakage(celsius, LEAKAGE_VOLTS, devices.leakage)
+    residuals["switch_leakage_percent"] = residual * 100
+    (parameters["switch_leakage"], parameters["switch_leakage_tc1"], parameters["switch_leakage_tc2"],
+     parameters["switch_leakage_tc3"]) = leakage
+    parameters["switch_dibl"], parameters["switch_dibl_tc1"], parameters["switch_dibl_tc2"] = dibl
     parameters["ladder_base"] = trim.BASE_UNITS
+    parameters["ladder_window"] = trim.WINDOW_UNITS
     parameters["ladder_units"] = round(float(numpy.mean(devices.ladder["top"][0] / laws["ladder_unit"])))
     leakage, residual = model_fit.fit_leakage(celsius, tap_offset / tap_resistance, "ladder leakage")
     residuals["ladder_leakage_pa"] = residual * 1e12
@@ -517,37 +652,75 @@ def compile_model(folder):
     return osdi
 
 
-def sweep_control(name):
-    return ["save v(vref)", f"dc temp {SWEEP[0]:g} {SWEEP[1]:g} {SWEEP[2]:g}", f"wrdata {name} v(vref)"]
+def sweep_control(name, nodes=("vref",)):
+    vectors = " ".join(f"v({node})" for node in nodes)
+    return [f"save {vectors}", f"dc temp {SWEEP[0]:g} {SWEEP[1]:g} {SWEEP[2]:g}", f"wrdata {name} {vectors}"]
 
 
-def read_output(path):
-    celsius, (vref,) = model_fit.read_sweep(path, 1, rows=len(TEMPERATURES))
-    millivolts = vref * 1e3
-    outside = [f"{c:g} C: {v:.3f} mV" for c, v in zip(celsius, millivolts) if not LOWEST_MV <= v <= HIGHEST_MV]
+def read_output(path, count=1, rows=len(TEMPERATURES)):
+    """The outputs of a sweep, in mV, each checked for a working state."""
+    celsius, outputs = model_fit.read_sweep(path, count, rows=rows)
+    millivolts = [vref * 1e3 for vref in outputs]
+    outside = [f"{c:g} C: {v:.3f} mV" for output in millivolts for c, v in zip(celsius, output)
+               if not LOWEST_MV <= v <= HIGHEST_MV]
     if outside:
         raise BenchError(f"{path.name}: outside {LOWEST_MV:g} to {HIGHEST_MV:g} mV at {', '.join(outside)}")
     return celsius, millivolts
 
 
-def run_model(folder, header, osdi, parameters):
+def slope_pins(code):
+    return " ".join(f"slope{code}_{bit}" for bit in range(4))
+
+
+def run_model(folder, header, osdi, parameters, codes=SLOPE_CODES):
+    """The model over temperature at each slope code, one instance a code, at ladder code 16."""
     card = [".model divot_fitted divot_model"] + [f"+ {name}={value:.10g}" for name, value in parameters.items()]
+    parts = []
+    for code in codes:
+        parts += [f"Vslope{code}_{bit} slope{code}_{bit} 0 dc {{vdd * {code >> bit & 1}}}" for bit in range(4)]
+        parts.append(f"Ndut{code} vdd 0 trim0 trim1 trim2 trim3 trim4 trim_sink {slope_pins(code)} vref{code} "
+                     "divot_fitted")
     text = "\n".join(["divot model over temperature", f".include {header}"]
-                     + absolute_includes([".include benches/harness.inc"])
-                     + ["Ndut vdd 0 trim0 trim1 trim2 trim3 trim4 vref divot_fitted"] + card
-                     + [".control"] + sweep_control("model.txt") + [".endc", ".end", ""])
+                     + absolute_includes([".include benches/harness.inc"]) + parts + card
+                     + [".control"] + sweep_control("model.txt", [f"vref{code}" for code in codes])
+                     + [".endc", ".end", ""])
     deck = write_deck(folder, "model.sp", text)
     run_ngspice(deck, folder, "model.log", spiceinit=SPICEINIT + f"osdi {osdi}\n")
-    return read_output(folder / "model.txt")
+    celsius, outputs = read_output(folder / "model.txt", len(codes))
+    return celsius, dict(zip(codes, outputs))
 
 
-def run_transistors(folder, header, netlist):
-    """The macro over temperature: settled at -40 C, then a DC sweep that carries the working state up."""
-    circuit = absolute_includes(TRANSISTOR_CIRCUIT) + [f".temp {SWEEP[0]:g}"]
-    settled_mv = settle(folder, header, netlist, circuit)
-    bench(folder, header, netlist, circuit + [TIGHT, NODESET_ITERATIONS], sweep_control("transistors.txt"),
-          settled_mv)
-    return read_output(folder / "transistors.txt")
+def transistor_control(code):
+    """Sweeps from the settling temperature up and down at one slope code."""
+    lines = []
+    for direction, (stop, step) in (("up", (SWEEP[1], SWEEP[2])), ("down", (SWEEP[0], -SWEEP[2]))):
+        lines += ["save v(vref)", f"dc temp {SETTLE_CELSIUS:g} {stop:g} {step:g}",
+                  f"wrdata transistors_{code}_{direction}.txt v(vref)"]
+    return lines
+
+
+def run_transistors(folder, header, netlist, codes=SLOPE_CODES):
+    """The macro over temperature at each slope code: settled at that code, then DC sweeps that
+    carry the working state up and down from there.
+
+    Each code settles in a folder of its own. An operating point found after the slope pins were
+    altered in one run took six to seven minutes a sweep at codes 12 and 14 of ff_hot and
+    ff_wcs_cold, against seconds from a settled state.
+    """
+    outputs = {}
+    for code in codes:
+        place = folder / f"slope_{code}"
+        place.mkdir(exist_ok=True)
+        circuit = absolute_includes(TRANSISTOR_CIRCUIT) + [f".param slope={code}", f".temp {SETTLE_CELSIUS:g}"]
+        settled_mv = settle(place, header, netlist, circuit)
+        bench(place, header, netlist, circuit + [TIGHT, NODESET_ITERATIONS], transistor_control(code), settled_mv)
+        up, (rising,) = read_output(place / f"transistors_{code}_up.txt", rows=2)
+        down, (falling,) = read_output(place / f"transistors_{code}_down.txt", rows=2)
+        celsius = numpy.concatenate([down[::-1], up[1:]])
+        outputs[code] = numpy.concatenate([falling[::-1], rising[1:]])
+        if not numpy.allclose(celsius, TEMPERATURES):
+            raise BenchError(f"transistor sweeps at slope code {code}: not over {SWEEP[0]:g} to {SWEEP[1]:g} C")
+    return celsius, outputs
 
 
 POINT_COLUMNS = ("celsius", "vbe1", "dvbe", "branch", "offset", "startup", "gate", "top", "tap", "buffer_offset")
@@ -565,9 +738,10 @@ def write_points(path, points):
 
 def write_record(path, celsius, transistors, model):
     with open(path, "w") as out:
-        out.write("# celsius transistors_mv model_mv difference_mv\n")
-        for c, a, b in zip(celsius, transistors, model):
-            out.write(f"{c:g} {a:.5f} {b:.5f} {b - a:.5f}\n")
+        out.write("# slope_code celsius transistors_mv model_mv difference_mv\n")
+        for code in transistors:
+            for c, a, b in zip(celsius, transistors[code], model[code]):
+                out.write(f"{code} {c:g} {a:.5f} {b:.5f} {b - a:.5f}\n")
 
 
 def main():
@@ -590,14 +764,19 @@ def main():
         print(f"model_bench: block runs ({count} operating points), fit and model in "
               f"{time.monotonic() - started:.0f} s")
         celsius_transistors, transistors = run_transistors(folder, header, netlist)
-        error, worst = model_fit.largest_difference(celsius, model, celsius_transistors, transistors)
+        errors = {code: model_fit.largest_difference(celsius, model[code], celsius_transistors, transistors[code])
+                  for code in SLOPE_CODES}
     except (OSError, BenchError, model_fit.FitError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
     write_record(folder / "model_agreement.txt", celsius, transistors, model)
+    worst_code = max(errors, key=lambda code: errors[code][0])
     print(f"model_bench: {time.monotonic() - started:.0f} s in all")
-    print(f"error_mv = {error:.4f}")
-    print(f"worst_celsius = {worst:g}")
+    print(f"error_mv = {errors[worst_code][0]:.4f}")
+    print(f"worst_slope_code = {worst_code}")
+    print(f"worst_celsius = {errors[worst_code][1]:g}")
+    for code, (error, _) in errors.items():
+        print(f"error_mv_slope_{code} = {error:.4f}")
     for name, value in parameters.items():
         print(f"{name} = {value:.8g}")
     for name, value in residuals.items():

@@ -92,6 +92,34 @@ def sink_shift(celsius, sink, resistance, tc1, square):
     return sink * resistance * (1 + tc1 * offset_from_nominal(celsius)) + square * sink * sink
 
 
+def switch_leakage_law(celsius, volts, nominal, coefficients, dibl):
+    """Leakage of an open slope switch at `volts` on its drain: a subthreshold current that
+    falls to nothing with its drain and rises with it through DIBL."""
+    volts = numpy.asarray(volts, dtype=float)
+    return (leakage_law(celsius, nominal, coefficients) * numpy.exp(polynomial_law(celsius, dibl) * volts)
+            * (1 - numpy.exp(-volts / thermal_voltage(celsius))))
+
+
+def string_current(voltage, main, unit, switch, code, taps, leakage):
+    """Current into R2 with `voltage` across it at slope `code`: the main units, `code` short
+    units down the string and the closed switch, with `leakage(volts)` drawn by each open switch.
+
+    The taps above the closed one sit at its voltage. The current is found by walking down the
+    string from tap 0 and correcting it by the voltage left over at the closed switch, as
+    model/divot.va does.
+    """
+    total = main + code * unit + switch
+    current = voltage / total
+    for _ in range(8):
+        volts, passed = voltage - current * main, current
+        for _ in range(code):
+            passed -= leakage(volts)
+            volts -= unit * passed
+        passed -= (taps - 1 - code) * leakage(volts)
+        current += (volts - switch * passed) / total
+    return current
+
+
 # Fits
 
 def fit_resistor(celsius, ohms):
@@ -147,6 +175,25 @@ def fit_leakage(celsius, currents, what):
     coefficients, _ = fit_polynomial(celsius, numpy.log(currents), 3, what)
     law = leakage_law(celsius, numpy.exp(coefficients[0]), coefficients[1:])
     return (float(numpy.exp(coefficients[0])),) + coefficients[1:], float(numpy.max(numpy.abs(law - currents)))
+
+
+def fit_switch_leakage(celsius, volts, currents):
+    """Leakage law of an open switch from its currents at two drain voltages at each temperature:
+    L at 27 C with a1 to a3 as in fit_leakage, the DIBL coefficient per volt with TC1 and TC2, and
+    the largest residual relative to the current."""
+    low, high = volts
+    currents = numpy.asarray(currents, dtype=float)
+    if currents.shape[0] != 2 or not numpy.all(currents > 0):
+        raise FitError("switch leakage: a current is not positive")
+    vt = thermal_voltage(celsius)
+    shape = [1 - numpy.exp(-v / vt) for v in volts]
+    dibl = numpy.log(currents[1] * shape[0] / (currents[0] * shape[1])) / (high - low)
+    dibl_law, _ = fit_polynomial(celsius, dibl, 2, "switch DIBL")
+    scale = currents[0] / (numpy.exp(polynomial_law(celsius, dibl_law) * low) * shape[0])
+    (nominal, *coefficients), _ = fit_leakage(celsius, scale, "switch leakage")
+    law = [switch_leakage_law(celsius, v, nominal, coefficients, dibl_law) for v in volts]
+    residual = max(float(numpy.max(numpy.abs(law[k] / currents[k] - 1))) for k in range(2))
+    return (nominal, *coefficients), dibl_law, residual
 
 
 def fit_mirror(celsius, drain_difference, ratios):

@@ -167,12 +167,17 @@ def absolute_includes(lines):
 def parameters(environ):
     """The bench parameters that signoff sets for this run, after the harness's defaults."""
     return [f".param {name}={environ['SIGNOFF_' + name.upper()]}"
-            for name in ("code", "iload") if "SIGNOFF_" + name.upper() in environ]
+            for name in ("code", "iload", "slope", "sink_window") if "SIGNOFF_" + name.upper() in environ]
 
 
 def error_lines(lines):
-    """The lines of ngspice output that void a run (the models' own OSDI notes aside)."""
-    return [line.strip() for line in lines if ERROR.search(line) and "OSDI" not in line]
+    """The lines of ngspice output that void a run (the models' own OSDI notes aside).
+
+    A stop can be printed on the same line as an OSDI note, since both streams share the log,
+    so a line that names a stop counts whatever else it holds.
+    """
+    return [line.strip() for line in lines
+            if ERROR.search(line) and ("OSDI" not in line or STOPPED.search(line))]
 
 
 def run_once(deck, folder, log_name, timeout, spiceinit=SPICEINIT):

@@ -2,10 +2,12 @@
 
 The part is read at code 16 and 27 C as the trim bench does, the code comes from divot.trim,
 and the trimmed output is then read at the tc bench's temperatures in the same ngspice session,
-so that the mismatch sample stays the same. With DIVOT_MISMATCH_GROUP set, mismatch is left on
-for that group of devices alone (divot.mismatch).
+so that the mismatch sample stays the same. With --two-temperature the part is read at 27 C and
+85 C and trimmed by the second mode, which sets the slope code too. With DIVOT_MISMATCH_GROUP
+set, mismatch is left on for that group of devices alone (divot.mismatch).
 """
 
+import argparse
 import os
 import sys
 
@@ -40,18 +42,33 @@ def write_tempco_file(path, readings):
             out.write(f"{temperature:g} {value_mv / 1e3:.9g}\n")
 
 
-def measure_part(session):
-    raw = session.read_vref_mv(trim.MIDDLE_CODE)
-    check_readings([("code 16 at 27 C", raw)])
-    code = trim.trim_code(raw)
-    trimmed = session.read_vref_mv(code)
+def measure_part(session, two_temperature=False):
+    """Readings, codes and the trimmed output over temperature of one part.
+
+    Returns the readings at code 16 (at 27 C, and at 85 C in the second mode), the slope and
+    ladder codes, the trimmed output at 27 C and (temperature, mV) pairs over the range.
+    """
+    raw = session.read_vref_mv(trim.MIDDLE_CODE, celsius=27)
+    readings = [("code 16 at 27 C", raw)]
+    if two_temperature:
+        readings.append(("code 16 at 85 C", session.read_vref_mv(trim.MIDDLE_CODE, celsius=trim.HOT_C)))
+    check_readings(readings)
+    if two_temperature:
+        slope, code = trim.two_temperature_trim(raw, readings[1][1])
+    else:
+        slope, code = trim.SLOPE_CENTRE, trim.trim_code(raw)
+    trimmed = session.read_vref_mv(code, slope=slope, celsius=27)
     over_temperature = [(temperature, session.settled_mv([f"option temp = {temperature:g}"],
                                                          f"at {temperature:g} C"))
                         for temperature in TEMPERATURES]
-    return raw, code, trimmed, over_temperature
+    return readings, slope, code, trimmed, over_temperature
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m divot.tc_trimmed")
+    parser.add_argument("--two-temperature", action="store_true",
+                        help="trim by the second mode, from readings at 27 C and 85 C")
+    args = parser.parse_args(argv)
     try:
         header, netlist, folder = environment()
     except BenchError as error:
@@ -73,7 +90,7 @@ def main():
     deck = write_deck(folder, "tc_trimmed.sp", text)
     session = Session(deck.name, folder)
     try:
-        raw, code, trimmed, over_temperature = measure_part(session)
+        readings, slope, code, trimmed, over_temperature = measure_part(session, args.two_temperature)
     except (BenchError, ReadingError, trim.TrimError) as error:
         print(f"tc_trimmed: {error}", file=sys.stderr)
         return 1
@@ -83,8 +100,14 @@ def main():
             print(f"tc_trimmed: {note}")
 
     print(f"code = {code}")
-    print(f"vout_raw_mv = {raw:.3f}")
+    print(f"slope_code = {slope}")
+    print(f"vout_raw_mv = {readings[0][1]:.3f}")
+    if args.two_temperature:
+        print(f"vout_hot_mv = {readings[1][1]:.3f}")
     print(f"vout_trim_mv = {trimmed:.3f}")
+    print(f"error_mv = {trimmed - trim.TARGET_MV:.4f}")
+    worst = max((value - trim.TARGET_MV for _, value in over_temperature), key=abs)
+    print(f"total_error_pct = {worst / trim.TARGET_MV * 100:.4f}")
     path = folder / "tc.txt"
     write_tempco_file(path, over_temperature)
     if measure.main(["tempco", str(path)]) != 0:

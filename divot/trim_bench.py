@@ -1,33 +1,39 @@
 """Trim bench: the production trim procedure applied to one ngspice session of the macro.
 
 Run by signoff for each corner and mismatch sample, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
-and SIGNOFF_DIR set. Prints vout_raw_mv, code, vout_trim_mv, error_mv and error_pct.
+and SIGNOFF_DIR set. Prints vout_raw_mv, code, vout_trim_mv, error_mv and error_pct. With --sink
+the part is read under the run's sink at codes 16 and 0 of the sink window and trimmed by
+divot.trim.sink_trim, and the bench prints the window too.
 """
 
+import argparse
 import math
+import os
 import pathlib
 import subprocess
 import sys
 
 from divot import trim
-from divot.settled import (RESTORE, RETRIES, BenchError, environment, error_lines, limited_step, stopped,
-                           write_deck)
+from divot.settled import (RESTORE, RETRIES, BenchError, environment, error_lines, limited_step, parameters,
+                           stopped, write_deck)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MARK = "@@divot@@"
 CIRCUIT = [
     f".include {ROOT / 'spice' / 'divot.spice'}",
     f".include {ROOT / 'benches' / 'harness.inc'}",
-    "Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref divot",
+    "Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim_sink trim_slope0 trim_slope1 trim_slope2 trim_slope3"
+    " vref divot",
 ]
 
 
-SETTLE = "tran 0.5u 200u 199u 0.5u"
+SETTLE = "tran 0.5u 150u 149u 0.5u"
 
 
-def deck_text(header, netlist):
+def deck_text(header, netlist, environ=None):
+    environ = os.environ if environ is None else environ
     return "\n".join(["divot trim bench", f".include {header}", f".include {netlist}"]
-                      + CIRCUIT + [".end", ""])
+                      + CIRCUIT + parameters(environ) + [".end", ""])
 
 
 class Session:
@@ -57,14 +63,21 @@ class Session:
             output.append(line)
         raise BenchError("ngspice ended during the session")
 
-    def read_vref_mv(self, code):
-        """The output at the end of a start-up with the trim pins at `code`.
+    def read_vref_mv(self, code, slope=trim.SLOPE_CENTRE, window=0, celsius=None):
+        """The output at the end of a start-up with the trim pins at `code`, `slope` and `window`,
+        at `celsius` or else at the temperature the session last had.
 
         The macro has a zero-current state that ngspice's operating-point search can land in,
         so each reading is the end of a supply ramp, as in the start-up bench; alterparam and
         reset keep the sample's mismatch.
         """
-        return self.settled_mv([f"alterparam code = {code}", "reset"], f"at code {code}")
+        setup = [f"alterparam code = {code}", f"alterparam slope = {slope}",
+                 f"alterparam sink_window = {window}", "reset"]
+        where = f"at code {code}, slope code {slope}, window {window}"
+        if celsius is not None:
+            setup.append(f"option temp = {celsius:g}")
+            where += f", {celsius:g} C"
+        return self.settled_mv(setup, where)
 
     def settled_mv(self, setup, where):
         """The output at the end of a start-up, run after the control lines `setup`."""
@@ -100,7 +113,26 @@ class Session:
         self.log.close()
 
 
-def main():
+def trim_part(session, sink):
+    """Readings, window and code of the first mode, or of the sink window with --sink."""
+    if not sink:
+        raw = session.read_vref_mv(trim.MIDDLE_CODE)
+        print(f"vout_raw_mv = {raw:.3f}")
+        return 0, trim.trim_code(raw)
+    high, low = (session.read_vref_mv(code, window=1) for code in trim.SINK_CODES)
+    print(f"vout_sink_16_mv = {high:.3f}")
+    print(f"vout_sink_0_mv = {low:.3f}")
+    level, shift = trim.sink_solution(high, low)
+    print(f"vout_raw_mv = {level:.3f}")
+    print(f"sink_shift_mv = {shift:.3f}")
+    return trim.sink_trim(high, low)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m divot.trim_bench")
+    parser.add_argument("--sink", action="store_true",
+                        help="trim under the run's sink from two readings in the sink window")
+    args = parser.parse_args(argv)
     try:
         header, netlist, folder = environment()
     except BenchError as error:
@@ -109,15 +141,13 @@ def main():
     deck = write_deck(folder, "trim_bench.sp", deck_text(header, netlist))
     session = Session(deck.name, folder)
     try:
-        raw = session.read_vref_mv(trim.MIDDLE_CODE)
-        print(f"vout_raw_mv = {raw:.3f}")
         try:
-            code = trim.trim_code(raw)
+            window, code = trim_part(session, args.sink)
         except trim.TrimError as error:
             # a part outside the trim range is rejected, so it has no trimmed figure
             print(f"trim_bench: part rejected: {error}")
             return 0
-        trimmed = session.read_vref_mv(code)
+        trimmed = session.read_vref_mv(code, window=window)
     except BenchError as error:
         print(f"trim_bench: {error}", file=sys.stderr)
         return 1
@@ -127,6 +157,7 @@ def main():
             print(f"trim_bench: {note}")
     error_mv = trimmed - trim.TARGET_MV
     print(f"code = {code}")
+    print(f"window = {window}")
     print(f"vout_trim_mv = {trimmed:.3f}")
     print(f"error_mv = {error_mv:.4f}")
     print(f"error_pct = {error_mv / trim.TARGET_MV * 100:.5f}")

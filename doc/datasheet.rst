@@ -4,6 +4,8 @@ Divot datasheet
 Divot is a 500 mV voltage reference hard macro for the always-on domain of a low-power radio chip
 in IHP SG13G2. It runs from one supply of 1.08 to 1.32 V over -40 to 85 C, draws 3.5 uA at typical,
 drives 10 pF while sinking up to 1 uA, and is trimmed in production from one reading at 27 C.
+Two more trim modes serve a part in its application: one under its DC sink, and one from readings
+at 27 C and 85 C that sets the slope as well.
 
 Every figure here comes from simulation, and each names the run and the netlist that gave it.
 
@@ -14,9 +16,16 @@ The core is a current-mode (Banba) bandgap of 24 and 192 separate npn13G2 units 
 two-stage Miller error amplifier holds the two branch nodes va and vb equal, so each branch carries
 Vt ln 8 / R1 + VBE / R2. R1 mixes rhigh with a share of rppd. The two resistor types have unequal
 temperature coefficients, and we pick the share so that the bipolar current cancels the curvature
-of VBE. A PMOS mirror with rhigh source resistors copies the branch current into a ladder of 215
-identical rhigh units. A 5-bit trim code picks one of 32 taps, and a PMOS-input five-transistor
-amplifier in unity gain buffers that tap onto vref. A start-up pulls the mirror's gate vg down until
+of VBE. R2A and R2B each end in a string of 15 short units, and the slope code closes one tap of
+each string to vss through a thick-oxide switch, so R2 is 64 main units plus s short units. That
+moves the weight of the VBE term, which tilts the output by about 9.4 ppm/C a code and moves its
+level by about -1.4 mV a code. A PMOS mirror with rhigh source resistors copies the branch current
+into a ladder of 215 identical rhigh units. A 5-bit trim code picks one of 32 taps, in the first
+window at units 184 to 215 or, with trim_sink at 1, in the sink window ten units lower, and a
+PMOS-input five-transistor amplifier in unity gain buffers that tap onto vref. The buffer's tail is
+fed half by a copy of the branch current and half by eight npn13G2 units on va, whose current
+dVBE/R1 grows faster than absolute temperature, so the tail grows about as T and the buffer's shift
+under a sink stays flat over temperature. A start-up pulls the mirror's gate vg down until
 a copy of the core current passes a threshold set by a VBE across rhigh, because the bandgap also
 has a stable state at zero current.
 
@@ -26,26 +35,29 @@ has a stable state at zero current.
      RDEG │      RDEG │      RDEG │   RDEG,floor│        RDEG │
        M_A│        M_B│        M_O│       M_AMP│        M_BUF│   gates on vg
           va          vb          top          nbias         ibuf
-   24 Q1 ─┤    R1 ── 192 Q2       ladder ◄── sel[31:0] ◄── decoder ◄── trim[4:0]
+   24 Q1 ─┤    R1 ── 192 Q2       ladder ◄── sel[41:0] ◄──┐
     R2A ──┤     R2B ──┤           tap ──► buffer (5T, PMOS input) ──► vref (10 pF, 0 to 1 uA sink)
+    slope string A, B ◄── switches ◄── slope_sel[15:0] ◄── decoder ◄── trim[4:0], trim_sink, trim_slope[3:0]
           └──► error amplifier (two-stage Miller) ──► vg ◄── start-up (also on vb)
 
 RDEG marks the rhigh source resistors of the mirror, and floor the amplifier bias's own path from
-vdd, which keeps the amplifier slewing while the core current is still near zero. The output at
-code k is V(k) = V(16) (184 + k) / 200, so the steps are 2.5 mV at 500 mV, code 0
-gives 40 mV less than code 16 and code 31 gives 37.5 mV more.
+vdd, which keeps the amplifier slewing while the core current is still near zero. With no sink the
+output at code k is V(k) = V(16) (184 - 10 w + k) / 200 in window w, so the steps are 2.5 mV at
+500 mV, and in the first window code 0 gives 40 mV less than code 16 and code 31 gives 37.5 mV more.
 
 Pins
 ----
 
-=========  =========  =================  ============================================
-Pin        Direction  Level              Function
-=========  =========  =================  ============================================
-vdd        supply     1.08 to 1.32 V     the only supply, decoder included
-vss        ground     0 V                substrate and ground
-trim[4:0]  input      CMOS, static       trim code, 16 is mid-scale
-vref       output     500 mV after trim  buffered reference, 10 pF, sinks 0 to 1 uA
-=========  =========  =================  ============================================
+===============  =========  =================  ==============================================
+Pin              Direction  Level              Function
+===============  =========  =================  ==============================================
+vdd              supply     1.08 to 1.32 V     the only supply, decoder included
+vss              ground     0 V                substrate and ground
+trim[4:0]        input      CMOS, static       ladder code, 16 is mid-scale
+trim_sink        input      CMOS, static       1 moves the 32 taps ten units (25 mV) down
+trim_slope[3:0]  input      CMOS, static       slope code, 8 is mid-scale
+vref             output     500 mV after trim  buffered reference, 10 pF, sinks 0 to 1 uA
+===============  =========  =================  ==============================================
 
 Operating conditions
 --------------------
@@ -75,14 +87,15 @@ ff_hot   ff       1.32 V  85 C   bcs
 Electrical characteristics
 --------------------------
 
-Unless stated otherwise, every figure in this section comes from ``make datasheet-plots JOBS=2`` on
-commit eec65c1, which runs ``signoff sim signoff/divot.toml tc startup bgr_loop buf_loop codes vref
+Unless stated otherwise, every figure in this section comes from ``make datasheet-plots JOBS=8`` on
+commit 9a6953b, which runs ``signoff sim signoff/divot.toml tc startup bgr_loop buf_loop codes vref
 supply psrr --corner tt,ss_cold,ff_hot --samples 0`` and then tools/plot_datasheet.py. The runs
-use nominal devices. divot_core is simulated as extracted from its layout (build/layout/divot_core.spice,
-written by ``make all``), the mirror, start-up, ladder and buffer as schematics, and the decoder as
-its netlist of kit cells. Typ is the tt corner, and Min and Max are the least and greatest of the
-three corners, not statistical limits. signoff labels every value of this configuration "on the
-schematic", because its kind is models, but the divot_core in each run's netlist is the extraction.
+use nominal devices, ladder code 16 and slope code 8. divot_core is simulated as extracted from its
+layout (build/layout/divot_core.spice, written by ``make all``), the mirror, start-up, ladder,
+buffer and slope switches as schematics, and the decoder as its netlist of kit cells. Typ is the tt
+corner, and Min and Max are the least and greatest of the three corners, not statistical limits.
+signoff labels every value of this configuration "on the schematic", because its kind is models,
+but the divot_core in each run's netlist is the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -95,51 +108,57 @@ schematic", because its kind is models, but the divot_core in each run's netlist
      - Unit
      - Specification's limit, and status
    * - Output at code 16, no sink, before trim
-     - 499.95
-     - 499.98
-     - 501.60
+     - 499.62
+     - 499.62
+     - 501.17
      - mV
      - inside the trim range, 465.2 to 543.4 mV. Met.
    * - Output after trim at 27 C, tt, no sink
      -
-     - 499.98
+     - 499.62
      -
      - mV
-     - 500 mV within 1.5 mV. Met, see the note below the table.
-   * - Temperature coefficient, box method, -40 to 85 C, code 16
-     - 3.2
-     - 3.2
-     - 16.5
+     - 500 mV within 1.5 mV. Met (CI run, see below).
+   * - Temperature coefficient, box method, -40 to 85 C, code 16, no sink
+     - 3.6
+     - 3.6
+     - 17.6
      - ppm/C
-     - at most 60 ppm/C at every corner. Met. Stretch, at most 25 ppm/C. Met on nominal devices.
+     - at most 60 ppm/C at every corner. Met. Stretch, at most 25 ppm/C. Met at these three corners.
+   * - Temperature coefficient as above, 1 uA sink
+     - 6.8
+     - 8.8
+     - 8.8
+     - ppm/C
+     - the project's own row tempco_sink, at most 60 ppm/C at every corner. Met.
    * - DC supply rejection, vdd stepped 0.12 V about the corner's supply
-     - 47.3
-     - 51.6
-     - 64.1
+     - 46.3
+     - 50.7
+     - 60.3
      - dB
      - at least 40 dB at every corner. Met.
    * - Output with a 1 uA sink, code 16
-     - 520.63
-     - 525.19
-     - 529.56
+     - 518.73
+     - 524.57
+     - 531.94
      - mV
      - inside the trim range. Met.
    * - Load regulation, no sink to 1 uA sink (output rises)
-     - 20.7
-     - 25.2
-     - 28.0
+     - 18.9
+     - 24.9
+     - 30.8
      - mV
      - none
    * - Supply current, load excluded
-     - 2.35
-     - 3.55
-     - 5.85
+     - 2.19
+     - 3.53
+     - 6.34
      - uA
      - at most 4 uA at typical. Met at tt. Stretch, at most 1.5 uA. Missed.
    * - Start-up, output within 1% of its final value after the start of a 10 us supply ramp
-     - 16.8
+     - 16.7
      - 28.5
-     - 44.6
+     - 44.5
      - us
      - at most 100 us at every corner. Met.
    * - Start-up overshoot above the final value
@@ -149,9 +168,9 @@ schematic", because its kind is models, but the divot_core in each run's netlist
      - mV
      - none
    * - Phase margin of the bandgap loop
-     - 76.7
-     - 80.1
-     - 82.8
+     - 76.8
+     - 80.2
+     - 82.9
      - deg
      - at least 50 degrees at every corner. Met.
    * - Unity-gain frequency of the bandgap loop
@@ -161,76 +180,77 @@ schematic", because its kind is models, but the divot_core in each run's netlist
      - kHz
      - none
    * - Phase margin of the buffer, no sink
-     - 79.6
-     - 81.1
-     - 82.5
+     - 80.0
+     - 81.6
+     - 82.9
      - deg
      - at least 50 degrees at every corner. Met.
    * - Phase margin of the buffer, 1 uA sink
-     - 79.8
-     - 81.5
-     - 83.1
+     - 80.2
+     - 82.0
+     - 83.7
      - deg
      - at least 50 degrees at every corner. Met.
    * - Unity-gain frequency of the buffer, no sink
-     - 412
-     - 469
-     - 587
+     - 382
+     - 474
+     - 634
      - kHz
      - none
    * - Trim span, code 0 to code 31
-     - 76.90
-     - 76.98
-     - 77.22
+     - 76.84
+     - 76.92
+     - 77.16
      - mV
      - none (77.5 mV by the ratio form at 500 mV)
-   * - Largest error of a code against V(16) (184 + code) / 200
-     - 0.28
-     - 0.28
-     - 0.32
+   * - Largest error of a tap against V(16) (184 - 10 w + code) / 200, 42 taps
+     - 0.46
+     - 0.46
+     - 0.57
      - mV
-     - the project's own limit of 0.5 mV. Met.
-   * - Verilog-A model against the transistors, output over -40 to 85 C
-     -
-     -
-     -
-     - mV
-     - at most 1 mV at every corner. Met, 0.030 to 0.088 mV at tt, ss_cold, ff_hot and ff_wcs_cold
-       (``signoff sim signoff/divot.toml model`` on 9afb012, see below).
-   * - Trim decoder, self-checking bench and reset test
-     -
-     -
-     -
-     -
-     - no failed check and no unknown output. Met, 0 and 0 (CI run of ba6fb2a).
-   * - Trim decoder after routing, setup and hold slack, violations
-     -
-     -
-     -
-     - ns
-     - no negative slack, no violation. Met, setup slack 1.709 ns, hold slack 2.213 ns, 0
-       violations (CI run of ba6fb2a).
+     - the project's own limit of 0.5 mV, set at tt. Met at tt, 0.07 mV over at ff_hot (see below).
 
-The trim bench was not among these runs. In the CI run of commit ba6fb2a (``.ci/run`` on a clean
-clone, divot_core extracted) it trims the nominal part at tt to 499.983 mV, 0.017 mV below 500 mV.
-That run also covers the fourth corner of the configuration, ff_wcs_cold (ff MOS with wcs passives,
-1.32 V, -40 C), where the temperature coefficient is worst at 40.2 ppm/C, inside the 60 ppm/C row.
+The trim bench was not among these runs. In the CI run of fa0fa74 (``.ci/run`` on a clean
+clone, divot_core extracted) it trims the nominal part at tt to 499.617 mV.
+
+The fourth corner of the configuration, ff_wcs_cold (ff MOS with wcs passives, 1.32 V, -40 C), is
+not among these runs either. The CI run of fa0fa74 gives the temperature coefficient and the load
+regulation at all four corners:
+
+===========  ============  ============  ============  ============  ============
+Corner       TC, no sink   TC, 1 uA      Output, no    Output, 1 uA  Load
+             (ppm/C)       sink (ppm/C)  sink (mV)     sink (mV)     regulation
+                                                                     (mV)
+===========  ============  ============  ============  ============  ============
+tt           3.59          8.77          499.62        524.57        24.95
+ss_cold      17.56         6.75          501.17        531.94        30.78
+ff_hot       3.75          7.51          499.80        518.73        18.93
+ff_wcs_cold  43.64         29.65         498.52        528.09        29.57
+===========  ============  ============  ============  ============  ============
+
+The output under a sink sits 19 to 31 mV above the output with no sink, because the buffer is a
+five-transistor follower. It sinks only up to its tail current, and a 1 uA sink moves its output by
+n Vt times a function of the sink over the tail. The tail is fed half by a copy of the branch
+current and half by eight npn13G2 units whose current dVBE/R1 grows faster than absolute
+temperature, so the tail grows about as T and the shift stays flat over temperature. That keeps
+the temperature coefficient under a 1 uA sink within about 15 ppm/C of the one with no sink at
+every corner. The shift still differs from corner to corner and does not scale with the code, so
+a part used with a DC sink is trimmed under that sink (see Production trim).
 
 The start-up at ss_cold needs the longest, because the core can start only once vdd exceeds VBE
 plus the mirror's gate voltage, near the end of the ramp in the cold. The output approaches its
-final value from below at every corner, after a short shelf between about 410 and 450 mV (see
-the plot below), so its overshoot is zero.
+final value from below at these three corners, after a short shelf between about 410 and 450 mV
+(see the plot below), so its overshoot is zero there.
 
-The supply current at ff_hot is 5.85 uA. The specification sets its 4 uA limit at typical alone,
-which is met with 3.55 uA, but a part at the fast and hot corner draws more. The branch currents
+The supply current at ff_hot is 6.34 uA. The specification sets its 4 uA limit at typical alone,
+which is met with 3.53 uA, but a part at the fast and hot corner draws more. The branch currents
 are set by voltages across rhigh, which is lower at bcs and at 85 C, so every branch carries more
 there, the buffer tail included.
 
-The load regulation is large for a reference because the buffer is a five-transistor follower.
-It can sink only up to its tail current of about 2 uA, and a 1 uA sink moves its output by roughly
-n Vt ln((I_tail + I_sink) / (I_tail - I_sink)). Every accuracy figure is therefore taken with no
-sink, as is the trim reading. Note that the sink's shift does not scale with the code, so the ratio
-form of the trim does not hold for a reading taken under a sink.
+The ten taps of the sink window lie furthest from code 16, and the buffer's offset of a few
+millivolts, which the ratio form takes to scale with the tap, puts them furthest from it: 0.46 mV
+at tt and 0.57 mV at ff_hot at unit 174. The sink mode's two readings take the offset into S, so
+its trim does not rely on the ratio form.
 
 Output noise has no bench yet and is not given.
 
@@ -238,41 +258,53 @@ Mismatch and trim
 -----------------
 
 The rows on mismatch take 30 fixed-seed samples of the kit's device mismatch at tt. In the CI run
-of ba6fb2a every sample read between 479.19 and 525.89 mV at code 16, inside the trim range, and
-every trimmed output lay between -0.256% and +0.234% of 500 mV, against the limit of 0.4%.
+of fa0fa74 every sample read between 473.24 and 518.97 mV at code 16, inside the trim
+range, and every trimmed output lay between -0.238% and +0.208% of 500 mV, against the limit
+of 0.4%. Trimmed under a 1 uA sink by the sink mode, every sample lay between -0.233% and
++0.231%.
 
-No row combines temperature and mismatch, so ``make tc-mismatch`` records it outside CI. On commit
-726edde (doc/tc_mismatch.rst, divot_core extracted, the other leaves as schematics) each of the 30
-samples was trimmed at 27 C by divot.trim and then read at 11 temperatures from -40 to 85 C.
+No row of the specification combines temperature and mismatch, so ``make tc-mismatch`` records it
+outside CI, for both trim modes on the same 30 samples. On commit 26269d1 (doc/tc_mismatch.rst,
+divot_core extracted, the other leaves as schematics) each sample was trimmed at 27 C by the first
+mode, and again by the second mode from its readings at 27 C and 85 C, and then read at 11
+temperatures from -40 to 85 C.
 
-==============================================  =======  =====  =======  ========
-Figure, 30 samples at tt                        Mean     Sigma  Worst    Unit
-==============================================  =======  =====  =======  ========
-Output at code 16, 27 C, before trim            505.26   12.89  525.89   mV
-Trimmed output, 27 C                            500.090  0.713  498.718  mV
-Box TC after trim, -40 to 85 C                  19.7     15.1   67.1     ppm/C
-==============================================  =======  =====  =======  ========
+=============================================  =====  =====  =====  ========  ========
+Box TC after trim, -40 to 85 C, 30 samples     Mean   Sigma  Worst  Above 25  Above 60
+=============================================  =====  =====  =====  ========  ========
+one reading at 27 C (first mode)               21.4   14.5   62.8   8         1
+readings at 27 C and 85 C (second mode)        5.0    1.3    7.6    0         0
+=============================================  =====  =====  =====  ========  ========
 
-The specification holds the temperature coefficient to 60 ppm/C at each corner on nominal devices,
-which is met. Under mismatch the trimmed TC spreads much wider, because the area error of the
-npn13G2 units is PTAT and a trim at 27 C leaves its slope. Of the 30 samples, 9 lie above the
-25 ppm/C stretch and 1 above 60 ppm/C (67.1 ppm/C), so a production part can miss the 60 ppm/C
-figure even though every corner meets it. The split by mismatch group (doc/tc_split.rst) puts the
-bipolar array first, with a sigma of 13.0 ppm/C from the npn13G2 units alone. A second-order trim
-over temperature is the way to remove what is left, and this macro does not have one.
+The first mode leaves each part's slope error, because the area error of the npn13G2 units is PTAT
+and a trim of the ladder at 27 C scales the PTAT and CTAT terms alike, so one sample of 30 lies
+above 60 ppm/C. The second mode takes the slope back with the slope code (codes 2 to 12 on these
+samples), and no sample lies above 7.6 ppm/C. Its largest error over -40 to 85 C is 0.348% of
+500 mV, with a mean of 0.169%. The own row tempco_two_temperature_trim holds every one of the
+first 10 of these samples to 25 ppm/C in CI.
 
 ``make trim-yield`` draws 1000 parts from the Verilog-A model, with one mismatch term a group sized
-on that split, and trims each in the same way (doc/trim_yield.rst, on commit 00f0bd0). Its
-trimmed TC has a mean of 22.3 and a sigma of 16.1 ppm/C, with 36% of the parts above 25 ppm/C and
-2.2% above 60 ppm/C, and its trimmed output at 27 C has a sigma of 0.73 mV. Mean and sigma agree
-with the 30 transistor samples within twice their sampling error. Before trim the model spreads
-less than the transistors (4.0 against 12.9 mV of sigma at code 16), since its terms carry only
-what moves the slope.
+on the split of doc/tc_split.rst (taken on 726edde, before the slope trim), and trims each by both
+modes (doc/trim_yield.rst, on commit 6aae745).
+
+=============================================  ==============  ==============  ===========
+1000 model parts                               First mode      Second mode     Unit
+=============================================  ==============  ==============  ===========
+Trimmed output - 500 mV, 27 C, 3 sigma         -1.25 to +1.25  -1.35 to +1.27  mV
+Box TC, -40 to 85 C, 99.865th percentile       77.8            6.7             ppm/C
+Largest error, -40 to 85 C, 99.865th pct.      0.64            0.30            % of 500 mV
+Parts above 60 ppm/C                           2.1%            0.0%
+Parts refused                                  0               4               of 1000
+=============================================  ==============  ==============  ===========
+
+With the second mode the total error over temperature is 0.30% at 3 sigma, against 0.64% with one
+reading at 27 C. The level trim's half step alone is up to 0.27% of 500 mV, which keeps it above
++/-0.2%.
 
 .. figure:: datasheet_tc_histogram.png
 
-   Trimmed box TC of the mismatch samples at tt, from the Samples table of doc/tc_mismatch.rst,
-   drawn by tools/plot_datasheet.py.
+   Trimmed box TC of the 30 mismatch samples at tt by each trim mode, from the Samples table of
+   doc/tc_mismatch.rst, drawn by tools/plot_datasheet.py.
 
 .. figure:: trim_yield_tc.png
 
@@ -282,37 +314,76 @@ Model
 -----
 
 model/divot.va computes the output from the circuit's equations, with every parameter fitted by
-the model bench to block runs of the transistors at the corner it is given. Against the whole
-macro on transistors, swept from -40 to 85 C, its largest difference is 0.032 mV at tt, 0.030 mV
-at ss_cold, 0.088 mV at ff_hot and 0.088 mV at ff_wcs_cold (``signoff sim signoff/divot.toml model``
-at each corner on commit 9afb012, divot_core extracted).
+the model bench to block runs of the transistors at the corner it is given, and takes the same
+pins as the macro, the sink window and the slope code among them. Against the whole macro on
+transistors, swept from -40 to 85 C at slope codes 1, 8 and 14, its largest difference is
+0.235 mV at tt, 0.381 mV at ss_cold, 0.172 mV at ff_hot and 0.379 mV at ff_wcs_cold, at slope
+code 1 each time; at code 8 it is 0.077 to 0.296 mV (the model bench in the CI run of fa0fa74,
+divot_core extracted).
+
+The trim decoder turns trim[4:0] and trim_sink into one of 42 taps and trim_slope[3:0] into one
+of 16 slope switches. In the same CI run its self-checking bench and reset test found no failed
+check and no unknown output, on the RTL and on the mapped netlist, and after routing in the stock
+flow it has 1.660 ns of setup slack, 2.181 ns of hold slack and no violation.
 
 Production trim
 ---------------
 
-A part is powered at 1.2 V and 27 C with code 16 on trim[4:0] and no sink, and vref is read once.
-The code comes from the ratio form of the ladder,
+divot.trim has three modes. Each refuses a reading that is missing, not a number or outside its
+range with a non-zero exit, and that part is rejected rather than clamped to the nearest code.
+
+**One reading at 27 C.** This is the specification's procedure. A part is powered at 1.2 V and
+27 C with code 16, trim_sink at 0, the slope code at 8 and no sink, and vref is read once. The code
+comes from the ratio form of the ladder,
 
     code = round(500 mV x 200 / reading - 184)
 
-which divot.trim computes and which the trim bench applies to the transistors. For example, a part
-that reads 503.2 mV is given code 15, which brings it to 503.2 x 199 / 200 = 500.68 mV::
+which the trim bench applies to the transistors. For example, a part that reads 503.2 mV is given
+code 15, which brings it to 503.2 x 199 / 200 = 500.68 mV::
 
-    python3 -m divot.trim 503.2      # prints 15
+    python3 -m divot.trim 503.2                          # prints 15
 
-A part reading 470.0 mV gets code 29 (500.55 mV). Readings from 465.2 to 543.4 mV can be trimmed,
-since codes 31 and 0 bring exactly these to 500 mV. Any other reading, or one that is missing or
-not a number, is refused with a non-zero exit, and that part is rejected rather than clamped to
-the nearest code. After trim the error is at most half a step (1.36 mV at the top of the range)
-plus the ladder's step error. The codes bench puts that step error at 0.32 mV at most, at code 0.
+Readings from 465.2 to 543.4 mV can be trimmed, since codes 31 and 0 bring exactly these to
+500 mV. After trim the error is at most half a step (1.36 mV at the top of the range) plus the
+ladder's step error.
+
+**Under the application's sink.** The buffer's shift under a sink does not scale with the code, so
+a reading under a sink does not follow the ratio form. The part is read twice at 27 C with its
+sink applied and trim_sink at 1, at codes 16 and 0 (taps 190 and 174). The two readings give the
+part's level a, the reading at tap 200 it would give with no sink, and its shift S, from
+V = a tap / 200 + S, and the procedure picks the window and code whose tap is nearest to
+(500 mV - S) 200 / a. The nominal part at tt with a 1 uA sink reads 499.786 and 460.162 mV, so
+a = 495.30 mV and S = 29.25 mV, and it keeps code 16 in the sink window::
+
+    python3 -m divot.trim --sink 499.786 460.162         # prints trim_sink=1 trim=16
+
+The procedure refuses a pair whose reading at code 0 is not below that at code 16, a level a
+outside 465.2 to 543.4 mV, and a tap outside both windows (174 to 215).
+
+**Readings at 27 C and 85 C.** The part is read with code 16, slope code 8 and no sink at 27 C and
+at 85 C. The slope code s is the one that brings the difference D = V(85 C) - V(27 C) nearest to
+0.063 mV, the difference of the least box TC on a nominal part at tt, with D moving by
+(0.274 (s - 8) - 0.00154 (s - 8)^2) mV x reading / 500 mV. The ladder code then comes from the
+first mode's ratio form, for the 27 C level that slope code gives, reading x
+(1 - 0.505 + 0.505 x 67.03 / (64 + 0.379 s)). The constants come from ``make slope-constants``
+on fc4fe7b. Mismatch sample 3 at tt reads 511.065 and 511.651 mV, so D is 0.52 mV above the best
+and the part gets slope code 6, whose level is 514.02 mV, and then code 11::
+
+    python3 -m divot.trim --two-temperature 511.065 511.651   # prints trim_slope=6 trim=11
+
+The procedure refuses a D that needs a slope code outside 0 to 15 (it takes back a slope error of
+about -63 to +79 ppm/C at tt) and a ladder code outside 0 to 31 after the slope code. Where the
+sink trim is used as well, the slope code is set first and the sink readings are taken at it,
+since the slope code moves the level by up to 11 mV.
 
 .. figure:: datasheet_codes.png
 
-   Output at every trim code (top) and its error against V(16) (184 + code) / 200 (bottom), codes
-   bench at the three corners, ``make datasheet-plots`` on eec65c1, divot_core extracted.
+   Output at every trim code (top) and its error against V(16) (184 - 10 w + code) / 200 (bottom),
+   codes bench at the three corners, ``make datasheet-plots`` on 9a6953b, divot_core extracted.
 
-The code is static. The benches apply it with the supply ramp, and a change of code while the
-macro runs has not been simulated.
+The codes bench starts the macro once, then steps the trim pins through the 32 codes of the first
+window and the ten lower taps of the sink window, a code every 20 us, and reads each code 0.5 us
+before the next step, so every figure above is of a code changed while the macro runs.
 
 Curves
 ------
@@ -320,27 +391,28 @@ Curves
 .. figure:: datasheet_tc.png
 
    Output at code 16 over temperature, each point at the end of its own start-up, tc bench at the
-   three corners, ``make datasheet-plots`` on eec65c1, divot_core extracted.
+   three corners, ``make datasheet-plots`` on 9a6953b, divot_core extracted.
 
 The output at ss_cold sits 1.6 mV above the others and rises with temperature. The wcs npn13G2
 corner shifts VBE and tilts the CTAT term, and the wcs resistor corner moves rhigh and rppd unequally,
-which moves the curvature correction. A trim at 27 C removes the offset but not that slope.
+which moves the curvature correction. A trim at 27 C removes the offset but not that slope, and
+the second mode takes the slope back as well.
 
 .. figure:: datasheet_startup.png
 
    Output after a 10 us supply ramp from 0 V with the trim pins ramped with it, startup bench at
-   the three corners, ``make datasheet-plots`` on eec65c1, divot_core extracted.
+   the three corners, ``make datasheet-plots`` on 9a6953b, divot_core extracted.
 
 .. figure:: datasheet_bgr_loop.png
 
    Loop gain of the bandgap loop, broken between the amplifier's output and vg by a Tian probe,
-   bgr_loop bench at the three corners, ``make datasheet-plots`` on eec65c1, divot_core extracted.
+   bgr_loop bench at the three corners, ``make datasheet-plots`` on 9a6953b, divot_core extracted.
 
 .. figure:: datasheet_buf_loop.png
 
    Loop gain of the buffer, broken between vref and the amplifier's inverting input by a Tian
    probe, with 10 pF and with no sink and a 1 uA sink, buf_loop bench at the three corners,
-   ``make datasheet-plots`` on eec65c1, divot_core extracted.
+   ``make datasheet-plots`` on 9a6953b, divot_core extracted.
 
 The specification asks for the phase margins on the schematic. These runs take divot_core
 extracted, which adds its wiring capacitance to the bandgap loop, and the margins still exceed
@@ -349,27 +421,33 @@ extracted, which adds its wiring capacitance to the bandgap loop, and the margin
 Layout
 ------
 
-divot_core, which holds the bipolar array, R1, R2A, R2B and the error amplifier, is drawn in Magic
-by tools/draw_core.tcl. Its bounding box in build/layout/divot_core.gds, written by ``make all`` on
-eec65c1 and read with KLayout's Python module, is 163.45 by 264.41 um (43218 um2). The drawing is
-shown in doc/divot_core_layout.png. The decoder is placed and routed on its own by the stock
-OpenROAD flow (tools/flow_decoder.py, a 60 um square core). The mirror, start-up, ladder and buffer
-are not laid out, and the macro is not assembled, so the area of the whole macro is not known yet.
+divot_core, which holds the bipolar array, R1, R2A and R2B with their slope strings, and the error
+amplifier, is drawn in Magic by tools/draw_core.tcl. Its bounding box in build/layout/divot_core.gds,
+written by ``make all`` on 9202e1e and read with KLayout's Python module, is 160.77 by 284.61 um
+(45757 um2). The short units of the slope strings sit in a row of their own, A and B interleaved
+with dummies at both ends, and every tap is a pin. The drawing is shown in
+doc/divot_core_layout.png. The decoder is placed and routed on its own by the stock OpenROAD flow
+(tools/flow_decoder.py, a 60 um square core). The mirror, start-up, ladder, buffer and slope
+switches are not laid out, and the macro is not assembled, so the area of the whole macro is not
+known yet.
 
 Misses and open items
 ---------------------
 
 These figures miss a row or a stretch goal, or are not given.
 
-* The supply current stretch of 1.5 uA is missed, with 3.55 uA at tt. The buffer alone needs its
+* The supply current stretch of 1.5 uA is missed, with 3.53 uA at tt. The buffer alone needs its
   2 uA tail at typical, because a five-transistor follower sinks only up to its tail current and
-  the tail falls by about 30% at ss_cold, where it must still carry the 1 uA sink. With a 1 uA sink
+  the tail falls by about 40% at ss_cold, where it must still carry the 1 uA sink. With a 1 uA sink
   capability in the specification, the stretch is out of reach for this buffer.
-* The supply current at ff_hot is 5.85 uA, above the 4 uA that the specification sets at typical
+* The supply current at ff_hot is 6.34 uA, above the 4 uA that the specification sets at typical
   alone.
 * The temperature coefficient stretch of 25 ppm/C is met at tt, ss_cold and ff_hot on nominal
-  devices but missed at ff_wcs_cold (40.2 ppm/C in the CI run of ba6fb2a), and under mismatch 9 of
-  30 trimmed samples lie above it and 1 lies above 60 ppm/C.
+  devices but missed at ff_wcs_cold (43.6 ppm/C with no sink in the CI run of fa0fa74). After
+  one trim at 27 C, 8 of 30 mismatch samples lie above it and 1 above 60 ppm/C; after the second
+  mode none does.
+* The second mode's constants are characterised at tt. At a process corner whose own slope is far
+  from tt's (ff_wcs_cold), less of the slope code's reach is left on one side.
+* The total error over -40 to 85 C after the second mode is 0.30% at 3 sigma on the model's parts,
+  limited by the ladder's half step.
 * Output noise is not simulated.
-* The codes bench at ss_cold stopped once with a timestep too small and ran again with a step of
-  at most 0.1 us, as every bench does after such a stop (doc/failures/startup-sense-diode-timestep.md).

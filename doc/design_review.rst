@@ -249,3 +249,137 @@ signoff/divot.toml`` that covers it. Rows marked open are on ``signoff/pending``
      - None yet: the extracted core reads 2.8 ppm/C at tt. A fractional R2 unit would leave the
        rppd length for the curvature alone.
      - tempco at tt
+
+Review of the signed-off macro
+------------------------------
+
+Every row of the specification was met and signed off on the extracted core (fresh clone of
+e78f9c4, SIGNOFF PASS on both configurations). These cases come from runs in conditions that no
+row held, and from reading the schematics and the scripts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 32
+     - With a 1 uA sink the tc bench read 62.8 ppm/C at tt, 86.0 at ss_cold, 44.9 at ff_hot and
+       108.7 at ff_wcs_cold, against 3.2 to 40.2 with no sink. The follower's shift (20.7 to
+       28.0 mV) is n Vt times a function of the sink over the tail, and the tail grew with
+       temperature more slowly than T.
+     - serious
+     - The tail's bias diode is fed half by M_BUF and half by eight npn13G2 units on va, whose
+       current dVBE/R1 grows faster than T, so the sum grows about as T and the shift is flat.
+     - tempco_sink, every corner
+   * - 33
+     - A part trimmed with no sink and then loaded with 1 uA sat 21 to 28 mV high, and a part
+       read under its sink broke the ladder's ratio form by up to about 2 mV at the end codes.
+     - serious
+     - A sink window ten units lower and a trim from two readings under the application's sink.
+     - trimmed_output_sink, trimmed_mismatch_sink
+   * - 34
+     - After one trim at 27 C the TC under mismatch had a sigma of 15.1 ppm/C and a worst sample
+       of 67.1 ppm/C (make tc-mismatch on 726edde), and 2.2% of 1000 model parts lay above
+       60 ppm/C. The ladder scales the PTAT and CTAT terms alike, so each part keeps its slope
+       error.
+     - serious
+     - A second trim mode: a slope code on R2, read at 27 C and 85 C. The first mode stays the
+       specification's.
+     - tempco_two_temperature_trim; make tc-mismatch and make trim-yield with both modes
+   * - 35
+     - divot_buffer.sch was a label-only sheet, and the datasheet said that a change of code
+       while the macro runs was not simulated, though the codes bench steps the code every 20 us.
+     - minor
+     - The buffer is drawn with wires and a reason beside each size; the datasheet's sentence
+       and its codes figure come from the codes bench.
+     - reading the schematic; trim_code_error
+   * - 36
+     - CI and the set-up script took a default kit location of one machine, and the synthesis
+       fixed Yosys's scratch folder to one path.
+     - minor
+     - PDK_ROOT comes from the environment and CI stops with a message when it is missing; the
+       scratch folder is the environment's, refused when too long for abc.
+     - .ci/run
+
+Review of the change for the sink and the slope trim
+----------------------------------------------------
+
+The change of doc/sink_and_slope_trim.rst (the buffer's bias, the trim under a sink and the
+slope trim) was read against the specification and the plan alone, with cases worked by
+arithmetic from the kit's model cards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 37
+     - Under a sink the tap must sit near 500 mV - S (475 mV at tt), so codes 0 to 31 reach only
+       parts that read up to about 518 mV with no sink. A part at +27 mV needs code -3.6, and
+       about 10% of parts (21 to 26% at ss) would be refused, so trimmed_mismatch_sink fails.
+     - serious
+     - The ladder gets ten more taps at units 174 to 183 of the same string and a pin trim_sink
+       that moves the window of 32 taps down by ten units. Together the windows reach parts from
+       about 458 to 553 mV with S of 19 to 31 mV.
+     - trimmed_mismatch_sink; tests of divot.trim at 527 and 540 mV
+   * - 38
+     - A slope code that takes back a PTAT error moves the level the same way as the error, so
+       the level sigma grows from 10.7 to 12.5 mV, and a part at 542 mV with a PTAT tilt needs
+       ladder code -1 after its slope code (0.03 to 0.08% of parts).
+     - minor
+     - None: the procedure refuses a ladder code outside the bus after the slope code.
+     - tests of divot.trim (a part refused after its slope code)
+   * - 39
+     - The slope code reaches -68 to +77 ppm/C about code 8. At a corner whose own slope is 36 to
+       43 ppm/C, only 1.0 to 1.4 sigma of reach is left on the short side.
+     - minor
+     - None in the circuit: the second mode is a production trim at tt, whose constants are
+       characterised there. The datasheet states the reach at tt and lists the corners as a miss.
+     - make slope-constants (at tt); the datasheet's misses
+   * - 40
+     - The ladder's half step alone is up to 0.27% of 500 mV, so the aim of +/-0.2% over
+       temperature at 3 sigma is not reachable by the level trim's resolution.
+     - minor
+     - The aim is restated in the datasheet as the total error that make trim-yield records.
+     - make trim-yield (total error over -40 to 85 C), tc_two_temperature's total_error_pct
+   * - 41
+     - Above code 16 the sink trim extrapolates, so its error reaches about three times a
+       reading's error at code 31; the level a carries the buffer's offset in S; a non-finite
+       reading passes a comparison and fails later in round().
+     - minor
+     - The note is corrected, and the procedure refuses a missing or non-finite reading before any
+       arithmetic.
+     - tests of divot.trim (NaN and inf in each position, both modes)
+   * - 42
+     - With both trims, sink readings taken at slope code 8 before the slope code is set move by
+       up to 11 mV, 2.2% of 500 mV.
+     - minor
+     - The slope code is set first and the sink readings are taken at it.
+     - the datasheet's procedure
+   * - 43
+     - Each sink session needs three readings, not one, and the second mode's ten samples add
+       about 3.5 minutes on 8 cores; on 2 cores the run would exceed 30 minutes.
+     - minor
+     - Ten samples kept, as the least that the row's purpose allows; run times are recorded.
+     - the CI run's time
+   * - 44
+     - At x = 0.9 the exponent of the follower's shift function is 1.04, not 1.07, so the tail
+       should grow as T to the power 0.96 to 1.04.
+     - minor
+     - None: the first runs already show the shift flat within 1 mV.
+     - tempco_sink
+
+The same reading found sound: Q_TAIL's headroom at ss_cold (VBE 0.65 V, collector at 0.6 V or
+more, Ic within 0.6% from Vce 0.2 to 1.3 V), its base load on va (beta 208 to 380), the buffer's
+tail room with a 1 uA sink at ss_cold (0.114 V), the buffer loop (no sink is the worst case), the
+bandgap loop with about 30 fF more on va, the switches' on-resistance (0.74 to 1.0 kOhm at 1 by
+0.13 um) and leakage, the short units' end resistance (code 8 gives 67.03 units), the second
+mode's signs, and the decoder's sequences.

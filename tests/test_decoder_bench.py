@@ -60,15 +60,23 @@ def test_no_checks_fails():
 
 
 def test_two_taps_swapped(tmp_path):
-    # codes 3 and 4 are each sampled 62 times, once per value check that fails
+    # Taps 13 and 14 are codes 3 and 4 of the first window and 13 and 14 of the sink window. Each
+    # of the four ladder codes is checked 252 times in the two sweeps of ladder steps, and codes 4
+    # and 46 (window 1 code 14) 30 times more as the ladder codes held in the slope sweep.
     counts = bench.run_bench("swapped", [CASES / "decoder_two_taps_swapped.sv"], tmp_path)
-    assert counts == {"checks": 4002, "failures": 124, "unknowns": 0}
+    assert counts == {"checks": 66436, "failures": 4 * 252 + 2 * 30, "unknowns": 0}
+
+
+def test_slope_pair_swapped(tmp_path):
+    # slope codes 9 and 10, each checked 1038 times over the three sweeps
+    counts = bench.run_bench("slope", [CASES / "decoder_slope_pair_swapped.sv"], tmp_path)
+    assert counts == {"checks": 66436, "failures": 2076, "unknowns": 0}
 
 
 def test_floating_tap(tmp_path):
-    # 1985 samples (power-up and 1984 in the sweep), each with one z and two failed checks
+    # 16609 states (power-up and two for each of 8304 steps), each with one z and two failed checks
     counts = bench.run_bench("floating", [CASES / "decoder_undriven_tap.sv"], tmp_path)
-    assert counts == {"checks": 4002, "failures": 3970, "unknowns": 1985}
+    assert counts == {"checks": 66436, "failures": 33218, "unknowns": 16609}
 
 
 def test_missing_source_fails(tmp_path):
@@ -78,7 +86,7 @@ def test_missing_source_fails(tmp_path):
 
 def test_compile_error_fails(tmp_path):
     source = tmp_path / "broken.sv"
-    source.write_text("module divot_decoder (input logic [4:0] trim, output logic [31:0] sel);\n")
+    source.write_text("module divot_decoder (input logic [4:0] trim, output logic [41:0] sel);\n")
     with pytest.raises(bench.BenchError, match="iverilog failed"):
         bench.run_bench("broken", [source], tmp_path)
 

@@ -14,15 +14,15 @@ REPORT = (CASES / "decoder_slack.log").read_text()
 
 
 def slack_report(slow_setup, fast_setup, slow_hold, fast_hold):
-    return (f"ports inputs 5 outputs 32\ntimed inputs 5 outputs 32\n"
+    return (f"ports inputs 10 outputs 58\ntimed inputs 10 outputs 58\n"
             f"slack slow setup {slow_setup}\nslack slow hold {slow_hold}\n"
             f"slack fast setup {fast_setup}\nslack fast hold {fast_hold}\n")
 
 
 def test_slack_known_answer():
     slack = flow.parse_slack(REPORT)
-    assert slack["setup"] == pytest.approx(1.7575914554569072)
-    assert slack["hold"] == pytest.approx(2.1967610574608156)
+    assert slack["setup"] == pytest.approx(1.6601758215844904)
+    assert slack["hold"] == pytest.approx(2.1807751777217312)
 
 
 @pytest.mark.parametrize("values, setup, hold", [
@@ -34,11 +34,11 @@ def test_worst_of_both_corners(values, setup, hold):
 
 
 @pytest.mark.parametrize("line, garbled", [
-    ("slack fast hold 2.1967610574608156", "slack fast hold two"),
-    ("slack fast hold 2.1967610574608156", "slack typical hold 2.19"),
-    ("slack fast hold 2.1967610574608156", "slack fast hold"),
-    ("slack fast hold 2.1967610574608156", "slack slow hold 2.19"),
-    ("timed inputs 5 outputs 32", "timed inputs 5"),
+    ("slack fast hold 2.1807751777217312", "slack fast hold two"),
+    ("slack fast hold 2.1807751777217312", "slack typical hold 2.18"),
+    ("slack fast hold 2.1807751777217312", "slack fast hold"),
+    ("slack fast hold 2.1807751777217312", "slack slow hold 2.18"),
+    ("timed inputs 10 outputs 58", "timed inputs 10"),
 ])
 def test_garbled_slack_report_fails(line, garbled):
     with pytest.raises(flow.FlowError, match="cannot read"):
@@ -57,13 +57,22 @@ def test_empty_report_fails():
 
 
 def test_untimed_output_fails():
-    text = REPORT.replace("timed inputs 5 outputs 32", "untimed sel[7]\ntimed inputs 5 outputs 31")
-    with pytest.raises(flow.FlowError, match=r"untimed: sel\[7\]"):
+    text = REPORT.replace("timed inputs 10 outputs 58", "untimed sel[37]\ntimed inputs 10 outputs 57")
+    with pytest.raises(flow.FlowError, match=r"untimed: sel\[37\]"):
+        flow.parse_slack(text)
+
+
+@pytest.mark.parametrize("ports", ["ports inputs 5 outputs 32", "ports inputs 10 outputs 42",
+                                   "ports inputs 10 outputs 59"])
+def test_wrong_port_count_fails(ports):
+    timed = ports.replace("ports", "timed")
+    text = REPORT.replace("ports inputs 10 outputs 58", ports).replace("timed inputs 10 outputs 58", timed)
+    with pytest.raises(flow.FlowError, match="not 10 and 58"):
         flow.parse_slack(text)
 
 
 def test_nothing_timed_fails():
-    text = slack_report(*["1.0000000433293989e+39"] * 4).replace("timed inputs 5 outputs 32",
+    text = slack_report(*["1.0000000433293989e+39"] * 4).replace("timed inputs 10 outputs 58",
                                                                  "timed inputs 0 outputs 0")
     with pytest.raises(flow.FlowError, match="0 and 0 are timed"):
         flow.parse_slack(text)

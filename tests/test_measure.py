@@ -167,6 +167,49 @@ def test_code_errors_swapped_codes_found():
     assert errors[28] == pytest.approx(-65.0)
 
 
+def test_tap_errors_known_answer():
+    units = list(range(174, 216))
+    outputs = [2.5 * u for u in units]
+    outputs[3] -= 0.4
+    errors = measure.tap_errors(units, outputs)
+    assert errors[200] == 0
+    assert errors[177] == pytest.approx(-0.4)
+    assert max(abs(e) for u, e in errors.items() if u != 177) < 1e-9
+
+
+def write_codes(path, rows):
+    path.write_text("".join(f"{unit} {volts:.9e}\n" for unit, volts in rows))
+
+
+def test_codes_of_both_windows(tmp_path, capsys):
+    # first window, then the sink window's ten taps, with tap 176 given 0.3 mV too much
+    units = list(range(184, 216)) + list(range(174, 184))
+    rows = [(u, 0.0025 * u + (0.3e-3 if u == 176 else 0.0)) for u in units]
+    write_codes(tmp_path / "codes.txt", rows)
+    assert measure.main(["codes", str(tmp_path / "codes.txt")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["max_error_mv"]) == pytest.approx(0.3, abs=1e-4)
+    assert printed["worst_unit"] == "176"
+    assert float(printed["span_mv"]) == pytest.approx(77.5, abs=1e-3)
+    assert float(printed["sink_span_mv"]) == pytest.approx(102.5, abs=1e-3)
+
+
+def test_codes_sink_taps_swapped_found(tmp_path, capsys):
+    units = list(range(184, 216)) + list(range(174, 184))
+    volts = [0.0025 * u for u in units]
+    volts[32], volts[41] = volts[41], volts[32]
+    write_codes(tmp_path / "codes.txt", zip(units, volts))
+    assert measure.main(["codes", str(tmp_path / "codes.txt")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["max_error_mv"]) == pytest.approx(22.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("units", [list(range(184, 216)), list(range(174, 215)) + [214]])
+def test_codes_refuse_a_missing_tap(tmp_path, units):
+    write_codes(tmp_path / "codes.txt", [(u, 0.0025 * u) for u in units])
+    assert measure.main(["codes", str(tmp_path / "codes.txt")]) == 1
+
+
 def test_code_errors_needs_middle_code():
     with pytest.raises(measure.MeasureError):
         measure.code_errors([0, 1], [460.0, 462.5])

@@ -9,22 +9,25 @@ from divot import model_fit
 ROOT = Path(__file__).resolve().parent.parent
 R1 = 374e3
 R2 = 3.5e6
+SHORT = 20e3
+SWITCH = 1e3
 UNIT = 8.3e3
 # ideal pair at 27 C: equal currents of Vt ln 8 / R1, and Q1's VBE referred to that current
 EQUAL = float(model_fit.thermal_voltage(27.0)) * math.log(8) / R1
 BASE = {"vbe_gap": 1.0, "vbe_nominal": 0.53, "vbe_eta": 1.8, "vbe_current": EQUAL, "vbe_slope": 1.0,
-        "emission": 1.0, "density_ratio": 8, "r1_rhigh": 360e3, "r1_rppd": 14e3, "r2_rhigh": R2,
+        "emission": 1.0, "density_ratio": 8, "r1_rhigh": 360e3, "r1_rppd": 14e3,
+        "r2_main": R2 - 8 * SHORT - SWITCH, "r2_short": SHORT, "r2_switch": SWITCH,
         "ladder_unit": UNIT, "mirror_ratio": 1.0, "buffer_sink": 20e3}
 
 
-def core_current(offset=0.0, startup=0.0):
+def core_current(offset=0.0, startup=0.0, r2=R2):
     """I_Q1 + VBE1/R2 from R1 I_Q2 = Vt ln(8 I_Q1/I_Q2) - offset, with I_Q1 = I_Q2 + startup - offset/R2."""
     vt = float(model_fit.thermal_voltage(27.0))
-    extra = startup - offset / R2
+    extra = startup - offset / r2
     q2 = model_fit.find_root(lambda q: vt * math.log(8 * (q + extra) / q) - offset - q * R1,
                              EQUAL, 1e-9, 1e-18, rising=False)
     q1 = q2 + extra
-    return q1 + (0.53 + vt * math.log(q1 / EQUAL)) / R2
+    return q1 + (0.53 + vt * math.log(q1 / EQUAL)) / r2
 
 
 @pytest.fixture(scope="module")
@@ -36,15 +39,17 @@ def osdi(tmp_path_factory):
     return folder / "divot.osdi"
 
 
-def output(osdi, folder, parameters, code=16, celsius=27.0, sink=0.0, vdd=1.2):
-    pins = "\n".join(f"Vtrim{k} trim{k} 0 dc {vdd if code >> k & 1 else 0}" for k in range(5))
+def output(osdi, folder, parameters, code=16, celsius=27.0, sink=0.0, vdd=1.2, window=0, slope=8):
+    pins = "\n".join([f"Vtrim{k} trim{k} 0 dc {vdd if code >> k & 1 else 0}" for k in range(5)]
+                     + [f"Vslope{k} trim_slope{k} 0 dc {vdd if slope >> k & 1 else 0}" for k in range(4)]
+                     + [f"Vsink trim_sink 0 dc {vdd * window}"])
     card = " ".join(f"{name}={value}" for name, value in {**BASE, **parameters}.items())
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
     (folder / "known.sp").write_text(f"""model known answer
 Vdd vdd 0 dc {vdd}
 {pins}
 Isink 0 vref dc {sink}
-Ndut vdd 0 trim0 trim1 trim2 trim3 trim4 vref known
+Ndut vdd 0 trim0 trim1 trim2 trim3 trim4 trim_sink trim_slope0 trim_slope1 trim_slope2 trim_slope3 vref known
 .model known divot_model {card}
 .temp {celsius}
 .control
@@ -64,6 +69,34 @@ print v(vref)
 def test_ladder_codes(osdi, tmp_path, code):
     expected = (EQUAL + 0.53 / R2) * UNIT * (184 + code)
     assert output(osdi, tmp_path, {}, code=code) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("code", [0, 16, 31])
+def test_sink_window_is_ten_units_down(osdi, tmp_path, code):
+    expected = (EQUAL + 0.53 / R2) * UNIT * (174 + code)
+    assert output(osdi, tmp_path, {}, code=code, window=1) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("slope", [0, 1, 8, 14, 15])
+def test_slope_codes_add_short_units(osdi, tmp_path, slope):
+    r2 = R2 + (slope - 8) * SHORT
+    expected = core_current(offset=1e-3, r2=r2) * UNIT * 200
+    assert output(osdi, tmp_path, {"amplifier_offset": 1e-3}, slope=slope) == pytest.approx(expected, rel=1e-7)
+
+
+@pytest.mark.parametrize("slope", [0, 8, 14])
+def test_open_switches_draw_from_the_string(osdi, tmp_path, slope):
+    # With no offset and no start-up draw both branches carry Vt ln 8/R1 and VBE is 0.53 V, so
+    # only R2's current moves with the leakage
+    laws = {"switch_leakage": 2e-9, "switch_dibl": 1.5}
+
+    def leakage(volts):
+        return float(model_fit.switch_leakage_law(27.0, volts, 2e-9, (0.0, 0.0, 0.0), (1.5, 0.0, 0.0)))
+
+    string = model_fit.string_current(0.53, BASE["r2_main"], SHORT, SWITCH, slope, 16, leakage)
+    assert string > 0.53 / (BASE["r2_main"] + slope * SHORT + SWITCH)
+    expected = (EQUAL + string) * UNIT * 200
+    assert output(osdi, tmp_path, laws, slope=slope) == pytest.approx(expected, rel=1e-9)
 
 
 @pytest.mark.parametrize("name, value, current", [
@@ -104,7 +137,8 @@ def test_sink_raises_the_output(osdi, tmp_path):
 def test_laws_match_the_fit(osdi, tmp_path):
     laws = {"vbe_gap": 1.17, "vbe_eta": 3.2, "vbe_tc2": -2e-8, "emission_tc1": 1.6e-4, "emission_tc2": 1.8e-7,
             "r1_rhigh_tc1": -2300e-6, "r1_rhigh_tc2": 2.1e-6, "r1_rppd_tc1": 170e-6, "r1_rppd_tc2": 0.4e-6,
-            "r2_rhigh_tc1": -2300e-6, "r2_rhigh_tc2": 2.1e-6, "ladder_unit_tc1": -2300e-6, "ladder_unit_tc2": 2.1e-6}
+            "r2_main_tc1": -2300e-6, "r2_main_tc2": 2.1e-6, "r2_short_tc1": -2300e-6, "r2_short_tc2": 2.1e-6,
+            "r2_switch_tc1": -2300e-6, "r2_switch_tc2": 2.1e-6, "ladder_unit_tc1": -2300e-6, "ladder_unit_tc2": 2.1e-6}
     celsius = 85.0
     r1 = (model_fit.resistor_law(celsius, 360e3, -2300e-6, 2.1e-6)
           + model_fit.resistor_law(celsius, 14e3, 170e-6, 0.4e-6))

@@ -217,3 +217,54 @@ def test_garbled_run_fails(tmp_path, text, match):
     path.write_text(text)
     with pytest.raises(model_fit.FitError, match=match):
         model_fit.read_sweep(path, 2)
+
+
+def test_string_without_leakage_is_its_sum():
+    current = model_fit.string_current(0.6, 3.3e6, 20e3, 1e3, 8, 16, lambda volts: 0.0)
+    assert current == pytest.approx(0.6 / (3.3e6 + 8 * 20e3 + 1e3), rel=1e-12)
+
+
+def test_string_with_one_leaking_tap():
+    # slope code 1 and two taps: tap 0 leaks 1 nA a volt above the switch's drop, tap 1 is closed
+    main, unit, switch = 3e6, 20e3, 1e3
+    current = model_fit.string_current(0.6, main, unit, switch, 1, 2, lambda volts: 1e-9 * volts)
+    tap = 0.6 - current * main
+    passed = current - 1e-9 * tap
+    assert tap - unit * passed == pytest.approx(switch * passed, rel=1e-9)
+    assert current > 0.6 / (main + unit + switch)
+
+
+def test_string_taps_beyond_the_switch_leak_at_its_voltage():
+    leaking = model_fit.string_current(0.6, 3e6, 20e3, 1e3, 0, 16, lambda volts: 1e-9 * (volts > 0))
+    # 15 open taps at the switch's drop take 15 nA from it, so that drop falls by 15 uV
+    assert leaking * 3.001e6 - 0.6 == pytest.approx(15e-9 * 1e3, rel=1e-3)
+
+
+def test_switch_leakage_recovered():
+    volts = (5e-3, 40e-3)
+    leakage, dibl = (1.9e-10, (0.051, -1.4e-4, 4.5e-7)), (1.5, -6e-3, 2.7e-5)
+    currents = [model_fit.switch_leakage_law(CELSIUS, v, leakage[0], leakage[1], dibl) for v in volts]
+    (nominal, *coefficients), found_dibl, residual = model_fit.fit_switch_leakage(CELSIUS, volts, currents)
+    assert nominal == pytest.approx(1.9e-10, rel=1e-6)
+    assert coefficients == pytest.approx(leakage[1], rel=1e-5)
+    assert found_dibl == pytest.approx(dibl, rel=1e-5)
+    assert residual < 1e-9
+    # the readings in the other order give a DIBL of the other sign
+    (_, *_), swapped, _ = model_fit.fit_switch_leakage(CELSIUS, volts, currents[::-1])
+    assert swapped[0] < 0
+
+
+def test_switch_leakage_that_is_not_positive_fails():
+    volts = (5e-3, 40e-3)
+    currents = [model_fit.switch_leakage_law(CELSIUS, v, 1e-10, (0.05, 0.0, 0.0), (0.0, 0.0, 0.0)) for v in volts]
+    currents[1][3] = 0.0
+    with pytest.raises(model_fit.FitError, match="not positive"):
+        model_fit.fit_switch_leakage(CELSIUS, volts, currents)
+
+
+def test_switch_leakage_falls_to_nothing_with_its_drain():
+    assert float(model_fit.switch_leakage_law(85.0, 0.0, 1e-9, (0.05, 0.0, 0.0), (1.5, 0.0, 0.0))) == 0.0
+    # 1 - exp(-V/Vt) is 0.8 at a drain of Vt ln 5
+    volts = float(model_fit.thermal_voltage(27.0)) * math.log(5)
+    assert float(model_fit.switch_leakage_law(27.0, volts, 1e-9, (0.0, 0.0, 0.0), (0.0, 0.0, 0.0))) == \
+        pytest.approx(0.8e-9, rel=1e-12)

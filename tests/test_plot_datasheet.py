@@ -58,8 +58,8 @@ def make_runs(root, corners=CORNERS):
         for load in ("0", "1u"):
             write_loop(spec_folder / "buf_loop" / f"{corner}_iload_{load}" / "buf_loop.txt", frequency,
                        single_pole(frequency, pole=100.0))
-        codes = numpy.arange(32)
-        write_columns(spec_folder / "codes" / corner / "codes.txt", codes, 0.5 * (184 + codes) / 200)
+        units = numpy.concatenate([numpy.arange(184, 216), numpy.arange(174, 184)])
+        write_columns(spec_folder / "codes" / corner / "codes.txt", units, 0.5 * units / 200)
 
 
 RECORD = """\
@@ -69,14 +69,14 @@ Trimmed temperature coefficient under mismatch
 Samples
 -------
 
-======  ======  ===============  ============  ==========
-Sample  Code    At code 16 (mV)  Trimmed (mV)  TC (ppm/C)
-======  ======  ===============  ============  ==========
-1       failed
-2       16      500.02           500.017       14.2
-3       13      508.44           500.981       67.1
-4       12      510.52           500.444       3.6
-======  ======  ===============  ============  ==========
+======  ======  ===============  ==========  ==========  ====  ==============  ==========  =========
+Sample  Code    At code 16 (mV)  TC (ppm/C)  Slope code  Code  V85 - V27 (mV)  TC (ppm/C)  Error (%)
+======  ======  ===============  ==========  ==========  ====  ==============  ==========  =========
+1       failed                               7           17    0.851           6.0         0.201
+2       16      500.02           14.2        8           16    0.102           3.1         0.098
+3       13      508.44           67.1        3           11    1.530           7.2         -0.150
+4       12      510.52           3.6         failed
+======  ======  ===============  ==========  ==========  ====  ==============  ==========  =========
 """
 
 
@@ -112,16 +112,16 @@ def test_buffer_loop_by_load(tmp_path):
 
 
 def test_codes_sorted_whatever_the_file_order(tmp_path):
-    codes = numpy.arange(31, -1, -1)
-    write_columns(tmp_path / "spec" / "codes" / "tt" / "codes.txt", codes, 0.5 * (184 + codes) / 200)
+    units = numpy.arange(215, 173, -1)
+    write_columns(tmp_path / "spec" / "codes" / "tt" / "codes.txt", units, 0.5 * units / 200)
     read, vref = plot.read_codes(tmp_path, "tt")
-    assert list(read) == list(range(32))
-    assert vref[0] == pytest.approx(0.46) and vref[31] == pytest.approx(0.5375)
+    assert list(read) == list(range(174, 216))
+    assert vref[0] == pytest.approx(0.435) and vref[41] == pytest.approx(0.5375)
 
 
-def test_codes_refuse_a_missing_code(tmp_path):
-    codes = numpy.arange(31)
-    write_columns(tmp_path / "spec" / "codes" / "tt" / "codes.txt", codes, 0.5 * (184 + codes) / 200)
+@pytest.mark.parametrize("units", [numpy.arange(174, 215), numpy.arange(184, 216), numpy.arange(175, 217)])
+def test_codes_refuse_a_missing_tap(tmp_path, units):
+    write_columns(tmp_path / "spec" / "codes" / "tt" / "codes.txt", units, 0.5 * units / 200)
     with pytest.raises(plot.DatasheetError):
         plot.read_codes(tmp_path, "tt")
 
@@ -167,38 +167,26 @@ def test_figure_table_refuses_a_missing_figure(tmp_path):
 def test_figure_printed_twice_fails(tmp_path):
     folder = tmp_path / "run"
     folder.mkdir()
-    (folder / "command.log").write_text("idd_ua = 3.5\nidd_ua = 3.6\n")
+    (folder / "command.log").write_text("idd_ua = 3.5\nreading = 0.46\nidd_ua = 3.6\nreading = 0.47\n")
     with pytest.raises(plot.DatasheetError, match="twice"):
-        plot.read_figures(folder)
+        plot.read_figures(folder, ("idd_ua",))
+    # a name that the datasheet does not use may repeat, as the codes bench's readings do
+    (folder / "command.log").write_text("reading = 0.46\nreading = 0.47\nmax_error_mv = 0.46\n")
+    assert plot.read_figures(folder, ("max_error_mv",)) == {"max_error_mv": 0.46}
 
 
-def test_tc_samples_of_a_record(tmp_path):
+def test_histogram_refuses_a_record_of_the_first_mode_alone(tmp_path):
     path = tmp_path / "record.rst"
-    path.write_text(RECORD)
-    tempcos, failed = plot.read_tc_samples(path)
-    assert tempcos == {2: 14.2, 3: 67.1, 4: 3.6}
-    assert failed == [1]
-
-
-def test_tc_samples_refuse_a_garbled_row(tmp_path):
-    path = tmp_path / "record.rst"
-    path.write_text(RECORD.replace("67.1", "6x.1"))
-    with pytest.raises(plot.DatasheetError, match="garbled"):
-        plot.read_tc_samples(path)
-
-
-def test_tc_samples_refuse_a_record_without_samples(tmp_path):
-    path = tmp_path / "record.rst"
-    path.write_text(RECORD.split("Samples\n")[0])
+    path.write_text(RECORD.replace("  Slope code", "  Slope" + " " * 5))
+    with pytest.raises(plot.DatasheetError, match="second trim mode"):
+        plot.plot_tc_histogram(path, tmp_path / "histogram.png")
     with pytest.raises(plot.DatasheetError):
-        plot.read_tc_samples(path)
-    with pytest.raises(plot.DatasheetError):
-        plot.read_tc_samples(tmp_path / "absent.rst")
+        plot.plot_tc_histogram(tmp_path / "absent.rst", tmp_path / "histogram.png")
 
 
-def test_committed_record_reads(tmp_path):
-    tempcos, failed = plot.read_tc_samples(ROOT / "doc" / "tc_mismatch.rst")
-    assert sorted(list(tempcos) + failed) == list(range(1, 31))
+def test_committed_record_reads_both_modes():
+    samples = plot.transistor_samples(ROOT / "doc" / "tc_mismatch.rst")
+    assert len(samples["tc"]) == len(samples["two_temperature_tc"]) == 30
 
 
 def test_every_plot_written_small(tmp_path):

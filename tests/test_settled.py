@@ -77,6 +77,8 @@ def test_deck_without_control_fails():
 
 def test_signoff_parameters_follow_the_harness():
     assert settled.parameters({"SIGNOFF_ILOAD": "1u", "SIGNOFF_VDD": "1.2"}) == [".param iload=1u"]
+    assert settled.parameters({"SIGNOFF_SLOPE": "3", "SIGNOFF_SINK_WINDOW": "1"}) == [".param slope=3",
+                                                                                      ".param sink_window=1"]
 
 
 def test_retry_options_go_before_control():
@@ -95,6 +97,16 @@ def test_retry_without_control_goes_before_end():
 def test_retry_of_a_deck_with_no_end_fails():
     with pytest.raises(settled.BenchError):
         settled.with_options("title\nR1 a 0 1k\n", ("method=trap",))
+
+
+def test_stop_printed_on_a_model_note_line_is_an_error():
+    lines = ["OSDI(debug) n.xr155.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax",
+             "OSDI(debug) n.xr155.nr1: WdoAnalyses: TRAN:  Timestep too small; time = 4.0015e-06",
+             "tran simulation(s) aborted"]
+    errors = settled.error_lines(lines)
+    assert errors == lines[1:]
+    assert settled.stopped(errors)
+    assert settled.error_lines(lines[:1]) == []
 
 
 def test_stopped_run_is_told_from_other_errors():

@@ -14,12 +14,14 @@ record = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(record)
 
 
-def log_text(code=12, raw=510.0, trimmed=499.8, tc=30.0, group=None):
+def log_text(code=12, raw=510.0, trimmed=499.8, tc=30.0, group=None, second=False):
     lines = []
     if group:
         lines += [f"tc_trimmed: mismatch on for group {group} alone", "mismatch_on = 72", "mismatch_off = 1502"]
     lines += [f"code = {code}", f"vout_raw_mv = {raw:.3f}", f"vout_trim_mv = {trimmed:.3f}",
               f"tc_ppm = {tc:.3f}", "vref_min_mv = 499.100", "vref_max_mv = 500.900"]
+    if second:
+        lines += ["slope_code = 6", f"vout_hot_mv = {raw + 0.6:.3f}", f"total_error_pct = {-tc / 100:.4f}"]
     return "\n".join(lines) + "\n"
 
 
@@ -29,8 +31,8 @@ def make_nominal(folder):
     (bench / "command.log").write_text(log_text(code=16, raw=500.16, trimmed=500.16, tc=2.4))
 
 
-def make_run(folder, tcs, group=None, failed=()):
-    bench = folder / "spec" / "tc_trimmed"
+def make_run(folder, tcs, group=None, failed=(), second=False):
+    bench = folder / "spec" / ("tc_two_temperature" if second else "tc_trimmed")
     bench.mkdir(parents=True)
     for k, tc in enumerate(tcs, 1):
         sample = bench / f"tt_sample_{k}"
@@ -38,7 +40,11 @@ def make_run(folder, tcs, group=None, failed=()):
         if k in failed:
             (sample / "command.log").write_text("tc_trimmed: the start-up at -40 C failed\n")
         else:
-            (sample / "command.log").write_text(log_text(tc=tc, group=group))
+            (sample / "command.log").write_text(log_text(tc=tc, group=group, second=second))
+
+
+def make_second(folder, tcs, failed=()):
+    make_run(folder / "two_temperature", tcs, failed=failed, second=True)
 
 
 def make_stamp(path, commit="abc1234", clean=True):
@@ -128,6 +134,7 @@ def test_run_with_a_missing_sample_fails(tmp_path):
 
 def test_mismatch_record_known_answer(tmp_path):
     make_run(tmp_path / "mismatch", [10.0, 20.0, 30.0, 70.0])
+    make_second(tmp_path, [3.0, 5.0, 30.0, 8.0])
     make_nominal(tmp_path / "nominal")
     make_stamp(tmp_path / "mismatch.stamp")
     text, commit, failed = record.mismatch_record(tmp_path, 4)
@@ -135,12 +142,17 @@ def test_mismatch_record_known_answer(tmp_path):
     assert "commit abc1234 with a clean working tree" in flat(text)
     summary_row = next(line for line in text.splitlines() if line.startswith("Box TC"))
     assert summary_row.split()[6:10] == ["32.5", "26.3", "70.0", "ppm/C"]
-    assert "2 of 4 samples are above 25 ppm/C and 1 above 60 ppm/C" in flat(text)
-    assert "nominal devices the same bench gives 2.40 ppm/C" in flat(text)
+    first = next(line for line in text.splitlines() if line.startswith("one reading at 27 C "))
+    assert re.split(r"\s{2,}", first)[1:] == ["32.5", "26.3", "70.0", "2", "1", "0"]
+    second = next(line for line in text.splitlines() if line.startswith("readings at 27 C and 85 C "))
+    assert re.split(r"\s{2,}", second)[1:] == ["11.5", "12.5", "30.0", "1", "0", "0"]
+    assert "largest error over -40 to 85 C is 0.300% of 500 mV" in flat(text)
+    assert "nominal devices the first mode gives 2.40 ppm/C" in flat(text)
 
 
 def test_mismatch_record_with_a_failed_sample_is_a_failure(tmp_path):
     make_run(tmp_path / "mismatch", [10.0, 20.0, 30.0], failed=(2,))
+    make_second(tmp_path, [1.0, 2.0, 3.0])
     make_nominal(tmp_path / "nominal")
     make_stamp(tmp_path / "mismatch.stamp", clean=False)
     text, _, failed = record.mismatch_record(tmp_path, 3)
@@ -151,10 +163,29 @@ def test_mismatch_record_with_a_failed_sample_is_a_failure(tmp_path):
 
 def test_mismatch_record_without_its_nominal_run_is_a_failure(tmp_path):
     make_run(tmp_path / "mismatch", [10.0, 20.0, 30.0])
+    make_second(tmp_path, [1.0, 2.0, 3.0])
     make_stamp(tmp_path / "mismatch.stamp")
     text, _, failed = record.mismatch_record(tmp_path, 3)
     assert failed
     assert "The nominal run failed" in flat(text)
+
+
+def test_mismatch_record_with_a_failed_second_mode_sample_is_a_failure(tmp_path):
+    make_run(tmp_path / "mismatch", [10.0, 20.0, 30.0])
+    make_second(tmp_path, [1.0, 2.0, 3.0], failed=(3,))
+    make_nominal(tmp_path / "nominal")
+    make_stamp(tmp_path / "mismatch.stamp")
+    text, _, failed = record.mismatch_record(tmp_path, 3)
+    assert failed
+    assert "sample 3: tc_trimmed: the start-up at -40 C failed" in flat(text)
+
+
+def test_mismatch_record_without_its_second_mode_run_fails(tmp_path):
+    make_run(tmp_path / "mismatch", [10.0, 20.0, 30.0])
+    make_nominal(tmp_path / "nominal")
+    make_stamp(tmp_path / "mismatch.stamp")
+    with pytest.raises(record.RecordError, match="tc_two_temperature"):
+        record.mismatch_record(tmp_path, 3)
 
 
 def test_split_record(tmp_path):
@@ -190,6 +221,7 @@ def test_mismatch_record_names_a_start_up_run_again(tmp_path):
     log = tmp_path / "mismatch" / "spec" / "tc_trimmed" / "tt_sample_3" / "command.log"
     log.write_text(log.read_text() + "tc_trimmed: the start-up at -27.5 C stopped with a timestep too "
                    "small and was run again with a step of at most 0.1 us\n")
+    make_second(tmp_path, [1.0, 2.0, 3.0])
     make_nominal(tmp_path / "nominal")
     make_stamp(tmp_path / "mismatch.stamp")
     text, _, failed = record.mismatch_record(tmp_path, 3)

@@ -7,19 +7,27 @@ from divot import measure, tc_trimmed, trim
 
 
 class FakeSession:
-    """Readings of a part whose output is `at_code_16` (mV) scaled by the ladder, with a slope."""
+    """Readings of a part whose output is `at_code_16` (mV) scaled by the ladder, with a slope.
+
+    A slope code below 8 raises the R2 current, which lifts the level and tilts the output down
+    by 9 ppm/C a code.
+    """
 
     def __init__(self, at_code_16, slope_ppm=0.0, dead_at=None):
         self.at_code_16 = at_code_16
         self.slope_ppm = slope_ppm
         self.dead_at = dead_at
         self.code = None
+        self.slope = None
         self.temperature = 27.0
         self.calls = []
 
-    def read_vref_mv(self, code):
-        self.code = code
-        self.calls.append(("code", code))
+    def read_vref_mv(self, code, slope=trim.SLOPE_CENTRE, window=0, celsius=None):
+        assert window == 0
+        self.code, self.slope = code, slope
+        if celsius is not None:
+            self.temperature = celsius
+        self.calls.append(("code", code, slope, self.temperature))
         return self.output()
 
     def settled_mv(self, setup, where):
@@ -32,24 +40,42 @@ class FakeSession:
         return self.output()
 
     def output(self):
-        value = trim.ladder_output(self.at_code_16, self.code)
-        return value * (1 + self.slope_ppm * 1e-6 * (self.temperature - 27))
+        value = trim.ladder_output(trim.level_at(self.at_code_16, self.slope), self.code)
+        slope_ppm = self.slope_ppm + 9.0 * (self.slope - trim.SLOPE_CENTRE)
+        return value * (1 + slope_ppm * 1e-6 * (self.temperature - 27))
 
 
 def test_part_is_trimmed_then_read_over_temperature():
     session = FakeSession(510.0, slope_ppm=20.0)
-    raw, code, trimmed, over_temperature = tc_trimmed.measure_part(session)
-    assert raw == 510.0
+    readings, slope, code, trimmed, over_temperature = tc_trimmed.measure_part(session)
+    assert readings == [("code 16 at 27 C", 510.0)]
+    assert slope == 8
     assert code == trim.trim_code(510.0) == 12
     assert trimmed == pytest.approx(510.0 * 196 / 200)
-    assert session.calls[:2] == [("code", 16), ("code", 12)]
+    assert session.calls[:2] == [("code", 16, 8, 27), ("code", 12, 8, 27)]
     assert [t for t, _ in over_temperature] == list(tc_trimmed.TEMPERATURES)
     assert over_temperature[0][1] < over_temperature[-1][1]
 
 
+def test_second_mode_reads_hot_then_sets_the_slope_code():
+    session = FakeSession(505.0, slope_ppm=40.0)
+    readings, slope, code, trimmed, over_temperature = tc_trimmed.measure_part(session, two_temperature=True)
+    assert [where for where, _ in readings] == ["code 16 at 27 C", "code 16 at 85 C"]
+    assert session.calls[:2] == [("code", 16, 8, 27), ("code", 16, 8, 85)]
+    assert readings[1][1] == pytest.approx(505.0 * (1 + 40e-6 * 58))
+    assert (slope, code) == trim.two_temperature_trim(readings[0][1], readings[1][1])
+    # a positive tilt is taken back by a lower slope code, read at 27 C
+    assert slope < 8
+    assert session.calls[2] == ("code", code, slope, 27)
+    values = [value for _, value in over_temperature]
+    first = FakeSession(505.0, slope_ppm=40.0)
+    _, _, _, _, first_over = tc_trimmed.measure_part(first)
+    assert max(values) - min(values) < max(v for _, v in first_over) - min(v for _, v in first_over)
+
+
 def test_tempco_file_gives_the_known_slope(tmp_path):
     session = FakeSession(500.0, slope_ppm=20.0)
-    _, _, _, over_temperature = tc_trimmed.measure_part(session)
+    _, _, _, _, over_temperature = tc_trimmed.measure_part(session)
     path = tmp_path / "tc.txt"
     tc_trimmed.write_tempco_file(path, over_temperature)
     temperature, (vref,) = measure.read_columns(path, 1)
@@ -69,7 +95,7 @@ def test_temperature_order_does_not_matter_for_the_figure(tmp_path):
 
 def test_dead_reading_over_temperature_is_refused():
     session = FakeSession(500.0, dead_at=-40)
-    _, code, trimmed, over_temperature = tc_trimmed.measure_part(session)
+    _, _, code, trimmed, over_temperature = tc_trimmed.measure_part(session)
     with pytest.raises(tc_trimmed.ReadingError, match="-40"):
         tc_trimmed.check_readings([(t, v) for t, v in over_temperature])
 
@@ -103,7 +129,7 @@ def test_no_readings_fail():
 def test_bench_without_its_environment_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
-    assert tc_trimmed.main() == 2
+    assert tc_trimmed.main([]) == 2
 
 
 def test_bench_with_unknown_group_fails(monkeypatch, tmp_path):
@@ -115,9 +141,9 @@ def test_bench_with_unknown_group_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("DIVOT_MISMATCH_GROUP", "bipolars")
-    assert tc_trimmed.main() == 1
+    assert tc_trimmed.main([]) == 1
     monkeypatch.setenv("DIVOT_MISMATCH_GROUP", "npn")
-    assert tc_trimmed.main() == 1
+    assert tc_trimmed.main([]) == 1
     assert not (tmp_path / "tc_trimmed.sp").exists()
 
 

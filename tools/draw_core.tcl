@@ -5,7 +5,8 @@ set q1_units 24
 set q2_units 192
 set r1_high_units 7
 set r1_ppd_units 2
-set r2_units 67
+set r2_units 64
+set trim_units 15
 set rz_units 5
 set bias_units 0
 set dummy_strips 2
@@ -13,6 +14,7 @@ set dummy_strips 2
 # Unit resistors, width and length in um
 set rhigh_size {0.5 15.83}
 set rppd_size {0.5 13.5}
+set trim_size {0.5 5.94}
 
 # Transistors: total width and length in um, and fingers
 set mn_bias {1 4 1}
@@ -28,12 +30,21 @@ set cc_size {45 45}
 set magic_gds build/layout/divot_core_magic.gds
 
 # Nets that leave a block run on Metal4 spines in a channel at the left
-set spines {vss vdd va vb vg nbias emitter2 r1_mid stage1_a stage1 miller}
-set block_left 19.0
+set spines {vss vdd va vb vg nbias emitter2 r1_mid stage1_a stage1 miller slope_a[0] slope_b[0]}
+set block_left [expr {1.6 * [llength $spines] + 1.4}]
 set track_pitch 0.8
 
+# Ports, labelled on their spine or on their Metal3 run. The tap names hold brackets, so every
+# lookup of a net is lsearch -exact, never the default glob match.
+set pins {vdd vss va vb vg nbias}
+foreach branch {a b} {
+    for {set k 0} {$k <= $trim_units} {incr k} {
+        lappend pins slope_$branch\[$k\]
+    }
+}
+
 foreach net $spines {
-    dict set spine_x $net [expr {0.8 + 1.6 * [lsearch $spines $net]}]
+    dict set spine_x $net [expr {0.8 + 1.6 * [lsearch -exact $spines $net]}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -76,16 +87,16 @@ proc spine_track {net y x} {
 # Terminals are {x y net track}. Each gets a Metal2 stub from (x, y) to its track,
 # one Metal3 track for each key on this side, and each net a Metal3 run along its track.
 proc route {terminals side edge} {
-    global spines track_pitch
+    global spines pins track_pitch
     set keys {}
     foreach terminal $terminals {
         set key [lindex $terminal 3]
-        if {[lsearch $keys $key] < 0} {
+        if {[lsearch -exact $keys $key] < 0} {
             lappend keys $key
         }
     }
     foreach key $keys {
-        dict set level $key [expr {$edge + $side * $track_pitch * (1 + [lsearch $keys $key])}]
+        dict set level $key [expr {$edge + $side * $track_pitch * (1 + [lsearch -exact $keys $key])}]
     }
     set runs [dict create]
     foreach terminal $terminals {
@@ -98,10 +109,16 @@ proc route {terminals side edge} {
     dict for {run xs} $runs {
         lassign $run net track
         set xs [lsort -real $xs]
-        if {[lsearch $spines $net] >= 0} {
+        if {[lsearch -exact $spines $net] >= 0} {
             spine_track $net $track [expr {[lindex $xs end] + 0.155}]
         } else {
-            rect m3 [expr {[lindex $xs 0] - 0.155}] [expr {$track - 0.2}] [expr {[lindex $xs end] + 0.155}] [expr {$track + 0.2}]
+            # a run with one terminal is widened to reach the Metal3 minimum area (M3.d)
+            set reach [expr {[llength $xs] > 1 ? 0.155 : 0.3}]
+            rect m3 [expr {[lindex $xs 0] - $reach}] [expr {$track - 0.2}] [expr {[lindex $xs end] + $reach}] [expr {$track + 0.2}]
+            if {[lsearch -exact $pins $net] >= 0} {
+                box values [lindex $xs 0] $track [lindex $xs 0] $track
+                label $net c m3
+            }
         }
     }
     return [expr {$edge + $side * $track_pitch * ([llength $keys] + 1)}]
@@ -220,9 +237,10 @@ proc bipolar_array {y0} {
 }
 
 # Resistor strips side by side in one generator cell. The pattern names the string of each strip.
+# A string is {from to} or {from to taps}, where taps names the bus of its nodes (taps[k] ahead of strip k).
 
 proc strip_array {model size pattern strings y0} {
-    global block_left
+    global block_left spines
     lassign $size width length
     set count [llength $pattern]
     set pitch [expr {$width + 0.48}]
@@ -232,15 +250,19 @@ proc strip_array {model size pattern strings y0} {
     set bottom_ends {}
     set top_ends {}
     foreach key [dict keys $strings] {
-        lassign [dict get $strings $key] from to
-        set strips [lsearch -all $pattern $key]
+        lassign [dict get $strings $key] from to taps
+        set strips [lsearch -all -exact $pattern $key]
         set n [llength $strips]
         lappend bottom_ends [list [lindex $strips 0] $from $from]
         for {set k 1} {$k < $n} {incr k} {
             set side [expr {$k % 2 ? "top_ends" : "bottom_ends"}]
-            lappend $side [list [lindex $strips [expr {$k - 1}]] $key.$k $key] [list [lindex $strips $k] $key.$k $key]
+            set node [expr {$taps eq "" ? "$key.$k" : "$taps\[$k\]"}]
+            lappend $side [list [lindex $strips [expr {$k - 1}]] $node $key] [list [lindex $strips $k] $node $key]
         }
-        lappend [expr {$n % 2 ? "top_ends" : "bottom_ends"}] [list [lindex $strips end] $to $to]
+
+        # A far end off the spines is free on its string's own track, since no jumper reaches the last strip there
+        set far_key [expr {[lsearch -exact $spines $to] >= 0 ? $to : $key}]
+        lappend [expr {$n % 2 ? "top_ends" : "bottom_ends"}] [list [lindex $strips end] $to $far_key]
     }
     foreach strip [lsearch -all $pattern dummy] {
         lappend bottom_ends [list $strip vss vss]
@@ -384,7 +406,19 @@ for {set k 0} {$k < $strips} {incr k} {
     }
 }
 lappend pattern {*}[dummies]
-set y [strip_array rhigh $rhigh_size $pattern [dict create r2a {va vss} r2b {vb vss} r1 {vb r1_mid}] [expr {$y + 1.0}]]
+set y [strip_array rhigh $rhigh_size $pattern [dict create r2a {va slope_a[0]} r2b {vb slope_b[0]} r1 {vb r1_mid}] [expr {$y + 1.0}]]
+
+# Slope strings in pairs of A B B A, so that A and B stay within one strip of each other at every tap
+set pattern [dummies]
+for {set k 0} {$k < 2 * $trim_units} {incr k} {
+    lappend pattern [lindex {r2a_trim r2b_trim r2b_trim r2a_trim} [expr {$k % 4}]]
+}
+lappend pattern {*}[dummies]
+set strings [dict create]
+foreach branch {a b} {
+    dict set strings r2${branch}_trim [list slope_$branch\[0\] slope_$branch\[$trim_units\] slope_$branch]
+}
+set y [strip_array rhigh $trim_size $pattern $strings [expr {$y + 1.0}]]
 
 set pattern [concat [dummies] [lrepeat $r1_ppd_units r1] [dummies]]
 set y [strip_array rppd $rppd_size $pattern [dict create r1 {r1_mid emitter2}] [expr {$y + 1.0}]]
@@ -438,7 +472,7 @@ foreach net $spines {
     set low [expr {[dict get $spine_low $net] - 0.3}]
     set high [expr {[dict get $spine_high $net] + 0.3}]
     rect m4 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
-    if {[lsearch {vdd vss va vb vg nbias} $net] >= 0} {
+    if {[lsearch -exact $pins $net] >= 0} {
         box values $x [expr {$high - 0.3}] $x [expr {$high - 0.3}]
         label $net c m4
     }

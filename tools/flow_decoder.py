@@ -19,6 +19,8 @@ LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
+# trim, trim_sink and trim_slope in; sel and slope_sel out
+PORTS = (10, 58)
 ROUTE_METRICS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
 CORES = "2"
 FLOW_MINUTES = 20
@@ -62,6 +64,9 @@ def parse_slack(text):
 
     if ports is None or timed is None:
         raise FlowError("the slack report has no port counts")
+    if ports != PORTS:
+        raise FlowError(f"the routed decoder has {ports[0]} inputs and {ports[1]} outputs, "
+                        f"not {PORTS[0]} and {PORTS[1]}")
     if untimed or timed != ports or 0 in ports:
         names = ", ".join(untimed) or "none named"
         raise FlowError(f"{ports[0]} inputs and {ports[1]} outputs, of which {timed[0]} and {timed[1]} "

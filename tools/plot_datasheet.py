@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from divot import measure  # noqa: E402
 from divot import settled  # noqa: E402
+from tools.trim_yield import YieldError, transistor_samples  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "#1f5fbf", "ss_cold": "#2a9d4b", "ff_hot": "#c8322d"}
@@ -28,6 +28,7 @@ FIGURES = [
     ("vref", "1u", "vref_mv", "Output at code 16, 1 uA sink", "mV"),
     ("vref", "0", "load_reg_mv", "Load regulation, 0 to 1 uA sink", "mV"),
     ("tc", None, "tc_ppm", "Temperature coefficient, box, -40 to 85 C", "ppm/C"),
+    ("tc", "1u", "tc_ppm", "Temperature coefficient, box, -40 to 85 C, 1 uA sink", "ppm/C"),
     ("tc", None, "vref_min_mv", "Lowest output, -40 to 85 C", "mV"),
     ("tc", None, "vref_max_mv", "Highest output, -40 to 85 C", "mV"),
     ("psrr", None, "psrr_db", "DC supply rejection", "dB"),
@@ -62,12 +63,24 @@ def run_folder(root, bench, corner, load=None):
     return folder
 
 
-def read_figures(folder):
-    """The `name = number` lines of a run's command.log; a name printed twice is refused."""
+def read_figures(folder, names):
+    """The figures `names` of a run's command.log; one of them printed twice is refused.
+
+    Other names may repeat: the codes bench's measurement prints one reading for each tap.
+    """
     try:
-        return settled.read_figures(Path(folder) / "command.log")
-    except settled.BenchError as error:
-        raise DatasheetError(str(error)) from None
+        lines = (Path(folder) / "command.log").read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{folder}: {error}") from None
+    figures = {}
+    for line in lines:
+        match = settled.FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        if match.group(1) in figures:
+            raise DatasheetError(f"{folder}/command.log: {match.group(1)} printed twice")
+        figures[match.group(1)] = float(match.group(2))
+    return figures
 
 
 def figure_table(root):
@@ -76,7 +89,7 @@ def figure_table(root):
     for bench, load, name, words, unit in FIGURES:
         values = []
         for corner in CORNERS:
-            figures = read_figures(run_folder(root, bench, corner, load))
+            figures = read_figures(run_folder(root, bench, corner, load), (name,))
             value = figures.get(name)
             if value is None or not math.isfinite(value):
                 raise DatasheetError(f"{bench} at {corner}: no figure {name}")
@@ -117,11 +130,13 @@ def read_startup(root, corner):
 
 
 def read_codes(root, corner):
-    codes, vref = read_waveform(run_folder(root, "codes", corner) / "codes.txt")
-    if sorted(int(c) for c in codes) != list(range(32)) or not numpy.all(codes == numpy.round(codes)):
-        raise DatasheetError(f"codes at {corner}: not every code 0 to 31 once")
-    order = numpy.argsort(codes)
-    return codes[order].astype(int), vref[order]
+    """The codes bench's taps by ladder unit, in order, and their outputs."""
+    units, vref = read_waveform(run_folder(root, "codes", corner) / "codes.txt")
+    expected = list(measure.TAP_UNITS)
+    if sorted(int(u) for u in units) != expected or not numpy.all(units == numpy.round(units)):
+        raise DatasheetError(f"codes at {corner}: not every ladder unit {expected[0]} to {expected[-1]} once")
+    order = numpy.argsort(units)
+    return units[order].astype(int), vref[order]
 
 
 def read_loop(root, bench, corner, load=None):
@@ -140,50 +155,6 @@ def loop_margin(frequency, gain):
         return measure.phase_margin(frequency, gain)
     except measure.MeasureError as error:
         raise DatasheetError(str(error)) from None
-
-
-# record of make tc-mismatch
-
-def read_tc_samples(path):
-    """TC of every sample of the Samples table of doc/tc_mismatch.rst, and the samples that failed."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"{path}: {error}") from None
-    try:
-        start = lines.index("Samples")
-    except ValueError:
-        raise DatasheetError(f"{path}: no Samples section") from None
-    rules = [k for k in range(start, len(lines)) if re.fullmatch(r"=+( +=+)+", lines[k])]
-    if len(rules) < 3:
-        raise DatasheetError(f"{path}: the Samples table is not a simple table")
-    header = lines[rules[0] + 1].split()
-    if header[:2] != ["Sample", "Code"] or header[-1] != "(ppm/C)":
-        raise DatasheetError(f"{path}: unexpected Samples header {lines[rules[0] + 1]!r}")
-
-    tempcos, failed = {}, []
-    for line in lines[rules[1] + 1:rules[2]]:
-        cells = line.split()
-        if not cells:
-            continue
-        try:
-            sample = int(cells[0])
-            if cells[1:] == ["failed"]:
-                failed.append(sample)
-                continue
-            if len(cells) != 5:
-                raise ValueError(line)
-            value = float(cells[4])
-        except ValueError:
-            raise DatasheetError(f"{path}: garbled sample row {line!r}") from None
-        if not math.isfinite(value) or value < 0:
-            raise DatasheetError(f"{path}: sample {sample} has TC {value}")
-        if sample in tempcos or sample in failed:
-            raise DatasheetError(f"{path}: sample {sample} twice")
-        tempcos[sample] = value
-    if not tempcos:
-        raise DatasheetError(f"{path}: no sample with a TC")
-    return tempcos, failed
 
 
 # figures
@@ -261,16 +232,16 @@ def plot_loop(root, bench, path, loads=(None,)):
 def plot_codes(root, path):
     figure, (output, error) = new_figure(rows=2)
     for corner in CORNERS:
-        codes, vref = read_codes(root, corner)
-        errors = measure.code_errors(codes, vref * 1e3)
+        units, vref = read_codes(root, corner)
+        errors = measure.tap_errors(units, vref * 1e3)
         worst = max(abs(e) for e in errors.values())
-        output.plot(codes, vref * 1e3, "o-", markersize=2, color=COLOURS[corner], label=corner)
-        error.plot(codes, [errors[c] for c in codes], "o-", markersize=2, color=COLOURS[corner],
+        output.plot(units, vref * 1e3, "o-", markersize=2, color=COLOURS[corner], label=corner)
+        error.plot(units, [errors[u] for u in units], "o-", markersize=2, color=COLOURS[corner],
                    label=f"{corner}, largest {worst:.2f} mV")
     output.set_ylabel("vref (mV)")
     error.set_ylabel("Error (mV)")
-    error.set_xlabel("Trim code")
-    error.set_xticks(range(0, 32, 4))
+    error.set_xlabel("Ladder tap (units above vss), codes 0 to 31 at 184 to 215")
+    error.set_xticks(range(174, 216, 4))
     for axis in (output, error):
         axis.grid(alpha=0.3)
     error.legend(loc="upper right")
@@ -278,22 +249,28 @@ def plot_codes(root, path):
 
 
 def plot_tc_histogram(record, path):
-    tempcos, failed = read_tc_samples(record)
-    values = list(tempcos.values())
+    """Trimmed box TC of the samples of doc/tc_mismatch.rst, by each trim mode."""
+    try:
+        samples = transistor_samples(record)
+    except YieldError as error:
+        raise DatasheetError(str(error)) from None
+    if "two_temperature_tc" not in samples:
+        raise DatasheetError(f"{record}: no second trim mode in the sample table")
+    modes = (("one reading at 27 C", samples["tc"], "#1f5fbf"),
+             ("readings at 27 C and 85 C", samples["two_temperature_tc"], "#2a9d5c"))
     figure, (axis,) = new_figure()
-    top = max(max(values), TC_LIMIT_PPM) + 5
-    axis.hist(values, bins=numpy.arange(0, top + 5, 5), color="#1f5fbf", edgecolor="white")
+    top = max(max(max(values) for _, values, _ in modes), TC_LIMIT_PPM) + 5
+    for label, values, colour in modes:
+        axis.hist(values, bins=numpy.arange(0, top + 2.5, 2.5), color=colour, alpha=0.7, edgecolor="white",
+                  label=f"{label}, {len(values)} samples")
     axis.axvline(TC_LIMIT_PPM, color="#c8322d", linewidth=1, label=f"limit, {TC_LIMIT_PPM:g} ppm/C")
     axis.axvline(TC_STRETCH_PPM, color="#c8322d", linewidth=1, linestyle="--",
                  label=f"stretch, {TC_STRETCH_PPM:g} ppm/C")
-    axis.set_xlabel("Box TC after trim at 27 C, -40 to 85 C (ppm/C)")
+    axis.set_xlabel("Box TC after trim, -40 to 85 C (ppm/C)")
     axis.set_ylabel("Samples")
-    title = f"{len(values)} mismatch samples at tt"
-    if failed:
-        title += f", {len(failed)} without a figure"
-    axis.set_title(title)
+    axis.set_title("Mismatch samples at tt, by trim mode")
     axis.grid(alpha=0.3, axis="y")
-    axis.legend()
+    axis.legend(fontsize=7)
     save(figure, path, "the Samples table of doc/tc_mismatch.rst")
 
 

@@ -14,6 +14,10 @@ missing=0
 for tool in make patch xschem yosys ngspice magic netgen signoff iverilog vvp openroad klayout; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not installed"; missing=1; }
 done
-[ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: the IHP SG13G2 kit is not under PDK_ROOT"; missing=1; }
+if [ -z "${PDK_ROOT:-}" ]; then
+    echo "setup: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2"; missing=1
+elif [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
+    echo "setup: the IHP SG13G2 kit is not under PDK_ROOT ($PDK_ROOT)"; missing=1
+fi
 [ -f "${FLOW_HOME:-}/platforms/ihp-sg13g2/config.mk" ] || { echo "setup: FLOW_HOME does not hold the OpenROAD flow scripts"; missing=1; }
 exit $missing

@@ -5,9 +5,6 @@ set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdce
 set out_dir $root/build/decoder
 file mkdir $out_dir
 
-# abc can hang when TMPDIR is long and TERM is unset, so its scratch goes to /tmp
-set ::env(TMPDIR) /tmp
-
 # the cells' pin directions come first, or check -assert sees every output as undriven
 read_liberty -lib $liberty
 read_slang $root/rtl/divot_decoder.sv

@@ -17,7 +17,11 @@ from divot.mismatch import GROUPS  # noqa: E402
 from divot import settled  # noqa: E402
 
 BENCH = "tc_trimmed"
+SECOND_MODE = "tc_two_temperature"
+# both benches run divot.tc_trimmed, whose notes start with its name
+PREFIX = "tc_trimmed:"
 NEEDED = ("code", "vout_raw_mv", "vout_trim_mv", "tc_ppm")
+SECOND_NEEDED = NEEDED + ("slope_code", "vout_hot_mv", "total_error_pct")
 STRETCH_PPM = 25.0
 LIMIT_PPM = 60.0
 RECORDS = ("doc/tc_mismatch.rst", "doc/tc_split.rst")
@@ -49,29 +53,29 @@ def read_figures(path):
         raise RecordError(str(error)) from None
 
 
-def read_sample(folder):
+def read_sample(folder, needed=NEEDED):
     """Figures of one run, or the reason it gave none."""
     log = Path(folder) / "command.log"
     if not log.exists():
         return None, "no command.log"
     figures = read_figures(log)
-    missing = [name for name in NEEDED if name not in figures or not math.isfinite(figures[name])]
+    missing = [name for name in needed if name not in figures or not math.isfinite(figures[name])]
     if missing:
-        reasons = [line.strip() for line in log.read_text().splitlines() if line.startswith(f"{BENCH}:")]
+        reasons = [line.strip() for line in log.read_text().splitlines() if line.startswith(PREFIX)]
         return None, reasons[-1] if reasons else f"no {', '.join(missing)}"
     return figures, None
 
 
-def read_run(folder, samples):
+def read_run(folder, samples, bench_name=BENCH, needed=NEEDED):
     """Every sample's figures, or the reason it gave none, of one signoff sim run."""
-    bench = Path(folder) / "spec" / BENCH
+    bench = Path(folder) / "spec" / bench_name
     if not bench.is_dir():
-        raise RecordError(f"{bench}: no run of {BENCH}")
+        raise RecordError(f"{bench}: no run of {bench_name}")
     found = sorted(p.name for p in bench.glob("tt_sample_*"))
     expected = [f"tt_sample_{k}" for k in range(1, samples + 1)]
     if found != sorted(expected):
         raise RecordError(f"{bench}: expected samples 1 to {samples}, found {len(found)} folders")
-    return [read_sample(bench / name) for name in expected]
+    return [read_sample(bench / name, needed) for name in expected]
 
 
 # statistics
@@ -173,30 +177,42 @@ def failure_text(failures):
             f"which makes this run a failure ({listed}).\n")
 
 
-def retry_text(folder, samples):
+def retry_text(folder, samples, bench_name=BENCH):
     """The start-ups that a sample's session ran again, as its bench printed them."""
     notes = []
     for k in range(1, samples + 1):
-        log = Path(folder) / "spec" / BENCH / f"tt_sample_{k}" / "command.log"
+        log = Path(folder) / "spec" / bench_name / f"tt_sample_{k}" / "command.log"
         if log.exists():
             notes += [f"sample {k}, {line.split(':', 1)[1].strip()}" for line in log.read_text().splitlines()
-                      if line.startswith(f"{BENCH}:") and "was run again" in line]
+                      if line.startswith(PREFIX) and "was run again" in line]
     if not notes:
         return ""
     return f"\nRun again after a stop, with their figures kept: {'; '.join(notes)}.\n"
 
 
+def mode_row(label, results):
+    """Mean, sigma, worst and counts above the stretch and the limit of one mode's box TC."""
+    tc = [figures["tc_ppm"] for figures, _ in results if figures]
+    failed = sum(1 for figures, _ in results if not figures)
+    if len(tc) < 2:
+        raise RecordError(f"{label}: only {len(tc)} samples gave figures")
+    average, spread, worst = summary(tc)
+    return [label, f"{average:.1f}", f"{spread:.1f}", f"{worst:.1f}", count_above(tc, STRETCH_PPM),
+            count_above(tc, LIMIT_PPM), failed]
+
+
 def mismatch_record(folder, samples, target="tc-mismatch"):
     results = read_run(Path(folder) / "mismatch", samples)
+    second = read_run(Path(folder) / "two_temperature", samples, SECOND_MODE, SECOND_NEEDED)
     nominal, nominal_failure = read_sample(Path(folder) / "nominal" / "spec" / BENCH / "tt")
     commit, origin = provenance(target, Path(folder) / "mismatch.stamp")
     good = [(k, figures) for k, (figures, _) in enumerate(results, 1) if figures]
     failures = [(k, reason) for k, (figures, reason) in enumerate(results, 1) if not figures]
+    second_failures = [(k, reason) for k, (figures, reason) in enumerate(second, 1) if not figures]
     if len(good) < 2:
         raise RecordError(f"only {len(good)} of {samples} samples gave figures")
     column = {name: [figures[name] for _, figures in good] for name in NEEDED}
-    tc = column["tc_ppm"]
-    nominal_text = (f"With nominal devices the same bench gives {nominal['tc_ppm']:.2f} ppm/C at code "
+    nominal_text = (f"With nominal devices the first mode gives {nominal['tc_ppm']:.2f} ppm/C at code "
                     f"{nominal['code']:.0f}." if nominal else f"The nominal run failed ({nominal_failure}).")
 
     rows = []
@@ -207,42 +223,71 @@ def mismatch_record(folder, samples, target="tc-mismatch"):
             ("Box TC, -40 to 85 C", "tc_ppm", "ppm/C", None, 1, 1)):
         average, spread, worst = summary(column[name], centre)
         rows.append([label, f"{average:.{digits}f}", f"{spread:.{digits}f}", f"{worst:.{worst_digits}f}", unit])
-    per_sample = [[k, f"{f['code']:.0f}", f"{f['vout_raw_mv']:.2f}", f"{f['vout_trim_mv']:.3f}",
-                   f"{f['tc_ppm']:.1f}"] for k, f in good]
-    per_sample += [[k, "failed", "", "", ""] for k, _ in failures]
-    per_sample.sort(key=lambda row: row[0])
+    modes = [mode_row("one reading at 27 C", results), mode_row("readings at 27 C and 85 C", second)]
+    second_good = [f for f, _ in second if f]
+    total = [abs(f["total_error_pct"]) for f in second_good]
+    slopes = sorted(f["slope_code"] for f in second_good)
+
+    per_sample = []
+    for k in range(1, samples + 1):
+        first, _ = results[k - 1]
+        hot, _ = second[k - 1]
+        row = [k] + ([f"{first['code']:.0f}", f"{first['vout_raw_mv']:.2f}", f"{first['tc_ppm']:.1f}"]
+                     if first else ["failed", "", ""])
+        row += ([f"{hot['slope_code']:.0f}", f"{hot['code']:.0f}", f"{hot['vout_hot_mv'] - hot['vout_raw_mv']:.3f}",
+                 f"{hot['tc_ppm']:.1f}", f"{hot['total_error_pct']:.3f}"] if hot else ["failed", "", "", "", ""])
+        per_sample.append(row)
 
     text = [
         title("Trimmed temperature coefficient under mismatch"),
-        "A part is trimmed as in production and then read over temperature. The tc_trimmed bench "
-        "reads the output at code 16 and 27 C at the end of a start-up from a 10 us supply ramp, "
-        "takes the code from ``divot.trim``, and reads the trimmed output at 11 temperatures from "
-        "-40 to 85 C, each at the end of its own supply ramp, in the same ngspice session so that "
-        "the mismatch sample stays the same. The figure is the box temperature coefficient, "
-        "(max - min) / (mean x 125 C).",
+        "A part is trimmed as in production and then read over temperature, by each of the two "
+        "trim modes. The tc_trimmed bench reads the output at code 16 and 27 C at the end of a "
+        "start-up from a 10 us supply ramp, takes the code from ``divot.trim``, and reads the "
+        "trimmed output at 11 temperatures from -40 to 85 C, each at the end of its own supply ramp, "
+        "in the same ngspice session so that the mismatch sample stays the same. The "
+        "tc_two_temperature bench reads the part at code 16 and slope code 8 at 27 C and at 85 C, "
+        "takes the slope code and then the ladder code from the second mode of ``divot.trim``, and "
+        "reads the trimmed output over the same temperatures. The figure is the box temperature "
+        "coefficient, (max - min) / (mean x 125 C).",
         "",
-        f"``make tc-mismatch`` runs the bench on {samples} fixed-seed mismatch samples of the "
-        f"macro at tt, as signoff/divot.toml simulates it (divot_core extracted from its layout "
-        f"where the configuration gives one, the other leaves as schematics), with the kit's "
+        f"``make tc-mismatch`` runs both benches on the same {samples} fixed-seed mismatch samples "
+        f"of the macro at tt, as signoff/divot.toml simulates it (divot_core extracted from its "
+        f"layout where the configuration gives one, the other leaves as schematics), with the kit's "
         f"mismatch on for every device. {origin}",
         "",
-        "Results",
-        "-------",
+        "Both modes",
+        "----------",
         "",
-        "Sigma is the sample standard deviation. Worst is the largest TC, and for the code and the "
-        "outputs the value farthest from 16 and from 500 mV.",
+        "The figures are the box TC from -40 to 85 C after trim, in ppm/C. Sigma is the sample "
+        "standard deviation.",
+        "",
+        table(["Trim mode", "Mean", "Sigma", "Worst", f"Above {STRETCH_PPM:g}", f"Above {LIMIT_PPM:g}",
+               "No figure"], modes),
+        f"With the second mode the largest error over -40 to 85 C is {max(total):.3f}% of 500 mV "
+        f"(mean {mean(total):.3f}%), and the slope codes run from {slopes[0]:.0f} to {slopes[-1]:.0f}. "
+        f"{nominal_text}",
+        failure_text(second_failures).replace("samples gave", "samples of the second mode gave"),
+        "One reading at 27 C",
+        "-------------------",
+        "",
+        "Worst is the largest TC, and for the code and the outputs the value farthest from 16 and "
+        "from 500 mV.",
         "",
         table(["Figure", "Mean", "Sigma", "Worst", "Unit"], rows),
-        f"{count_above(tc, STRETCH_PPM)} of {len(tc)} samples are above {STRETCH_PPM:g} ppm/C and "
-        f"{count_above(tc, LIMIT_PPM)} above {LIMIT_PPM:g} ppm/C. {nominal_text}",
         failure_text(failures),
         retry_text(Path(folder) / "mismatch", samples),
+        retry_text(Path(folder) / "two_temperature", samples, SECOND_MODE),
         "Samples",
         "-------",
         "",
-        table(["Sample", "Code", "At code 16 (mV)", "Trimmed (mV)", "TC (ppm/C)"], per_sample),
+        "The first three figures are the first mode's, the rest the second mode's: its slope code, "
+        "its ladder code, V(85 C) - V(27 C) at code 16 and slope code 8, its box TC and its largest "
+        "error over temperature.",
+        "",
+        table(["Sample", "Code", "At code 16 (mV)", "TC (ppm/C)", "Slope code", "Code", "V85 - V27 (mV)",
+               "TC (ppm/C)", "Error (%)"], per_sample),
     ]
-    return document(text), commit, bool(failures) or not nominal
+    return document(text), commit, bool(failures) or bool(second_failures) or not nominal
 
 
 def group_statistics(results):

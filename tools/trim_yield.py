@@ -36,6 +36,11 @@ GROUPS = {
     "resistors": ("relative error of R2 against R1", 0.003),
 }
 
+TRIM_MODES = {
+    "first": "one reading at 27 C",
+    "second": "readings at 27 C and 85 C",
+}
+
 
 class YieldError(RuntimeError):
     pass
@@ -83,17 +88,67 @@ def split_sigmas(path):
     return sigmas
 
 
+def simple_table(lines, first):
+    """Header and rows of the first reStructuredText simple table whose header begins with
+    `first`, each row cut at the columns of its rules, so that blank cells stay in place."""
+    rules = [k for k, line in enumerate(lines) if re.fullmatch(r"=+( +=+)+", line.rstrip())]
+    for top, middle, bottom in zip(rules, rules[1:], rules[2:]):
+        if middle != top + 2:
+            continue
+        starts = [match.start() for match in re.finditer(r"=+", lines[top])]
+
+        def cells(line):
+            return [line[a:b].strip() for a, b in zip(starts, starts[1:] + [None])]
+
+        header = cells(lines[top + 1])
+        if header[0] == first:
+            return header, [cells(line) for line in lines[middle + 1:bottom] if line.strip()]
+    raise YieldError(f"no table headed {first!r}")
+
+
 def transistor_samples(path):
-    """Output at code 16 and trimmed box TC of each sample of doc/tc_mismatch.rst."""
-    raw, tc = [], []
-    for line in Path(path).read_text().splitlines():
-        cells = line.split()
-        if len(cells) == 5 and cells[0].isdigit() and cells[1].isdigit():
-            raw.append(float(cells[2]))
-            tc.append(float(cells[4]))
-    if len(tc) < 2:
-        raise YieldError(f"{path}: no sample table")
-    return numpy.array(raw), numpy.array(tc)
+    """Each trim mode's figures for the samples of doc/tc_mismatch.rst: the first mode's output at
+    code 16 and box TC, and the second mode's box TC and error over temperature where the table
+    has them. A failed sample is left out of its mode."""
+    try:
+        header, rows = simple_table(Path(path).read_text().splitlines(), "Sample")
+    except (OSError, YieldError) as error:
+        raise YieldError(f"{path}: {error}") from None
+    try:
+        raw, tc = header.index("At code 16 (mV)"), header.index("TC (ppm/C)")
+    except ValueError:
+        raise YieldError(f"{path}: the sample table has no output at code 16 or no TC") from None
+    columns = {"raw": raw, "tc": tc}
+    if "Slope code" in header:
+        second = header.index("Slope code")
+        try:
+            columns["two_temperature_tc"] = header.index("TC (ppm/C)", second)
+            columns["two_temperature_error"] = header.index("Error (%)", second)
+        except ValueError:
+            raise YieldError(f"{path}: the second mode's columns are incomplete") from None
+    # a failed mode leaves its figures blank
+    modes = [("raw", "tc"), tuple(name for name in columns if name not in ("raw", "tc"))]
+    samples = {name: [] for name in columns}
+    for row in rows:
+        for names in modes:
+            texts = [row[columns[name]] for name in names]
+            if all(text == "" for text in texts):
+                continue
+            try:
+                values = [float(text) for text in texts]
+            except ValueError:
+                raise YieldError(f"{path}: garbled sample row {' '.join(row)!r}") from None
+            if not all(math.isfinite(value) for value in values):
+                raise YieldError(f"{path}: sample row {' '.join(row)!r} is not finite")
+            for name, value in zip(names, values):
+                samples[name].append(value)
+    if len(samples["tc"]) < 2:
+        raise YieldError(f"{path}: fewer than two samples with a TC")
+    found = {name: numpy.array(values) for name, values in samples.items()}
+    # the record gives the largest error with its sign, and the model's parts its size
+    if "two_temperature_error" in found:
+        found["two_temperature_error"] = numpy.abs(found["two_temperature_error"])
+    return found
 
 
 # Parts
@@ -102,14 +157,15 @@ def draw(nominal, scales, rng, parts=PARTS):
     """Parameter sets of `parts` parts, with each group's term scaled by `scales`."""
     draws = {group: rng.standard_normal(parts) for group in GROUPS}
     sets = []
-    r2 = "r2" if "r2" in nominal else "r2_rhigh"
     for k in range(parts):
         values = dict(nominal)
         values["density_ratio"] *= 1 + scales["npn13G2 units"] * draws["npn13G2 units"][k]
         offset = scales["error amplifier"] * draws["error amplifier"][k]
         values["amplifier_offset"] += offset
         values["amplifier_offset_tc1"] += offset / values["nominal_temperature"]
-        values[r2] *= 1 + scales["resistors"] * draws["resistors"][k]
+        # the main units and the short ones are the same rhigh, so they move together
+        for name in ("r2_main", "r2_short"):
+            values[name] *= 1 + scales["resistors"] * draws["resistors"][k]
         threshold = scales["core mirror"] * draws["core mirror"][k]
         ratio = 1 + threshold * GM_ID_27C
         values["mirror_ratio"] *= ratio
@@ -142,13 +198,13 @@ def read_raw(path):
     return {name: table[:, k] for k, name in enumerate(names)}
 
 
-def simulate(folder, osdi, sets, codes, supply):
-    """Each part's output at 27 C and over temperature, in mV, at its code."""
+def simulate(folder, osdi, sets, settings, supply):
+    """Each part's output at 27 C and over temperature, in mV, at its (ladder code, slope code)."""
     folder.mkdir(parents=True, exist_ok=True)
     lines = ["divot model parts", f"Vdd vdd 0 {supply:g}", ".temp 27"]
-    for k, (values, code) in enumerate(zip(sets, codes)):
-        pins = " ".join("vdd" if code >> bit & 1 else "0" for bit in range(5))
-        lines.append(f"N{k} vdd 0 {pins} out{k} part{k}")
+    for k, (values, (code, slope)) in enumerate(zip(sets, settings)):
+        pins = [code >> bit & 1 for bit in range(5)] + [0] + [slope >> bit & 1 for bit in range(4)]
+        lines.append(f"N{k} vdd 0 {' '.join('vdd' if pin else '0' for pin in pins)} out{k} part{k}")
         lines.append(f".model part{k} divot_model " + " ".join(f"{name}={value:.10g}" for name, value in values.items()))
     lines += [".control", "set filetype=ascii", "op", "write op.raw", f"dc temp {TEMPERATURES[0]:g} "
               f"{TEMPERATURES[-1]:g} {TEMPERATURES[1] - TEMPERATURES[0]:g}", "write sweep.raw", ".endc", ".end", ""]
@@ -166,31 +222,71 @@ def simulate(folder, osdi, sets, codes, supply):
     return reading, curves
 
 
-def trimmed_parts(folder, osdi, sets, supply):
-    """Production trim of each part: raw reading, code, trimmed output at 27 C and box TC."""
-    raw, _ = simulate(folder / "raw", osdi, sets, [trim.MIDDLE_CODE] * len(sets), supply)
-    codes, kept = [], []
-    for k, reading in enumerate(raw):
+def refusal(error):
+    """A refused part's reason, without its figures."""
+    text = str(error)
+    if text.startswith("after slope code"):
+        return "outside the trim range after the slope code"
+    if "needs a slope code" in text:
+        return f"slope code outside 0 to {trim.SLOPE_CODES - 1}"
+    if "outside the trim range" in text:
+        return "outside the trim range at code 16"
+    return text
+
+
+def trim_settings(mode, readings, hot_readings):
+    """Each part's (ladder code, slope code) by one trim mode, or the reason it was refused."""
+    settings = []
+    for reading, hot in zip(readings, hot_readings):
         try:
-            codes.append(trim.trim_code(float(reading)))
-            kept.append(k)
-        except trim.TrimError:
-            pass
-    trimmed, curves = simulate(folder / "trimmed", osdi, [sets[k] for k in kept], codes, supply)
-    tc = numpy.array([box_tc(curve) for curve in curves])
-    return raw, numpy.array(codes), trimmed, tc, len(sets) - len(kept)
+            if mode == "first":
+                settings.append((trim.trim_code(float(reading)), trim.SLOPE_CENTRE))
+            else:
+                slope, code = trim.two_temperature_trim(float(reading), float(hot))
+                settings.append((code, slope))
+        except trim.TrimError as error:
+            settings.append(refusal(error))
+    return settings
+
+
+def trimmed_parts(folder, osdi, sets, supply, modes=tuple(TRIM_MODES)):
+    """Every part read at code 16 and slope code 8 at 27 C and 85 C, trimmed by each mode and read
+    again at its codes. Per mode: the settings (or refusals) and the figures of the parts kept."""
+    untrimmed = [(trim.MIDDLE_CODE, trim.SLOPE_CENTRE)] * len(sets)
+    raw, raw_curves = simulate(folder / "raw", osdi, sets, untrimmed, supply)
+    hot = raw_curves[:, TEMPERATURES.index(trim.HOT_C)]
+    results = {"raw": raw, "difference": hot - raw}
+    for mode in modes:
+        settings = trim_settings(mode, raw, hot)
+        kept = [k for k, setting in enumerate(settings) if isinstance(setting, tuple)]
+        figures = {"settings": settings, "kept": kept}
+        if kept:
+            at_27, curves = simulate(folder / mode, osdi, [sets[k] for k in kept], [settings[k] for k in kept],
+                                     supply)
+            figures.update(error=at_27 - trim.TARGET_MV, tc=numpy.array([box_tc(curve) for curve in curves]),
+                           total=total_error(curves))
+        results[mode] = figures
+    return results
+
+
+def total_error(curves):
+    """Largest |V - 500 mV| over temperature of each part, in % of 500 mV."""
+    return numpy.abs(numpy.asarray(curves) - trim.TARGET_MV).max(axis=1) / trim.TARGET_MV * 100
 
 
 def calibrate(folder, osdi, nominal, targets, supply):
-    """Each group's sigma, scaled until the model's TC sigma from that group alone meets the split's."""
+    """Each group's sigma, scaled until the model's TC sigma from that group alone, trimmed by the
+    first mode, meets the split's."""
     scales, reached = {}, {}
     for number, (group, (_, trial)) in enumerate(GROUPS.items()):
         scale = trial
         for attempt in range(3):
             alone = {name: (scale if name == group else 0.0) for name in GROUPS}
             sets = draw(nominal, alone, numpy.random.default_rng(SEED + 100 + number), parts=200)
-            *_, tc, rejected = trimmed_parts(folder / f"calibrate_{number}_{attempt}", osdi, sets, supply)
-            sigma = float(tc.std(ddof=1))
+            results = trimmed_parts(folder / f"calibrate_{number}_{attempt}", osdi, sets, supply, modes=("first",))
+            if len(results["first"]["kept"]) < 2:
+                raise YieldError(f"{group}: fewer than two parts inside the trim range")
+            sigma = float(results["first"]["tc"].std(ddof=1))
             if sigma <= 0:
                 raise YieldError(f"{group}: the model's TC does not move with its term")
             if abs(sigma - targets[group]) <= 0.02 * targets[group]:
@@ -204,18 +300,27 @@ def calibrate(folder, osdi, nominal, targets, supply):
 
 # Record
 
-def percentiles(values, points=(0.5, 5, 50, 95, 99.5)):
+# three sigma either side, besides the median
+POINTS = (0.135, 50, 99.865)
+
+
+def percentiles(values, points=POINTS):
     return [float(numpy.percentile(values, p)) for p in points]
 
 
-def histogram(path, model, transistors, label, bins):
+def statistics_row(label, unit, values, digits=3):
+    values = numpy.asarray(values, dtype=float)
+    return ([label, unit, f"{values.mean():.{digits}f}", f"{values.std(ddof=1):.{digits}f}"]
+            + [f"{value:.{digits}f}" for value in percentiles(values)])
+
+
+def histogram(path, series, label, bins):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plot
     figure, axes = plot.subplots(figsize=(5, 3.2), dpi=100)
-    axes.hist(model, bins=bins, density=True, alpha=0.6, label=f"model, {len(model)} parts")
-    if transistors is not None:
-        axes.hist(transistors, bins=bins, density=True, alpha=0.6, label=f"transistors, {len(transistors)} samples")
+    for values, name in series:
+        axes.hist(values, bins=bins, density=True, histtype="step", linewidth=1.2, label=name)
     axes.set_xlabel(label)
     axes.set_ylabel("density")
     axes.legend(frameon=False, fontsize=8)
@@ -236,97 +341,157 @@ def table(rows):
     return "\n".join(lines + [rule, ""])
 
 
+def refusals(results):
+    """(mode, reason, count) of every refused part."""
+    rows = []
+    for mode, label in TRIM_MODES.items():
+        reasons = [setting for setting in results[mode]["settings"] if not isinstance(setting, tuple)]
+        rows += [(label, reason, reasons.count(reason)) for reason in sorted(set(reasons))]
+    return rows
+
+
+def comparison(model, transistors):
+    """Model against transistors on one figure: rows of mean, sigma and their sampling errors."""
+    sampling_mean = transistors.std(ddof=1) / math.sqrt(len(transistors))
+    sampling_sigma = transistors.std(ddof=1) / math.sqrt(2 * (len(transistors) - 1))
+    rows = [["Mean", f"{model.mean():.2f}", f"{transistors.mean():.2f}", f"{sampling_mean:.2f}"],
+            ["Sigma", f"{model.std(ddof=1):.2f}", f"{transistors.std(ddof=1):.2f}", f"{sampling_sigma:.2f}"]]
+    verdicts = []
+    for name, gap, sampling in (("mean", abs(model.mean() - transistors.mean()), sampling_mean),
+                                ("sigma", abs(model.std(ddof=1) - transistors.std(ddof=1)), sampling_sigma)):
+        verdicts.append(f"{name} {'within' if gap <= 2 * sampling else 'outside'} twice the sampling error")
+    return rows, verdicts
+
+
+def refused_text(count):
+    if count == 0:
+        return "No part was refused by either mode."
+    return f"{count} part{' was' if count == 1 else 's were'} refused:"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tools/trim_yield.py")
     parser.add_argument("log", help="command.log of the model bench at tt")
     parser.add_argument("folder", help="folder for the runs")
-    parser.add_argument("record", help="the record to write, e.g. doc/trim_yield.rst")
+    parser.add_argument("record", help="the record to write, e.g. doc/trim_yield.rst; its plots go beside it")
     parser.add_argument("--supply", type=float, default=1.2)
     args = parser.parse_args(argv)
     folder = Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    record = Path(args.record)
     commit = git("rev-parse", "--short", "HEAD")
     clean = not git("status", "--porcelain", "--untracked-files=no")
 
     try:
         nominal = fitted_parameters(args.log, model_parameters())
         targets = split_sigmas(ROOT / "doc" / "tc_split.rst")
-        transistor_raw, transistors = transistor_samples(ROOT / "doc" / "tc_mismatch.rst")
+        transistors = transistor_samples(ROOT / "doc" / "tc_mismatch.rst")
         osdi = compile_model(folder)
         scales, reached = calibrate(folder, osdi, nominal, targets, args.supply)
         sets = draw(nominal, scales, numpy.random.default_rng(SEED))
-        raw, codes, trimmed, tc, rejected = trimmed_parts(folder / "parts", osdi, sets, args.supply)
+        results = trimmed_parts(folder / "parts", osdi, sets, args.supply)
+        if any(len(results[mode]["kept"]) < 2 for mode in TRIM_MODES):
+            raise YieldError("fewer than two parts trimmed by a mode")
     except (OSError, BenchError, YieldError) as error:
         print(f"trim_yield: {error}", file=sys.stderr)
         return 1
+    first, second = results["first"], results["second"]
+    second_transistors = "two_temperature_tc" in transistors
 
-    error = trimmed - trim.TARGET_MV
-    histogram(ROOT / "doc" / "trim_yield_tc.png", tc, transistors, "trimmed box TC, -40 to 85 C (ppm/C)",
-              numpy.linspace(0, max(80.0, float(tc.max()) + 5), 33))
-    histogram(ROOT / "doc" / "trim_yield_error.png", error, None, "trimmed output at 27 C - 500 mV (mV)", 40)
+    # plots
+    series = [(first["tc"], f"model, {TRIM_MODES['first']}"), (second["tc"], f"model, {TRIM_MODES['second']}"),
+              (transistors["tc"], f"transistors, {TRIM_MODES['first']}")]
+    if second_transistors:
+        series.append((transistors["two_temperature_tc"], f"transistors, {TRIM_MODES['second']}"))
+    histogram(record.parent / "trim_yield_tc.png", series, "trimmed box TC, -40 to 85 C (ppm/C)",
+              numpy.linspace(0, max(80.0, float(first["tc"].max()) + 5), 41))
+    histogram(record.parent / "trim_yield_error.png",
+              [(first["total"], f"model, {TRIM_MODES['first']}"), (second["total"], f"model, {TRIM_MODES['second']}")],
+              "largest |V - 500 mV| over -40 to 85 C (%)", 40)
 
-    sampling_mean = transistors.std(ddof=1) / math.sqrt(len(transistors))
-    sampling_sigma = transistors.std(ddof=1) / math.sqrt(2 * (len(transistors) - 1))
-    mean_gap = abs(tc.mean() - transistors.mean())
-    sigma_gap = abs(tc.std(ddof=1) - transistors.std(ddof=1))
-
+    # tables
     groups = [["Group", "Model term", "Sigma of the term", "TC sigma, split (ppm/C)", "TC sigma, model alone"]]
     groups += [[group, term, f"{scales[group]:.4g}", f"{targets[group]:.1f}", f"{reached[group]:.1f}"]
                for group, (term, _) in GROUPS.items()]
-    spread = [["Figure", "Unit", "Mean", "Sigma", "0.5%", "5%", "50%", "95%", "99.5%"]]
-    for label, values, unit in (("Output at code 16, 27 C", raw, "mV"), ("Trim code", codes, ""),
-                                ("Trimmed output - 500 mV, 27 C", error, "mV"),
-                                ("Box TC, -40 to 85 C", tc, "ppm/C")):
-        spread.append([label, unit, f"{values.mean():.3f}", f"{values.std(ddof=1):.3f}"]
-                      + [f"{value:.3f}" for value in percentiles(values)])
-    compare = [["Figure", "Model, 1000 parts", "Transistors, 30 samples", "Sampling error of the samples"],
-               ["Mean TC (ppm/C)", f"{tc.mean():.1f}", f"{transistors.mean():.1f}", f"{sampling_mean:.1f}"],
-               ["TC sigma (ppm/C)", f"{tc.std(ddof=1):.1f}", f"{transistors.std(ddof=1):.1f}", f"{sampling_sigma:.1f}"],
-               ["Above 25 ppm/C", f"{(tc > STRETCH_PPM).mean() * 100:.1f}%", f"{(transistors > STRETCH_PPM).mean() * 100:.1f}%", ""],
-               ["Above 60 ppm/C", f"{(tc > LIMIT_PPM).mean() * 100:.1f}%", f"{(transistors > LIMIT_PPM).mean() * 100:.1f}%", ""]]
-    agree = []
-    for name, gap, sampling in (("mean", mean_gap, sampling_mean), ("sigma", sigma_gap, sampling_sigma)):
-        verdict = "within" if gap <= 2 * sampling else "outside"
-        agree.append(f"The model's {name} differs from the transistors' by {gap:.1f} ppm/C, {verdict} twice "
-                     f"the sampling error of 30 samples ({2 * sampling:.1f} ppm/C).")
+    heading = ["Figure", "Unit", "Mean", "Sigma"] + [f"{point:g}%" for point in POINTS]
+    untrimmed = [heading, statistics_row("Output at code 16, 27 C", "mV", results["raw"]),
+                 statistics_row("V(85 C) - V(27 C) at code 16", "mV", results["difference"])]
+    modes = [["Trim mode"] + heading]
+    for mode, label in TRIM_MODES.items():
+        figures = results[mode]
+        settings = [figures["settings"][k] for k in figures["kept"]]
+        rows = [statistics_row("Ladder code", "", [code for code, _ in settings], 2),
+                statistics_row("Slope code", "", [slope for _, slope in settings], 2),
+                statistics_row("Trimmed output - 500 mV, 27 C", "mV", figures["error"]),
+                statistics_row("Box TC, -40 to 85 C", "ppm/C", figures["tc"]),
+                statistics_row("Largest error, -40 to 85 C", "%", figures["total"])]
+        modes += [[label] + row for row in rows if mode == "second" or row[0] != "Slope code"]
+    refused = [["Trim mode", "Reason", "Parts"]] + [list(row) for row in refusals(results)]
+    above = [["Trim mode", f"Above {STRETCH_PPM:g} ppm/C", f"Above {LIMIT_PPM:g} ppm/C", "Above 0.4% over temperature"]]
+    above += [[TRIM_MODES[mode], f"{(results[mode]['tc'] > STRETCH_PPM).mean() * 100:.1f}%",
+               f"{(results[mode]['tc'] > LIMIT_PPM).mean() * 100:.1f}%",
+               f"{(results[mode]['total'] > 0.4).mean() * 100:.1f}%"] for mode in TRIM_MODES]
+
+    compare = [["Figure", "Trim mode", "Model", "Transistors", "Sampling error"]]
+    notes = []
+    pairs = [("Box TC", "ppm/C", "first", first["tc"], transistors["tc"])]
+    if second_transistors:
+        pairs += [("Box TC", "ppm/C", "second", second["tc"], transistors["two_temperature_tc"]),
+                  ("Largest error", "%", "second", second["total"], transistors["two_temperature_error"])]
+    for figure, unit, mode, model, samples in pairs:
+        rows, verdicts = comparison(model, samples)
+        compare += [[f"{figure} ({unit}), {row[0].lower()}", TRIM_MODES[mode]] + row[1:] for row in rows]
+        notes.append(f"{figure} by {TRIM_MODES[mode]}: {' and '.join(verdicts)}")
+    counts = f"{len(transistors['tc'])} samples of the first mode"
+    if second_transistors:
+        counts += f" and {len(transistors['two_temperature_tc'])} of the second"
 
     text = [
         "Trim yield from the model", "=========================", "",
         f"``make trim-yield`` on commit {commit}{'' if clean else ' with uncommitted changes'} drew {len(sets)} "
         f"parts from the Verilog-A model (model/divot.va) with the parameters that the model bench fitted at tt "
-        f"(``signoff sim signoff/divot.toml model --corner tt``), at {args.supply:g} V. Each part is read at code 16 "
-        "and 27 C, trimmed with ``divot.trim``, and read again at its code at 27 C and at the tc bench's 11 "
-        "temperatures from -40 to 85 C. The box TC is (max - min) / (mean x 125 C).",
+        f"(``signoff sim signoff/divot.toml model --corner tt``), at {args.supply:g} V. Each part is read at "
+        "ladder code 16 and slope code 8, at 27 C and at 85 C, and trimmed by both modes of ``divot.trim``: the "
+        "first takes the ladder code from the reading at 27 C and keeps slope code 8, and the second takes the "
+        "slope code from V(85 C) - V(27 C) and then the ladder code. Each trimmed part is read again at 27 C and "
+        "at the tc bench's 11 temperatures from -40 to 85 C. The box TC is (max - min) / (mean x 125 C), and "
+        "the largest error is the largest |V - 500 mV| over those temperatures, in % of 500 mV.",
         "",
         "Mismatch enters through one term a group, drawn from a normal distribution with a fixed seed. Each "
-        "term's sigma is scaled until the model's trimmed TC sigma with that group alone meets the group's "
-        "sigma in doc/tc_split.rst, on 200 parts. The mirror's ratio error follows its threshold mismatch "
-        f"through gm/Id, {GM_ID_27C:g} per volt at 27 C falling by {-GM_ID_SLOPE:g} per volt and kelvin, a "
-        "desk figure for M_A and M_O between -40 and 85 C rather than a fitted one. The amplifier's offset "
-        "is taken as PTAT, as a current-factor mismatch of its pair gives in weak inversion, since a constant "
-        "offset is trimmed out with the output and leaves almost no slope (0.2 ppm/C of sigma for 0.5 mV).",
+        "term's sigma is scaled until the model's TC sigma after the first mode with that group alone meets "
+        "the group's sigma in doc/tc_split.rst, on 200 parts. The mirror's ratio error follows its threshold "
+        f"mismatch through gm/Id, {GM_ID_27C:g} per volt at 27 C falling by {-GM_ID_SLOPE:g} per volt and "
+        "kelvin, a desk figure for M_A and M_O between -40 and 85 C rather than a fitted one. The amplifier's "
+        "offset is taken as PTAT, as a current-factor mismatch of its pair gives in weak inversion, since a "
+        "constant offset is trimmed out with the output and leaves almost no slope. The main and short units "
+        "of R2 move together.",
         "",
         table(groups),
         "Results", "-------", "",
-        f"{rejected} of {len(sets)} parts read outside the trim range at code 16 and were rejected.",
+        "The percentiles at 0.135% and 99.865% are three sigma either side of a normal distribution.",
         "",
-        table(spread),
+        table(untrimmed),
+        table(modes),
+        table(above),
+        refused_text(sum(row[2] for row in refused[1:])),
+        "",
+        table(refused) if len(refused) > 1 else "",
         "Against the transistors", "-----------------------", "",
-        "The 30 samples of doc/tc_mismatch.rst were trimmed and read over temperature in the same way, with "
-        "every device of the kit's mismatch models on.",
+        f"doc/tc_mismatch.rst gives {counts}, trimmed and read over temperature in the same way with every "
+        "device of the kit's mismatch models on. The sampling error is that of the samples' mean and sigma.",
         "",
         table(compare),
-        " ".join(agree),
+        ". ".join(notes) + ".",
         "",
-        f"Before trim the model's sigma at code 16 is {raw.std(ddof=1):.2f} mV against "
-        f"{transistor_raw.std(ddof=1):.2f} mV of the transistors. The terms are sized on the TC alone, and the "
-        "kit's mismatch in the ladder, the buffer and the other devices moves the output at 27 C without a "
+        f"Before trim the model's sigma at code 16 is {results['raw'].std(ddof=1):.2f} mV against "
+        f"{transistors['raw'].std(ddof=1):.2f} mV of the transistors. The terms are sized on the TC alone, and "
+        "the kit's mismatch in the ladder, the buffer and the other devices moves the output at 27 C without a "
         "term of its own here, which the trim removes.",
         "",
         ".. image:: trim_yield_tc.png", "", ".. image:: trim_yield_error.png", "",
     ]
-    Path(args.record).write_text("\n".join(text))
-    print(f"trim_yield: wrote {args.record} for commit {commit}")
+    record.write_text("\n".join(text))
+    print(f"trim_yield: wrote {record} for commit {commit}")
     return 0
 
 

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Write xschem/divot_ladder.sch, the trim ladder with its 32 tap switches."""
+"""Write xschem/divot_ladder.sch, the trim ladder with its 42 tap switches."""
 
 import sys
 from pathlib import Path
 
 UNITS = 215
-BASE = 184
-TAPS = 32
+BASE = 174
+TAPS = 42
 
 UNIT = "w=1e-6 l=5.525e-6"
 SWITCH_N = "w=0.5u l=0.5u"

@@ -11,6 +11,8 @@ C {iopin.sym} -520 -560 0 0 {name=p3 lab=va}
 C {iopin.sym} -520 -520 0 0 {name=p4 lab=vb}
 C {iopin.sym} -520 -480 0 0 {name=p5 lab=vg}
 C {iopin.sym} -520 -440 0 0 {name=p6 lab=nbias}
+C {iopin.sym} -520 -400 0 0 {name=p7 lab=slope_a[15:0]}
+C {iopin.sym} -520 -360 0 0 {name=p8 lab=slope_b[15:0]}
 T {bipolar branch A} -40 -260 0 0 0.35 0.35 {}
 C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=Q1[23:0] model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 N 120 -30 120 -140 {lab=va}
@@ -30,13 +32,14 @@ square root of the count. 6 nA a unit
 at 27 C. No self-heating: a unit heats
 by microkelvin and its thermal node
 only slows the solver.} -60 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 300 0 0 0 {name=R2A[66:0] w=0.5e-6 l=15.83e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-N 300 -30 300 -100 {lab=va,r2a[65:0]}
-N 300 30 300 100 {lab=r2a[65:0],vss}
-C {lab_pin.sym} 300 -100 0 0 {name=l3 lab=va,r2a[65:0]}
-C {lab_pin.sym} 300 100 0 0 {name=l4 lab=r2a[65:0],vss}
-T {R2A, 67 rhigh units of 47 kOhm in series,
-3.2 MOhm. R2 over R1 sets the tilt.} 340 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 300 0 0 0 {name=R2A[63:0] w=0.5e-6 l=15.83e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+N 300 -30 300 -100 {lab=va,r2a[62:0]}
+N 300 30 300 100 {lab=r2a[62:0],slope_a[0]}
+C {lab_pin.sym} 300 -100 0 0 {name=l3 lab=va,r2a[62:0]}
+C {lab_pin.sym} 300 100 0 0 {name=l4 lab=r2a[62:0],slope_a[0]}
+T {R2A, 64 rhigh units of 47 kOhm in series
+with the slope string below. R2 over R1 sets
+the tilt, 3.2 MOhm in all at slope code 8.} 340 -20 0 0 0.2 0.2 {}
 T {bipolar branch B} 700 -260 0 0 0.35 0.35 {}
 C {sg13g2_pr/rhigh.sym} 760 -120 0 0 {name=R1H[6:0] w=0.5e-6 l=15.83e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 760 -150 760 -200 {lab=vb,r1h[5:0]}
@@ -67,11 +70,11 @@ N 970 200 970 300 {lab=vss}
 N 920 300 970 300 {lab=vss}
 C {lab_pin.sym} 920 300 0 0 {name=l10 lab=vss}
 T {192 units, 8 times Q1} 940 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1120 0 0 0 {name=R2B[66:0] w=0.5e-6 l=15.83e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-N 1120 -30 1120 -100 {lab=vb,r2b[65:0]}
-N 1120 30 1120 100 {lab=r2b[65:0],vss}
-C {lab_pin.sym} 1120 -100 0 0 {name=l11 lab=vb,r2b[65:0]}
-C {lab_pin.sym} 1120 100 0 0 {name=l12 lab=r2b[65:0],vss}
+C {sg13g2_pr/rhigh.sym} 1120 0 0 0 {name=R2B[63:0] w=0.5e-6 l=15.83e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+N 1120 -30 1120 -100 {lab=vb,r2b[62:0]}
+N 1120 30 1120 100 {lab=r2b[62:0],slope_b[0]}
+C {lab_pin.sym} 1120 -100 0 0 {name=l11 lab=vb,r2b[62:0]}
+C {lab_pin.sym} 1120 100 0 0 {name=l12 lab=r2b[62:0],slope_b[0]}
 T {R2B, as R2A} 1160 -20 0 0 0.2 0.2 {}
 T {error amplifier: bias and sinks} -40 440 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 620 0 0 {name=MN_BIAS l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -173,3 +176,19 @@ plain one, so 3 pF holds the unity gain near
 30 kHz. Rz of 5 units, 240 kOhm, sits near 1/gm
 of MP_STAGE2. More put a zero below the vg pole
 and a gain shelf near 0 dB up to 500 kHz.} 1560 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 300 240 0 0 {name=R2A_TRIM[14:0] w=0.5e-6 l=5.94e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+N 300 210 300 160 {lab=slope_a[14:0]}
+N 300 270 300 320 {lab=slope_a[15:1]}
+C {lab_pin.sym} 300 160 0 0 {name=l_trim_a1 lab=slope_a[14:0]}
+C {lab_pin.sym} 300 320 0 0 {name=l_trim_a2 lab=slope_a[15:1]}
+C {sg13g2_pr/rhigh.sym} 1120 240 0 0 {name=R2B_TRIM[14:0] w=0.5e-6 l=5.94e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+N 1120 210 1120 160 {lab=slope_b[14:0]}
+N 1120 270 1120 320 {lab=slope_b[15:1]}
+C {lab_pin.sym} 1120 160 0 0 {name=l_trim_b1 lab=slope_b[14:0]}
+C {lab_pin.sym} 1120 320 0 0 {name=l_trim_b2 lab=slope_b[15:1]}
+T {slope strings: 15 units of 3/8 length each,
+0.56% of R2 a step, about 9 ppm/C of slope.
+The 16 taps go to the slope switches, which
+close one tap to vss, so code s leaves s units
+in series and code 8 gives the old 67 units.} 360 200 0 0 0.2 0.2 {}
+T {as R2A's} 1180 220 0 0 0.2 0.2 {}

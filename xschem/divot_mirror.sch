@@ -83,12 +83,12 @@ N 860 -40 820 -40 {lab=vg}
 C {lab_pin.sym} 820 -40 0 0 {name=l25 lab=vg}
 T {an eighth of M_A, units 8 times
 as long for the same drop} 800 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1140 -220 0 0 {name=RBUF[6:0] w=0.5e-6 l=47.49e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1140 -220 0 0 {name=RBUF[6:0] w=0.5e-6 l=94.98e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 1140 -250 1140 -280 {lab=vdd,rbuf[5:0]}
 C {lab_pin.sym} 1140 -280 0 0 {name=l26 lab=vdd,rbuf[5:0]}
 N 1140 -190 1140 -160 {lab=rbuf[5:0],source_buf}
 C {lab_pin.sym} 1140 -160 0 0 {name=l27 lab=rbuf[5:0],source_buf}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -40 0 0 {name=M_BUF l=9u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -40 0 0 {name=M_BUF l=9u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1140 -70 1140 -120 {lab=source_buf}
 C {lab_pin.sym} 1140 -120 0 1 {name=l28 lab=source_buf}
 N 1140 -10 1140 40 {lab=ibuf}
@@ -97,7 +97,9 @@ N 1140 -40 1170 -40 {lab=vdd}
 C {lab_pin.sym} 1170 -40 0 1 {name=l30 lab=vdd}
 N 1100 -40 1060 -40 {lab=vg}
 C {lab_pin.sym} 1060 -40 0 0 {name=l31 lab=vg}
-T {a third of M_A, units 3 times as long} 1040 80 0 0 0.2 0.2 {}
+T {a sixth of M_A, units 6 times as long.
+Half of the buffer's tail bias, about 52 nA.
+Q_TAIL in divot_buffer gives the other half.} 1040 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1380 -100 0 0 {name=R_FLOOR[39:0] w=0.5e-6 l=100e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 1380 -130 1380 -160 {lab=vdd,floor[38:0]}
 C {lab_pin.sym} 1380 -160 0 0 {name=l32 lab=vdd,floor[38:0]}

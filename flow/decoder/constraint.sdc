@@ -10,7 +10,8 @@ set_input_delay $io_budget -clock trim_clock [all_inputs]
 set_output_delay $io_budget -clock trim_clock [all_outputs]
 
 # Each sel drives a switch and an inverter of the ladder, 0.55 um2 of gate or about 9 fF of oxide,
-# so we load it with 20 fF to leave room for overlap and wire.
+# so we load it with 20 fF to leave room for overlap and wire. slope_sel gets the same load until
+# the slope switches are drawn.
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
