@@ -31,16 +31,16 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # the ladder's schematic is generated, since it is a regular string of units
-xschem/divot_ladder.sch: tools/write_ladder.py
-	$(PYTHON) tools/write_ladder.py $@
+xschem/divot_ladder.sch: xschem/write_ladder.py
+	$(PYTHON) xschem/write_ladder.py $@
 
-build/decoder/divot_decoder.v: rtl/divot_decoder.sv tools/synth_decoder.tcl
+build/decoder/divot_decoder.v: decoder/divot_decoder.sv decoder/synth.tcl
 	@mkdir -p build/decoder
 	@[ $${#TMPDIR} -le 40 ] || { echo "TMPDIR is $${#TMPDIR} characters long; abc can hang on a long TMPDIR, so set a shorter one"; exit 1; }
-	yosys -q -l build/decoder/synth.log -c tools/synth_decoder.tcl
+	yosys -q -l build/decoder/synth.log -c decoder/synth.tcl
 
-$(DECODER): build/decoder/divot_decoder.v tools/write_decoder_spice.py
-	$(PYTHON) tools/write_decoder_spice.py $< $@
+$(DECODER): build/decoder/divot_decoder.v decoder/write_spice.py
+	$(PYTHON) decoder/write_spice.py $< $@
 
 # every bench once at the typical corner
 main: all
@@ -56,24 +56,24 @@ test: all
 
 # once on a finished circuit, outside CI
 crossings: all
-	$(PYTHON) tools/crossings.py
+	$(PYTHON) records/crossings.py
 
 # The record is written even when runs fail, so that failed samples are recorded too.
 tc-mismatch: all
-	$(PYTHON) tools/tc_record.py stamp $(TC_OUT)/mismatch.stamp --jobs $(JOBS)
+	$(PYTHON) records/tc_record.py stamp $(TC_OUT)/mismatch.stamp --jobs $(JOBS)
 	status=0; $(TC_SIM) --out $(TC_OUT)/mismatch || status=1; \
 	signoff sim $(CONFIG) tc_two_temperature --corner tt --samples $(TC_SAMPLES) -j $(JOBS) --out $(TC_OUT)/two_temperature || status=1; \
 	signoff sim $(CONFIG) tc_trimmed --corner tt --samples 0 --out $(TC_OUT)/nominal || status=1; \
-	$(PYTHON) tools/tc_record.py mismatch $(TC_OUT) $(TC_SAMPLES) doc/tc_mismatch.rst || status=1; \
+	$(PYTHON) records/tc_record.py mismatch $(TC_OUT) $(TC_SAMPLES) doc/tc_mismatch.rst || status=1; \
 	exit $$status
 
 # needs the all-groups run of tc-mismatch on the same commit
 tc-split: all
-	$(PYTHON) tools/tc_record.py stamp $(TC_OUT)/split.stamp --jobs $(JOBS)
+	$(PYTHON) records/tc_record.py stamp $(TC_OUT)/split.stamp --jobs $(JOBS)
 	status=0; for group in $(TC_GROUPS); do \
 	  DIVOT_MISMATCH_GROUP=$$group $(TC_SIM) --out $(TC_OUT)/split_$$group || status=1; \
 	done; \
-	$(PYTHON) tools/tc_record.py split $(TC_OUT) $(TC_SAMPLES) doc/tc_split.rst || status=1; \
+	$(PYTHON) records/tc_record.py split $(TC_OUT) $(TC_SAMPLES) doc/tc_split.rst || status=1; \
 	exit $$status
 
 # datasheet curves and figures at the three corners, on nominal devices
@@ -85,17 +85,17 @@ DATASHEET_BENCHES := tc startup bgr_loop buf_loop codes vref supply psrr
 # fails when any run left a curve or figure missing.
 datasheet-plots: all
 	-signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(DATASHEET_OUT)
-	$(PYTHON) tools/plot_datasheet.py $(DATASHEET_OUT)
+	$(PYTHON) records/plot_datasheet.py $(DATASHEET_OUT)
 
 # 1000 parts drawn from the model fitted at tt, beside the records of tc-mismatch and tc-split
 YIELD_OUT ?= build/yield
 trim-yield: all
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out $(YIELD_OUT)/model
-	$(PYTHON) tools/trim_yield.py $(YIELD_OUT)/model/spec/model/tt/command.log $(YIELD_OUT)/parts doc/trim_yield.rst
+	$(PYTHON) records/trim_yield.py $(YIELD_OUT)/model/spec/model/tt/command.log $(YIELD_OUT)/parts doc/trim_yield.rst
 
 # the second trim mode's constants in divot/trim.py, from nominal runs at tt
 slope-constants: all
-	$(PYTHON) tools/slope_constants.py build/slope_constants --jobs $(JOBS)
+	$(PYTHON) records/slope_constants.py build/slope_constants --jobs $(JOBS)
 
 clean:
 	rm -rf build
@@ -110,16 +110,16 @@ CORE_EXTRACTED := build/layout/divot_core.spice
 layout: $(CORE_GDS) $(CORE_EXTRACTED)
 
 # Magic writes rppd and rhigh without EXTBlock and nSD, which the second step adds
-$(CORE_GDS): tools/draw_core.tcl tools/mark_resistors.py
+$(CORE_GDS): layout/draw_core.tcl layout/mark_resistors.py
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) tools/draw_core.tcl > build/layout/draw.log 2>&1
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw_core.tcl > build/layout/draw.log 2>&1
 	@grep -q "Generating output for cell divot_core" build/layout/draw.log || { tail -n 20 build/layout/draw.log; exit 1; }
-	$(PYTHON) tools/mark_resistors.py build/layout/divot_core_magic.gds $@
+	$(PYTHON) layout/mark_resistors.py build/layout/divot_core_magic.gds $@
 
 # Magic's extraction with selft=0 on every npn13G2 and no dummies, the netlist that is signed off
-$(CORE_EXTRACTED): $(CORE_GDS) build/xschem/divot_core.spice tools/core_netlist.py
+$(CORE_EXTRACTED): $(CORE_GDS) build/xschem/divot_core.spice layout/core_netlist.py
 	signoff extract signoff/divot_core.toml divot_core -D extracted= -j 2
-	$(PYTHON) tools/core_netlist.py build/extracted/divot_core.spice $@
+	$(PYTHON) layout/core_netlist.py build/extracted/divot_core.spice $@
 
 layout-plot: $(CORE_GDS)
-	$(PYTHON) tools/plot_layout.py $(CORE_GDS) divot_core doc/divot_core_layout.png
+	$(PYTHON) layout/plot_layout.py $(CORE_GDS) divot_core doc/divot_core_layout.png

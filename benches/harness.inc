@@ -42,6 +42,6 @@ Isink 0 vref dc {iload} PWL(0 0 {tramp} {iload})
 * benches at ss_cold on the extracted core with a timestep too small at an npn13G2 early in the ramp,
 * and Gear alone stopped cold mismatch samples at the start-up's sense diode. Every bench runs
 * through divot.deck, divot.settled or divot.trim_bench, which run a stopped transient again with a
-* step of at most 0.1 us (divot.settled.RETRIES)
+* step of at most 0.1 us (sim.ngspice.RETRIES)
 .option method=gear
 .option rshunt=1e13

@@ -89,7 +89,7 @@ Electrical characteristics
 
 Unless stated otherwise, every figure in this section comes from ``make datasheet-plots JOBS=8`` on
 commit 9a6953b, which runs ``signoff sim signoff/divot.toml tc startup bgr_loop buf_loop codes vref
-supply psrr --corner tt,ss_cold,ff_hot --samples 0`` and then tools/plot_datasheet.py. The runs
+supply psrr --corner tt,ss_cold,ff_hot --samples 0`` and then records/plot_datasheet.py. The runs
 use nominal devices, ladder code 16 and slope code 8. divot_core is simulated as extracted from its
 layout (build/layout/divot_core.spice, written by ``make all``), the mirror, start-up, ladder,
 buffer and slope switches as schematics, and the decoder as its netlist of kit cells. Typ is the tt
@@ -304,7 +304,7 @@ reading at 27 C. The level trim's half step alone is up to 0.27% of 500 mV, whic
 .. figure:: datasheet_tc_histogram.png
 
    Trimmed box TC of the 30 mismatch samples at tt by each trim mode, from the Samples table of
-   doc/tc_mismatch.rst, drawn by tools/plot_datasheet.py.
+   doc/tc_mismatch.rst, drawn by records/plot_datasheet.py.
 
 .. figure:: trim_yield_tc.png
 
@@ -422,12 +422,12 @@ Layout
 ------
 
 divot_core, which holds the bipolar array, R1, R2A and R2B with their slope strings, and the error
-amplifier, is drawn in Magic by tools/draw_core.tcl. Its bounding box in build/layout/divot_core.gds,
+amplifier, is drawn in Magic by layout/draw_core.tcl. Its bounding box in build/layout/divot_core.gds,
 written by ``make all`` on 9202e1e and read with KLayout's Python module, is 160.77 by 284.61 um
 (45757 um2). The short units of the slope strings sit in a row of their own, A and B interleaved
 with dummies at both ends, and every tap is a pin. The drawing is shown in
 doc/divot_core_layout.png. The decoder is placed and routed on its own by the stock OpenROAD flow
-(tools/flow_decoder.py, a 60 um square core). The mirror, start-up, ladder, buffer and slope
+(decoder/flow.py, a 60 um square core). The mirror, start-up, ladder, buffer and slope
 switches are not laid out, and the macro is not assembled, so the area of the whole macro is not
 known yet.
 

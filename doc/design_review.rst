@@ -199,7 +199,7 @@ signoff/divot.toml`` that covers it. Rows marked open are on ``signoff/pending``
      - Magic writes only le and we for an npn13G2, so the extracted units would run with the
        kit's default selft=1, six times slower and at other operating points.
      - serious
-     - tools/core_netlist.py adds selft=0 to every extracted npn13G2 and drops the shorted dummies,
+     - layout/core_netlist.py adds selft=0 to every extracted npn13G2 and drops the shorted dummies,
        and signoff/divot.toml signs off that netlist. At tt the first circuit's extracted core settled
        at 500.22 mV against 500.16 mV on its schematic (bgr_loop bench of signoff/divot_core.toml,
        before commit 98ee701).

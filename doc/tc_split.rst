@@ -4,7 +4,7 @@ Temperature coefficient by mismatch group
 To see where the spread of the trimmed TC comes from, ``make tc-split`` runs the 30 samples of
 ``make tc-mismatch`` again for each group below, with the kit's mismatch on for that group alone.
 The tc_trimmed bench reads the group from DIVOT_MISMATCH_GROUP and gives every other kit device
-mm_ok=0 in a copy of its netlist (``divot.mismatch``). This record was written by ``make tc-split``
+mm_ok=0 in a copy of its netlist (``sim.mismatch``). This record was written by ``make tc-split``
 on commit 726edde with a clean working tree. The runs took 30 minutes with ``-j 5``. The npn13G2 group's run in that target was refused by signoff, since its folder held files of an earlier run that had been stopped, and was made again by the same ``signoff sim`` command with ``-j 8`` in 5 minutes before the record step.
 
 ===============  =============  =============================================================

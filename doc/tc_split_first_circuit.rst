@@ -7,7 +7,7 @@ This is the record of the first circuit (8 and 64 npn13G2 units, undegenerated m
 To see where the spread of the trimmed TC comes from, ``make tc-split`` runs the 30 samples of
 ``make tc-mismatch`` again for each group below, with the kit's mismatch on for that group alone.
 The tc_trimmed bench reads the group from DIVOT_MISMATCH_GROUP and gives every other kit device
-mm_ok=0 in a copy of its netlist (``divot.mismatch``). This record was written by ``make tc-split``
+mm_ok=0 in a copy of its netlist (``sim.mismatch``). This record was written by ``make tc-split``
 on commit 1c28c89 with a clean working tree. The runs took 37 minutes with ``-j 3``.
 
 ===============  =============  ======================================================

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
-spec = importlib.util.spec_from_file_location("decoder_bench", ROOT / "tools" / "decoder_bench.py")
+spec = importlib.util.spec_from_file_location("decoder_bench", ROOT / "decoder" / "bench.py")
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 

@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
-spec = importlib.util.spec_from_file_location("write_decoder_spice", ROOT / "tools" / "write_decoder_spice.py")
+spec = importlib.util.spec_from_file_location("write_decoder_spice", ROOT / "decoder" / "write_spice.py")
 writer = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(writer)
 

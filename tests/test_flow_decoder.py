@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
-spec = importlib.util.spec_from_file_location("flow_decoder", ROOT / "tools" / "flow_decoder.py")
+spec = importlib.util.spec_from_file_location("flow_decoder", ROOT / "decoder" / "flow.py")
 flow = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(flow)
 

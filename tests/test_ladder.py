@@ -4,7 +4,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-spec = importlib.util.spec_from_file_location("write_ladder", ROOT / "tools" / "write_ladder.py")
+spec = importlib.util.spec_from_file_location("write_ladder", ROOT / "xschem" / "write_ladder.py")
 ladder = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(ladder)
 

@@ -4,7 +4,7 @@ import math
 import numpy
 import pytest
 
-from divot import measure
+from benches import measure
 
 
 def first_order_step(final=0.5, tau=5e-6, delay=10e-6, end=160e-6, points=3201):

@@ -1,6 +1,6 @@
 import pytest
 
-from divot import mismatch
+from sim import mismatch
 
 NETLIST = """* cells
 .subckt divot_core vdd vss va vb vg nbias

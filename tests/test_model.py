@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from divot import model_fit
+from model import fit as model_fit
 
 ROOT = Path(__file__).resolve().parent.parent
 R1 = 374e3

@@ -4,8 +4,9 @@ from pathlib import Path
 import numpy
 import pytest
 
-from divot import model_bench, model_fit
-from divot.settled import BenchError
+from model import bench as model_bench
+from model import fit as model_fit
+from sim.ngspice import BenchError
 
 CASES = Path(__file__).resolve().parent / "cases"
 TINY = CASES / "tiny_core.spice"

@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from divot import model_fit
+from model import fit as model_fit
 
 CELSIUS = numpy.arange(-40.0, 85.1, 12.5)
 # ideal unit: I = IS exp(V / (N Vt)), with IS at 27 C; only its shape matters here

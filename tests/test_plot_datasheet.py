@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
-spec = importlib.util.spec_from_file_location("plot_datasheet", ROOT / "tools" / "plot_datasheet.py")
+spec = importlib.util.spec_from_file_location("plot_datasheet", ROOT / "records" / "plot_datasheet.py")
 plot = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plot)
 

@@ -9,7 +9,7 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "tools" / "check_rules.py"
+SCRIPT = ROOT / "layout" / "check_rules.py"
 DRAW = ROOT / "tests" / "draw_gds.py"
 
 # klayout is only sure to be in the EDA interpreter, so both scripts run under it

@@ -1,6 +1,6 @@
 import pytest
 
-from divot import settled
+from sim import ngspice as settled
 
 RAW = """Title: two points
 Date: Fri Dec 25 13:22:00  2026

@@ -7,7 +7,7 @@ import pytest
 from divot import trim
 
 ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("slope_constants", ROOT / "tools" / "slope_constants.py")
+spec = importlib.util.spec_from_file_location("slope_constants", ROOT / "records" / "slope_constants.py")
 constants = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(constants)
 

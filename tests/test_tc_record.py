@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
-spec = importlib.util.spec_from_file_location("tc_record", ROOT / "tools" / "tc_record.py")
+spec = importlib.util.spec_from_file_location("tc_record", ROOT / "records" / "tc_record.py")
 record = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(record)
 

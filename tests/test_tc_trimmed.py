@@ -3,7 +3,8 @@ import math
 import numpy
 import pytest
 
-from divot import measure, tc_trimmed, trim
+from benches import measure, tc_trimmed
+from divot import trim
 
 
 class FakeSession:

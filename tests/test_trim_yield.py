@@ -5,7 +5,7 @@ import numpy
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("trim_yield", ROOT / "tools" / "trim_yield.py")
+spec = importlib.util.spec_from_file_location("trim_yield", ROOT / "records" / "trim_yield.py")
 trim_yield = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(trim_yield)
 

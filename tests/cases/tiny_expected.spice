@@ -1,4 +1,4 @@
-* tiny, written by tools/write_decoder_spice.py from tiny_mapped.v
+* tiny, written by decoder/write_spice.py from tiny_mapped.v
 .subckt tiny a0 a1 y0 y1 y2 y3 vdd vss
 Xtie1 y2 vdd vss sg13g2_tielo
 X_1_ _0_ a1 vdd vss sg13g2_inv_1

@@ -6,7 +6,7 @@ import pathlib
 import subprocess
 import sys
 
-CONFIG = "benches/crossings.toml"
+CONFIG = "records/crossings.toml"
 CROSSINGS = ["ss_hot_low", "ff_cold_high", "ff_cold_low", "ff_hot_low", "ss_cold_high", "ss_bcs_cold",
              "ss_bcs_hot", "ff_wcs_cold", "ff_wcs_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot"]
 PASSIVES_CROSSED = ["ss_bcs_cold", "ss_bcs_hot", "ff_wcs_cold", "ff_wcs_hot"]
@@ -15,11 +15,11 @@ OUT = pathlib.Path("build/crossings")
 JOBS = os.environ.get("JOBS", "8")
 FAILED = []
 NOT_RUN = []
-# python3 tools/crossings.py --record-only COMMIT rewrites the record from the run folders that
+# python3 records/crossings.py --record-only COMMIT rewrites the record from the run folders that
 # are there, made on COMMIT, without simulating
 RECORD_ONLY = sys.argv[2] if len(sys.argv) == 3 and sys.argv[1] == "--record-only" else ""
 if len(sys.argv) > 1 and not RECORD_ONLY:
-    raise SystemExit("usage: python3 tools/crossings.py [--record-only COMMIT]")
+    raise SystemExit("usage: python3 records/crossings.py [--record-only COMMIT]")
 
 # figure columns of the record: row of the configuration, the condition in its "where", heading
 COLUMNS = [

@@ -3,9 +3,9 @@
 signoff voids a deck's run at any ngspice error, so a transient that stops with a timestep too
 small could not be run again inside the deck. This command runs the deck's circuit and control
 section with the corner's header and netlist, runs a stopped deck again with each setting of
-divot.settled.RETRIES in turn, and prints the deck's "name = number" lines.
+sim.ngspice.RETRIES in turn, and prints the deck's "name = number" lines.
 
-Used by signoff as a command bench:  python3 -m divot.deck benches/NAME.sp [--measure KIND FILE]
+Used by signoff as a command bench:  python3 -m sim.run benches/NAME.sp [--measure KIND FILE]
 with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set.
 """
 
@@ -13,7 +13,7 @@ import argparse
 import os
 import sys
 
-from divot.settled import (ROOT, BenchError, absolute_includes, environment, parameters, report,
+from sim.ngspice import (ROOT, BenchError, absolute_includes, environment, parameters, report,
                            run_ngspice, split_deck, write_deck)
 
 
@@ -23,7 +23,7 @@ def deck_text(title, header, netlist, circuit, control):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m divot.deck")
+    parser = argparse.ArgumentParser(prog="python3 -m sim.run")
     parser.add_argument("deck")
     parser.add_argument("--measure", nargs=2, metavar=("KIND", "FILE"),
                         help="run divot.measure KIND on FILE, written by the deck in the run folder")

@@ -11,9 +11,11 @@ import argparse
 import os
 import sys
 
-from divot import measure, mismatch, trim
-from divot.settled import BenchError, environment, write_deck
-from divot.trim_bench import Session, deck_text
+from benches import measure
+from divot import trim
+from sim import mismatch
+from sim.ngspice import BenchError, environment, write_deck
+from benches.trim import Session, deck_text
 
 TEMPERATURES = (-40, -27.5, -15, -2.5, 10, 22.5, 35, 47.5, 60, 72.5, 85)
 # any reading outside these is a dead or false state, not a part
@@ -65,7 +67,7 @@ def measure_part(session, two_temperature=False):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m divot.tc_trimmed")
+    parser = argparse.ArgumentParser(prog="python3 -m benches.tc_trimmed")
     parser.add_argument("--two-temperature", action="store_true",
                         help="trim by the second mode, from readings at 27 C and 85 C")
     args = parser.parse_args(argv)

@@ -43,7 +43,7 @@ def main():
     height = round(args.width * box.height() / box.width())
     os.makedirs(os.path.dirname(os.path.abspath(args.png)), exist_ok=True)
     view.save_image_with_options(args.png, args.width, height, 0, 2, 0, box, False)
-    note(args.png, f"Made by tools/plot_layout.py from {args.gds}, cell {args.cell}")
+    note(args.png, f"Made by layout/plot_layout.py from {args.gds}, cell {args.cell}")
 
 
 def note(path, text):

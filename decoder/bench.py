@@ -11,8 +11,8 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TESTBENCH = ROOT / "benches" / "decoder_tb.sv"
-RTL = ROOT / "rtl" / "divot_decoder.sv"
+TESTBENCH = ROOT / "decoder" / "divot_decoder_tb.sv"
+RTL = ROOT / "decoder" / "divot_decoder.sv"
 NETLIST = ROOT / "build" / "decoder" / "divot_decoder.v"
 CELL_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
 FIGURES = ("checks", "failures", "unknowns")

@@ -334,7 +334,7 @@ def write_subckt(mapped_text, cells, top=None, source="mapped Verilog"):
     if len(set(spice_ports)) != len(spice_ports):
         raise NetlistError(f"port names collide in SPICE: {spice_ports}")
     header = [
-        f"* {top}, written by tools/write_decoder_spice.py from {source}",
+        f"* {top}, written by decoder/write_spice.py from {source}",
         f".subckt {top} {' '.join(spice_ports)} {SUPPLIES['VDD']} {SUPPLIES['VSS']}",
     ]
     return "\n".join(header + lines + [f".ends {top}", ""])

@@ -207,7 +207,7 @@ COMMANDS = {"loop": _loop, "startup": _startup, "tempco": _tempco, "codes": _cod
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2 or argv[0] not in COMMANDS:
-        print(f"usage: python3 -m divot.measure {{{','.join(COMMANDS)}}} FILE", file=sys.stderr)
+        print(f"usage: python3 -m benches.measure {{{','.join(COMMANDS)}}} FILE", file=sys.stderr)
         return 2
     try:
         COMMANDS[argv[0]](argv[1])

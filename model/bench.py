@@ -10,11 +10,12 @@ import time
 
 import numpy
 
-from divot import model_fit, trim
-from divot.mismatch import GroupError, statements
-from divot.settled import (ROOT, SPICEINIT, BenchError, absolute_includes, environment, error_lines,
+from divot import trim
+from model import fit as model_fit
+from sim.mismatch import GroupError, statements
+from sim.ngspice import (ROOT, SPICEINIT, BenchError, absolute_includes, environment, error_lines,
                            run_ngspice, settle, bench, write_deck)
-from divot.trim_bench import Session
+from benches.trim import Session
 
 VERILOG_A = ROOT / "model" / "divot.va"
 SWEEP = (-40.0, 85.0, 12.5)

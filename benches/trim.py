@@ -14,7 +14,7 @@ import subprocess
 import sys
 
 from divot import trim
-from divot.settled import (RESTORE, RETRIES, BenchError, environment, error_lines, limited_step, parameters,
+from sim.ngspice import (RESTORE, RETRIES, BenchError, environment, error_lines, limited_step, parameters,
                            stopped, write_deck)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -40,7 +40,7 @@ class Session:
     """One interactive ngspice, so that the mismatch sample stays the same between readings.
 
     A start-up that stops with a timestep too small is run again with each setting of
-    divot.settled.RETRIES in turn, and `notes` says where.
+    sim.ngspice.RETRIES in turn, and `notes` says where.
     """
 
     def __init__(self, deck, folder, log_name="trim_session.log"):
@@ -129,7 +129,7 @@ def trim_part(session, sink):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m divot.trim_bench")
+    parser = argparse.ArgumentParser(prog="python3 -m benches.trim")
     parser.add_argument("--sink", action="store_true",
                         help="trim under the run's sink from two readings in the sink window")
     args = parser.parse_args(argv)

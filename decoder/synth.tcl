@@ -7,7 +7,7 @@ file mkdir $out_dir
 
 # the cells' pin directions come first, or check -assert sees every output as undriven
 read_liberty -lib $liberty
-read_slang $root/rtl/divot_decoder.sv
+read_slang $root/decoder/divot_decoder.sv
 synth -top divot_decoder -flatten
 dfflibmap -liberty $liberty
 abc -liberty $liberty

@@ -1,11 +1,11 @@
-# Trim decoder through the stock flow, read by tools/flow_decoder.py with DIVOT_ROOT set
+# Trim decoder through the stock flow, read by decoder/flow.py with DIVOT_ROOT set
 export DESIGN_NAME = divot_decoder
 export DESIGN_NICKNAME = divot_decoder
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(DIVOT_ROOT)/rtl/divot_decoder.sv
+export VERILOG_FILES = $(DIVOT_ROOT)/decoder/divot_decoder.sv
 export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE = $(DIVOT_ROOT)/flow/decoder/constraint.sdc
+export SDC_FILE = $(DIVOT_ROOT)/decoder/orfs/constraint.sdc
 
 # repair at both corners, with the platform's slow and fast Liberty
 export CORNERS = slow fast

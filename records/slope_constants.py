@@ -13,8 +13,9 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from divot import measure, trim  # noqa: E402
-from divot.settled import BenchError, spice_number  # noqa: E402
+from benches import measure  # noqa: E402
+from divot import trim  # noqa: E402
+from sim.ngspice import BenchError, spice_number  # noqa: E402
 
 CONFIG = "signoff/divot.toml"
 CODES = (0, trim.SLOPE_CENTRE, trim.SLOPE_CODES - 1)
@@ -86,7 +87,7 @@ def constants(found, celsius, millivolts):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="tools/slope_constants.py")
+    parser = argparse.ArgumentParser(prog="records/slope_constants.py")
     parser.add_argument("folder", help="a folder for the runs")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)

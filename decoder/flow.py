@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-FLOW_FOLDER = ROOT / "flow" / "decoder"
+FLOW_FOLDER = ROOT / "decoder" / "orfs"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "divot_decoder"
 CORNERS = ("slow", "fast")

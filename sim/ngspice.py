@@ -15,7 +15,7 @@ A pass that stops with a timestep too small is run again with each setting of RE
 and says so on its output. No one setting has converged in every run of this macro
 (doc/failures/startup-sense-diode-timestep.md).
 
-Used by signoff as a command bench:  python3 -m divot.settled benches/NAME.sp [--rshunt] [--measure KIND FILE]
+Used by signoff as a command bench:  python3 -m sim.ngspice benches/NAME.sp [--rshunt] [--measure KIND FILE]
 with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. Prints the deck's "name = number" lines.
 """
 
@@ -284,7 +284,7 @@ def bench(folder, header, netlist, circuit, control, settled_mv, shunt=False):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m divot.settled")
+    parser = argparse.ArgumentParser(prog="python3 -m sim.ngspice")
     parser.add_argument("deck")
     parser.add_argument("--rshunt", action="store_true", help="1 TOhm from each node to ground in the bench pass")
     parser.add_argument("--measure", nargs=2, metavar=("KIND", "FILE"),
@@ -313,7 +313,7 @@ def report(output, folder, measurement=None):
         if FIGURE.match(line) and not line.lstrip().startswith("divot_settled_check"):
             print(line.strip())
     if measurement:
-        from divot import measure
+        from benches import measure
         return measure.main([measurement[0], str(folder / measurement[1])])
     return 0
 

@@ -13,8 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from divot.mismatch import GROUPS  # noqa: E402
-from divot import settled  # noqa: E402
+from sim.mismatch import GROUPS  # noqa: E402
+from sim import ngspice as settled  # noqa: E402
 
 BENCH = "tc_trimmed"
 SECOND_MODE = "tc_two_temperature"
@@ -389,7 +389,7 @@ def split_record(folder, samples, target="tc-split"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="tools/tc_record.py")
+    parser = argparse.ArgumentParser(prog="records/tc_record.py")
     commands = parser.add_subparsers(dest="command", required=True)
     stamp = commands.add_parser("stamp", help="note the commit and start time of a run")
     stamp.add_argument("stamp")

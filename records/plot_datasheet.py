@@ -10,9 +10,9 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from divot import measure  # noqa: E402
-from divot import settled  # noqa: E402
-from tools.trim_yield import YieldError, transistor_samples  # noqa: E402
+from benches import measure  # noqa: E402
+from sim import ngspice as settled  # noqa: E402
+from records.trim_yield import YieldError, transistor_samples  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "#1f5fbf", "ss_cold": "#2a9d4b", "ff_hot": "#c8322d"}
@@ -172,7 +172,7 @@ def new_figure(rows=1):
 
 def save(figure, path, source):
     figure.tight_layout()
-    figure.savefig(path, dpi=DPI, metadata={"Comment": f"Made by tools/plot_datasheet.py from {source}"})
+    figure.savefig(path, dpi=DPI, metadata={"Comment": f"Made by records/plot_datasheet.py from {source}"})
     import matplotlib.pyplot as pyplot
     pyplot.close(figure)
     print(f"wrote {path}")
@@ -275,7 +275,7 @@ def plot_tc_histogram(record, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="tools/plot_datasheet.py")
+    parser = argparse.ArgumentParser(prog="records/plot_datasheet.py")
     parser.add_argument("runs", help="--out folder of the signoff sim runs")
     parser.add_argument("--record", default="doc/tc_mismatch.rst")
     parser.add_argument("--out", default="doc")

@@ -1,4 +1,4 @@
-# Slack of the routed decoder at the slow and fast corners, read by tools/flow_decoder.py
+# Slack of the routed decoder at the slow and fast corners, read by decoder/flow.py
 define_corners slow fast
 read_liberty -corner slow $::env(SLOW_LIBERTY)
 read_liberty -corner fast $::env(FAST_LIBERTY)

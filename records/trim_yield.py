@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from divot import trim  # noqa: E402
-from divot.model_bench import VERILOG_A, compile_model  # noqa: E402
-from divot.settled import SPICEINIT, BenchError, run_ngspice, write_deck  # noqa: E402
+from model.bench import VERILOG_A, compile_model  # noqa: E402
+from sim.ngspice import SPICEINIT, BenchError, run_ngspice, write_deck  # noqa: E402
 
 PARTS = 1000
 SEED = 1
@@ -370,7 +370,7 @@ def refused_text(count):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="tools/trim_yield.py")
+    parser = argparse.ArgumentParser(prog="records/trim_yield.py")
     parser.add_argument("log", help="command.log of the model bench at tt")
     parser.add_argument("folder", help="folder for the runs")
     parser.add_argument("record", help="the record to write, e.g. doc/trim_yield.rst; its plots go beside it")

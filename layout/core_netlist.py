@@ -29,7 +29,7 @@ def main(source, target):
     lines = open(source).read().splitlines()
     if not lines or not lines[0].startswith("* "):
         sys.exit(f"{source}: not an extracted netlist")
-    out = [lines[0] + ", with selft=0 on every npn13G2 and no dummies (tools/core_netlist.py)"]
+    out = [lines[0] + ", with selft=0 on every npn13G2 and no dummies (layout/core_netlist.py)"]
     bipolars = dropped = 0
     for line in lines[1:]:
         words = line.split()

@@ -32,7 +32,7 @@ little current from vb until a copy of the core current passes its threshold.
 ```
 
 divot_core (the bipolar array, R1, R2A and R2B with their slope strings, and the error amplifier)
-is drawn in Magic by tools/draw_core.tcl and every whole-circuit bench simulates it extracted. The
+is drawn in Magic by layout/draw_core.tcl and every whole-circuit bench simulates it extracted. The
 other leaves, the slope switches among them, stay schematics. The drawn core is shown in doc/divot_core_layout.png.
 
 ## Results
@@ -42,7 +42,7 @@ an empty HOME) on a clean clone of commit fa0fa74, which took 30.6 minutes on 8 
 is simulated extracted from its layout in every whole-circuit bench, and the other leaves as
 schematics; signoff labels the figures of this configuration "on the schematic" because its kind is
 models. The same run signed off divot_core itself (signoff/divot_core.toml: DRC, LVS, extraction,
-the bandgap loop on the extracted core, and the two kit rules measured by tools/check_rules.py).
+the bandgap loop on the extracted core, and the two kit rules measured by layout/check_rules.py).
 Both configurations ended in SIGNOFF PASS, with signoff/pending empty. Only SIGNOFF PASS is signed
 off. Stretch rows are printed and gate nothing. The datasheet, with its curves and the misses of the
 stretch rows, is doc/datasheet.rst.
@@ -145,7 +145,7 @@ one corner, on the extracted core, and `--schematic` runs it on the core's schem
 The macro has a zero-current state beside its working one, and ngspice's own operating-point
 search does not reliably reach the working state. So the benches read DC figures at the end of a
 start-up from a 10 us supply ramp (vref, tc, codes, trim), and the benches that need an operating
-point (psrr, bgr_loop, buf_loop) run through `python3 -m divot.settled`, which first runs that
+point (psrr, bgr_loop, buf_loop) run through `python3 -m sim.ngspice`, which first runs that
 start-up and hands its node voltages to the operating point as nodesets
 (doc/failures/operating-point-false-state.md).
 
@@ -153,23 +153,23 @@ start-up and hands its node voltages to the operating point as nodesets
 
 `make layout` draws divot_core with Magic (build/layout/divot_core.gds), adds the layers that Magic
 leaves out of rhigh and rppd, and writes the netlist that the benches simulate with
-tools/core_netlist.py. Magic gives an extracted npn13G2 only its size, so that step adds the
+layout/core_netlist.py. Magic gives an extracted npn13G2 only its size, so that step adds the
 schematic's selft=0 to every unit, and it drops the shorted dummy units and strips, which LVS drops
-too. `make layout-plot` redraws doc/divot_core_layout.png. tools/check_rules.py measures two kit
+too. `make layout-plot` redraws doc/divot_core_layout.png. layout/check_rules.py measures two kit
 rules again on the GDS (LU.b and the wide-metal spacing), for own rows of signoff/divot_core.toml.
 
 ### Trim decoder
 
 The decoder turns trim[4:0] and trim_sink into one of 42 ladder taps (tap 184 - 10 trim_sink +
 code) and trim_slope[3:0] into one of 16 slope switches, both one-hot. Its testbench
-(benches/decoder_tb.sv) steps through every ordered pair of the 64 ladder states with the slope
+(decoder/divot_decoder_tb.sv) steps through every ordered pair of the 64 ladder states with the slope
 code held, every pair of slope codes with the ladder held, and every ladder pair with the slope
 code changing in the same step, so each code is reached from below and from above, and checks each
 output against its own model of the decoder. It runs
 in Icarus on the RTL and on the netlist that Yosys maps onto the kit's cells, through
-`python3 tools/decoder_bench.py`, which prints the failed checks and unknown outputs of both runs
-together. `python3 tools/flow_decoder.py` places and routes the RTL in the stock OpenROAD flow
-(flow/decoder/, under build/flow, about a minute) and times the routed layout at the platform's slow
+`python3 decoder/bench.py`, which prints the failed checks and unknown outputs of both runs
+together. `python3 decoder/flow.py` places and routes the RTL in the stock OpenROAD flow
+(decoder/orfs/, under build/flow, about a minute) and times the routed layout at the platform's slow
 and fast corners. The flow's own `make lvs` fails as installed, so the decoder's layout has no LVS.
 
 ### Model
@@ -184,12 +184,12 @@ slope code s and one closed switch, each with its own temperature law, and the o
 leakage has a law of its own. Every term has its own temperature law, and
 the offsets, the mirror ratio and the ladder also have a supply coefficient.
 
-`signoff sim signoff/divot.toml model --corner tt` runs the model bench (divot/model_bench.py). It
+`signoff sim signoff/divot.toml model --corner tt` runs the model bench (model/bench.py). It
 takes the devices from the netlist that signoff hands it and runs them at the corner: one npn13G2
 unit on a grid of currents, R1's rhigh and rppd parts, the main and short parts of R2A and R2B, a
 closed and an open slope switch, and the ladder over temperature,
 then the error amplifier (the MOS devices of divot_core), the mirror, the buffer and the start-up
-with their pins held at the core's working point at each temperature. divot/model_fit.py fits the
+with their pins held at the core's working point at each temperature. model/fit.py fits the
 laws, and the bench compiles the model in its run folder, sweeps it over -40 to 85 C, and sweeps
 the macro on transistors over the same temperatures by DC sweeps from the state it settles in at
 22.5 C, settled afresh at each of the slope codes 1, 8 and 14. It prints error_mv, the largest difference over the three codes,
@@ -213,7 +213,7 @@ converge at 1e-6.
 | `make tc-split` | the same with mismatch on for one group of devices at a time | doc/tc_split.rst |
 | `make trim-yield` | 1000 parts drawn from the Verilog-A model fitted at tt, each trimmed by both modes, with mismatch terms sized on the split by group | doc/trim_yield.rst and its histograms |
 | `make slope-constants` | vref at slope codes 0, 8 and 15 at 27 C and 85 C, and tc at code 8, on nominal devices at tt | the second mode's constants in divot/trim.py |
-| `make datasheet-plots` | tc, startup, bgr_loop, buf_loop, codes, vref, supply and psrr at tt, ss_cold and ff_hot on nominal devices, then tools/plot_datasheet.py | the curves in doc/datasheet_*.png and build/datasheet/datasheet.csv, for doc/datasheet.rst |
+| `make datasheet-plots` | tc, startup, bgr_loop, buf_loop, codes, vref, supply and psrr at tt, ss_cold and ff_hot on nominal devices, then records/plot_datasheet.py | the curves in doc/datasheet_*.png and build/datasheet/datasheet.csv, for doc/datasheet.rst |
 
 The first circuit's records stay beside them (doc/tc_mismatch_first_circuit.rst,
 doc/tc_split_first_circuit.rst). `JOBS` sets the cores, and a 30-sample run takes about 11
@@ -264,11 +264,11 @@ slope code moves the level by up to 11 mV. doc/sink_and_slope_trim.rst gives the
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics (core, mirror, start-up, buffer, slope switches), drawn in xschem, but for the ladder's, which tools/write_ladder.py writes |
+| xschem/ | leaf schematics (core, mirror, start-up, buffer, slope switches), drawn in xschem, but for the ladder's, which xschem/write_ladder.py writes |
 | spice/divot.spice | hand-written top assembly, with estimated wire loads on the nets between leaves |
-| rtl/ | trim decoder in SystemVerilog, mapped onto kit cells by tools/synth_decoder.tcl |
+| rtl/ | trim decoder in SystemVerilog, mapped onto kit cells by decoder/synth.tcl |
 | benches/ | ngspice benches of the whole macro, the core's loop bench, the crossings' configuration and the decoder's Icarus testbench |
-| flow/decoder/ | the decoder's configuration, constraints and slack report for the OpenROAD flow |
+| decoder/orfs/ | the decoder's configuration, constraints and slack report for the OpenROAD flow |
 | divot/ | trim procedure (three modes), the measurements the benches use, the trim, trimmed-TC and model benches, the model's fit, the settling pass and the mismatch groups |
 | model/ | Verilog-A model of the macro |
 | tools/ | the core's layout script, the rule script, the record scripts, the slope constants' script and the decoder's bench and flow scripts |

@@ -1,6 +1,6 @@
 # Collectors of the bipolar array far from a substrate tie
 
-tools/check_rules.py on the layout that make layout drew from commit 618f171 gave
+layout/check_rules.py on the layout that make layout drew from commit 618f171 gave
 lu_b_violations = 112 and lu_b_worst_um = 48.3, while the kit's DRC deck passed.
 
 Cause. The kit's npn13G2 cell has a pSD ring with no contact. The kit's LU.b check takes any pSD

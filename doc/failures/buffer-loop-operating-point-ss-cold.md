@@ -1,7 +1,7 @@
 # No operating point for the buffer loop at ss_cold with a 1 uA sink
 
 The buffer loop bench needs an operating point for its ac analysis. With the nodesets of the
-settled state (divot/settled.py) it gets one at every corner with no sink and at tt and ff_hot
+settled state (sim/ngspice.py) it gets one at every corner with no sink and at tt and ff_hot
 with a 1 uA sink, but not at ss_cold with a 1 uA sink (run design/r3): the start-up transient
 settles at 528.55 mV, while ngspice's Newton from those nodesets fails, even with 1000
 iterations or with KLU, and its fallback, a transient from the sources' time-zero values, ends
@@ -13,7 +13,7 @@ stack and hold) carry picoamperes in the cold, which leaves their rows of the ma
 empty.
 
 Fix. The buffer loop's bench pass adds 1 TOhm from every node to ground (`--rshunt` of
-divot/settled.py), and Newton then converges in 1.5 s to 528.552 mV, the settled value (run
+sim/ngspice.py), and Newton then converges in 1.5 s to 528.552 mV, the settled value (run
 design/r3, c1.sp). 10 GOhm moved the output by 13 mV, so the shunt is kept at 1 TOhm. It is not
 used in the other benches: with it, the supply sweep of the psrr bench at ss_cold jumped states
 (-18 dB, run design/r4) and the bandgap loop's figures at ff_hot moved. The buffer's phase margin

@@ -2,7 +2,7 @@
 
 The first benches took each reading from an ngspice operating point. At tt the vref bench printed
 509.6 mV, 1.5 uA of supply current and, with a 1 uA sink, 837 mV, while the start-up transient of
-the same netlist settled at 500.17 mV and 3.54 uA (scratch runs made before commit 4cde0f5 and not kept; the settling pass of divot/settled.py shows the same on any later commit).
+the same netlist settled at 500.17 mV and 3.54 uA (scratch runs made before commit 4cde0f5 and not kept; the settling pass of sim/ngspice.py shows the same on any later commit).
 
 Cause. The macro has a zero-current state beside its working one, and ngspice's search for an
 operating point did not reach the working one. Gmin and source stepping failed, and the last
@@ -15,7 +15,7 @@ point afresh.
 
 Fix. The npn13G2 instances carry selft=0: at 70 nA a unit warms by millikelvin, and the thermal
 node only slowed the solver (a 120 us start-up went from 24 s to 4 s). Benches that need an
-operating point run in two passes (divot/settled.py): a start-up transient to 300 us, whose node
+operating point run in two passes (sim/ngspice.py): a start-up transient to 300 us, whose node
 voltages become .nodesets, then the bench's own deck, whose first operating point must give the
 settled output within 1 mV or the run fails. With all nets set the operating point converges in
 0.5 s to 500.17 mV and 3.54 uA. The benches whose figures are DC values (vref, tc, codes and trim) read

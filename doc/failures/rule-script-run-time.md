@@ -1,6 +1,6 @@
 # LU.b script taking many minutes on the drawn core
 
-tools/check_rules.py as first written ran for more than 13 minutes on the core of commit 618f171
+layout/check_rules.py as first written ran for more than 13 minutes on the core of commit 618f171
 with the tie strips added, using 2.8 GB, and had to be stopped.
 
 Cause. It grew the ties by a 256-point circle, once for the count and then about twenty times to

@@ -1,6 +1,6 @@
 # Metal3 pads of the slope strings' far ends below the minimum area
 
-The first drawing of the slope strings, made from tools/draw_core.tcl before it was committed on
+The first drawing of the slope strings, made from layout/draw_core.tcl before it was committed on
 top of 769d23e, failed the drc check of signoff/divot_core.toml twice on M3.d (at least 0.144 um2
 of Metal3), at (53.25, 151.03) and (54.23, 151.83) um. These are the pads of slope_a[15] and
 slope_b[15] at the top of the last A and B strips.

@@ -9,5 +9,5 @@ resistor model's warnings, since both write to the same stream. The reader of er
 every line that held "OSDI", so it saw only "aborted", which it does not take for a stop, and
 gave up without a retry.
 
-Fix: a line that names a stop counts as an error whatever else it holds (divot.settled.error_lines),
+Fix: a line that names a stop counts as an error whatever else it holds (sim.ngspice.error_lines),
 with a test of such a line.
