@@ -56,24 +56,24 @@ test: all
 
 # once on a finished circuit, outside CI
 crossings: all
-	$(PYTHON) records/crossings.py
+	$(PYTHON) -m records.crossings
 
 # The record is written even when runs fail, so that failed samples are recorded too.
 tc-mismatch: all
-	$(PYTHON) records/tc_record.py stamp $(TC_OUT)/mismatch.stamp --jobs $(JOBS)
+	$(PYTHON) -m records.tc_record stamp $(TC_OUT)/mismatch.stamp --jobs $(JOBS)
 	status=0; $(TC_SIM) --out $(TC_OUT)/mismatch || status=1; \
 	signoff sim $(CONFIG) tc_two_temperature --corner tt --samples $(TC_SAMPLES) -j $(JOBS) --out $(TC_OUT)/two_temperature || status=1; \
 	signoff sim $(CONFIG) tc_trimmed --corner tt --samples 0 --out $(TC_OUT)/nominal || status=1; \
-	$(PYTHON) records/tc_record.py mismatch $(TC_OUT) $(TC_SAMPLES) doc/tc_mismatch.rst || status=1; \
+	$(PYTHON) -m records.tc_record mismatch $(TC_OUT) $(TC_SAMPLES) doc/tc_mismatch.rst || status=1; \
 	exit $$status
 
 # needs the all-groups run of tc-mismatch on the same commit
 tc-split: all
-	$(PYTHON) records/tc_record.py stamp $(TC_OUT)/split.stamp --jobs $(JOBS)
+	$(PYTHON) -m records.tc_record stamp $(TC_OUT)/split.stamp --jobs $(JOBS)
 	status=0; for group in $(TC_GROUPS); do \
 	  DIVOT_MISMATCH_GROUP=$$group $(TC_SIM) --out $(TC_OUT)/split_$$group || status=1; \
 	done; \
-	$(PYTHON) records/tc_record.py split $(TC_OUT) $(TC_SAMPLES) doc/tc_split.rst || status=1; \
+	$(PYTHON) -m records.tc_record split $(TC_OUT) $(TC_SAMPLES) doc/tc_split.rst || status=1; \
 	exit $$status
 
 # datasheet curves and figures at the three corners, on nominal devices
@@ -85,17 +85,17 @@ DATASHEET_BENCHES := tc startup bgr_loop buf_loop codes vref supply psrr
 # fails when any run left a curve or figure missing.
 datasheet-plots: all
 	-signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(DATASHEET_OUT)
-	$(PYTHON) records/plot_datasheet.py $(DATASHEET_OUT)
+	$(PYTHON) -m records.plot_datasheet $(DATASHEET_OUT)
 
 # 1000 parts drawn from the model fitted at tt, beside the records of tc-mismatch and tc-split
 YIELD_OUT ?= build/yield
 trim-yield: all
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out $(YIELD_OUT)/model
-	$(PYTHON) records/trim_yield.py $(YIELD_OUT)/model/spec/model/tt/command.log $(YIELD_OUT)/parts doc/trim_yield.rst
+	$(PYTHON) -m records.trim_yield $(YIELD_OUT)/model/spec/model/tt/command.log $(YIELD_OUT)/parts doc/trim_yield.rst
 
 # the second trim mode's constants in divot/trim.py, from nominal runs at tt
 slope-constants: all
-	$(PYTHON) records/slope_constants.py build/slope_constants --jobs $(JOBS)
+	$(PYTHON) -m records.slope_constants build/slope_constants --jobs $(JOBS)
 
 clean:
 	rm -rf build

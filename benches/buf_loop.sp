@@ -17,6 +17,6 @@ alter iprobe ac = 1
 ac dec 20 1 100meg
 let probe_re = real(i(vprobe))
 let probe_im = imag(i(vprobe))
-wrdata buf_loop.txt ac1.driver_re ac1.driver_im ac1.load_re ac1.load_im probe_re probe_im
+wrdata loop.txt ac1.driver_re ac1.driver_im ac1.load_re ac1.load_im probe_re probe_im
 .endc
 .end

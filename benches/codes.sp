@@ -24,22 +24,17 @@ Xcount_sink count_sink step_sink drive 0 sg13g2_buf_1
 
 .control
 * Each tap is read 0.5 us before the next edge, with the times of settle and window above, and
-* written with its ladder unit (184 to 215 in the first window, then 174 to 183). A failed meas
-* would leave the previous tap's reading in place, so each reading starts at 0 V and fails.
+* written with its step, which benches/codes.py turns into the ladder unit. A failed meas would
+* leave the previous tap's reading in place, so each reading starts at 0 V and fails.
 save v(vref)
 tran 0.5u 940u 0 0.5u
 shell rm -f codes.txt
 let k = 0
 while k < 42
   let at = 100e-6 + (k + 1)*20e-6 - 0.5e-6
-  if k < 32
-    let unit = 184 + k
-  else
-    let unit = 174 + k - 32
-  end
   let reading = 0
   meas tran reading find v(vref) at=$&at
-  echo "$&unit $&reading" >> codes.txt
+  echo "$&k $&reading" >> codes.txt
   let k = k + 1
 end
 .endc

@@ -38,10 +38,8 @@ Xpin_slope3 trim_slope3 pin_slope3 drive 0 sg13g2_buf_1
 Cload vref 0 10p
 Isink 0 vref dc {iload} PWL(0 0 {tramp} {iload})
 
-* Gear with 10 TOhm from every node to ground. The trapezoidal rule stopped the vref, tc and psrr
-* benches at ss_cold on the extracted core with a timestep too small at an npn13G2 early in the ramp,
-* and Gear alone stopped cold mismatch samples at the start-up's sense diode. Every bench runs
-* through divot.deck, divot.settled or divot.trim_bench, which run a stopped transient again with a
-* step of at most 0.1 us (sim.ngspice.RETRIES)
+* Gear with 10 TOhm from every node to ground, since the trapezoidal rule stops cold runs of the
+* extracted core early in the ramp. A transient that still stops is run again by sim.ngspice
+* with a smaller step (doc/failures/startup-sense-diode-timestep.md)
 .option method=gear
 .option rshunt=1e13

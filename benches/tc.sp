@@ -4,11 +4,11 @@ Divot tc: mid-code output over -40 to 85 C at the corner's process and supply
 Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim_sink trim_slope0 trim_slope1 trim_slope2 trim_slope3 vref divot
 
 .control
-* each temperature from its own supply ramp, so that no step of a sweep can carry a false state
-* along; 12.5 C steps miss the bottom of the bowl by microvolts
+* each temperature of sim/conditions.py from its own supply ramp, so that no step of a sweep
+* can carry a false state along
 save v(vref)
 shell rm -f tc.txt
-foreach t -40 -27.5 -15 -2.5 10 22.5 35 47.5 60 72.5 85
+foreach t $temperatures
   option temp = $t
   tran 0.5u 150u 149u 0.5u
   let last = v(vref)[length(v(vref)) - 1]

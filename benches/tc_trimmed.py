@@ -11,16 +11,12 @@ import argparse
 import os
 import sys
 
-from benches import measure
+from benches.tc import print_tempco
+from benches.trim import deck_text, read_vref_mv
 from divot import trim
 from sim import mismatch
-from sim.ngspice import BenchError, environment, write_deck
-from benches.trim import Session, deck_text
-
-TEMPERATURES = (-40, -27.5, -15, -2.5, 10, 22.5, 35, 47.5, 60, 72.5, 85)
-# any reading outside these is a dead or false state, not a part
-LOWEST_MV = 400.0
-HIGHEST_MV = 600.0
+from sim.conditions import LIVE_HIGHEST_MV, LIVE_LOWEST_MV, TEMPERATURES
+from sim.ngspice import BenchError, Session, environment, write_deck
 
 
 class ReadingError(ValueError):
@@ -32,9 +28,9 @@ def check_readings(readings):
     if not readings:
         raise ReadingError("no readings")
     bad = [f"{where}: {value}" for where, value in readings
-           if not isinstance(value, (int, float)) or not LOWEST_MV <= value <= HIGHEST_MV]
+           if not isinstance(value, (int, float)) or not LIVE_LOWEST_MV <= value <= LIVE_HIGHEST_MV]
     if bad:
-        raise ReadingError(f"outside {LOWEST_MV:g} to {HIGHEST_MV:g} mV: {'; '.join(bad)}")
+        raise ReadingError(f"outside {LIVE_LOWEST_MV:g} to {LIVE_HIGHEST_MV:g} mV: {'; '.join(bad)}")
 
 
 def write_tempco_file(path, readings):
@@ -50,16 +46,16 @@ def measure_part(session, two_temperature=False):
     Returns the readings at code 16 (at 27 C, and at 85 C in the second mode), the slope and
     ladder codes, the trimmed output at 27 C and (temperature, mV) pairs over the range.
     """
-    raw = session.read_vref_mv(trim.MIDDLE_CODE, celsius=27)
+    raw = read_vref_mv(session, trim.MIDDLE_CODE, celsius=27)
     readings = [("code 16 at 27 C", raw)]
     if two_temperature:
-        readings.append(("code 16 at 85 C", session.read_vref_mv(trim.MIDDLE_CODE, celsius=trim.HOT_C)))
+        readings.append(("code 16 at 85 C", read_vref_mv(session, trim.MIDDLE_CODE, celsius=trim.HOT_C)))
     check_readings(readings)
     if two_temperature:
         slope, code = trim.two_temperature_trim(raw, readings[1][1])
     else:
         slope, code = trim.SLOPE_CENTRE, trim.trim_code(raw)
-    trimmed = session.read_vref_mv(code, slope=slope, celsius=27)
+    trimmed = read_vref_mv(session, code, slope=slope, celsius=27)
     over_temperature = [(temperature, session.settled_mv([f"option temp = {temperature:g}"],
                                                          f"at {temperature:g} C"))
                         for temperature in TEMPERATURES]
@@ -90,7 +86,7 @@ def main(argv=None):
         print(f"mismatch_off = {off}")
 
     deck = write_deck(folder, "tc_trimmed.sp", text)
-    session = Session(deck.name, folder)
+    session = Session(deck.name, folder, "trim_session.log")
     try:
         readings, slope, code, trimmed, over_temperature = measure_part(session, args.two_temperature)
     except (BenchError, ReadingError, trim.TrimError) as error:
@@ -112,7 +108,10 @@ def main(argv=None):
     print(f"total_error_pct = {worst / trim.TARGET_MV * 100:.4f}")
     path = folder / "tc.txt"
     write_tempco_file(path, over_temperature)
-    if measure.main(["tempco", str(path)]) != 0:
+    try:
+        print_tempco(path)
+    except ValueError as error:
+        print(f"tc_trimmed: {error}", file=sys.stderr)
         return 1
     try:
         check_readings([(f"code {code} at 27 C", trimmed)]

@@ -10,7 +10,8 @@ import sys
 import tempfile
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from sim.ngspice import ROOT
+
 TESTBENCH = ROOT / "decoder" / "divot_decoder_tb.sv"
 RTL = ROOT / "decoder" / "divot_decoder.sv"
 NETLIST = ROOT / "build" / "decoder" / "divot_decoder.v"

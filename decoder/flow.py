@@ -10,7 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from sim.ngspice import ROOT
+
 FLOW_FOLDER = ROOT / "decoder" / "orfs"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "divot_decoder"

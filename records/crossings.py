@@ -15,11 +15,11 @@ OUT = pathlib.Path("build/crossings")
 JOBS = os.environ.get("JOBS", "8")
 FAILED = []
 NOT_RUN = []
-# python3 records/crossings.py --record-only COMMIT rewrites the record from the run folders that
+# python3 -m records.crossings --record-only COMMIT rewrites the record from the run folders that
 # are there, made on COMMIT, without simulating
 RECORD_ONLY = sys.argv[2] if len(sys.argv) == 3 and sys.argv[1] == "--record-only" else ""
 if len(sys.argv) > 1 and not RECORD_ONLY:
-    raise SystemExit("usage: python3 records/crossings.py [--record-only COMMIT]")
+    raise SystemExit("usage: python3 -m records.crossings [--record-only COMMIT]")
 
 # figure columns of the record: row of the configuration, the condition in its "where", heading
 COLUMNS = [

@@ -7,12 +7,9 @@ from pathlib import Path
 
 import numpy
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from benches import measure  # noqa: E402
-from sim import ngspice as settled  # noqa: E402
-from records.trim_yield import YieldError, transistor_samples  # noqa: E402
+from benches import codes, loop, measure, startup, tc
+from records.trim_yield import YieldError, transistor_samples
+from sim import ngspice
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "#1f5fbf", "ss_cold": "#2a9d4b", "ff_hot": "#c8322d"}
@@ -74,7 +71,7 @@ def read_figures(folder, names):
         raise DatasheetError(f"{folder}: {error}") from None
     figures = {}
     for line in lines:
-        match = settled.FIGURE.match(line)
+        match = ngspice.FIGURE.match(line)
         if not match or match.group(1) not in names:
             continue
         if match.group(1) in figures:
@@ -131,28 +128,27 @@ def read_startup(root, corner):
 
 def read_codes(root, corner):
     """The codes bench's taps by ladder unit, in order, and their outputs."""
-    units, vref = read_waveform(run_folder(root, "codes", corner) / "codes.txt")
-    expected = list(measure.TAP_UNITS)
-    if sorted(int(u) for u in units) != expected or not numpy.all(units == numpy.round(units)):
-        raise DatasheetError(f"codes at {corner}: not every ladder unit {expected[0]} to {expected[-1]} once")
-    order = numpy.argsort(units)
-    return units[order].astype(int), vref[order]
+    try:
+        units, vref = codes.read_taps(run_folder(root, "codes", corner) / "codes.txt")
+    except measure.MeasureError as error:
+        raise DatasheetError(f"codes at {corner}: {error}") from None
+    return units.astype(int), vref
 
 
 def read_loop(root, bench, corner, load=None):
     """Frequency and loop gain of a Tian probe run, formed as divot.measure forms it."""
-    path = run_folder(root, bench, corner, load) / f"{bench}.txt"
+    path = run_folder(root, bench, corner, load) / "loop.txt"
     try:
         frequency, (driver_re, driver_im, load_re, load_im, probe_re, probe_im) = measure.read_columns(path, 6)
     except measure.MeasureError as error:
         raise DatasheetError(str(error)) from None
-    gain = measure.tian_loop_gain(driver_re + 1j * driver_im, load_re + 1j * load_im, probe_re + 1j * probe_im)
+    gain = loop.tian_loop_gain(driver_re + 1j * driver_im, load_re + 1j * load_im, probe_re + 1j * probe_im)
     return frequency, gain
 
 
 def loop_margin(frequency, gain):
     try:
-        return measure.phase_margin(frequency, gain)
+        return loop.phase_margin(frequency, gain)
     except measure.MeasureError as error:
         raise DatasheetError(str(error)) from None
 
@@ -182,7 +178,7 @@ def plot_tc(root, path):
     figure, (axis,) = new_figure()
     for corner in CORNERS:
         temperature, vref = read_tc(root, corner)
-        tempco = measure.box_tempco(temperature, vref)
+        tempco = tc.box_tempco(temperature, vref)
         axis.plot(temperature, vref * 1e3, "o-", markersize=3, color=COLOURS[corner],
                   label=f"{corner}, {tempco:.1f} ppm/C")
     axis.set_xlabel("Temperature (C)")
@@ -196,7 +192,7 @@ def plot_startup(root, path):
     figure, (axis,) = new_figure()
     for corner in CORNERS:
         time, vref = read_startup(root, corner)
-        _, _, settle = measure.settle_time(time, vref)
+        _, _, settle = startup.settle_time(time, vref)
         axis.plot(time * 1e6, vref * 1e3, color=COLOURS[corner], label=f"{corner}, settled at {settle * 1e6:.1f} us")
     axis.axvspan(0, 10, color="0.9", label="supply ramp")
     axis.set_xlabel("Time from the start of the supply ramp (us)")
@@ -233,7 +229,7 @@ def plot_codes(root, path):
     figure, (output, error) = new_figure(rows=2)
     for corner in CORNERS:
         units, vref = read_codes(root, corner)
-        errors = measure.tap_errors(units, vref * 1e3)
+        errors = codes.tap_errors(units, vref * 1e3)
         worst = max(abs(e) for e in errors.values())
         output.plot(units, vref * 1e3, "o-", markersize=2, color=COLOURS[corner], label=corner)
         error.plot(units, [errors[u] for u in units], "o-", markersize=2, color=COLOURS[corner],
@@ -275,7 +271,7 @@ def plot_tc_histogram(record, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="records/plot_datasheet.py")
+    parser = argparse.ArgumentParser(prog="python3 -m records.plot_datasheet")
     parser.add_argument("runs", help="--out folder of the signoff sim runs")
     parser.add_argument("--record", default="doc/tc_mismatch.rst")
     parser.add_argument("--out", default="doc")

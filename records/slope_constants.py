@@ -10,12 +10,10 @@ from pathlib import Path
 
 import numpy
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
 
-from benches import measure  # noqa: E402
-from divot import trim  # noqa: E402
-from sim.ngspice import BenchError, spice_number  # noqa: E402
+from benches import measure
+from divot import trim
+from sim.ngspice import ROOT, BenchError, spice_number
 
 CONFIG = "signoff/divot.toml"
 CODES = (0, trim.SLOPE_CENTRE, trim.SLOPE_CODES - 1)
@@ -87,7 +85,7 @@ def constants(found, celsius, millivolts):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="records/slope_constants.py")
+    parser = argparse.ArgumentParser(prog="python3 -m records.slope_constants")
     parser.add_argument("folder", help="a folder for the runs")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)

@@ -10,11 +10,10 @@ import textwrap
 import time
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
 
-from sim.mismatch import GROUPS  # noqa: E402
-from sim import ngspice as settled  # noqa: E402
+from sim import ngspice
+from sim.mismatch import GROUPS
+from sim.ngspice import ROOT
 
 BENCH = "tc_trimmed"
 SECOND_MODE = "tc_two_temperature"
@@ -48,8 +47,8 @@ class RecordError(RuntimeError):
 def read_figures(path):
     """The `name = number` lines of a command log; a name printed twice is refused."""
     try:
-        return settled.read_figures(path)
-    except settled.BenchError as error:
+        return ngspice.read_figures(path)
+    except ngspice.BenchError as error:
         raise RecordError(str(error)) from None
 
 
@@ -389,7 +388,7 @@ def split_record(folder, samples, target="tc-split"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="records/tc_record.py")
+    parser = argparse.ArgumentParser(prog="python3 -m records.tc_record")
     commands = parser.add_subparsers(dest="command", required=True)
     stamp = commands.add_parser("stamp", help="note the commit and start time of a run")
     stamp.add_argument("stamp")

@@ -9,12 +9,10 @@ from pathlib import Path
 
 import numpy
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
 
-from divot import trim  # noqa: E402
-from model.bench import VERILOG_A, compile_model  # noqa: E402
-from sim.ngspice import SPICEINIT, BenchError, run_ngspice, write_deck  # noqa: E402
+from divot import trim
+from model.bench import VERILOG_A, compile_model
+from sim.ngspice import ROOT, SPICEINIT, BenchError, run_ngspice, write_deck
 
 PARTS = 1000
 SEED = 1
@@ -370,7 +368,7 @@ def refused_text(count):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="records/trim_yield.py")
+    parser = argparse.ArgumentParser(prog="python3 -m records.trim_yield")
     parser.add_argument("log", help="command.log of the model bench at tt")
     parser.add_argument("folder", help="folder for the runs")
     parser.add_argument("record", help="the record to write, e.g. doc/trim_yield.rst; its plots go beside it")

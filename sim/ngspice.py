@@ -1,44 +1,20 @@
-"""Run a bench deck from the state the macro settles in after its supply ramp.
+"""ngspice for every command testbench: batch runs, retries of a stopped transient, interactive sessions."""
 
-The macro has a zero-current state besides its working one, and ngspice's own search for an
-operating point (gmin and source stepping, then a transient from the sources' time-zero values)
-does not reliably reach the working state. So each bench is run in two passes:
-
-1. the settling pass: the bench's circuit, with the supply and trim pins ramped from 0 V as the
-   harness does, run to 300 us; every node voltage at the end becomes a .nodeset;
-2. the bench's own deck, with those nodesets, so that its operating points start from the
-   settled state (with --rshunt, 1 TOhm from each node to ground to help Newton). The pass
-   checks that its first operating point gives the settled output within 1 mV, and fails
-   otherwise.
-
-A pass that stops with a timestep too small is run again with each setting of RETRIES in turn,
-and says so on its output. No one setting has converged in every run of this macro
-(doc/failures/startup-sense-diode-timestep.md).
-
-Used by signoff as a command bench:  python3 -m sim.ngspice benches/NAME.sp [--rshunt] [--measure KIND FILE]
-with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. Prints the deck's "name = number" lines.
-"""
-
-import argparse
 import math
 import os
 import pathlib
 import re
 import subprocess
-import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OSDI = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi"
 SPICEINIT = "\n".join(["set num_threads=1", "set ng_nomodcheck"]
                       + [f"osdi {os.path.expandvars(OSDI)}/{name}.osdi"
                          for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]) + "\n"
-SETTLE_END = "300u"
-SETTLE_FROM = "299u"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?|[-+]?nan|[-+]?inf)\s*$")
 # a singular-matrix warning that ngspice recovers from is no error; the check of the first
 # operating point against the settled output still stands behind it
 ERROR = re.compile(r"\berror\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
-TOLERANCE_MV = 1.0
 # A transient that stops with a timestep too small is run again with these settings in turn:
 # options and the largest step. Every stop seen came in the cold supply ramp, as npn13G2 units
 # turned on, and a 0.1 us step got through each of them under either integration method
@@ -49,10 +25,6 @@ RETRIES = (("a step of at most 0.1 us", (), 0.1e-6),
 RESTORE = ("method=gear",)
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 STOPPED = re.compile(r"timestep too small", re.IGNORECASE)
-# 1 TOhm from every node to ground, for the buffer loop: at ss_cold with a 1 uA sink Newton does
-# not converge from the nodesets without it. It is not used where it is not needed, since the
-# start-up's hold node runs on picoamperes when hot and a dc sweep at ss_cold jumped states with it
-SHUNT = ".option rshunt=1e12"
 
 
 class BenchError(RuntimeError):
@@ -216,107 +188,73 @@ def run_ngspice(deck, folder, log_name, timeout=1800, spiceinit=SPICEINIT):
     return output
 
 
-def read_last_point(path):
-    """Every node voltage at the last point of an ASCII raw file."""
-    try:
-        lines = pathlib.Path(path).read_text().splitlines()
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        names = [lines[start + k].split("\t")[2] for k in range(count)]
-        values_at = lines.index("Values:") + 1
-    except (OSError, StopIteration, ValueError, IndexError) as error:
-        raise BenchError(f"{path}: unreadable raw file: {error}") from None
-    values = [line.split()[-1] for line in lines[values_at:] if line.strip()]
-    if len(values) < count:
-        raise BenchError(f"{path}: no complete point")
-    last = [float(value) for value in values[-count:]]
-    if not all(math.isfinite(value) for value in last):
-        raise BenchError(f"{path}: a settled value is not a finite number")
-    return dict(zip(names, last))
+def figure_lines(output):
+    """The "name = number" lines of a run's output, its own checks left out."""
+    return [line.strip() for line in output.splitlines()
+            if FIGURE.match(line) and not line.lstrip().startswith("divot_")]
 
 
-def nodesets(voltages):
-    """.nodeset lines for the nets of the netlist, not the devices' own internal nodes."""
-    lines = []
-    for name, value in sorted(voltages.items()):
-        if not name.startswith("v(") or name.startswith("v(n.") or "#" in name:
-            continue
-        lines.append(f".nodeset {name}={value:.9g}")
-    if not lines:
-        raise BenchError("the settling pass gave no node voltages")
-    return "\n".join(lines) + "\n"
+MARK = "@@divot@@"
+# a start-up read at its end, as the tc bench reads each temperature
+STARTUP_READ = "tran 0.5u 150u 149u 0.5u"
 
 
-def settle(folder, header, netlist, circuit):
-    """Run the settling pass and write nodeset.inc; returns the settled output in mV."""
-    deck = folder / "settle.sp"
-    deck.write_text("\n".join(
-        ["divot settling pass: supply and trim pins ramp from 0 V", f".include {header}",
-         f".include {netlist}"] + circuit
-        + [".control", "save all", f"tran 0.5u {SETTLE_END} {SETTLE_FROM} 0.5u",
-           "set filetype=ascii", "write settle.raw", ".endc", ".end", ""]))
-    run_ngspice(deck, folder, "settle.log")
-    voltages = read_last_point(folder / "settle.raw")
-    (folder / "settle.raw").unlink()
-    (folder / "nodeset.inc").write_text(nodesets(voltages))
-    if "v(vref)" not in voltages:
-        raise BenchError("the settling pass has no v(vref)")
-    return voltages["v(vref)"] * 1e3
+class Session:
+    """One interactive ngspice, so that a mismatch sample stays the same between readings.
 
+    A start-up that stops with a timestep too small is run again with each setting of RETRIES
+    in turn, and `notes` says where.
+    """
 
-def bench(folder, header, netlist, circuit, control, settled_mv, shunt=False):
-    """Run the bench's own control section from the settled state and return its output."""
-    deck = folder / "bench.sp"
-    check = ["op", 'echo "divot_settled_check $&v(vref)"']
-    deck.write_text("\n".join(
-        ["divot bench from the settled state", f".include {header}", f".include {netlist}"]
-        + circuit + [".include nodeset.inc"] + ([SHUNT] if shunt else []) + [".control"]
-        + check + control + [".endc", ".end", ""]))
-    output = run_ngspice(deck, folder, "bench.log")
-    checks = [line.split()[1] for line in output.splitlines() if line.startswith("divot_settled_check ")]
-    if len(checks) != 1:
-        raise BenchError("the bench printed no check of its operating point")
-    op_mv = float(checks[0]) * 1e3
-    if not abs(op_mv - settled_mv) <= TOLERANCE_MV:
-        raise BenchError(f"the operating point gives {op_mv:.3f} mV against {settled_mv:.3f} mV settled, "
-                         "so it left the working state")
-    return output
+    def __init__(self, deck, folder, log_name="session.log"):
+        self.notes = []
+        self.process = subprocess.Popen(
+            ["ngspice", "-p"], cwd=folder, text=True,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.log = open(pathlib.Path(folder) / log_name, "w")
+        self.command(f"source {deck}")
 
+    def command(self, *lines):
+        for line in lines + (f"echo {MARK}",):
+            self.process.stdin.write(line + "\n")
+        self.process.stdin.flush()
+        output = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == MARK:
+                return output
+            output.append(line)
+        raise BenchError("ngspice ended during the session")
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m sim.ngspice")
-    parser.add_argument("deck")
-    parser.add_argument("--rshunt", action="store_true", help="1 TOhm from each node to ground in the bench pass")
-    parser.add_argument("--measure", nargs=2, metavar=("KIND", "FILE"),
-                        help="run divot.measure KIND on FILE, written by the deck in the run folder")
-    args = parser.parse_args(argv)
-    try:
-        header, netlist, folder = environment()
-    except BenchError as error:
-        print(f"settled: {error}", file=sys.stderr)
-        return 2
-    try:
-        circuit, control = split_deck((ROOT / args.deck).read_text())
-        circuit = absolute_includes(circuit) + parameters(os.environ)
-        settled_mv = settle(folder, header, netlist, circuit)
-        print(f"settled_vref_mv = {settled_mv:.4f}")
-        output = bench(folder, header, netlist, circuit, control, settled_mv, args.rshunt)
-    except (OSError, BenchError) as error:
-        print(f"settled: {error}", file=sys.stderr)
-        return 1
-    return report(output, folder, args.measure)
+    def settled_mv(self, setup, where):
+        """The output at the end of a start-up, run after the control lines `setup`."""
+        read = ("let last = v(vref)[length(v(vref)) - 1]", 'echo "vref_volts $&last"')
+        output = self.command(*setup, "save v(vref)", STARTUP_READ, *read)
+        errors = error_lines(output)
+        for name, options, largest in RETRIES:
+            if not (errors and stopped(errors)):
+                break
+            self.notes.append(f"the start-up {where} stopped with a timestep too small and was run "
+                              f"again with {name}")
+            output = self.command(*(f"option {option}" for option in options),
+                                  limited_step(STARTUP_READ, largest), *read)
+            errors = error_lines(output)
+            self.command(*(f"option {option}" for option in RESTORE))
+        if errors:
+            raise BenchError(f"the start-up {where} failed: {errors[0]}")
+        values = [line.split()[1] for line in output if line.startswith("vref_volts ")]
+        if len(values) != 1:
+            raise BenchError(f"no reading of vref {where}")
+        value = float(values[0]) * 1e3
+        if not math.isfinite(value):
+            raise BenchError(f"reading {where} is {value}")
+        return value
 
-
-def report(output, folder, measurement=None):
-    """Print a bench's figures, then run divot.measure (KIND, FILE) on a file of its run folder."""
-    for line in output.splitlines():
-        if FIGURE.match(line) and not line.lstrip().startswith("divot_settled_check"):
-            print(line.strip())
-    if measurement:
-        from benches import measure
-        return measure.main([measurement[0], str(folder / measurement[1])])
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.process.wait(timeout=60)
+        self.log.close()

@@ -1,20 +1,22 @@
-"""Run a bench deck whose transients start from a supply ramp, with the retries of divot.settled.
+"""Run a testbench deck with the corner's header and netlist, and print its figures.
 
-signoff voids a deck's run at any ngspice error, so a transient that stops with a timestep too
-small could not be run again inside the deck. This command runs the deck's circuit and control
-section with the corner's header and netlist, runs a stopped deck again with each setting of
-sim.ngspice.RETRIES in turn, and prints the deck's "name = number" lines.
+signoff runs this (or a testbench's own module, which calls it) as a command bench, with
+SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set:
 
-Used by signoff as a command bench:  python3 -m sim.run benches/NAME.sp [--measure KIND FILE]
-with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set.
+    python3 -m sim.run benches/NAME.sp [--settle] [--rshunt]
+
+A transient that stops with a timestep too small is run again with each setting of
+sim.ngspice.RETRIES in turn, since signoff voids a run at any ngspice error.
 """
 
 import argparse
 import os
 import sys
 
-from sim.ngspice import (ROOT, BenchError, absolute_includes, environment, parameters, report,
-                           run_ngspice, split_deck, write_deck)
+from sim import settle
+from sim.conditions import temperature_list
+from sim.ngspice import (ROOT, BenchError, absolute_includes, environment, figure_lines, parameters,
+                         run_ngspice, split_deck, write_deck)
 
 
 def deck_text(title, header, netlist, circuit, control):
@@ -22,27 +24,47 @@ def deck_text(title, header, netlist, circuit, control):
                      + [".control"] + control + [".endc", ".end", ""])
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m sim.run")
+def run(deck, header, netlist, folder, settled=False, shunt=False):
+    """The deck's output, from a supply ramp or, with `settled`, from the settled state."""
+    circuit, control = split_deck((ROOT / deck).read_text())
+    circuit = absolute_includes(circuit) + parameters(os.environ)
+    control = [temperature_list()] + control
+    if settled:
+        settled_mv = settle.settle(folder, header, netlist, circuit)
+        print(f"settled_vref_mv = {settled_mv:.4f}")
+        return settle.bench(folder, header, netlist, circuit, control, settled_mv, shunt)
+    path = write_deck(folder, "bench.sp", deck_text(f"divot bench {deck}", header, netlist, circuit, control))
+    return run_ngspice(path, folder, "bench.log")
+
+
+def main(argv=None, measure=None, prog="python3 -m sim.run"):
+    """Run the deck and print its figures, then those of measure(folder) where one is given."""
+    parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("deck")
-    parser.add_argument("--measure", nargs=2, metavar=("KIND", "FILE"),
-                        help="run divot.measure KIND on FILE, written by the deck in the run folder")
+    parser.add_argument("--settle", action="store_true", help="run the deck from the settled state")
+    parser.add_argument("--rshunt", action="store_true",
+                        help="1 TOhm from each node to ground in the pass from the settled state")
     args = parser.parse_args(argv)
     try:
         header, netlist, folder = environment()
     except BenchError as error:
-        print(f"deck: {error}", file=sys.stderr)
+        print(f"{prog}: {error}", file=sys.stderr)
         return 2
     try:
-        circuit, control = split_deck((ROOT / args.deck).read_text())
-        circuit = absolute_includes(circuit) + parameters(os.environ)
-        deck = write_deck(folder, "bench.sp", deck_text(f"divot bench {args.deck}", header, netlist,
-                                                       circuit, control))
-        output = run_ngspice(deck, folder, "bench.log")
+        output = run(args.deck, header, netlist, folder, args.settle, args.rshunt)
     except (OSError, BenchError) as error:
-        print(f"deck: {error}", file=sys.stderr)
+        print(f"{prog}: {error}", file=sys.stderr)
         return 1
-    return report(output, folder, args.measure)
+    for line in figure_lines(output):
+        print(line)
+    if measure is None:
+        return 0
+    try:
+        measure(folder)
+    except (OSError, ValueError) as error:
+        print(f"{prog}: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -1,16 +1,13 @@
-import importlib.util
 import os
 import stat
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from decoder import bench
+from sim.ngspice import ROOT
+
 CASES = ROOT / "tests" / "cases"
 
-spec = importlib.util.spec_from_file_location("decoder_bench", ROOT / "decoder" / "bench.py")
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
 
 GOOD_OUTPUT = """FAIL at 3 ns: code 1
 checks = 4002

@@ -1,14 +1,11 @@
-import importlib.util
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from decoder import write_spice as writer
+from sim.ngspice import ROOT
+
 CASES = ROOT / "tests" / "cases"
 
-spec = importlib.util.spec_from_file_location("write_decoder_spice", ROOT / "decoder" / "write_spice.py")
-writer = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(writer)
 
 
 @pytest.fixture(scope="module")

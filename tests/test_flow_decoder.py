@@ -1,14 +1,11 @@
-import importlib.util
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from decoder import flow
+from sim.ngspice import ROOT
+
 CASES = ROOT / "tests" / "cases"
 
-spec = importlib.util.spec_from_file_location("flow_decoder", ROOT / "decoder" / "flow.py")
-flow = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(flow)
 
 REPORT = (CASES / "decoder_slack.log").read_text()
 

@@ -2,7 +2,7 @@ import importlib.util
 import re
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from sim.ngspice import ROOT
 
 spec = importlib.util.spec_from_file_location("write_ladder", ROOT / "xschem" / "write_ladder.py")
 ladder = importlib.util.module_from_spec(spec)

@@ -4,7 +4,7 @@ import math
 import numpy
 import pytest
 
-from benches import measure
+from benches import codes, loop, measure, startup, tc
 
 
 def first_order_step(final=0.5, tau=5e-6, delay=10e-6, end=160e-6, points=3201):
@@ -15,7 +15,7 @@ def first_order_step(final=0.5, tau=5e-6, delay=10e-6, end=160e-6, points=3201):
 
 def test_settle_of_known_step():
     time, value = first_order_step()
-    final, drift, settle = measure.settle_time(time, value)
+    final, drift, settle = startup.settle_time(time, value)
     assert final == pytest.approx(0.5, rel=1e-6)
     assert abs(drift) < 1e-9
     # 1% of the final value is reached after ln(100) time constants
@@ -27,13 +27,13 @@ def test_settle_counts_late_excursion():
     value = value.copy()
     glitch = (time > 80e-6) & (time < 90e-6)
     value[glitch] += 0.02
-    _, _, settle = measure.settle_time(time, value)
+    _, _, settle = startup.settle_time(time, value)
     assert settle == pytest.approx(90e-6, abs=0.2e-6)
 
 
 def test_settle_reports_drift_of_a_creeping_output():
     time, value = first_order_step(tau=200e-6)
-    _, drift, settle = measure.settle_time(time, value)
+    _, drift, settle = startup.settle_time(time, value)
     assert drift > 1e-3
     assert settle > 150e-6
 
@@ -41,12 +41,12 @@ def test_settle_reports_drift_of_a_creeping_output():
 def test_settle_refuses_dead_output():
     time = numpy.linspace(0, 160e-6, 100)
     with pytest.raises(measure.MeasureError):
-        measure.settle_time(time, numpy.zeros_like(time))
+        startup.settle_time(time, numpy.zeros_like(time))
 
 
 def test_peak_and_dip_of_a_clean_rise():
     time, value = first_order_step()
-    peak, dip = measure.peak_and_dip(time, value, 0.4652)
+    peak, dip = startup.peak_and_dip(time, value, 0.4652)
     assert peak == pytest.approx(0.5, rel=1e-4)
     assert dip == pytest.approx(0.4652, abs=2e-3)
 
@@ -55,7 +55,7 @@ def test_peak_and_dip_of_a_collapse():
     time = numpy.linspace(0, 100e-6, 2001)
     value = numpy.interp(time, [0, 10e-6, 15e-6, 25e-6, 40e-6, 50e-6, 100e-6],
                          [0, 0, 0.65, 0.2, 0.2, 0.5, 0.5])
-    peak, dip = measure.peak_and_dip(time, value, 0.4652)
+    peak, dip = startup.peak_and_dip(time, value, 0.4652)
     assert peak == pytest.approx(0.65, abs=1e-4)
     assert dip == pytest.approx(0.2, abs=1e-4)
 
@@ -66,7 +66,7 @@ def test_peak_is_the_first_of_two():
     value[(time > 10e-6) & (time < 20e-6)] = 0.55
     value[(time > 50e-6) & (time < 60e-6)] = 0.70
     value[time >= 60e-6] = 0.5
-    peak, dip = measure.peak_and_dip(time, value, 0.4652)
+    peak, dip = startup.peak_and_dip(time, value, 0.4652)
     assert peak == pytest.approx(0.55)
     assert dip == pytest.approx(0.1)
 
@@ -74,7 +74,7 @@ def test_peak_is_the_first_of_two():
 def test_peak_and_dip_refuses_output_that_never_rises():
     time = numpy.linspace(0, 100e-6, 101)
     with pytest.raises(measure.MeasureError):
-        measure.peak_and_dip(time, numpy.full_like(time, 0.3), 0.4652)
+        startup.peak_and_dip(time, numpy.full_like(time, 0.3), 0.4652)
 
 
 def test_startup_of_a_low_output_keeps_its_final_value(tmp_path, capsys):
@@ -82,7 +82,7 @@ def test_startup_of_a_low_output_keeps_its_final_value(tmp_path, capsys):
     value = numpy.interp(time, [0, 10e-6, 160e-6], [0, 0.35, 0.35])
     path = tmp_path / "startup.txt"
     numpy.savetxt(path, numpy.column_stack([time, value]))
-    assert measure.main(["startup", str(path)]) == 0
+    startup.print_startup(path)
     out = capsys.readouterr().out
     assert "final_mv = 350.000" in out
     assert "dip_mv" not in out
@@ -92,14 +92,14 @@ def test_box_tempco_known_answer():
     temperature = numpy.arange(-40, 90, 5.0)
     value = 0.5 + 1e-6 * (temperature - 27) ** 2   # a bow
     expected = (value.max() - value.min()) / (value.mean() * 125) * 1e6
-    assert measure.box_tempco(temperature, value) == pytest.approx(expected)
-    assert measure.box_tempco(temperature[::-1], value[::-1]) == pytest.approx(expected)
+    assert tc.box_tempco(temperature, value) == pytest.approx(expected)
+    assert tc.box_tempco(temperature[::-1], value[::-1]) == pytest.approx(expected)
 
 
 def test_box_tempco_of_a_slope():
     temperature = numpy.array([-40.0, 85.0])
     value = numpy.array([0.5, 0.5 + 0.5 * 125 * 20e-6])
-    assert measure.box_tempco(temperature, value) == pytest.approx(20 / (1 + 125 * 10e-6), rel=1e-6)
+    assert tc.box_tempco(temperature, value) == pytest.approx(20 / (1 + 125 * 10e-6), rel=1e-6)
 
 
 def two_pole_loop(frequency, dc_gain, pole1, pole2):
@@ -110,7 +110,7 @@ def two_pole_loop(frequency, dc_gain, pole1, pole2):
 def test_phase_margin_of_two_pole_loop():
     frequency = numpy.logspace(0, 9, 901)
     gain = two_pole_loop(frequency, 1e4, 10.0, 1e5)
-    margin, unity = measure.phase_margin(frequency, gain)
+    margin, unity = loop.phase_margin(frequency, gain)
     # the exact crossing of the same function
     w = numpy.logspace(4, 6, 200001)
     exact = w[numpy.argmin(abs(abs(two_pole_loop(w, 1e4, 10.0, 1e5)) - 1))]
@@ -122,15 +122,15 @@ def test_phase_margin_of_two_pole_loop():
 
 def test_phase_margin_lower_for_closer_pole():
     frequency = numpy.logspace(0, 9, 901)
-    wide, _ = measure.phase_margin(frequency, two_pole_loop(frequency, 1e4, 10.0, 1e6))
-    close, _ = measure.phase_margin(frequency, two_pole_loop(frequency, 1e4, 10.0, 1e4))
+    wide, _ = loop.phase_margin(frequency, two_pole_loop(frequency, 1e4, 10.0, 1e6))
+    close, _ = loop.phase_margin(frequency, two_pole_loop(frequency, 1e4, 10.0, 1e4))
     assert wide > 80 and close < 30
 
 
 def test_phase_margin_refuses_positive_feedback():
     frequency = numpy.logspace(0, 9, 901)
     with pytest.raises(measure.MeasureError):
-        measure.phase_margin(frequency, -two_pole_loop(frequency, 1e4, 10.0, 1e5))
+        loop.phase_margin(frequency, -two_pole_loop(frequency, 1e4, 10.0, 1e5))
 
 
 def test_tian_probe_recovers_loaded_loop():
@@ -144,25 +144,25 @@ def test_tian_probe_recovers_loaded_loop():
     # run 2: unit current into the load side, probe current from driver to load side
     v_node = 1 / (g + 1 / za + 1 / zb)
     i_probe = v_node / zb - 1
-    gain = measure.tian_loop_gain(v_driver, v_load, i_probe)
+    gain = loop.tian_loop_gain(v_driver, v_load, i_probe)
     assert numpy.allclose(gain, g * za * zb / (za + zb), rtol=1e-9)
 
 
 def test_code_errors_known_answer():
-    codes = range(32)
-    outputs = [500.0 * (184 + c) / 200 for c in codes]
+    steps = range(32)
+    outputs = [500.0 * (184 + c) / 200 for c in steps]
     outputs[2] += 0.7
-    errors = measure.code_errors(codes, outputs)
+    errors = codes.code_errors(steps, outputs)
     assert errors[16] == 0
     assert errors[2] == pytest.approx(0.7)
     assert max(abs(e) for c, e in errors.items() if c != 2) < 1e-9
 
 
 def test_code_errors_swapped_codes_found():
-    codes = list(range(32))
-    outputs = [500.0 * (184 + c) / 200 for c in codes]
+    steps = list(range(32))
+    outputs = [500.0 * (184 + c) / 200 for c in steps]
     outputs[2], outputs[28] = outputs[28], outputs[2]
-    errors = measure.code_errors(codes, outputs)
+    errors = codes.code_errors(steps, outputs)
     assert errors[2] == pytest.approx(65.0)
     assert errors[28] == pytest.approx(-65.0)
 
@@ -171,14 +171,16 @@ def test_tap_errors_known_answer():
     units = list(range(174, 216))
     outputs = [2.5 * u for u in units]
     outputs[3] -= 0.4
-    errors = measure.tap_errors(units, outputs)
+    errors = codes.tap_errors(units, outputs)
     assert errors[200] == 0
     assert errors[177] == pytest.approx(-0.4)
     assert max(abs(e) for u, e in errors.items() if u != 177) < 1e-9
 
 
 def write_codes(path, rows):
-    path.write_text("".join(f"{unit} {volts:.9e}\n" for unit, volts in rows))
+    """The codes deck's file: each tap's step, first window then sink window, and its output."""
+    steps = {unit: step for step, unit in enumerate(list(range(184, 216)) + list(range(174, 184)))}
+    path.write_text("".join(f"{steps[unit]} {volts:.9e}\n" for unit, volts in rows))
 
 
 def test_codes_of_both_windows(tmp_path, capsys):
@@ -186,7 +188,7 @@ def test_codes_of_both_windows(tmp_path, capsys):
     units = list(range(184, 216)) + list(range(174, 184))
     rows = [(u, 0.0025 * u + (0.3e-3 if u == 176 else 0.0)) for u in units]
     write_codes(tmp_path / "codes.txt", rows)
-    assert measure.main(["codes", str(tmp_path / "codes.txt")]) == 0
+    codes.print_codes(tmp_path / "codes.txt")
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["max_error_mv"]) == pytest.approx(0.3, abs=1e-4)
     assert printed["worst_unit"] == "176"
@@ -199,7 +201,7 @@ def test_codes_sink_taps_swapped_found(tmp_path, capsys):
     volts = [0.0025 * u for u in units]
     volts[32], volts[41] = volts[41], volts[32]
     write_codes(tmp_path / "codes.txt", zip(units, volts))
-    assert measure.main(["codes", str(tmp_path / "codes.txt")]) == 0
+    codes.print_codes(tmp_path / "codes.txt")
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["max_error_mv"]) == pytest.approx(22.5, abs=1e-3)
 
@@ -207,12 +209,13 @@ def test_codes_sink_taps_swapped_found(tmp_path, capsys):
 @pytest.mark.parametrize("units", [list(range(184, 216)), list(range(174, 215)) + [214]])
 def test_codes_refuse_a_missing_tap(tmp_path, units):
     write_codes(tmp_path / "codes.txt", [(u, 0.0025 * u) for u in units])
-    assert measure.main(["codes", str(tmp_path / "codes.txt")]) == 1
+    with pytest.raises(measure.MeasureError):
+        codes.print_codes(tmp_path / "codes.txt")
 
 
 def test_code_errors_needs_middle_code():
     with pytest.raises(measure.MeasureError):
-        measure.code_errors([0, 1], [460.0, 462.5])
+        codes.code_errors([0, 1], [460.0, 462.5])
 
 
 @pytest.mark.parametrize("text", ["", "1 2 3\n4 5 6\n", "0 1\n1 nan\n", "a b\nc d\n", "0 1\n"])
@@ -228,7 +231,7 @@ def test_read_columns_missing_file(tmp_path):
         measure.read_columns(tmp_path / "absent.txt", 1)
 
 
-def test_command_line_failure_exit(tmp_path, capsys):
-    assert measure.main(["tempco", str(tmp_path / "absent.txt")]) == 1
-    assert measure.main(["nothing", "x"]) == 2
+def test_tempco_of_a_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        tc.print_tempco(tmp_path / "absent.txt")
 

@@ -1,12 +1,11 @@
 import math
 import subprocess
-from pathlib import Path
 
 import pytest
 
 from model import fit as model_fit
+from sim.ngspice import ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
 R1 = 374e3
 R2 = 3.5e6
 SHORT = 20e3

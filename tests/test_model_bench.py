@@ -4,8 +4,9 @@ from pathlib import Path
 import numpy
 import pytest
 
-from model import bench as model_bench
+from model import bench, blocks, netlist
 from model import fit as model_fit
+from sim import conditions
 from sim.ngspice import BenchError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -13,7 +14,7 @@ TINY = CASES / "tiny_core.spice"
 
 
 def test_tiny_core_geometry():
-    core = model_bench.core_geometry(TINY)
+    core = netlist.core_geometry(TINY)
     assert (core.q1_units, core.q2_units) == (2, 4)
     assert core.unit == "nx=1 selft=0"
     assert [d.model for d in core.r1] == ["rhigh", "rhigh", "rppd"]
@@ -23,13 +24,13 @@ def test_tiny_core_geometry():
 
 
 def test_tiny_slope_strings_and_switch():
-    core = model_bench.core_geometry(TINY)
+    core = netlist.core_geometry(TINY)
     # the string is followed down from tap 0, whatever the order of its lines
     assert [d.name for d in core.short_a] == ["Xsa0", "Xsa1", "Xsa2"]
     assert core.taps_a == ["slope_a[0]", "slope_a[1]", "slope_a[2]", "slope_a[3]"]
     assert core.taps_b[-1] == "slope_b[3]" and core.taps == 4
     assert (core.switch.name, core.switch.model) == ("XMSA[0]", "sg13_lv_nmos")
-    assert model_bench.switch_line("on", core.switch, "switch", "vdd") == \
+    assert blocks.switch_line("on", core.switch, "switch", "vdd") == \
         "Xon switch vdd 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1"
 
 
@@ -37,7 +38,7 @@ def test_switch_missing_on_a_tap_fails(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(TINY.read_text().replace("XMSB[2] slope_b[2] sel[2] vss", "XMSB[2] slope_b[1] sel[2] vss"))
     with pytest.raises(BenchError, match="switches from slope_b"):
-        model_bench.core_geometry(path)
+        netlist.core_geometry(path)
 
 
 def test_unequal_switches_fail(tmp_path):
@@ -45,7 +46,7 @@ def test_unequal_switches_fail(tmp_path):
     path.write_text(TINY.read_text().replace("XMSA[3] slope_a[3] sel[3] vss vss sg13_lv_nmos w=2u",
                                              "XMSA[3] slope_a[3] sel[3] vss vss sg13_lv_nmos w=4u"))
     with pytest.raises(BenchError, match="differ"):
-        model_bench.core_geometry(path)
+        netlist.core_geometry(path)
 
 
 def test_branched_string_fails(tmp_path):
@@ -54,24 +55,24 @@ def test_branched_string_fails(tmp_path):
                                              "Xsb2 slope_b[2] slope_b[3] vss rhigh l=5.94u w=0.5u\n"
                                              "Xsb3 slope_b[1] slope_b[3] vss rhigh l=5.94u w=0.5u"))
     with pytest.raises(BenchError, match="branches"):
-        model_bench.core_geometry(path)
+        netlist.core_geometry(path)
 
 
 def test_switches_out_of_order_fail(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(TINY.read_text().replace("XMSB[2] slope_b[2] sel[2]", "XMSB[2] slope_b[2] sel[1]"))
     with pytest.raises(BenchError, match="gate"):
-        model_bench.core_geometry(path)
+        netlist.core_geometry(path)
 
 
 def test_resistor_parts_split_r1_by_type():
-    parts = model_bench.resistor_parts(model_bench.core_geometry(TINY))
+    parts = blocks.resistor_parts(netlist.core_geometry(TINY))
     assert {name: len(chain) for name, chain in parts.items()} == {"r1_rhigh": 2, "r1_rppd": 1, "r2a": 3, "r2b": 3,
                                                                    "short_a": 3, "short_b": 3}
 
 
 def test_amplifier_keeps_the_mos_devices():
-    lines = model_bench.amplifier_subcircuit(TINY, model_bench.core_geometry(TINY))
+    lines = netlist.amplifier_subcircuit(TINY, netlist.core_geometry(TINY))
     assert lines[0] == ".subckt divot_amplifier vdd vss va vb vg nbias"
     assert [line.split()[0] for line in lines[1:-1]] == ["Xina", "Xinb"]
 
@@ -80,7 +81,7 @@ def test_missing_core_fails(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(TINY.read_text().replace("divot_core", "divot_other"))
     with pytest.raises(BenchError, match="no complete subcircuit"):
-        model_bench.core_geometry(path)
+        netlist.core_geometry(path)
 
 
 def test_unequal_units_fail(tmp_path):
@@ -88,20 +89,20 @@ def test_unequal_units_fail(tmp_path):
     path.write_text(TINY.read_text().replace("Xq2d emitter2 emitter2 vss vss npn13g2 nx=1",
                                              "Xq2d emitter2 emitter2 vss vss npn13g2 nx=2"))
     with pytest.raises(BenchError, match="differ"):
-        model_bench.core_geometry(path)
+        netlist.core_geometry(path)
 
 
 def test_core_without_r2b_fails(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(TINY.read_text().replace("Xr2b2 r2b1 slope_b[0] vss", "Xr2b2 r2b1 va vss"))
     with pytest.raises(BenchError, match="R2"):
-        model_bench.core_geometry(path)
+        netlist.core_geometry(path)
 
 
 def test_devices_deck_holds_every_part():
-    text = model_bench.devices_deck("header.spice", "cells.spice", model_bench.core_geometry(TINY))
+    text = blocks.devices_deck("header.spice", "cells.spice", netlist.core_geometry(TINY))
     lines = text.splitlines()
-    assert sum(line.startswith("Xq") for line in lines) == len(model_bench.UNIT_CURRENTS)
+    assert sum(line.startswith("Xq") for line in lines) == len(blocks.UNIT_CURRENTS)
     assert "Xr1_rppd_0 r1_rppd_0 0 0 rppd l=13.5u w=0.5u" in lines
     ladders = [line.split() for line in lines if line.startswith("Xladder")]
     assert [words[1] for words in ladders] == ["vdd", "vdd", "raised", "raised"]
@@ -111,33 +112,33 @@ def test_devices_deck_holds_every_part():
     assert "Xswitch_on switch vdd 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1" in lines
     assert "Xswitch_off1 leak1 0 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1" in lines
     vectors = next(line for line in lines if line.startswith("wrdata")).split()[2:]
-    assert len(vectors) == len(model_bench.UNIT_CURRENTS) + 6 + 3 + 8
+    assert len(vectors) == len(blocks.UNIT_CURRENTS) + 6 + 3 + 8
 
 
 def write_devices(path, columns):
     rows = []
-    for celsius in model_bench.TEMPERATURES:
+    for celsius in conditions.TEMPERATURES:
         rows.append(" ".join(f"{celsius:g} {value:.9g}" for value in columns(celsius)))
     path.write_text("\n".join(rows) + "\n")
 
 
 def devices_columns(celsius):
-    vbes = [0.5 + 0.03 * k for k in range(len(model_bench.UNIT_CURRENTS))]
-    chains = [-model_bench.CHAIN_VOLTAGE / r for r in (360e3, 14e3, 3.4e6, 3.4e6, 60e3, 60e3)]
+    vbes = [0.5 + 0.03 * k for k in range(len(blocks.UNIT_CURRENTS))]
+    chains = [-blocks.CHAIN_VOLTAGE / r for r in (360e3, 14e3, 3.4e6, 3.4e6, 60e3, 60e3)]
     # a 1 kOhm switch, and leakage that follows exp(-V/Vt) with no DIBL
     vt = float(model_fit.thermal_voltage(celsius))
-    switch = [model_bench.SWITCH_CURRENT * 1e3] + [-1e-9 * (1 - math.exp(-v / vt)) for v in model_bench.LEAKAGE_VOLTS]
+    switch = [blocks.SWITCH_CURRENT * 1e3] + [-1e-9 * (1 - math.exp(-v / vt)) for v in blocks.LEAKAGE_VOLTS]
     # 100 pA into the taps, and 3 pA more at the raised supply
     leakage = {"vdd": 1e-10, "raised": 1.03e-10}
-    taps = [(current + leakage[supply]) * 200 * 8.3e3 for supply, current in model_bench.LADDER_RUNS]
-    tops = [current * 215 * 8.3e3 for _, current in model_bench.LADDER_RUNS]
+    taps = [(current + leakage[supply]) * 200 * 8.3e3 for supply, current in blocks.LADDER_RUNS]
+    tops = [current * 215 * 8.3e3 for _, current in blocks.LADDER_RUNS]
     return vbes + chains + switch + taps + tops
 
 
 def test_devices_read_back(tmp_path):
     path = tmp_path / "devices.txt"
     write_devices(path, devices_columns)
-    devices = model_bench.read_devices(path, model_bench.core_geometry(TINY))
+    devices = blocks.read_devices(path, netlist.core_geometry(TINY))
     assert devices.r1(0) == pytest.approx(374e3)
     assert devices.r2_parts(0) == pytest.approx((3.4e6, 20e3, 1e3))
     assert devices.switch_leakage(0)(0.02) == pytest.approx(1e-9 * (1 - math.exp(-0.02 / 0.0200751)), rel=1e-3)
@@ -157,7 +158,7 @@ def test_devices_with_a_dead_chain_fail(tmp_path):
     path = tmp_path / "devices.txt"
     write_devices(path, lambda celsius: [abs(v) for v in devices_columns(celsius)])
     with pytest.raises(model_fit.FitError, match="no current"):
-        model_bench.read_devices(path, model_bench.core_geometry(TINY))
+        blocks.read_devices(path, netlist.core_geometry(TINY))
 
 
 def test_devices_cut_short_fail(tmp_path):
@@ -165,13 +166,13 @@ def test_devices_cut_short_fail(tmp_path):
     write_devices(path, devices_columns)
     path.write_text("\n".join(path.read_text().splitlines()[:5]) + "\n")
     with pytest.raises(model_fit.FitError, match="rows"):
-        model_bench.read_devices(path, model_bench.core_geometry(TINY))
+        blocks.read_devices(path, netlist.core_geometry(TINY))
 
 
 def test_output_outside_its_range_fails(tmp_path):
     path = tmp_path / "model.txt"
-    values = numpy.full(len(model_bench.TEMPERATURES), 0.5)
+    values = numpy.full(len(conditions.TEMPERATURES), 0.5)
     values[3] = 1.19
-    path.write_text("".join(f"{c:g} {v:g}\n" for c, v in zip(model_bench.TEMPERATURES, values)))
+    path.write_text("".join(f"{c:g} {v:g}\n" for c, v in zip(conditions.TEMPERATURES, values)))
     with pytest.raises(BenchError, match="outside"):
-        model_bench.read_output(path)
+        bench.read_output(path)

@@ -1,14 +1,11 @@
-import importlib.util
-from pathlib import Path
 
 import numpy
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from records import plot_datasheet as plot
+from sim.ngspice import ROOT
 
-spec = importlib.util.spec_from_file_location("plot_datasheet", ROOT / "records" / "plot_datasheet.py")
-plot = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(plot)
+
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -43,6 +40,11 @@ def write_figures(root, corners=CORNERS):
                 log.write(f"{name} = {n + 10 * row}\n")
 
 
+def steps_of(units):
+    """The codes deck's steps of ladder units: the first window from 184, then the sink window from 174."""
+    return numpy.where(units >= 184, units - 184, 32 + units - 174)
+
+
 def make_runs(root, corners=CORNERS):
     write_figures(root, corners)
     spec_folder = root / "spec"
@@ -54,12 +56,12 @@ def make_runs(root, corners=CORNERS):
         write_columns(spec_folder / "tc" / corner / "tc.txt", temperature, bow)
         rise = numpy.where(time < 10e-6, 0, 0.5 * (1 - numpy.exp(-(time - 10e-6) / 5e-6)))
         write_columns(spec_folder / "startup" / corner / "startup.txt", time, rise)
-        write_loop(spec_folder / "bgr_loop" / corner / "bgr_loop.txt", frequency, single_pole(frequency))
+        write_loop(spec_folder / "bgr_loop" / corner / "loop.txt", frequency, single_pole(frequency))
         for load in ("0", "1u"):
-            write_loop(spec_folder / "buf_loop" / f"{corner}_iload_{load}" / "buf_loop.txt", frequency,
+            write_loop(spec_folder / "buf_loop" / f"{corner}_iload_{load}" / "loop.txt", frequency,
                        single_pole(frequency, pole=100.0))
         units = numpy.concatenate([numpy.arange(184, 216), numpy.arange(174, 184)])
-        write_columns(spec_folder / "codes" / corner / "codes.txt", units, 0.5 * units / 200)
+        write_columns(spec_folder / "codes" / corner / "codes.txt", steps_of(units), 0.5 * units / 200)
 
 
 RECORD = """\
@@ -113,15 +115,15 @@ def test_buffer_loop_by_load(tmp_path):
 
 def test_codes_sorted_whatever_the_file_order(tmp_path):
     units = numpy.arange(215, 173, -1)
-    write_columns(tmp_path / "spec" / "codes" / "tt" / "codes.txt", units, 0.5 * units / 200)
+    write_columns(tmp_path / "spec" / "codes" / "tt" / "codes.txt", steps_of(units), 0.5 * units / 200)
     read, vref = plot.read_codes(tmp_path, "tt")
     assert list(read) == list(range(174, 216))
     assert vref[0] == pytest.approx(0.435) and vref[41] == pytest.approx(0.5375)
 
 
-@pytest.mark.parametrize("units", [numpy.arange(174, 215), numpy.arange(184, 216), numpy.arange(175, 217)])
-def test_codes_refuse_a_missing_tap(tmp_path, units):
-    write_columns(tmp_path / "spec" / "codes" / "tt" / "codes.txt", units, 0.5 * units / 200)
+@pytest.mark.parametrize("steps", [numpy.arange(0, 41), numpy.arange(0, 32), numpy.arange(1, 43)])
+def test_codes_refuse_a_missing_tap(tmp_path, steps):
+    write_columns(tmp_path / "spec" / "codes" / "tt" / "codes.txt", steps, 0.5 + 0.0025 * steps)
     with pytest.raises(plot.DatasheetError):
         plot.read_codes(tmp_path, "tt")
 
@@ -142,7 +144,7 @@ def test_garbled_waveform_fails(tmp_path):
 
 def test_loop_with_missing_columns_fails(tmp_path):
     frequency = numpy.logspace(0, 3, 10)
-    write_columns(tmp_path / "spec" / "bgr_loop" / "tt" / "bgr_loop.txt", frequency, frequency, frequency)
+    write_columns(tmp_path / "spec" / "bgr_loop" / "tt" / "loop.txt", frequency, frequency, frequency)
     with pytest.raises(plot.DatasheetError):
         plot.read_loop(tmp_path, "bgr_loop", "tt")
 

@@ -8,7 +8,8 @@ import sys
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+from sim.ngspice import ROOT
+
 SCRIPT = ROOT / "layout" / "check_rules.py"
 DRAW = ROOT / "tests" / "draw_gds.py"
 

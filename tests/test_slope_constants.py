@@ -1,15 +1,11 @@
-import importlib.util
-from pathlib import Path
 
 import numpy
 import pytest
 
 from divot import trim
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("slope_constants", ROOT / "records" / "slope_constants.py")
-constants = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(constants)
+from records import slope_constants as constants
+
 
 CELSIUS = numpy.array([-40 + 12.5 * k for k in range(11)])
 

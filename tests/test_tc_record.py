@@ -1,17 +1,13 @@
-import importlib.util
 import json
 import math
 import re
 import time
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from records import tc_record as record
 
-spec = importlib.util.spec_from_file_location("tc_record", ROOT / "records" / "tc_record.py")
-record = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(record)
+
 
 
 def log_text(code=12, raw=510.0, trimmed=499.8, tc=30.0, group=None, second=False):

@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from benches import measure, tc_trimmed
+from benches import measure, tc, tc_trimmed
 from divot import trim
 
 
@@ -23,21 +23,26 @@ class FakeSession:
         self.temperature = 27.0
         self.calls = []
 
-    def read_vref_mv(self, code, slope=trim.SLOPE_CENTRE, window=0, celsius=None):
-        assert window == 0
-        self.code, self.slope = code, slope
-        if celsius is not None:
-            self.temperature = celsius
-        self.calls.append(("code", code, slope, self.temperature))
-        return self.output()
-
     def settled_mv(self, setup, where):
-        (line,) = setup
-        assert line.startswith("option temp = ")
-        self.temperature = float(line.split("=")[1])
-        self.calls.append(("temp", self.temperature))
-        if self.temperature == self.dead_at:
-            return 0.02
+        """The start-up's end after the control lines that benches.trim.read_vref_mv and
+        benches.tc_trimmed send."""
+        values = {}
+        for line in setup:
+            words = line.replace("=", " = ").split()
+            if words[0] == "alterparam":
+                values[words[1]] = int(words[3])
+            elif words[:2] == ["option", "temp"]:
+                self.temperature = float(words[3])
+            else:
+                assert line == "reset"
+        if values:
+            assert values["sink_window"] == 0
+            self.code, self.slope = values["code"], values["slope"]
+            self.calls.append(("code", self.code, self.slope, self.temperature))
+        else:
+            self.calls.append(("temp", self.temperature))
+            if self.temperature == self.dead_at:
+                return 0.02
         return self.output()
 
     def output(self):
@@ -83,7 +88,7 @@ def test_tempco_file_gives_the_known_slope(tmp_path):
     assert list(temperature) == list(tc_trimmed.TEMPERATURES)
     assert vref[0] == pytest.approx(0.5 * (1 - 67 * 20e-6), rel=1e-8)
     # a straight slope of 20 ppm/C reads as 20 ppm/C over the mean
-    assert measure.box_tempco(temperature, vref) == pytest.approx(20 / (1 + 20e-6 * (22.5 - 27)), rel=1e-4)
+    assert tc.box_tempco(temperature, vref) == pytest.approx(20 / (1 + 20e-6 * (22.5 - 27)), rel=1e-4)
 
 
 def test_temperature_order_does_not_matter_for_the_figure(tmp_path):
@@ -91,7 +96,7 @@ def test_temperature_order_does_not_matter_for_the_figure(tmp_path):
     path = tmp_path / "tc.txt"
     tc_trimmed.write_tempco_file(path, readings[::-1])
     temperature, (vref,) = measure.read_columns(path, 1)
-    assert measure.box_tempco(temperature, vref) == pytest.approx(1.25 / 500 / 125 * 1e6, rel=1e-3)
+    assert tc.box_tempco(temperature, vref) == pytest.approx(1.25 / 500 / 125 * 1e6, rel=1e-3)
 
 
 def test_dead_reading_over_temperature_is_refused():
@@ -152,5 +157,5 @@ def test_box_tempco_catches_a_factor_of_two():
     temperature = numpy.array(tc_trimmed.TEMPERATURES, dtype=float)
     slope = 0.5 * (1 + 10e-6 * (temperature - 27))
     steeper = 0.5 * (1 + 20e-6 * (temperature - 27))
-    assert measure.box_tempco(temperature, steeper) == pytest.approx(
-        2 * measure.box_tempco(temperature, slope), rel=1e-3)
+    assert tc.box_tempco(temperature, steeper) == pytest.approx(
+        2 * tc.box_tempco(temperature, slope), rel=1e-3)

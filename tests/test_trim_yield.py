@@ -1,13 +1,9 @@
-import importlib.util
-from pathlib import Path
 
 import numpy
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("trim_yield", ROOT / "records" / "trim_yield.py")
-trim_yield = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(trim_yield)
+from records import trim_yield
+
 
 VA = """module m(a);
     parameter real density_ratio = 8.0 from (1:inf);

@@ -1,0 +1,88 @@
+"""The settling pass: a bench's analyses run from the state the macro settles in after its supply ramp.
+
+The macro has a zero-current state besides its working one, and ngspice's own search for an
+operating point does not reliably reach the working state. So the bench's circuit first runs a
+supply ramp to 300 us, every node voltage at its end becomes a .nodeset, and the bench's own
+control section then runs with those nodesets. Its first operating point must give the settled
+output within 1 mV.
+"""
+
+import math
+import pathlib
+
+from sim.ngspice import BenchError, run_ngspice
+
+SETTLE_END = "300u"
+SETTLE_FROM = "299u"
+TOLERANCE_MV = 1.0
+# 1 TOhm from every node to ground, for the buffer loop: at ss_cold with a 1 uA sink Newton does
+# not converge from the nodesets without it. It is left out elsewhere, since the start-up's hold
+# node runs on picoamperes when hot and a dc sweep at ss_cold jumped states with it
+SHUNT = ".option rshunt=1e12"
+
+
+def read_last_point(path):
+    """Every node voltage at the last point of an ASCII raw file."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split("\t")[2] for k in range(count)]
+        values_at = lines.index("Values:") + 1
+    except (OSError, StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"{path}: unreadable raw file: {error}") from None
+    values = [line.split()[-1] for line in lines[values_at:] if line.strip()]
+    if len(values) < count:
+        raise BenchError(f"{path}: no complete point")
+    last = [float(value) for value in values[-count:]]
+    if not all(math.isfinite(value) for value in last):
+        raise BenchError(f"{path}: a settled value is not a finite number")
+    return dict(zip(names, last))
+
+
+def nodesets(voltages):
+    """.nodeset lines for the nets of the netlist, not the devices' own internal nodes."""
+    lines = []
+    for name, value in sorted(voltages.items()):
+        if not name.startswith("v(") or name.startswith("v(n.") or "#" in name:
+            continue
+        lines.append(f".nodeset {name}={value:.9g}")
+    if not lines:
+        raise BenchError("the settling pass gave no node voltages")
+    return "\n".join(lines) + "\n"
+
+
+def settle(folder, header, netlist, circuit):
+    """Run the settling pass and write nodeset.inc; returns the settled output in mV."""
+    deck = folder / "settle.sp"
+    deck.write_text("\n".join(
+        ["divot settling pass: supply and trim pins ramp from 0 V", f".include {header}",
+         f".include {netlist}"] + circuit
+        + [".control", "save all", f"tran 0.5u {SETTLE_END} {SETTLE_FROM} 0.5u",
+           "set filetype=ascii", "write settle.raw", ".endc", ".end", ""]))
+    run_ngspice(deck, folder, "settle.log")
+    voltages = read_last_point(folder / "settle.raw")
+    (folder / "settle.raw").unlink()
+    (folder / "nodeset.inc").write_text(nodesets(voltages))
+    if "v(vref)" not in voltages:
+        raise BenchError("the settling pass has no v(vref)")
+    return voltages["v(vref)"] * 1e3
+
+
+def bench(folder, header, netlist, circuit, control, settled_mv, shunt=False):
+    """Run the bench's own control section from the settled state and return its output."""
+    deck = folder / "bench.sp"
+    check = ["op", 'echo "divot_settled_check $&v(vref)"']
+    deck.write_text("\n".join(
+        ["divot bench from the settled state", f".include {header}", f".include {netlist}"]
+        + circuit + [".include nodeset.inc"] + ([SHUNT] if shunt else []) + [".control"]
+        + check + control + [".endc", ".end", ""]))
+    output = run_ngspice(deck, folder, "bench.log")
+    checks = [line.split()[1] for line in output.splitlines() if line.startswith("divot_settled_check ")]
+    if len(checks) != 1:
+        raise BenchError("the bench printed no check of its operating point")
+    op_mv = float(checks[0]) * 1e3
+    if not abs(op_mv - settled_mv) <= TOLERANCE_MV:
+        raise BenchError(f"the operating point gives {op_mv:.3f} mV against {settled_mv:.3f} mV settled, "
+                         "so it left the working state")
+    return output

@@ -38,7 +38,7 @@ A retry ladder of the trapezoidal rule and then Gear at trtol=20, tried next, st
 the first Q1 or Q2 unit of the extracted core.
 
 Fix. The harness stays at Gear with shunts and the default tolerance, and every bench runs through
-a command (sim.run for the transient decks, sim.ngspice, benches.trim) that runs a stopped
+the runner in sim/ngspice.py (through sim.run, the testbench modules and their sessions), which runs a stopped
 transient again with its step limited to 0.1 us, then with the trapezoidal rule as well, then with
 a 20 ns step (sim.ngspice.RETRIES), and prints where it did. A 0.1 us step took each of those 9
 codes through under Gear at either tolerance, to the same outputs, and the sample that stopped
