@@ -236,8 +236,8 @@ def plot_codes(root, path):
                    label=f"{corner}, largest {worst:.2f} mV")
     output.set_ylabel("vref (mV)")
     error.set_ylabel("Error (mV)")
-    error.set_xlabel("Ladder tap (units above vss), codes 0 to 31 at 184 to 215")
-    error.set_xticks(range(174, 216, 4))
+    error.set_xlabel(f"Ladder tap (units above vss), codes 0 to 31 at {codes.WINDOW_UNITS[0]} to {codes.WINDOW_UNITS[-1]}")
+    error.set_xticks(codes.TAP_UNITS[::4])
     for axis in (output, error):
         axis.grid(alpha=0.3)
     error.legend(loc="upper right")

@@ -12,11 +12,11 @@ import numpy
 
 from divot import trim
 from model.bench import VERILOG_A, compile_model
+from sim.conditions import TEMPERATURES
 from sim.ngspice import ROOT, SPICEINIT, BenchError, run_ngspice, write_deck
 
 PARTS = 1000
 SEED = 1
-TEMPERATURES = [-40 + 12.5 * k for k in range(11)]
 STRETCH_PPM = 25.0
 LIMIT_PPM = 60.0
 
@@ -252,7 +252,7 @@ def trimmed_parts(folder, osdi, sets, supply, modes=tuple(TRIM_MODES)):
     again at its codes. Per mode: the settings (or refusals) and the figures of the parts kept."""
     untrimmed = [(trim.MIDDLE_CODE, trim.SLOPE_CENTRE)] * len(sets)
     raw, raw_curves = simulate(folder / "raw", osdi, sets, untrimmed, supply)
-    hot = raw_curves[:, TEMPERATURES.index(trim.HOT_C)]
+    hot = raw_curves[:, list(TEMPERATURES).index(trim.HOT_C)]
     results = {"raw": raw, "difference": hot - raw}
     for mode in modes:
         settings = trim_settings(mode, raw, hot)

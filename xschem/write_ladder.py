@@ -4,9 +4,12 @@
 import sys
 from pathlib import Path
 
-UNITS = 215
-BASE = 174
-TAPS = 42
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from divot.trim import HIGHEST_TAP, LOWEST_TAP  # noqa: E402
+
+UNITS = HIGHEST_TAP
+BASE = LOWEST_TAP
+TAPS = HIGHEST_TAP - LOWEST_TAP + 1
 
 UNIT = "w=1e-6 l=5.525e-6"
 SWITCH_N = "w=0.5u l=0.5u"
