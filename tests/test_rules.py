@@ -76,17 +76,25 @@ def nplus(x1, y1, x2, y2):
 
 # LU.b
 
+# A tie from 0 to 2 has its cut from 0.92 to 1.08, and distances run to the cut.
+CUT_EDGE = 1.08
+
+
+def cut(x, y):
+    return [box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)]
+
+
 @pytest.mark.parametrize("reach, violations", [(19.9, 0), (20.1, 1)])
 def test_lu_b_reach_along_axis(tmp_path, reach, violations):
     # only the far end is out of reach, which the kit's own not_interacting check would pass
-    found = figures(tmp_path, tie(0, 0, 2, 2) + nplus(5, 0, 2 + reach, 2))
+    found = figures(tmp_path, tie(0, 0, 2, 2) + nplus(5, 0.92, CUT_EDGE + reach, 1.08))
     assert found["lu_b_violations"] == violations
     assert found["lu_b_worst_um"] == pytest.approx(reach, abs=0.005)
 
 
 @pytest.mark.parametrize("offset, violations", [(14.07, 0), (14.21, 1)])
 def test_lu_b_reach_on_diagonal(tmp_path, offset, violations):
-    corner = 2 + offset
+    corner = CUT_EDGE + offset
     found = figures(tmp_path, tie(0, 0, 2, 2) + nplus(corner - 1, corner - 1, corner, corner))
     assert found["lu_b_violations"] == violations
     assert found["lu_b_worst_um"] == pytest.approx(offset * math.sqrt(2), abs=0.005)
@@ -95,26 +103,49 @@ def test_lu_b_reach_on_diagonal(tmp_path, offset, violations):
 @pytest.mark.parametrize("reach, violations", [(19.9, 0), (20.1, 1)])
 def test_lu_b_butted_tie(tmp_path, reach, violations):
     # N+ is the part of the Activ that pSD leaves open
-    boxes = [box(ACTIV, 0, 0, 2 + reach, 2), box(PSD, 0, 0, 2, 2), box(CONT, 0.92, 0.92, 1.08, 1.08)]
+    boxes = [box(ACTIV, 0, 0, CUT_EDGE + reach, 2), box(PSD, 0, 0, 2, 2)] + cut(1, 1)
     found = figures(tmp_path, boxes)
     assert found["lu_b_violations"] == violations
-    assert found["lu_b_worst_um"] == pytest.approx(reach, abs=0.005)
+    assert found["lu_b_worst_um"] == pytest.approx(math.hypot(reach, 0.92), abs=0.005)
 
 
 @pytest.mark.parametrize("reach, violations", [(19.9, 0), (20.1, 1)])
 def test_lu_b_guard_ring(tmp_path, reach, violations):
-    inner = 2 * reach
-    outer = inner + 4
-    ring = tie(0, 0, outer, 2) + tie(0, outer - 2, outer, outer, contacted=False)
-    ring += tie(0, 0, 2, outer, contacted=False) + tie(outer - 2, 0, outer, outer, contacted=False)
-    middle = outer / 2
+    # each side is contacted at its middle, so the centre of the ring is the farthest point
+    middle = CUT_EDGE + reach
+    outer = 2 * middle
+    ring = tie(0, 0, outer, 2) + tie(0, outer - 2, outer, outer)
+    ring += tie(0, 0, 2, outer) + tie(outer - 2, 0, outer, outer)
     found = figures(tmp_path, ring + nplus(middle - 1, middle - 1, middle + 1, middle + 1))
     assert found["lu_b_violations"] == violations
     assert found["lu_b_worst_um"] == pytest.approx(reach, abs=0.005)
 
 
+def test_lu_b_strip_contacted_at_its_ends(tmp_path):
+    # the N+ lies 2 um from the strip but 29 um from either contact
+    strip = tie(0, 0, 60, 2, contacted=False) + cut(1, 1) + cut(59, 1)
+    found = figures(tmp_path, strip + nplus(29, 4, 31, 6))
+    assert found["lu_b_violations"] == 1
+    assert found["lu_b_worst_um"] == pytest.approx(math.hypot(30 - CUT_EDGE, 6 - CUT_EDGE), abs=0.005)
+
+
+@pytest.mark.parametrize("middle", [26, 34], ids=["left", "right"])
+def test_lu_b_strip_contacted_near_the_middle(tmp_path, middle):
+    strip = tie(0, 0, 60, 2, contacted=False) + cut(1, 1) + cut(middle, 1) + cut(59, 1)
+    found = figures(tmp_path, strip + nplus(29, 4, 31, 6))
+    assert found["lu_b_violations"] == 0
+    assert found["lu_b_worst_um"] == pytest.approx(math.hypot(4.92, 6 - CUT_EDGE), abs=0.005)
+
+
 def test_lu_b_tie_needs_contact(tmp_path):
     found = figures(tmp_path, tie(0, 0, 2, 2, contacted=False) + nplus(5, 0, 10, 2))
+    assert found["lu_b_violations"] == 1
+    assert found["lu_b_worst_um"] == math.inf
+
+
+def test_lu_b_contact_on_nplus_is_no_tie(tmp_path):
+    boxes = tie(0, 0, 2, 2, contacted=False) + nplus(5, 0, 10, 2) + cut(7.5, 1)
+    found = figures(tmp_path, boxes)
     assert found["lu_b_violations"] == 1
     assert found["lu_b_worst_um"] == math.inf
 
@@ -128,20 +159,20 @@ def test_lu_b_tie_in_nwell_is_no_tie(tmp_path):
 @pytest.mark.parametrize("cover", [NWELL, PWELL_BLOCK, NSD_BLOCK, PSD], ids=["nwell", "pwell_block", "nsd_block", "psd"])
 def test_lu_b_skips_other_active(tmp_path, cover):
     far = nplus(40, 0, 45, 2) + [box(cover, 39, -1, 46, 3)]
-    found = figures(tmp_path, tie(0, 0, 2, 2) + nplus(5, 0, 12, 2) + far)
+    found = figures(tmp_path, tie(0, 0, 2, 2) + nplus(5, 0.92, 12, 1.08) + far)
     assert found["lu_b_violations"] == 0
-    assert found["lu_b_worst_um"] == pytest.approx(10, abs=0.005)
+    assert found["lu_b_worst_um"] == pytest.approx(12 - CUT_EDGE, abs=0.005)
 
 
 def test_lu_b_counts_every_far_area(tmp_path):
-    boxes = tie(0, 0, 2, 2) + nplus(30, 0, 31, 2) + nplus(-41, 0, -40, 2)
+    boxes = tie(0, 0, 2, 2) + nplus(30, 0.92, 31, 1.08) + nplus(-41, 0.92, -40, 1.08)
     found = figures(tmp_path, boxes)
     assert found["lu_b_violations"] == 2
-    assert found["lu_b_worst_um"] == pytest.approx(41, abs=0.005)
+    assert found["lu_b_worst_um"] == pytest.approx(41.92, abs=0.005)
 
 
 def test_lu_b_tie_in_subcell(tmp_path):
-    cells = {"core": nplus(25, 0, 27.9, 2), "tap": tie(0, 0, 2, 2)}
+    cells = {"core": nplus(25, 0.92, 6 + CUT_EDGE + 19.9, 1.08), "tap": tie(0, 0, 2, 2)}
     result = check(draw(tmp_path, cells, places=[["core", "tap", 6, 0]]))
     assert result.returncode == 0, result.stderr
     found = parse(result.stdout)
@@ -287,7 +318,7 @@ def test_two_top_cells_need_a_choice(tmp_path):
     assert result.returncode == 0, result.stderr
     found = parse(result.stdout)
     assert found["lu_b_violations"] == 0
-    assert found["lu_b_worst_um"] == pytest.approx(8, abs=0.005)
+    assert found["lu_b_worst_um"] == pytest.approx(math.hypot(10 - CUT_EDGE, 0.92), abs=0.005)
 
     result = check(gds, "--top", "other")
     assert result.returncode == 0, result.stderr

@@ -100,26 +100,7 @@ def grown(region, radius):
     step = 2 * math.pi / CIRCLE_POINTS
     points = [db.Point(round(outer * math.cos((k + 0.5) * step)), round(outer * math.sin((k + 0.5) * step)))
               for k in range(CIRCLE_POINTS)]
-    return filled(region, radius).minkowski_sum(db.Polygon(points)).merged()
-
-
-def filled(region, radius):
-    """The region with every hole closed that the growth by `radius` would cover anyway.
-
-    Each point of a hole lies within half the smaller side of the hole's box from the hole's edge,
-    so a hole no wider than twice the radius is covered. A ring of ties around every bipolar unit
-    would otherwise make the sum take minutes.
-    """
-    result = db.Region()
-    for polygon in region.each():
-        kept = db.Polygon(list(polygon.each_point_hull()), True)
-        for index in range(polygon.holes()):
-            points = list(polygon.each_point_hole(index))
-            box = db.Polygon(points).bbox()
-            if min(box.width(), box.height()) > 2 * radius:
-                kept.insert_hole(points)
-        result.insert(kept)
-    return result
+    return region.minkowski_sum(db.Polygon(points)).merged()
 
 
 def latchup(drawing):
@@ -130,9 +111,9 @@ def latchup(drawing):
     # N+ is Activ without pSD, and nSD block keeps npn13G2 regions out as in the kit deck
     nplus = activ - (psd + drawing.region(NSD_BLOCK)) - outside_pwell
 
-    # A tie counts only with a contact on it. The kit deck takes any pSD Activ, so there the
-    # uncontacted ring of an npn13G2 cell is a tie, while here its collector needs a real one.
-    ties = ((activ & psd) - outside_pwell).overlapping(drawing.region(CONT))
+    # A tie is a contact cut on pSD Activ, and distances run to the cuts. The kit deck takes any
+    # pSD Activ as a tie, contacted or not, so it misses N+ far along a strip from its contacts.
+    ties = drawing.region(CONT) & ((activ & psd) - outside_pwell)
 
     limit = drawing.units(LU_B_UM)
     far = nplus - grown(ties, limit)
@@ -152,36 +133,40 @@ def worst_distance(nplus, ties, step=20):
     The points are the vertices of every N+ polygon, points along its edges and a grid inside it,
     `step` apart, each measured exactly to the edges of the ties, and then every database unit
     within a step of the farthest of them.
-    A sum of the ties with a circle at each radius of a search took minutes on the bipolar array,
-    whose units each sit in a ring of ties.
+    A sum of the ties with a circle at each radius of a search would take minutes on the drawn core.
     """
     edges = numpy.array([[edge.p1.x, edge.p1.y, edge.p2.x, edge.p2.y] for edge in ties.edges().each()],
                         dtype=float)
     worst = 0.0
     for polygon in nplus.each():
+        near = candidates(polygon.bbox(), edges)
         points = sample_points(polygon, step)
-        box = polygon.bbox()
-        reach = 0.0
-        for margin in (max(worst, 1.0) * 2, math.inf):
-            near = edges
-            if math.isfinite(margin):
-                keep = ((numpy.maximum(edges[:, 0], edges[:, 2]) >= box.left - margin)
-                        & (numpy.minimum(edges[:, 0], edges[:, 2]) <= box.right + margin)
-                        & (numpy.maximum(edges[:, 1], edges[:, 3]) >= box.bottom - margin)
-                        & (numpy.minimum(edges[:, 1], edges[:, 3]) <= box.top + margin))
-                near = edges[keep]
-            if len(near) == 0:
-                continue
-            distances = point_to_edges(points, near)
-            best = int(distances.argmax())
-            # a finer grid around the farthest sample finds the peak between samples
-            fine = refined(polygon, points[best], step)
-            reach = max(float(distances[best]), float(point_to_edges(fine, near).max()) if len(fine) else 0.0)
-            # a farther tie can't be nearer than the margin, so the figure stands within it
-            if reach <= margin - max(box.width(), box.height()):
-                break
+        distances = point_to_edges(points, near)
+        best = int(distances.argmax())
+
+        # a finer grid around the farthest sample finds the peak between samples
+        fine = refined(polygon, points[best], step)
+        reach = max(float(distances[best]), float(point_to_edges(fine, near).max()) if len(fine) else 0.0)
         worst = max(worst, reach)
     return worst
+
+
+def candidates(box, edges):
+    """The edges that can be the nearest to some point of the box.
+
+    A point's distance to an edge is largest at a corner of the box, so every point of the box lies
+    within `bound` of some edge, and an edge whose bounding box is farther than that from the box is
+    never the nearest. Measuring every N+ point against the thousands of cuts of the drawn core
+    took minutes.
+    """
+    corners = numpy.array([[box.left, box.bottom], [box.left, box.top], [box.right, box.bottom], [box.right, box.top]],
+                          dtype=float)
+    bound = point_to_edge_each(corners[:, None, :], edges).max(axis=0).min()
+    gap_x = numpy.maximum(0.0, numpy.maximum(numpy.minimum(edges[:, 0], edges[:, 2]) - box.right,
+                                             box.left - numpy.maximum(edges[:, 0], edges[:, 2])))
+    gap_y = numpy.maximum(0.0, numpy.maximum(numpy.minimum(edges[:, 1], edges[:, 3]) - box.top,
+                                             box.bottom - numpy.maximum(edges[:, 1], edges[:, 3])))
+    return edges[numpy.hypot(gap_x, gap_y) <= bound]
 
 
 def sample_points(polygon, step):
@@ -209,16 +194,20 @@ def refined(polygon, centre, step):
 def point_to_edges(points, edges):
     """Each point's distance to the nearest of the edges."""
     nearest = numpy.full(len(points), numpy.inf)
+    for first in range(0, len(points), 256):
+        distance = point_to_edge_each(points[first:first + 256, None, :], edges).min(axis=1)
+        nearest[first:first + 256] = numpy.minimum(nearest[first:first + 256], distance)
+    return nearest
+
+
+def point_to_edge_each(points, edges):
+    """Distance from each point to each edge, the points' shape with the edges' axis last."""
     start, end = edges[:, 0:2], edges[:, 2:4]
     direction = end - start
     length = numpy.maximum((direction ** 2).sum(axis=1), 1e-12)
-    for first in range(0, len(points), 256):
-        chunk = points[first:first + 256, None, :]
-        share = numpy.clip(((chunk - start) * direction).sum(axis=2) / length, 0.0, 1.0)
-        foot = start + share[:, :, None] * direction
-        distance = numpy.sqrt(((chunk - foot) ** 2).sum(axis=2)).min(axis=1)
-        nearest[first:first + 256] = numpy.minimum(nearest[first:first + 256], distance)
-    return nearest
+    share = numpy.clip(((points - start) * direction).sum(axis=-1) / length, 0.0, 1.0)
+    foot = start + share[..., None] * direction
+    return numpy.sqrt(((points - foot) ** 2).sum(axis=-1))
 
 
 # Wide-metal spacing
