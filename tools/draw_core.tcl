@@ -194,9 +194,11 @@ proc bipolar_array {y0} {
             place npn13G2 $ox $oy
 
             # The kit cell's substrate ring has no contact, so each row's rings are joined into
-            # one strip, contacted at its ends and tied to the ring around the array, for LU.b.
+            # one strip, and every joint gets a contact onto the row's emitter rail (vss) for LU.b.
             if {$gi < $cols + 1} {
                 rect psd [expr {$ox + 3.0}] [expr {$oy - 0.5}] [expr {$ox + 3.7}] [expr {$oy + 0.5}]
+                rect psc [expr {$ox + 3.27}] [expr {$oy - 0.08}] [expr {$ox + 3.43}] [expr {$oy + 0.08}]
+                via via1 [expr {$ox + 3.35}] $oy
             }
 
             # collector to base
