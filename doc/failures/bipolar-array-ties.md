@@ -11,6 +11,6 @@ Fix. Short pSD strips join the unit rings of each row into one strip (commit 07b
 try joined each strip to the contacted ring around the array with more pSD Activ, which the kit's
 deck refused 92 times for the 0.2 um pSD enclosure of Activ inside an npn13G2 substrate tie. Each
 strip is now contacted in the rings of its two end units and tied to the array's ring in Metal1
-(commit 9909720). The worst collector is 3.4 um from a tie. The planted fault
-tests/faults/array_tie_strips_left_out.patch takes the strips out again and fails the row
-latchup_tie_distance, with 96 violations.
+(commit 9909720). The worst collector was then 3.4 um from a strip, but up to 48 um from a
+contact, since the script counted a whole strip as a tie. doc/failures/bipolar-strip-contacts.md
+gives the contacts added along the strips and the planted fault that now tests them.
