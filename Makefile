@@ -78,7 +78,7 @@ tc-split: all
 
 # datasheet curves and figures at the three corners, on nominal devices
 DATASHEET_OUT ?= build/datasheet
-DATASHEET_BENCHES := tc startup bgr_loop buf_loop codes vref supply psrr
+DATASHEET_BENCHES := tc startup bgr_loop buf_loop codes vref supply psrr psrr_ac noise
 
 # --corner judges the rows set at typical alone at every corner too, and signoff sim then exits
 # non-zero for the supply current at ff_hot. The target's status is the script's instead, which
@@ -87,11 +87,13 @@ datasheet-plots: all
 	-signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(DATASHEET_OUT)
 	$(PYTHON) -m records.plot_datasheet $(DATASHEET_OUT)
 
-# 1000 parts drawn from the model fitted at tt, beside the records of tc-mismatch and tc-split
+# 1000 parts drawn from the model fitted at tt, beside the records of tc-mismatch and tc-split, with
+# the reading noise of the noise testbench at tt
 YIELD_OUT ?= build/yield
 trim-yield: all
-	signoff sim $(CONFIG) model --corner tt --samples 0 --out $(YIELD_OUT)/model
-	$(PYTHON) -m records.trim_yield $(YIELD_OUT)/model/spec/model/tt/command.log $(YIELD_OUT)/parts doc/trim_yield.rst
+	signoff sim $(CONFIG) model noise --corner tt --samples 0 -j 2 --out $(YIELD_OUT)/model
+	$(PYTHON) -m records.trim_yield $(YIELD_OUT)/model/spec/model/tt/command.log $(YIELD_OUT)/parts \
+	  doc/trim_yield.rst --noise $(YIELD_OUT)/model/spec/noise/tt/command.log
 
 # the second trim mode's constants in divot/trim.py, from nominal runs at tt
 slope-constants: all

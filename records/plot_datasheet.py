@@ -29,6 +29,12 @@ FIGURES = [
     ("tc", None, "vref_min_mv", "Lowest output, -40 to 85 C", "mV"),
     ("tc", None, "vref_max_mv", "Highest output, -40 to 85 C", "mV"),
     ("psrr", None, "psrr_db", "DC supply rejection", "dB"),
+    ("psrr_ac", None, "psrr_1khz_db", "Supply rejection at 1 kHz", "dB"),
+    ("psrr_ac", None, "psrr_10khz_db", "Supply rejection at 10 kHz", "dB"),
+    ("psrr_ac", None, "psrr_worst_db", "Supply rejection, least from 100 Hz to 10 MHz", "dB"),
+    ("noise", None, "noise_01_10_uvrms", "Output noise, 0.1 to 10 Hz", "uVrms"),
+    ("noise", None, "noise_10_100k_uvrms", "Output noise, 10 Hz to 100 kHz", "uVrms"),
+    ("noise", None, "noise_1k_nv_rthz", "Output noise density at 1 kHz", "nV/rtHz"),
     ("supply", None, "idd_ua", "Supply current, load excluded", "uA"),
     ("startup", None, "settle_us", "Start-up to within 1%", "us"),
     ("startup", None, "overshoot_mv", "Start-up overshoot", "mV"),
@@ -202,6 +208,37 @@ def plot_startup(root, path):
     save(figure, path, "the startup bench")
 
 
+def read_spectrum(root, bench, corner, name):
+    frequency, value = read_waveform(run_folder(root, bench, corner) / name)
+    if not numpy.all(numpy.diff(frequency) > 0) or frequency[0] <= 0:
+        raise DatasheetError(f"{bench} at {corner}: frequencies not positive and increasing")
+    return frequency, value
+
+
+def plot_psrr(root, path):
+    figure, (axis,) = new_figure()
+    for corner in CORNERS:
+        frequency, rejection = read_spectrum(root, "psrr_ac", corner, "psrr_ac.txt")
+        axis.semilogx(frequency, rejection, color=COLOURS[corner], label=f"{corner}, least {rejection.min():.1f} dB")
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Supply rejection (dB)")
+    axis.grid(alpha=0.3, which="both", linewidth=0.4)
+    axis.legend(loc="lower left")
+    save(figure, path, "the psrr_ac bench")
+
+
+def plot_noise(root, path):
+    figure, (axis,) = new_figure()
+    for corner in CORNERS:
+        frequency, density = read_spectrum(root, "noise", corner, "noise.txt")
+        axis.loglog(frequency, density * 1e9, color=COLOURS[corner], label=corner)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Output noise density (nV/rtHz)")
+    axis.grid(alpha=0.3, which="both", linewidth=0.4)
+    axis.legend(loc="upper right")
+    save(figure, path, "the noise bench (.noise from the settled state)")
+
+
 def plot_loop(root, bench, path, loads=(None,)):
     figure, (magnitude, phase) = new_figure(rows=2)
     for corner in CORNERS:
@@ -286,6 +323,8 @@ def main(argv=None):
         lambda: plot_loop(args.runs, "bgr_loop", out / "datasheet_bgr_loop.png"),
         lambda: plot_loop(args.runs, "buf_loop", out / "datasheet_buf_loop.png", loads=("0", "1u")),
         lambda: plot_codes(args.runs, out / "datasheet_codes.png"),
+        lambda: plot_psrr(args.runs, out / "datasheet_psrr.png"),
+        lambda: plot_noise(args.runs, out / "datasheet_noise.png"),
         lambda: plot_tc_histogram(args.record, out / "datasheet_tc_histogram.png"),
     ]
 

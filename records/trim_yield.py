@@ -9,14 +9,15 @@ from pathlib import Path
 
 import numpy
 
-
 from divot import trim
 from model.bench import VERILOG_A, compile_model
 from sim.conditions import TEMPERATURES
-from sim.ngspice import ROOT, SPICEINIT, BenchError, run_ngspice, write_deck
+from sim.ngspice import ROOT, SPICEINIT, BenchError, read_figures, run_ngspice, write_deck
 
 PARTS = 1000
 SEED = 1
+# the production reading's band, whose output noise the noise testbench prints
+READING_NOISE = "noise_01_10_uvrms"
 STRETCH_PPM = 25.0
 LIMIT_PPM = 60.0
 
@@ -232,6 +233,18 @@ def refusal(error):
     return text
 
 
+def reading_noise_mv(log):
+    """The rms noise of one production reading, from the noise testbench's run at tt."""
+    try:
+        figures = read_figures(log)
+    except BenchError as error:
+        raise YieldError(str(error)) from None
+    value = figures.get(READING_NOISE)
+    if value is None or not math.isfinite(value) or value <= 0:
+        raise YieldError(f"{log}: no positive {READING_NOISE}")
+    return value / 1e3
+
+
 def trim_settings(mode, readings, hot_readings):
     """Each part's (ladder code, slope code) by one trim mode, or the reason it was refused."""
     settings = []
@@ -247,15 +260,18 @@ def trim_settings(mode, readings, hot_readings):
     return settings
 
 
-def trimmed_parts(folder, osdi, sets, supply, modes=tuple(TRIM_MODES)):
+def trimmed_parts(folder, osdi, sets, supply, noise_mv, rng, modes=tuple(TRIM_MODES)):
     """Every part read at code 16 and slope code 8 at 27 C and 85 C, trimmed by each mode and read
-    again at its codes. Per mode: the settings (or refusals) and the figures of the parts kept."""
+    again at its codes. Each reading that the trim takes carries its own draw of `noise_mv` rms.
+    Per mode: the settings (or refusals) and the figures of the parts kept."""
     untrimmed = [(trim.MIDDLE_CODE, trim.SLOPE_CENTRE)] * len(sets)
     raw, raw_curves = simulate(folder / "raw", osdi, sets, untrimmed, supply)
     hot = raw_curves[:, list(TEMPERATURES).index(trim.HOT_C)]
     results = {"raw": raw, "difference": hot - raw}
+    read = raw + rng.normal(0.0, noise_mv, len(raw))
+    read_hot = hot + rng.normal(0.0, noise_mv, len(hot))
     for mode in modes:
-        settings = trim_settings(mode, raw, hot)
+        settings = trim_settings(mode, read, read_hot)
         kept = [k for k, setting in enumerate(settings) if isinstance(setting, tuple)]
         figures = {"settings": settings, "kept": kept}
         if kept:
@@ -281,7 +297,8 @@ def calibrate(folder, osdi, nominal, targets, supply):
         for attempt in range(3):
             alone = {name: (scale if name == group else 0.0) for name in GROUPS}
             sets = draw(nominal, alone, numpy.random.default_rng(SEED + 100 + number), parts=200)
-            results = trimmed_parts(folder / f"calibrate_{number}_{attempt}", osdi, sets, supply, modes=("first",))
+            results = trimmed_parts(folder / f"calibrate_{number}_{attempt}", osdi, sets, supply, 0.0,
+                                    numpy.random.default_rng(SEED), modes=("first",))
             if len(results["first"]["kept"]) < 2:
                 raise YieldError(f"{group}: fewer than two parts inside the trim range")
             sigma = float(results["first"]["tc"].std(ddof=1))
@@ -372,6 +389,7 @@ def main(argv=None):
     parser.add_argument("log", help="command.log of the model bench at tt")
     parser.add_argument("folder", help="folder for the runs")
     parser.add_argument("record", help="the record to write, e.g. doc/trim_yield.rst; its plots go beside it")
+    parser.add_argument("--noise", required=True, help="command.log of the noise testbench at tt")
     parser.add_argument("--supply", type=float, default=1.2)
     args = parser.parse_args(argv)
     folder = Path(args.folder).resolve()
@@ -386,8 +404,10 @@ def main(argv=None):
         transistors = transistor_samples(ROOT / "doc" / "tc_mismatch.rst")
         osdi = compile_model(folder)
         scales, reached = calibrate(folder, osdi, nominal, targets, args.supply)
-        sets = draw(nominal, scales, numpy.random.default_rng(SEED))
-        results = trimmed_parts(folder / "parts", osdi, sets, args.supply)
+        noise_mv = reading_noise_mv(args.noise)
+        rng = numpy.random.default_rng(SEED)
+        sets = draw(nominal, scales, rng)
+        results = trimmed_parts(folder / "parts", osdi, sets, args.supply, noise_mv, rng)
         if any(len(results[mode]["kept"]) < 2 for mode in TRIM_MODES):
             raise YieldError("fewer than two parts trimmed by a mode")
     except (OSError, BenchError, YieldError) as error:
@@ -451,7 +471,10 @@ def main(argv=None):
         f"(``signoff sim signoff/divot.toml model --corner tt``), at {args.supply:g} V. Each part is read at "
         "ladder code 16 and slope code 8, at 27 C and at 85 C, and trimmed by both modes of ``divot.trim``: the "
         "first takes the ladder code from the reading at 27 C and keeps slope code 8, and the second takes the "
-        "slope code from V(85 C) - V(27 C) and then the ladder code. Each trimmed part is read again at 27 C and "
+        "slope code from V(85 C) - V(27 C) and then the ladder code. Each reading that the trim takes carries a "
+        f"noise of {noise_mv * 1e3:.1f} uVrms, drawn afresh for each reading, which is the 0.1 to 10 Hz output "
+        "noise that the noise testbench gives at tt (``signoff sim signoff/divot.toml noise --corner tt``), "
+        "the band of the production reading (doc/datasheet.rst). Each trimmed part is read again at 27 C and "
         "at the tc bench's 11 temperatures from -40 to 85 C. The box TC is (max - min) / (mean x 125 C), and "
         "the largest error is the largest |V - 500 mV| over those temperatures, in % of 500 mV.",
         "",

@@ -62,6 +62,9 @@ def make_runs(root, corners=CORNERS):
                        single_pole(frequency, pole=100.0))
         units = numpy.concatenate([numpy.arange(184, 216), numpy.arange(174, 184)])
         write_columns(spec_folder / "codes" / corner / "codes.txt", steps_of(units), 0.5 * units / 200)
+        audio = numpy.logspace(2, 7, 101)
+        write_columns(spec_folder / "psrr_ac" / corner / "psrr_ac.txt", audio, 50 - 10 * numpy.log10(audio / 100))
+        write_columns(spec_folder / "noise" / corner / "noise.txt", audio, 300e-9 * (1 + 1e3 / audio) ** 0.5)
 
 
 RECORD = """\
@@ -111,6 +114,20 @@ def test_buffer_loop_by_load(tmp_path):
     frequency, gain = plot.read_loop(tmp_path, "buf_loop", "ff_hot", "1u")
     _, unity = plot.loop_margin(frequency, gain)
     assert unity == pytest.approx(100e3, rel=0.01)
+
+
+def test_spectrum_read_as_written(tmp_path):
+    make_runs(tmp_path, corners=("tt",))
+    frequency, rejection = plot.read_spectrum(tmp_path, "psrr_ac", "tt", "psrr_ac.txt")
+    assert frequency[0] == pytest.approx(100) and rejection[0] == pytest.approx(50)
+    assert rejection[-1] == pytest.approx(0)
+
+
+@pytest.mark.parametrize("frequency", [numpy.array([100.0, 50.0, 200.0]), numpy.array([0.0, 10.0, 100.0])])
+def test_spectrum_refuses_bad_frequencies(tmp_path, frequency):
+    write_columns(tmp_path / "spec" / "noise" / "tt" / "noise.txt", frequency, numpy.ones(3))
+    with pytest.raises(plot.DatasheetError):
+        plot.read_spectrum(tmp_path, "noise", "tt", "noise.txt")
 
 
 def test_codes_sorted_whatever_the_file_order(tmp_path):
@@ -198,7 +215,7 @@ def test_every_plot_written_small(tmp_path):
     out = tmp_path / "doc"
     assert plot.main([str(tmp_path / "runs"), "--record", str(record), "--out", str(out)]) == 0
     pictures = sorted(p.name for p in out.glob("*.png"))
-    assert len(pictures) == 6
+    assert len(pictures) == 8
     assert (tmp_path / "runs" / "datasheet.csv").read_text().count("\n") == len(plot.FIGURES) + 1
     for picture in out.glob("*.png"):
         assert picture.stat().st_size < 60_000, picture.name

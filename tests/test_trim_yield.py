@@ -206,3 +206,23 @@ def test_refusals_counted_by_reason():
     assert trim_yield.refusals(results) == [
         ("one reading at 27 C", "outside the trim range at code 16", 1),
         ("readings at 27 C and 85 C", "slope code outside 0 to 15", 2)]
+
+
+def test_reading_noise_from_the_noise_testbench(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("settled_vref_mv = 499.6\nnoise_01_10_uvrms = 24.5\nnoise_1k_nv_rthz = 310\n")
+    assert trim_yield.reading_noise_mv(log) == pytest.approx(0.0245)
+
+
+@pytest.mark.parametrize("text", ["noise_1k_nv_rthz = 310\n", "noise_01_10_uvrms = 0\n",
+                                  "noise_01_10_uvrms = nan\n", "noise_01_10_uvrms = 3\nnoise_01_10_uvrms = 4\n"])
+def test_reading_noise_refused(tmp_path, text):
+    log = tmp_path / "command.log"
+    log.write_text(text)
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.reading_noise_mv(log)
+
+
+def test_reading_noise_of_a_missing_log(tmp_path):
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.reading_noise_mv(tmp_path / "absent.log")
