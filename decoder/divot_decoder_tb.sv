@@ -44,12 +44,6 @@ module decoder_tb;
     return 16'd1 << slope;
   endfunction
 
-  function automatic int ones(input logic [41:0] value);
-    int count = 0;
-    for (int i = 0; i < TAPS; i++) if (value[i] === 1'b1) count++;
-    return count;
-  endfunction
-
   function automatic int unknown_bits(input logic [41:0] value);
     int count = 0;
     for (int i = 0; i < TAPS; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) count++;
@@ -75,18 +69,9 @@ module decoder_tb;
       fail($sformatf("%s %s: sel %b, expected %b", state, where, sel, expected_sel(ladder)));
 
     checks++;
-    if (ones(sel) != 1 || unknown_bits(sel) != 0)
-      fail($sformatf("%s %s: %0d taps high in %b", state, where, ones(sel), sel));
-
-    checks++;
     if (slope_sel !== expected_slope_sel(slope))
       fail($sformatf("%s %s: slope_sel %b, expected %b", state, where, slope_sel,
                      expected_slope_sel(slope)));
-
-    checks++;
-    if (ones({26'd0, slope_sel}) != 1 || unknown_bits({26'd0, slope_sel}) != 0)
-      fail($sformatf("%s %s: %0d slope switches high in %b", state, where,
-                     ones({26'd0, slope_sel}), slope_sel));
   endtask
 
   task automatic apply(input int ladder, input int slope);

@@ -8,7 +8,6 @@ set r1_ppd_units 2
 set r2_units 64
 set trim_units 15
 set rz_units 5
-set bias_units 0
 set dummy_strips 2
 
 # Unit resistors, width and length in um
@@ -438,13 +437,9 @@ set y [mos_row p [list \
     [transistors $mp_load vdd stage1 stage1_a] \
     [transistors $mp_stage2 vdd vg stage1]] [expr {$y + 1.0}]]
 
-# Rz, and the optional bias string from vdd to nbias
-set pattern [concat [dummies] [lrepeat $rz_units rz] [lrepeat $bias_units bias] [dummies]]
-set strings [dict create rz {stage1 miller}]
-if {$bias_units > 0} {
-    dict set strings bias {vdd nbias}
-}
-set y [strip_array rhigh $rhigh_size $pattern $strings [expr {$y + 1.0}]]
+# Rz
+set pattern [concat [dummies] [lrepeat $rz_units rz] [dummies]]
+set y [strip_array rhigh $rhigh_size $pattern [dict create rz {stage1 miller}] [expr {$y + 1.0}]]
 
 # Miller capacitor above: bottom plates (Metal5) on vg, top plates (TopMetal1) on miller.
 # The parts abut in Metal5, and one TopMetal1 plate covers them all.

@@ -75,10 +75,6 @@ def vbe_law(celsius, gap, nominal, eta, square):
             + square * offset_from_nominal(celsius) ** 2)
 
 
-def emission_law(celsius, coefficients):
-    return polynomial_law(celsius, coefficients)
-
-
 def polynomial_law(celsius, coefficients):
     dt = offset_from_nominal(celsius)
     return sum(c * dt ** k for k, c in enumerate(coefficients))

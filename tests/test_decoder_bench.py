@@ -61,19 +61,19 @@ def test_two_taps_swapped(tmp_path):
     # of the four ladder codes is checked 252 times in the two sweeps of ladder steps, and codes 4
     # and 46 (window 1 code 14) 30 times more as the ladder codes held in the slope sweep.
     counts = bench.run_bench("swapped", [CASES / "decoder_two_taps_swapped.sv"], tmp_path)
-    assert counts == {"checks": 66436, "failures": 4 * 252 + 2 * 30, "unknowns": 0}
+    assert counts == {"checks": 33218, "failures": 4 * 252 + 2 * 30, "unknowns": 0}
 
 
 def test_slope_pair_swapped(tmp_path):
     # slope codes 9 and 10, each checked 1038 times over the three sweeps
     counts = bench.run_bench("slope", [CASES / "decoder_slope_pair_swapped.sv"], tmp_path)
-    assert counts == {"checks": 66436, "failures": 2076, "unknowns": 0}
+    assert counts == {"checks": 33218, "failures": 2076, "unknowns": 0}
 
 
 def test_floating_tap(tmp_path):
-    # 16609 states (power-up and two for each of 8304 steps), each with one z and two failed checks
+    # 16609 states (power-up and two for each of 8304 steps), each with one z and one failed check
     counts = bench.run_bench("floating", [CASES / "decoder_undriven_tap.sv"], tmp_path)
-    assert counts == {"checks": 66436, "failures": 33218, "unknowns": 16609}
+    assert counts == {"checks": 33218, "failures": 16609, "unknowns": 16609}
 
 
 def test_missing_source_fails(tmp_path):

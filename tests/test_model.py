@@ -143,7 +143,7 @@ def test_laws_match_the_fit(osdi, tmp_path):
           + model_fit.resistor_law(celsius, 14e3, 170e-6, 0.4e-6))
     r2 = model_fit.resistor_law(celsius, R2, -2300e-6, 2.1e-6)
     vt = model_fit.thermal_voltage(celsius)
-    dvbe = model_fit.emission_law(celsius, (1.0, 1.6e-4, 1.8e-7)) * vt * math.log(8)
+    dvbe = model_fit.polynomial_law(celsius, (1.0, 1.6e-4, 1.8e-7)) * vt * math.log(8)
     vbe = model_fit.vbe_law(celsius, 1.17, 0.53, 3.2, -2e-8) + vt * math.log(dvbe / r1 / EQUAL)
     expected = (dvbe / r1 + vbe / r2) * model_fit.resistor_law(celsius, UNIT, -2300e-6, 2.1e-6) * 200
     assert output(osdi, tmp_path, laws, celsius=celsius) == pytest.approx(float(expected), rel=1e-9)

@@ -51,12 +51,12 @@ def test_emission_recovered_with_its_ratio():
     coefficients = (1.0246, 1.6e-4, 1.8e-7, 2.1e-9)
     # Q1 carries 0.1% more than Q2, on top of the 8:1 density
     logs = numpy.full(len(CELSIUS), math.log(8 * 1.001))
-    dvbe = model_fit.emission_law(CELSIUS, coefficients) * model_fit.thermal_voltage(CELSIUS) * logs
+    dvbe = model_fit.polynomial_law(CELSIUS, coefficients) * model_fit.thermal_voltage(CELSIUS) * logs
     found, residual = model_fit.fit_emission(CELSIUS, dvbe, logs)
     assert found == pytest.approx(coefficients, rel=1e-6)
     assert residual < 1e-12
     # Vt ln 8 is 53.8 mV at 27 C
-    at_27 = model_fit.emission_law(27.0, found) * model_fit.thermal_voltage(27.0) * math.log(8)
+    at_27 = model_fit.polynomial_law(27.0, found) * model_fit.thermal_voltage(27.0) * math.log(8)
     assert float(at_27) == pytest.approx(0.053785 * 1.0246, rel=1e-4)
 
 

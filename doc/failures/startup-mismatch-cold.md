@@ -24,7 +24,7 @@ start-up:
 - lift of 32 devices: none fail, worst 67.0 us.
 - lift of 24 devices and two Q_T units: none fail, worst 57.9 us.
 
-Fix. The lift has 24 devices, and two Q_T units hold hold low against it once the core runs.
+Fix. The lift has 24 devices, and two Q_T units hold the node hold low against it once the core runs.
 A weaker lift leaks less into hold in operation, and two Q_T units sink twice the excess copy
 current, so the start-up lets go cleanly. With 24 devices the lift alone still holds hold at vdd
 when the core current is zero. An amplifier bias that does not follow the core current would
