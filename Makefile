@@ -46,13 +46,17 @@ $(DECODER): build/decoder/divot_decoder.v decoder/write_spice.py
 main: all
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0
 
-# what CI runs
+# What CI runs. The core's configuration runs beside the macro's, whose runs fill the cores for
+# most of their time, and its verdict is printed after the macro's.
 test: all
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
-	signoff run $(CORE_CONFIG)
+	signoff run $(CORE_CONFIG) > build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); status=$$?; \
+	wait $$core; core_status=$$?; \
+	echo "signoff run $(CORE_CONFIG):"; cat build/signoff_core.log; \
+	exit $$(( status || core_status ))
 
 # once on a finished circuit, outside CI
 crossings: all

@@ -1,4 +1,10 @@
-"""Production trim of the Divot reference: the ladder code, the sink window and the slope code."""
+"""Production trim of the Divot reference: the ladder code, the sink window and the slope code.
+
+Each reading is the mean of vref over one second, taken at least 10 ms after the supply and the
+pins settle, through a bandwidth of at most 10 Hz (a 10 Hz filter, or an integrating meter over
+100 ms averaged ten times). Its noise is then the macro's 0.1 to 10 Hz output noise in
+doc/datasheet.rst, a small share of the 1.5 mV that the trimmed output may be off.
+"""
 
 import math
 import sys
@@ -26,7 +32,7 @@ MAIN_UNITS = 64.0
 SHORT_UNIT = 0.379
 HOT_C = 85.0
 
-# Second mode, from make slope-constants on fc4fe7b (nominal devices at tt): the share of the 27 C
+# Second mode, from make slope-constants on the circuit of 87c1325 (nominal devices at tt): the share of the 27 C
 # output carried by the R2 current, the change of V(85 C) - V(27 C) with the slope code at a
 # 500 mV output, as a quadratic about the centre, and the difference V(85 C) - V(27 C) that gives
 # the least box TC
