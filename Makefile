@@ -80,7 +80,8 @@ tc-split: all
 	$(PYTHON) -m records.tc_record split $(TC_OUT) $(TC_SAMPLES) doc/tc_split.rst || status=1; \
 	exit $$status
 
-# datasheet curves and figures at the three corners, on nominal devices
+# datasheet curves and figures at the three corners on nominal devices, and the start-up's
+# overshoot at every corner of the configuration on 30 mismatch samples
 DATASHEET_OUT ?= build/datasheet
 DATASHEET_BENCHES := tc startup bgr_loop buf_loop codes vref supply psrr psrr_ac noise
 
@@ -89,6 +90,7 @@ DATASHEET_BENCHES := tc startup bgr_loop buf_loop codes vref supply psrr psrr_ac
 # fails when any run left a curve or figure missing.
 datasheet-plots: all
 	-signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(DATASHEET_OUT)
+	-signoff sim $(CONFIG) startup --corner tt,ss_cold,ff_hot,ff_wcs_cold --samples 30 -j $(JOBS) --out $(DATASHEET_OUT)/mismatch
 	$(PYTHON) -m records.plot_datasheet $(DATASHEET_OUT)
 
 # 1000 parts drawn from the model fitted at tt, beside the records of tc-mismatch and tc-split, with

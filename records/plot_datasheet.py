@@ -109,6 +109,31 @@ def write_table(rows, path):
     print(f"wrote {path}")
 
 
+def overshoot_table(root, corners, samples):
+    """Start-up overshoot by corner: the nominal part's and the largest of the mismatch samples.
+
+    The runs are those of signoff sim startup --samples under `root`, one folder a corner and
+    sample; a sample without a figure fails the table.
+    """
+    rows = []
+    for corner in corners:
+        nominal = read_figures(run_folder(root, "startup", corner), ("overshoot_mv",)).get("overshoot_mv")
+        values = [read_figures(run_folder(root, "startup", f"{corner}_sample_{k}"), ("overshoot_mv",)).get("overshoot_mv")
+                  for k in range(1, samples + 1)]
+        if nominal is None or any(value is None for value in values):
+            raise DatasheetError(f"startup at {corner}: an overshoot is missing")
+        worst = max(range(samples), key=lambda k: values[k])
+        rows.append((corner, nominal, values[worst], worst + 1))
+    return rows
+
+
+def write_overshoot(rows, samples, path):
+    lines = [f"corner,nominal_mv,largest_of_{samples}_samples_mv,sample"]
+    lines += [f"{corner},{nominal:g},{worst:g},{sample}" for corner, nominal, worst, sample in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+    print(f"wrote {path}")
+
+
 def read_waveform(path):
     """Scale and value of a wrdata or echo file of one value column."""
     try:
@@ -312,12 +337,18 @@ def main(argv=None):
     parser.add_argument("runs", help="--out folder of the signoff sim runs")
     parser.add_argument("--record", default="doc/tc_mismatch.rst")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--startup-samples", type=int, default=30,
+                        help="mismatch samples of the start-up runs under RUNS/mismatch")
+    parser.add_argument("--startup-corners", default="tt,ss_cold,ff_hot,ff_wcs_cold")
     args = parser.parse_args(argv)
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     plots = [
         lambda: write_table(figure_table(args.runs), Path(args.runs) / "datasheet.csv"),
+        lambda: write_overshoot(overshoot_table(Path(args.runs) / "mismatch", args.startup_corners.split(","),
+                                                args.startup_samples),
+                                args.startup_samples, Path(args.runs) / "startup_overshoot.csv"),
         lambda: plot_tc(args.runs, out / "datasheet_tc.png"),
         lambda: plot_startup(args.runs, out / "datasheet_startup.png"),
         lambda: plot_loop(args.runs, "bgr_loop", out / "datasheet_bgr_loop.png"),

@@ -210,10 +210,14 @@ def test_committed_record_reads_both_modes():
 
 def test_every_plot_written_small(tmp_path):
     make_runs(tmp_path / "runs")
+    for corner in ("tt", "ss_cold"):
+        write_overshoots(tmp_path / "runs" / "mismatch", corner, 0.0, [1.0, 2.0])
     record = tmp_path / "record.rst"
     record.write_text(RECORD)
     out = tmp_path / "doc"
-    assert plot.main([str(tmp_path / "runs"), "--record", str(record), "--out", str(out)]) == 0
+    assert plot.main([str(tmp_path / "runs"), "--record", str(record), "--out", str(out),
+                      "--startup-samples", "2", "--startup-corners", "tt,ss_cold"]) == 0
+    assert (tmp_path / "runs" / "startup_overshoot.csv").read_text().count("\n") == 3
     pictures = sorted(p.name for p in out.glob("*.png"))
     assert len(pictures) == 8
     assert (tmp_path / "runs" / "datasheet.csv").read_text().count("\n") == len(plot.FIGURES) + 1
@@ -226,3 +230,26 @@ def test_a_missing_bench_fails_the_run(tmp_path):
     record = tmp_path / "record.rst"
     record.write_text(RECORD)
     assert plot.main([str(tmp_path / "runs"), "--record", str(record), "--out", str(tmp_path / "doc")]) == 1
+
+
+def write_overshoots(root, corner, nominal, samples):
+    for name, value in [(corner, nominal)] + [(f"{corner}_sample_{k}", v) for k, v in enumerate(samples, 1)]:
+        folder = root / "spec" / "startup" / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "command.log").write_text(f"final_mv = 500\novershoot_mv = {value}\n")
+
+
+def test_overshoot_takes_the_largest_sample(tmp_path):
+    write_overshoots(tmp_path, "tt", 0.0, [3.0, 7.5, 1.0])
+    write_overshoots(tmp_path, "ff_wcs_cold", 73.6, [105.0, 55.4, 164.0])
+    rows = plot.overshoot_table(tmp_path, ["tt", "ff_wcs_cold"], 3)
+    assert rows == [("tt", 0.0, 7.5, 2), ("ff_wcs_cold", 73.6, 164.0, 3)]
+
+
+def test_overshoot_of_a_missing_sample_fails(tmp_path):
+    write_overshoots(tmp_path, "tt", 0.0, [3.0, 7.5])
+    with pytest.raises(plot.DatasheetError):
+        plot.overshoot_table(tmp_path, ["tt"], 3)
+    (tmp_path / "spec" / "startup" / "tt_sample_2" / "command.log").write_text("final_mv = 500\n")
+    with pytest.raises(plot.DatasheetError):
+        plot.overshoot_table(tmp_path, ["tt"], 2)
