@@ -1,15 +1,17 @@
 # Bipolar row strips contacted only at their ends
 
-layout/check_rules.py took a tie to be the whole merged pSD Activ that touches a contact, and
-measured LU.b to its edges. On the layout of commit 87c1325 the rules bench of
-signoff/divot_core.toml gave lu_b_violations = 0 and lu_b_worst_um = 3.375, though each row strip
-of the bipolar array was contacted only in the rings of its two end units, 134 um apart. Measured
-to the contact cuts, the same layout gives lu_b_violations = 112 and lu_b_worst_um = 48.39.
+Symptom. On the layout of commit 87c1325 the rules testbench of signoff/divot_core.toml
+(`signoff sim signoff/divot_core.toml rules`) gave lu_b_violations = 0 and lu_b_worst_um = 3.375,
+though each row strip of the bipolar array was contacted only in the rings of its two end units,
+134 um apart. Measured to the contact cuts, the same layout gives lu_b_violations = 112 and
+lu_b_worst_um = 48.39.
 
-Cause. The strips of doc/failures/bipolar-array-ties.md join the kit cells' uncontacted substrate
-rings into one long pSD Activ strip per row, so the script counted the whole strip as a tie from
-its two end contacts. A collector in the middle of a row is about 67 um along the strip from
-either of them, and the nearest contact of all, in the ring around the array, is up to 48 um away.
+Cause. layout/check_rules.py took a tie to be the whole merged pSD Activ that touches a contact,
+and measured LU.b to its edges. The strips of doc/failures/bipolar-array-ties.md join the kit
+cells' uncontacted substrate rings into one long pSD Activ strip per row, so the script counted the
+whole strip as a tie from its two end contacts. A collector in the middle of a row is about 67 um
+along the strip from either of them, and the nearest contact of all, in the ring around the array,
+is up to 48 um away.
 
 Fix. The script measures to the Cont cuts on pSD Activ outside an n-well (commit a4cf00b). Its
 tests draw a 60 um strip contacted at its ends with N+ in the middle, which fails, and the same
