@@ -7,11 +7,14 @@ Vprobe vg_drive vg dc 0 ac 1
 Iprobe 0 vg dc 0 ac 0
 
 .control
+* voltage injection
 ac dec 20 1 100meg
 let driver_re = real(v(vg_drive))
 let driver_im = imag(v(vg_drive))
 let load_re = real(v(vg))
 let load_im = imag(v(vg))
+
+* current injection
 alter vprobe ac = 0
 alter iprobe ac = 1
 ac dec 20 1 100meg

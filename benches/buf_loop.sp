@@ -7,11 +7,14 @@ Vprobe vref fb dc 0 ac 1
 Iprobe 0 fb dc 0 ac 0
 
 .control
+* voltage injection
 ac dec 20 1 100meg
 let driver_re = real(v(vref))
 let driver_im = imag(v(vref))
 let load_re = real(v(fb))
 let load_im = imag(v(fb))
+
+* current injection
 alter vprobe ac = 0
 alter iprobe ac = 1
 ac dec 20 1 100meg

@@ -1,5 +1,6 @@
-* supply, trim pins and load around the macro
-* transients start the supply and the pins at 0 V and ramp them up over tramp
+* supply, pins and load
+
+* pin codes and ramp time
 .param code=16 iload=0 tramp=10u
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
@@ -7,9 +8,11 @@
 .param sink_window=0 slope=8
 .param slope0={slope-2*floor(slope/2)} slope1={floor(slope/2)-2*floor(slope/4)}
 .param slope2={floor(slope/4)-2*floor(slope/8)} slope3={floor(slope/8)-2*floor(slope/16)}
+
+* supply ramp from 0 V
 Vdd vdd 0 dc {vdd} PWL(0 0 {tramp} {vdd})
 
-* trim pins through kit buffers on their own supply
+* trim pins through kit buffers
 Vdrive drive 0 dc {vdd} PWL(0 0 {tramp} {vdd})
 Vpin0 pin0 0 dc {bit0*vdd} PWL(0 0 {tramp} {bit0*vdd})
 Vpin1 pin1 0 dc {bit1*vdd} PWL(0 0 {tramp} {bit1*vdd})
@@ -21,6 +24,8 @@ Xpin1 trim1 pin1 drive 0 sg13g2_buf_1
 Xpin2 trim2 pin2 drive 0 sg13g2_buf_1
 Xpin3 trim3 pin3 drive 0 sg13g2_buf_1
 Xpin4 trim4 pin4 drive 0 sg13g2_buf_1
+
+* sink window and slope pins
 Vpin_sink pin_sink 0 dc {sink_window*vdd} PWL(0 0 {tramp} {sink_window*vdd})
 Vpin_slope0 pin_slope0 0 dc {slope0*vdd} PWL(0 0 {tramp} {slope0*vdd})
 Vpin_slope1 pin_slope1 0 dc {slope1*vdd} PWL(0 0 {tramp} {slope1*vdd})
@@ -32,14 +37,13 @@ Xpin_slope1 trim_slope1 pin_slope1 drive 0 sg13g2_buf_1
 Xpin_slope2 trim_slope2 pin_slope2 drive 0 sg13g2_buf_1
 Xpin_slope3 trim_slope3 pin_slope3 drive 0 sg13g2_buf_1
 
-* load: 10 pF and a sink. The sink ramps with the supply, as a load on an unpowered rail draws
-* nothing: a full sink at 0 V drove vref far below ground in Newton's first steps, and the buffer
-* loop's settling pass at ss_cold with 1 uA never left its first operating point
+* output load
 Cload vref 0 10p
+* The sink ramps with the supply, because a full sink at time zero drives vref far below ground
+* (doc/failures/sink-at-zero-supply.md).
 Isink 0 vref dc {iload} PWL(0 0 {tramp} {iload})
 
-* Gear with 10 TOhm from every node to ground, since the trapezoidal rule stops cold runs of the
-* extracted core early in the ramp. A transient that still stops is run again by sim.ngspice
-* with a smaller step (doc/failures/startup-sense-diode-timestep.md)
+* Gear and 10 TOhm shunts are used, since the trapezoidal rule stops cold runs of the extracted
+* core early in the ramp (doc/failures/startup-sense-diode-timestep.md).
 .option method=gear
 .option rshunt=1e13

@@ -1,8 +1,4 @@
-"""Loop testbenches: loop gain by a Tian probe, from the settled state, and its phase margin.
-
-    python3 -m benches.loop benches/bgr_loop.sp
-    python3 -m benches.loop benches/buf_loop.sp --rshunt
-"""
+"""Loop testbenches: loop gain by a Tian probe, from the settled state, and its phase margin."""
 
 import math
 import sys
@@ -31,9 +27,12 @@ def phase_margin(frequency, gain):
     below = numpy.nonzero(magnitude < 1)[0]
     if len(below) == 0:
         raise MeasureError("loop gain never falls below one")
+
+    # first fall through one
     k = int(below[0])
     phase = numpy.degrees(numpy.unwrap(numpy.angle(gain)))
-    # interpolate on log frequency and log magnitude
+
+    # log-log interpolation
     x0, x1 = math.log10(frequency[k - 1]), math.log10(frequency[k])
     y0, y1 = math.log10(magnitude[k - 1]), math.log10(magnitude[k])
     share = y0 / (y0 - y1)

@@ -4,6 +4,7 @@ Divot psrr: DC supply rejection around the corner's supply, inside 1.08 to 1.32 
 Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim_sink trim_slope0 trim_slope1 trim_slope2 trim_slope3 vref divot
 
 .control
+* sweep within the supply range
 let nominal = @vdd[dc]
 let low = nominal - 0.06
 let high = nominal + 0.06
@@ -14,6 +15,8 @@ if high > 1.32
   let high = 1.32
 end
 dc vdd $&low $&high 0.01
+
+* change over the sweep
 let points = length(v(vref))
 let change = abs(v(vref)[points-1] - v(vref)[0])
 let span = v(vdd)[points-1] - v(vdd)[0]

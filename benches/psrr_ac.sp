@@ -4,7 +4,7 @@ Divot psrr_ac: supply rejection over frequency, from the settled state
 Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim_sink trim_slope0 trim_slope1 trim_slope2 trim_slope3 vref divot
 
 .control
-* the trim pins' drive stays quiet, so that only vdd carries the ripple
+* ripple on vdd alone
 alter @vdd[acmag] = 1
 save v(vref)
 ac dec 20 100 10meg

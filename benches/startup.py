@@ -26,13 +26,14 @@ def settle_time(time, value, band=0.01, window=10e-6, drift_window=20e-6):
     drift = final - float(numpy.mean(value[earlier]))
     if final <= 0:
         raise MeasureError(f"final value {final} is not positive")
+
+    # last exit from the band
     outside = numpy.abs(value - final) > band * final
     if not outside.any():
         return final, drift, float(time[0])
     index = int(numpy.nonzero(outside)[0][-1])
     if index + 1 >= len(time):
         return final, drift, float(end)
-    # interpolate the last exit from the band
     t0, t1 = time[index], time[index + 1]
     e0 = abs(value[index] - final) - band * final
     e1 = abs(value[index + 1] - final) - band * final
@@ -44,8 +45,7 @@ def peak_and_dip(time, value, threshold):
     """First peak of a rising output and its lowest value after it first reaches `threshold`.
 
     The first peak is the largest value before the output next falls below `threshold`, or the
-    largest of the record where it never does. A start-up that collapses after its first peak
-    shows a dip far below the threshold, long before it becomes a limit cycle.
+    largest of the record where it never does.
     """
     time = numpy.asarray(time, dtype=float)
     value = numpy.asarray(value, dtype=float)
@@ -65,8 +65,8 @@ def print_startup(path):
     print(f"final_mv = {final * 1e3:.3f}")
     print(f"final_drift_mv = {drift * 1e3:.4f}")
     print(f"settle_us = {settle * 1e6:.2f}")
-    # an output that never reaches the trim range has no dip, and its rows on the dip go
-    # unmeasured and fail, while the final value above still fails its own row
+    # An output that never reaches the trim range has no dip. Its dip rows then go unmeasured and
+    # fail, and the final value above still fails its own row.
     try:
         peak, dip = peak_and_dip(time, vref, LOWEST_MV / 1e3)
     except MeasureError as error:

@@ -4,8 +4,8 @@ Divot tc: mid-code output over -40 to 85 C at the corner's process and supply
 Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim_sink trim_slope0 trim_slope1 trim_slope2 trim_slope3 vref divot
 
 .control
-* each temperature of sim/conditions.py from its own supply ramp, so that no step of a sweep
-* can carry a false state along
+* Each temperature starts from its own supply ramp, so that no step of a sweep can carry a false
+* state along.
 save v(vref)
 shell rm -f tc.txt
 foreach t $temperatures

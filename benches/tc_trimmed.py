@@ -1,11 +1,4 @@
-"""Temperature coefficient of one part after production trim.
-
-The part is read at code 16 and 27 C as the trim bench does, the code comes from divot.trim,
-and the trimmed output is then read at the tc bench's temperatures in the same ngspice session,
-so that the mismatch sample stays the same. With --two-temperature the part is read at 27 C and
-85 C and trimmed by the second mode, which sets the slope code too. With DIVOT_MISMATCH_GROUP
-set, mismatch is left on for that group of devices alone (divot.mismatch).
-"""
+"""Temperature coefficient of one part after production trim, in one ngspice session."""
 
 import argparse
 import os
@@ -41,16 +34,16 @@ def write_tempco_file(path, readings):
 
 
 def measure_part(session, two_temperature=False):
-    """Readings, codes and the trimmed output over temperature of one part.
+    """Readings at code 16, slope code, ladder code, trimmed output at 27 C and (temperature, mV) pairs."""
 
-    Returns the readings at code 16 (at 27 C, and at 85 C in the second mode), the slope and
-    ladder codes, the trimmed output at 27 C and (temperature, mV) pairs over the range.
-    """
+    # production readings
     raw = read_vref_mv(session, trim.MIDDLE_CODE, celsius=27)
     readings = [("code 16 at 27 C", raw)]
     if two_temperature:
         readings.append(("code 16 at 85 C", read_vref_mv(session, trim.MIDDLE_CODE, celsius=trim.HOT_C)))
     check_readings(readings)
+
+    # trim and read again
     if two_temperature:
         slope, code = trim.two_temperature_trim(raw, readings[1][1])
     else:
@@ -74,6 +67,7 @@ def main(argv=None):
         return 2
     text = deck_text(header, netlist)
 
+    # mismatch of one group alone
     group = os.environ.get(mismatch.VARIABLE)
     if group is not None:
         try:
@@ -85,6 +79,7 @@ def main(argv=None):
         print(f"mismatch_on = {on}")
         print(f"mismatch_off = {off}")
 
+    # one session for the part
     deck = write_deck(folder, "tc_trimmed.sp", text)
     session = Session(deck.name, folder, "trim_session.log")
     try:
@@ -97,6 +92,7 @@ def main(argv=None):
         for note in session.notes:
             print(f"tc_trimmed: {note}")
 
+    # printed figures
     print(f"code = {code}")
     print(f"slope_code = {slope}")
     print(f"vout_raw_mv = {readings[0][1]:.3f}")

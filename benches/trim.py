@@ -1,8 +1,4 @@
-"""trim testbench: the production trim procedure applied to one ngspice session of the macro.
-
-With --sink the part is read under the run's sink at codes 16 and 0 of the sink window and
-trimmed by divot.trim.sink_trim.
-"""
+"""trim testbench: the production trim procedure applied to one ngspice session of the macro."""
 
 import argparse
 import os
@@ -29,9 +25,8 @@ def read_vref_mv(session, code, slope=trim.SLOPE_CENTRE, window=0, celsius=None)
     """The output at the end of a start-up with the trim pins at `code`, `slope` and `window`,
     at `celsius` or else at the temperature the session last had.
 
-    The macro has a zero-current state that ngspice's operating-point search can land in,
-    so each reading is the end of a supply ramp, as in the start-up bench; alterparam and
-    reset keep the sample's mismatch.
+    Each reading ends a supply ramp, since an operating point can land in the zero-current state.
+    alterparam and reset keep the sample's mismatch.
     """
     setup = [f"alterparam code = {code}", f"alterparam slope = {slope}",
              f"alterparam sink_window = {window}", "reset"]
@@ -48,6 +43,8 @@ def trim_part(session, sink):
         raw = read_vref_mv(session, trim.MIDDLE_CODE)
         print(f"vout_raw_mv = {raw:.3f}")
         return 0, trim.trim_code(raw)
+
+    # sink window, two readings
     high, low = (read_vref_mv(session, code, window=1) for code in trim.SINK_CODES)
     print(f"vout_sink_16_mv = {high:.3f}")
     print(f"vout_sink_0_mv = {low:.3f}")
@@ -73,7 +70,7 @@ def main(argv=None):
         try:
             window, code = trim_part(session, args.sink)
         except trim.TrimError as error:
-            # a part outside the trim range is rejected, so it has no trimmed figure
+            # a refused part, no figure
             print(f"trim_bench: part rejected: {error}")
             return 0
         trimmed = read_vref_mv(session, code, window=window)
@@ -84,6 +81,7 @@ def main(argv=None):
         session.close()
         for note in session.notes:
             print(f"trim_bench: {note}")
+    # printed figures
     error_mv = trimmed - trim.TARGET_MV
     print(f"code = {code}")
     print(f"window = {window}")

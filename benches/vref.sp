@@ -4,8 +4,8 @@ Divot vref: mid-code output at the corner, 10 pF and a sink
 Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim_sink trim_slope0 trim_slope1 trim_slope2 trim_slope3 vref divot
 
 .control
-* every reading at the end of a start-up from a supply ramp: an operating point found afresh can
-* land in the zero-current state, where a sink pushes vref to the supply
+* Every reading ends a start-up from a supply ramp, since an operating point found afresh can land
+* in the zero-current state (doc/failures/operating-point-false-state.md).
 save v(vref) v(xdut.xassembly.va) v(xdut.xassembly.vb) i(vdd)
 tran 0.5u 200u 199u 0.5u
 let last = length(v(vref)) - 1
@@ -16,7 +16,7 @@ echo "vref_mv = $&vref_mv"
 echo "va_minus_vb_mv = $&offset_mv"
 echo "idd_ua = $&idd_ua"
 
-* load regulation from no sink to 1 uA: one more start-up at the other load than this run's
+* load regulation, other load
 let sink = @isink[dc]
 let here = v(vref)[last]
 if sink = 0

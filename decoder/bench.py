@@ -49,6 +49,7 @@ def parse_output(text):
             raise BenchError(f"the testbench printed {name} twice")
         counts[name] = int(value)
 
+    # every count, and some checks
     missing = [name for name in FIGURES if name not in counts]
     if missing:
         raise BenchError(f"the testbench printed no {', '.join(missing)}")
@@ -79,8 +80,8 @@ def run_bench(label, sources, folder):
     image = folder / f"{label}.vvp"
     log = folder / f"{label}.log"
 
-    # The kit's cell models draw 'sorry' messages for their specify blocks, so compiler output
-    # goes to the log and counts only when the compile fails.
+    # Compiler output goes to the log and counts only when the compile fails, since the kit's cell
+    # models draw 'sorry' messages for their specify blocks.
     compile_command = [tool("iverilog"), "-g2012", "-o", str(image), str(TESTBENCH)]
     compile_command += [str(source) for source in sources]
     compiled = subprocess.run(compile_command, capture_output=True, text=True)
@@ -88,6 +89,7 @@ def run_bench(label, sources, folder):
     if compiled.returncode != 0 or not image.is_file():
         raise BenchError(f"{label}: iverilog failed with exit code {compiled.returncode}\n{last_lines(log)}")
 
+    # vvp simulation
     simulated = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True)
     with log.open("a") as handle:
         handle.write(simulated.stdout + simulated.stderr)

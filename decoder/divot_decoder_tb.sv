@@ -81,7 +81,7 @@ module decoder_tb;
     #SETTLE;
   endtask
 
-  // one step from one state to another, each checked
+  // checked step between two states
   task automatic step(input int from_ladder, input int from_slope, input int to_ladder,
                       input int to_slope);
     apply(from_ladder, from_slope);
@@ -91,27 +91,29 @@ module decoder_tb;
   endtask
 
   initial begin
-    // power-up: every input goes from unknown to driven
+    // power-up from unknown inputs
     #SETTLE;
     apply(0, 0);
     check_state(0, 0, "after power-up");
 
-    // every ladder code reached from every other one, the slope code held
+    // every ladder pair, slope held
     for (int from = 0; from < LADDER_CODES; from++)
       for (int to = 0; to < LADDER_CODES; to++)
         if (to != from) step(from, from % SLOPE_CODES, to, from % SLOPE_CODES);
 
-    // every slope code reached from every other one, the ladder code held
+    // every slope pair, ladder held
     for (int from = 0; from < SLOPE_CODES; from++)
       for (int to = 0; to < SLOPE_CODES; to++)
         if (to != from) step(3 * from + 1, from, 3 * from + 1, to);
 
-    // both codes change in the same step; the slope offset of 1 to 15 never repeats the code
+    // Both codes change in one step. The slope offset of 1 to 15 never repeats the code.
     for (int from = 0; from < LADDER_CODES; from++)
       for (int to = 0; to < LADDER_CODES; to++)
         if (to != from)
           step(from, from % SLOPE_CODES, to, (from + 1 + to % (SLOPE_CODES - 1)) % SLOPE_CODES);
 
+
+    // counts for decoder/bench.py
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $display("unknowns = %0d", unknowns);

@@ -20,7 +20,7 @@ LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
-# trim, trim_sink and trim_slope in; sel and slope_sel out
+# decoder input and output bits
 PORTS = (10, 58)
 ROUTE_METRICS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
 CORES = "2"
@@ -63,6 +63,8 @@ def parse_slack(text):
         except (ValueError, IndexError):
             raise FlowError(f"cannot read the slack report line {line!r}") from None
 
+
+    # every port timed, both corners
     if ports is None or timed is None:
         raise FlowError("the slack report has no port counts")
     if ports != PORTS:
@@ -96,6 +98,8 @@ def count_violations(metrics, drc_report):
             raise FlowError(f"the route metrics give no count for {name}")
         total += value
 
+
+    # router report against its metrics
     listed = count_drc_report(drc_report)
     if listed != metrics["detailedroute__route__drc_errors"]:
         raise FlowError(f"the router's DRC report lists {listed} violations and its metrics "
@@ -137,16 +141,18 @@ def run_flow(work):
     for name in ("make", "openroad", "yosys", "klayout"):
         tool(name)
 
-    # A stale result would be read as this run's, so every run starts empty.
+    # empty work folder
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
 
-    # The flow's `make lvs` fails as installed, so we stop at finish and take no LVS from it.
+    # The flow stops at finish and takes no LVS, because its `make lvs` fails as installed.
     environment = dict(os.environ, DIVOT_ROOT=str(ROOT))
     run([tool("make"), "-C", flow_home, f"DESIGN_CONFIG={FLOW_FOLDER / 'config.mk'}",
          f"WORK_HOME={work}", f"NUM_CORES={CORES}", "finish"],
         work / "flow.log", env=environment)
 
+
+    # slack at both corners
     results = work / "results" / PLATFORM / DESIGN / "base"
     environment.update(RESULTS=str(results), DECODER_SDC=str(FLOW_FOLDER / "constraint.sdc"),
                        SLOW_LIBERTY=str(platform / "lib" / LIBERTY["slow"]),
@@ -156,6 +162,8 @@ def run_flow(work):
         slack_log, env=environment)
     slack = parse_slack(slack_log.read_text())
 
+
+    # route violations
     metrics = read_json(work / "logs" / PLATFORM / DESIGN / "base" / "5_2_route.json")
     drc_report = work / "reports" / PLATFORM / DESIGN / "base" / "5_route_drc.rpt"
     if not drc_report.is_file():

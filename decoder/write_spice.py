@@ -368,7 +368,7 @@ def main(argv=None):
     except (NetlistError, OSError) as error:
         print(f"write_decoder_spice: error: {error}", file=sys.stderr)
         return 1
-    # write whole or not at all, so make never keeps half a netlist
+    # atomic write for make
     output = Path(args.output)
     partial = output.with_name(output.name + ".partial")
     partial.write_text(text)

@@ -8,7 +8,7 @@ import sys
 import klayout.db as db
 import numpy
 
-# GDS layers, as in the kit's layers_def.drc
+# kit GDS layers
 ACTIV = (1, 0)
 CONT = (6, 0)
 NSD_BLOCK = (7, 21)
@@ -23,6 +23,7 @@ METAL4 = (50, 0)
 METAL5 = (67, 0)
 TOPMETAL2 = (134, 0)
 
+# LU.b distance and its measurement
 LU_B_UM = 20.0
 CIRCLE_POINTS = 256
 RESOLUTION_UM = 0.001
@@ -89,11 +90,11 @@ class Drawing:
         return round(microns / self.dbu)
 
 
-# LU.b
+# LU.b distance
 
 def grown(region, radius):
-    # The circle is drawn around the disk with edge normals on the axes and diagonals,
-    # so distances in those directions are exact and others are at most 0.008 % long.
+    """The region grown by a 256-gon drawn around the disk, exact on the axes and diagonals and
+    at most 0.008 % long elsewhere."""
     if radius <= 0:
         return region.dup()
     outer = radius / math.cos(math.pi / CIRCLE_POINTS)
@@ -108,13 +109,14 @@ def latchup(drawing):
     outside_pwell = drawing.region(NWELL) + drawing.region(PWELL_BLOCK)
     psd = drawing.region(PSD)
 
-    # N+ is Activ without pSD, and nSD block keeps npn13G2 regions out as in the kit deck
+    # N+ outside wells, npn13G2 excluded
     nplus = activ - (psd + drawing.region(NSD_BLOCK)) - outside_pwell
 
-    # A tie is a contact cut on pSD Activ, and distances run to the cuts. The kit deck takes any
-    # pSD Activ as a tie, contacted or not, so it misses N+ far along a strip from its contacts.
+    # Distances run to the contact cuts on pSD Activ, because the kit deck takes any pSD Activ for a
+    # tie and misses N+ far along a strip from its contacts (doc/failures/bipolar-strip-contacts.md).
     ties = drawing.region(CONT) & ((activ & psd) - outside_pwell)
 
+    # count beyond 20 um
     limit = drawing.units(LU_B_UM)
     far = nplus - grown(ties, limit)
     violations = far.count()
@@ -133,7 +135,6 @@ def worst_distance(nplus, ties, step=20):
     The points are the vertices of every N+ polygon, points along its edges and a grid inside it,
     `step` apart, each measured exactly to the edges of the ties, and then every database unit
     within a step of the farthest of them.
-    A sum of the ties with a circle at each radius of a search would take minutes on the drawn core.
     """
     edges = numpy.array([[edge.p1.x, edge.p1.y, edge.p2.x, edge.p2.y] for edge in ties.edges().each()],
                         dtype=float)
@@ -144,7 +145,7 @@ def worst_distance(nplus, ties, step=20):
         distances = point_to_edges(points, near)
         best = int(distances.argmax())
 
-        # a finer grid around the farthest sample finds the peak between samples
+        # refine around the farthest sample
         fine = refined(polygon, points[best], step)
         reach = max(float(distances[best]), float(point_to_edges(fine, near).max()) if len(fine) else 0.0)
         worst = max(worst, reach)
@@ -156,8 +157,7 @@ def candidates(box, edges):
 
     A point's distance to an edge is largest at a corner of the box, so every point of the box lies
     within `bound` of some edge, and an edge whose bounding box is farther than that from the box is
-    never the nearest. Measuring every N+ point against the thousands of cuts of the drawn core
-    took minutes.
+    never the nearest.
     """
     corners = numpy.array([[box.left, box.bottom], [box.left, box.top], [box.right, box.bottom], [box.right, box.top]],
                           dtype=float)
@@ -218,12 +218,12 @@ def wide_spacing(drawing, layer, space, width, run, excluded):
     half = drawing.units(width / 2)
     wide = source.sized(-half).sized(half)
 
-    # a run longer than the bound, as the kit's projection_limits(run + 1 nm, nil)
+    # The run must exceed the bound, as projection_limits(run + 1 nm, nil) in the kit deck.
     pairs = metal.separation_check(wide, drawing.units(space), min_projection=drawing.units(run) + 1)
     if pairs.is_empty():
         return 0, None
 
-    # both lines wide report one gap twice, so the gaps are merged before counting
+    # Gaps are merged before counting, since two wide lines report one gap twice.
     markers = db.Region([pair.polygon(0) for pair in pairs.each()]).merged()
     smallest = min(pair.distance() for pair in pairs.each()) * drawing.dbu
     return markers.count(), smallest
@@ -254,6 +254,7 @@ def main():
             defines(arguments.netlist, arguments.top or drawing.top.name)
         lu_b_violations, lu_b_worst = latchup(drawing)
 
+        # wide-metal spacing by group
         counts = dict.fromkeys(GROUPS, 0)
         smallest = dict.fromkeys(GROUPS)
         for group, layer, space, width, run, excluded in SPACING_RULES:

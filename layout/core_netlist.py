@@ -1,14 +1,4 @@
-"""Write the simulated netlist of the core from Magic's extraction.
-
-Every npn13G2 gets selft=0, as in the schematic. Magic gives an npn13G2 only its size, so the
-kit's default selft=1 would add a thermal node to each unit, which moves the operating point and
-makes transients about six times slower.
-
-Dummies are dropped: npn13G2 units whose collector, base and emitter are all on one net, and
-resistor strips with both ends on one net. They carry no current, and LVS drops them too. A
-shorted npn13G2 makes ngspice's operating point singular, so it falls back to gmin stepping and
-can land in another state.
-"""
+"""Write the simulated netlist of the core from Magic's extraction."""
 
 import re
 import sys
@@ -18,6 +8,11 @@ RESISTORS = ("rhigh", "rppd", "rsil")
 
 
 def dummy(words):
+    """An npn13G2 with every terminal on one net, or a resistor with both ends on one.
+
+    LVS drops these too. A shorted npn13G2 makes the operating point singular
+    (doc/failures/extracted-dummies-operating-point.md).
+    """
     if len(words) > 5 and words[5].lower() == "npn13g2":
         return len(set(words[1:4])) == 1
     if len(words) > 4 and words[4].lower() in RESISTORS:
@@ -36,6 +31,8 @@ def main(source, target):
         if words and words[0][0] in "Xx" and dummy(words):
             dropped += 1
             continue
+        # Magic gives an npn13G2 only its size, and the kit's default selft=1 adds a thermal node
+        # that moves the operating point and slows transients about six times.
         if len(words) > 5 and words[0][0] in "Xx" and words[5].lower() == "npn13g2":
             if re.search(r"\bselft\s*=", line, re.IGNORECASE):
                 sys.exit(f"{source}: an npn13G2 already sets selft: {line}")

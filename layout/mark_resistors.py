@@ -1,16 +1,11 @@
-"""Add the EXTBlock and nSD layers that Magic leaves out of its rppd and rhigh cells.
-
-Magic's GDS has neither EXTBlock (111/0) over poly resistors nor nSD (7/0) on rhigh, and the
-kit's deck takes a resistor without EXTBlock for no device. EXTBlock covers each resistor's pSD and
-SalBlock, as in the kit's own cells, and on rhigh nSD is drawn equal to pSD (rule Rhi.b).
-"""
+"""Add the EXTBlock and nSD layers that Magic leaves out of its rppd and rhigh cells."""
 
 import sys
 
 import klayout.db as db
 
 PSD, SALBLOCK, EXTBLOCK, NSD = (14, 0), (28, 0), (111, 0), (7, 0)
-# gaps under EXTB.b (0.31 um) between neighbouring strips are closed
+# closes EXTB.b gaps (0.31 um)
 CLOSE = 160
 
 
@@ -21,10 +16,15 @@ def main(source, target):
         model = cell.name.split("_")[0]
         if model not in ("rhigh", "rppd"):
             continue
+
+        # The kit's deck takes a resistor without EXTBlock for no device, so EXTBlock covers its
+        # pSD and SalBlock as in the kit's own cells.
         psd = db.Region(cell.shapes(layout.layer(*PSD)))
         cover = (psd + db.Region(cell.shapes(layout.layer(*SALBLOCK)))).merged()
         cover = cover.sized(CLOSE).sized(-CLOSE)
         cell.shapes(layout.layer(*EXTBLOCK)).insert(db.Region([db.Box(shape.bbox()) for shape in cover.each()]).merged())
+
+        # rhigh nSD as pSD (Rhi.b)
         if model == "rhigh":
             cell.shapes(layout.layer(*NSD)).insert(psd)
     layout.write(target)

@@ -17,16 +17,18 @@ from sim.ngspice import ROOT, SPICEINIT, BenchError, absolute_includes, environm
 from sim.settle import bench, settle
 
 VERILOG_A = ROOT / "model" / "divot.va"
-# the transistors against the model at the centre slope code and near each end
+
+# slope codes compared
 SLOPE_CODES = (1, trim.SLOPE_CENTRE, 14)
-# The transistors settle on a point of the sweep near 27 C, since at -40 C the settling pass at tt
-# stopped with a timestep too small in a trim pin's kit buffer, and its retry took a minute
+
+# The transistors settle at 22.5 C, a point of the sweep, since a settling pass at -40 C stops in a
+# trim pin's kit buffer (doc/failures/model-settle-cold-timestep.md).
 SETTLE_CELSIUS = 22.5
 TRANSISTOR_CIRCUIT = [".include spice/divot.spice", ".include benches/harness.inc",
                       "Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim_sink"
                       " trim_slope0 trim_slope1 trim_slope2 trim_slope3 vref divot"]
-# Newton from the nodesets at the default 100 iterations falls back to gmin and source stepping,
-# which can leave the working state
+# Newton from the nodesets gets 1000 iterations, since at the default 100 it falls back to gmin
+# and source stepping, which can leave the working state.
 NODESET_ITERATIONS = ".option itl1=1000"
 
 
@@ -42,7 +44,7 @@ def fit(devices, points, core, vdd):
     def supply_law(name, values):
         (parameters[name], parameters[f"{name}_tc1"]), _ = model_fit.fit_polynomial(celsius, values, 1, name)
 
-    # Q1's VBE at a fixed current near its working one, and the unit's slope about it
+    # Q1's VBE and unit slope
     reference = float(numpy.exp(numpy.mean(numpy.log(column("i_q1")))))
     units = core.q1_units
     vbe = [devices.vbe_of(k)(reference / units) for k in range(len(points))]
@@ -55,7 +57,7 @@ def fit(devices, points, core, vdd):
     slope, residual = model_fit.fit_polynomial(celsius, slopes, 2, "unit slope")
     parameters["vbe_slope"], parameters["vbe_slope_tc1"], parameters["vbe_slope_tc2"] = slope
 
-    # pair
+    # bipolar pair
     ratio = core.q2_units / core.q1_units
     parameters["density_ratio"] = ratio
     logs = numpy.log(ratio * column("i_q1") / column("i_q2"))
@@ -105,7 +107,7 @@ def fit(devices, points, core, vdd):
     (parameters["startup_leakage"], parameters["startup_leakage_tc1"], parameters["startup_leakage_tc2"],
      parameters["startup_leakage_tc3"]) = leakage
 
-    # mirror
+    # mirror ratio
     triples = [(point["celsius"], difference, ratio) for point in points for difference, ratio in point["ratios"]]
     mirror, residual = model_fit.fit_mirror(*numpy.array(triples).T)
     residuals["mirror_ratio_ppm"] = residual * 1e6
@@ -113,7 +115,7 @@ def fit(devices, points, core, vdd):
      parameters["mirror_ratio_drain"]) = mirror
     supply_law("mirror_ratio_supply", [point["supply"]["ratio"] for point in points])
 
-    # buffer
+    # buffer offset and sink
     buffer, residual = model_fit.fit_polynomial(celsius, column("buffer_offset"), 2, "buffer offset")
     residuals["buffer_offset_uv"] = residual * 1e6
     parameters["buffer_offset"], parameters["buffer_offset_tc1"], parameters["buffer_offset_tc2"] = buffer
@@ -183,12 +185,9 @@ def transistor_control(code):
 
 
 def run_transistors(folder, header, netlist, codes=SLOPE_CODES):
-    """The macro over temperature at each slope code: settled at that code, then DC sweeps that
-    carry the working state up and down from there.
-
-    Each code settles in a folder of its own. An operating point found after the slope pins were
-    altered in one run took six to seven minutes a sweep at codes 12 and 14 of ff_hot and
-    ff_wcs_cold, against seconds from a settled state.
+    """The macro over temperature at each slope code: settled at that code in a folder of its own,
+    then DC sweeps that carry the working state up and down from there
+    (doc/failures/ci-run-time-slope-and-sink.md).
     """
     outputs = {}
     for code in codes:
@@ -236,6 +235,7 @@ def main():
         return 2
     started = time.monotonic()
     try:
+        # block runs and fit
         core = core_geometry(netlist)
         run_ngspice(write_deck(folder, "devices.sp", devices_deck(header, netlist, core)), folder, "devices.log")
         devices = read_devices(folder / "devices.txt", core)
@@ -243,6 +243,8 @@ def main():
         complete_points(devices, core, points, run_startup(folder, header, netlist, vdd, points))
         write_points(folder / "block_points.txt", points)
         parameters, residuals = fit(devices, points, core, vdd)
+
+        # model and transistors over temperature
         celsius, model = run_model(folder, header, compile_model(folder), parameters)
         print(f"model_bench: block runs ({count} operating points), fit and model in "
               f"{time.monotonic() - started:.0f} s")
@@ -252,6 +254,8 @@ def main():
     except (OSError, BenchError, model_fit.FitError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
+
+    # record and figures
     write_record(folder / "model_agreement.txt", celsius, transistors, model)
     worst_code = max(errors, key=lambda code: errors[code][0])
     print(f"model_bench: {time.monotonic() - started:.0f} s in all")

@@ -11,33 +11,34 @@ from model.netlist import BIPOLAR, amplifier_subcircuit
 from sim.conditions import SWEEP_C, TEMPERATURES
 from sim.ngspice import ROOT, BenchError, Session, error_lines, run_ngspice, write_deck
 
-# unit currents of the npn block run, 0.1 nA to 100 nA, which holds both arrays at every corner
+# npn unit current grid
 UNIT_CURRENTS = tuple(0.1e-9 * 2 ** (k / 2) for k in range(21))
 CHAIN_VOLTAGE = 0.1
-# Two ladder currents, so that the ladder's resistance and the leakage into its taps come apart,
-# and the same at a raised supply, which the leakage follows.
+
+# Two ladder currents separate its resistance from the leakage into its taps, which follows the
+# supply, so both are run again at a raised supply.
 LADDER_CURRENTS = (0.2e-6, 0.4e-6)
-# the ladder's 42 taps start ten units below the first window's code 0
 LADDER_TAPS = 42
 LADDER_WINDOW_STEP = 10
 LADDER_RUNS = tuple((supply, current) for supply in ("vdd", "raised") for current in LADDER_CURRENTS)
 SINKS = (0.25e-6, 0.5e-6, 1e-6)
-# The closed slope switch carries about R2's current. The open ones sit on the taps between the
-# main chain and the closed switch, up to about 50 mV, and leak nanoamperes when hot at ff.
+
+# The closed slope switch carries about R2's current. The open ones sit up to about 50 mV above
+# it and leak nanoamperes at ff when hot.
 SWITCH_CURRENT = 150e-9
 LEAKAGE_VOLTS = (5e-3, 40e-3)
 DRAIN_STEP = 0.05
 SUPPLY_STEP = 0.02
-# At the header's reltol the loop's gain turns the tolerance on vg into 0.2 mV of output, so the
-# transistor sweep and the block runs converge a hundred times tighter
+
+# The block runs and the transistor sweep converge a hundred times tighter than the header, whose
+# reltol the loop's gain turns into 0.2 mV of output.
 TIGHT = ".option reltol=1e-6"
 HARNESS = ROOT / "benches" / "harness.inc"
 
 
 def harness_options():
-    """The harness's .option lines. Its shunt from every node to ground draws about 50 pA from
-    the internal nodes of the 192 Q2 units, 0.05% of their current, so the block runs take the
-    same options as the macro's runs."""
+    """The harness's .option lines, which the block runs take too, since its shunts draw about
+    50 pA (0.05%) from the internal nodes of the 192 Q2 units."""
     try:
         lines = HARNESS.read_text().splitlines()
     except OSError as error:
@@ -165,19 +166,23 @@ def read_devices(path, core):
     celsius, vectors = model_fit.read_sweep(path, count, rows=len(TEMPERATURES))
     if not numpy.allclose(celsius, TEMPERATURES):
         raise model_fit.FitError(f"{path}: not swept over {TEMPERATURES[0]:g} to {TEMPERATURES[-1]:g} C")
+
+    # unit VBE and resistor chains
     unit = numpy.column_stack(vectors[:len(UNIT_CURRENTS)])
     resistors = {}
     for name, current in zip(names, vectors[len(UNIT_CURRENTS):]):
-        # the source's current flows into its positive node, so a chain's current reads negative
         if not numpy.all(current < 0):
             raise model_fit.FitError(f"{path}: chain {name} carries no current")
         resistors[name] = -CHAIN_VOLTAGE / current
+
+    # slope switch, closed and open
     first = len(UNIT_CURRENTS) + len(names)
     switch = vectors[first] / SWITCH_CURRENT
-    # the leakage flows out of each source's positive node, so it reads negative too
     leakage = -numpy.array(vectors[first + 1:first + 1 + len(LEAKAGE_VOLTS)])
     if not (numpy.all(switch > 0) and numpy.all(leakage > 0)):
         raise model_fit.FitError(f"{path}: the slope switch reads no resistance or no leakage")
+
+    # ladder taps and top
     runs = len(LADDER_RUNS)
     taps, tops = vectors[-2 * runs:-runs], vectors[-runs:]
     ladder = {"tap": ladder_line(*taps[:2]), "top": ladder_line(*tops[:2]), "raised": ladder_line(*taps[2:])}
@@ -212,7 +217,7 @@ class Blocks:
             ".end", ""])
         deck = write_deck(folder, "blocks.sp", text)
         self.session = Session(deck.name, folder, "blocks.log")
-        # echo gives six digits, too few for the gate search, and print gives numdgt
+        # Readings go through print at 12 digits, since echo gives six, too few for the gate search.
         self.session.command("set numdgt=12")
         self.count = 0
 
@@ -278,7 +283,7 @@ def block_point(blocks, devices, index, core, start):
              "top": top, "tap": tap,
              "ratios": [(top - va, ratio)], "buffer_offset": here["vref"] - tap}
 
-    # mirror ratio against the drain difference
+    # mirror ratio against drain
     for step in (-DRAIN_STEP, DRAIN_STEP):
         moved = blocks.read(vtop=top + step)
         point["ratios"].append((top + step - va, moved["mirror_o"] / moved["mirror_a"]))
@@ -288,7 +293,7 @@ def block_point(blocks, devices, index, core, start):
     point["shifts"] = [blocks.read(isink=sink)["vref"] - here["vref"] for sink in SINKS]
     blocks.read(isink=0)
 
-    # supply, with vg found again where M_A keeps its current
+    # raised supply, vg found again
     blocks.read(vdd=blocks.vdd + SUPPLY_STEP)
     model_fit.find_root(lambda vg: blocks.read(vvg=vg)["mirror_a"] - branch, gate + SUPPLY_STEP, 2e-4, 1e-6,
                         rising=False)
@@ -305,7 +310,7 @@ def block_point(blocks, devices, index, core, start):
 def run_blocks(folder, header, netlist, vdd, core, devices):
     blocks = Blocks(folder, header, netlist, vdd, core)
     points = []
-    # vg about a threshold and the source resistors' drop below the supply, no offset, k = 1
+    # first vg, offset and k
     start = (vdd - 0.55, 0.0, 1.0)
     try:
         for index, celsius in enumerate(devices.celsius):
@@ -320,8 +325,8 @@ def run_blocks(folder, header, netlist, vdd, core, devices):
 def run_startup(folder, header, netlist, vdd, points):
     """The start-up's draw from vb at each point's vg and vb.
 
-    It runs apart from the other blocks, because its hold node carries picoamperes and sends
-    every operating point through gmin stepping.
+    It runs apart from the other blocks, since its hold node carries picoamperes and sends every
+    operating point through gmin stepping.
     """
     lines = ["divot model: block run of the start-up", f".include {header}", f".include {netlist}", TIGHT]
     lines += harness_options()
@@ -336,7 +341,6 @@ def run_startup(folder, header, netlist, vdd, points):
     if len(draws) != len(points):
         raise BenchError(f"start-up block run: {len(draws)} readings for {len(points)} temperatures")
     try:
-        # the source's current flows into its positive node, so a draw reads negative
         return [-float(draw) for draw in draws]
     except ValueError:
         raise BenchError(f"start-up block run: unreadable {draws}") from None

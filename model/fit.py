@@ -4,7 +4,7 @@ import math
 
 import numpy
 
-# the older values of constants.vams, which OpenVAF compiles the model with
+# Constants keep the older values of constants.vams, since OpenVAF compiles the model with them.
 BOLTZMANN = 1.3806503e-23
 CHARGE = 1.602176462e-19
 ZERO_CELSIUS = 273.15
@@ -62,7 +62,7 @@ def least_squares(columns, values, what):
     return coefficients, float(numpy.max(numpy.abs(values - matrix @ coefficients)))
 
 
-# Laws, as in model/divot.va
+# Laws of model/divot.va
 
 def resistor_law(celsius, nominal, tc1, tc2):
     dt = offset_from_nominal(celsius)
@@ -116,7 +116,7 @@ def string_current(voltage, main, unit, switch, code, taps, leakage):
     return current
 
 
-# Fits
+# Fits to block runs
 
 def fit_resistor(celsius, ohms):
     """Resistance at 27 C, TC1 and TC2, and the largest relative residual."""
@@ -212,7 +212,7 @@ def fit_sink(celsius, sinks, shifts):
     return (float(r), float(a1 / r), float(square)), residual
 
 
-# Core solution from the unit's block run
+# Core solution
 
 def unit_vbe(currents, vbes, current):
     """VBE of one unit at `current`, by cubic interpolation in ln(current) over a block run's grid."""
@@ -243,11 +243,12 @@ def solve_core(vbe_of, r1, r2, offset, leakage, q1_units, q2_units, unit_range):
     """
     extra = leakage - offset / r2
 
+    # R1 against the VBE difference
     def excess(i_q2):
         return vbe_of((i_q2 + extra) / q1_units) - vbe_of(i_q2 / q2_units) - offset - i_q2 * r1
 
-    # Where Q1 starves under a positive offset the excess turns negative again, so the bracket
-    # starts above that, on the working state's side.
+    # The bracket starts on the working state's side, since the excess turns negative again where
+    # Q1 starves under a positive offset.
     lowest, highest = unit_range
     low = max(q2_units * lowest, q1_units * lowest - extra) * (1 + 1e-9)
     high = min(q2_units * highest, q1_units * highest - extra) * (1 - 1e-9)
@@ -255,6 +256,8 @@ def solve_core(vbe_of, r1, r2, offset, leakage, q1_units, q2_units, unit_range):
         low *= 1.25
     if not (low < high and excess(high) < 0):
         raise FitError("the core has no solution inside the unit's block run")
+
+    # bisection in log current
     while high / low > 1 + 1e-12:
         middle = math.sqrt(low * high)
         if excess(middle) > 0:
@@ -277,6 +280,8 @@ def find_root(function, start, step, tolerance, rising, limit=60):
     a, fa = start, function(start)
     if fa == 0:
         return a
+
+    # widening steps to sign change
     step = abs(step) if (fa < 0) == rising else -abs(step)
     b, fb = a + step, function(a + step)
     count = 2
@@ -287,6 +292,8 @@ def find_root(function, start, step, tolerance, rising, limit=60):
         a, fa = b, fb
         b, fb = b + step, function(b + step)
         count += 1
+
+    # Illinois rule
     while True:
         if count >= limit:
             raise FitError(f"no root within {tolerance:g} in {count} steps")

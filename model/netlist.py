@@ -117,7 +117,8 @@ def core_geometry(path):
     ports, devices = read_subcircuit(path, "divot_core")
     bipolars = [d for d in devices if d.model == BIPOLAR]
     q1 = [d for d in bipolars if d.nodes[0] == d.nodes[1] == "va"]
-    # a main chain ends on a pin of the core, its string's tap 0, and R1 on Q2's emitters inside
+
+    # Main chains end on a pin of the core (their string's tap 0), R1 on Q2's emitters inside.
     stops = set(ports) - {"vdd", "vss", "va", "vb"}
     from_vb = chains(devices, "vb", stops)
     from_va = chains(devices, "va", stops)
@@ -127,11 +128,15 @@ def core_geometry(path):
     if not q1 or len(r1) != 1 or len(r2a) != 1 or len(r2b) != 1:
         raise BenchError("divot_core: expected Q1 on va, one R1 from vb and one R2 from each of va and vb "
                          "to a tap pin")
+
+    # slope strings and switch
     short_a, taps_a = slope_string(devices, r2a[0][1], r2a[0][0], stops)
     short_b, taps_b = slope_string(devices, r2b[0][1], r2b[0][0], stops)
     if not short_a or len(taps_a) != len(taps_b):
         raise BenchError(f"divot_core: slope strings of {len(taps_a)} and {len(taps_b)} taps")
     switch = slope_switch(path, taps_a, taps_b)
+
+    # Q2 and the unit
     emitter, r1_chain = r1[0]
     q2 = [d for d in bipolars if d.nodes[0] == d.nodes[1] == emitter]
     if not q2 or len(q1) + len(q2) != len(bipolars):
@@ -167,10 +172,7 @@ def slope_switch(path, taps_a, taps_b):
 
 def amplifier_subcircuit(path, core):
     """The error amplifier alone: the MOS devices of divot_core, with the core's ports less the
-    slope taps.
-
-    With va and vb held by sources the bipolars and resistors only load them, and leaving them
-    out makes each operating point several times faster.
+    slope taps. With va and vb held by sources the rest only loads them.
     """
     ports, devices = read_subcircuit(path, "divot_core")
     ports = [port for port in ports if port not in core.taps_a + core.taps_b]

@@ -15,13 +15,13 @@ OUT = pathlib.Path("build/crossings")
 JOBS = os.environ.get("JOBS", "8")
 FAILED = []
 NOT_RUN = []
-# python3 -m records.crossings --record-only COMMIT rewrites the record from the run folders that
-# are there, made on COMMIT, without simulating
+
+# --record-only COMMIT rewrites the record from the run folders of COMMIT, without simulating.
 RECORD_ONLY = sys.argv[2] if len(sys.argv) == 3 and sys.argv[1] == "--record-only" else ""
 if len(sys.argv) > 1 and not RECORD_ONLY:
     raise SystemExit("usage: python3 -m records.crossings [--record-only COMMIT]")
 
-# figure columns of the record: row of the configuration, the condition in its "where", heading
+# record columns and headings
 COLUMNS = [
     ("output_in_trim_range", "iload=0", "vref, no sink (mV)"),
     ("output_in_trim_range", "iload=1u", "vref, 1 uA sink (mV)"),
@@ -45,8 +45,8 @@ def simulate(benches, corners, samples, folder):
     command = ["signoff", "sim", CONFIG, *benches, "--schematic", "--corner", ",".join(corners), "-j", JOBS,
                "--samples", str(samples), "--out", str(folder)]
     print(" ".join(command), flush=True)
-    # a run that misses a limit or gives no figure still leaves its values, and the record keeps
-    # its failures; only a run that leaves no values stops the target
+    # A run that misses a limit still leaves its values, and the record keeps its failures. Only a
+    # run that leaves no values stops the target.
     result = subprocess.run(command)
     if result.returncode != 0:
         FAILED.append(f"``signoff sim {' '.join(benches)}`` at {', '.join(corners)} exited with {result.returncode}")
@@ -66,8 +66,8 @@ def figure(values, row, corner, condition):
         where = entry["where"].split()
         if entry["row"] == row and where[0] == corner and (not condition or condition in where[1:]):
             return entry["value"]
-    # a row that some run left unmeasured has no values at all, so the buffer's margin is read
-    # from the printed figures of each run
+    # A row that some run left unmeasured has no values at all, so the buffer's margin is read from
+    # each run's printed figures.
     if row == "buffer_phase_margin":
         log = OUT / "benches" / "spec" / "buf_loop" / f"{corner}_{condition.replace('=', '_')}" / "command.log"
         if log.is_file():
@@ -90,26 +90,30 @@ def main():
                                            capture_output=True, text=True).stdout.strip()
     dirty = "" if RECORD_ONLY else subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
                                                   capture_output=True, text=True).stdout.strip()
+
+    # benches at every crossing
     values = simulate(BENCHES, CROSSINGS, 0, OUT / "benches")
     values += simulate(["tc"], PASSIVES_CROSSED, 0, OUT / "tc")
 
+    # samples at the lowest dips
     dips = sorted((float(figure(values, "startup_dip", corner, "") or "inf"), corner) for corner in CROSSINGS)
     lowest = [corner for _, corner in dips[:2]]
     samples = simulate(["startup"], lowest, 30, OUT / "mismatch")
 
-
+    # record tables
     rows = [[corner] + [figure(values, row, corner, condition) or "not run" for row, condition, _ in COLUMNS]
             for corner in CROSSINGS]
     sample_rows = []
     for corner in lowest:
         for row in ("startup_time", "startup_dip", "startup_final_output"):
-            # rows that judge the same run (startup_dip_mismatch and _cold) give it once
+            # one figure per judged run
             found = list({entry["where"]: float(entry["value"]) for entry in samples
                           if entry["row"].startswith(row) and entry["where"].split()[0] == corner
                           and "sample" in entry["where"]}.values())
             sample_rows.append([corner, row, str(len(found)), f"{min(found):g}" if found else "none",
                                 f"{max(found):g}" if found else "none"])
 
+    # record text
     text = ["Crossings", "=========", "",
             f"Made by ``make crossings`` on commit {commit}{' with uncommitted changes' if dirty else ''}, "
             "on the schematic netlists. Each crossing ran vref, startup, bgr_loop, buf_loop and psrr once on "

@@ -15,11 +15,11 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "#1f5fbf", "ss_cold": "#2a9d4b", "ff_hot": "#c8322d"}
 LOADS = {"0": "no sink", "1u": "1 uA sink"}
 
-# small enough for the repository, readable at page width
+# figure size and resolution
 SIZE = (5.0, 3.2)
 DPI = 100
 
-# bench, its load, figure, words and unit of the datasheet's figures by corner
+# bench, load, figure, words, unit
 FIGURES = [
     ("vref", "0", "vref_mv", "Output at code 16, no sink", "mV"),
     ("vref", "1u", "vref_mv", "Output at code 16, 1 uA sink", "mV"),
@@ -56,7 +56,7 @@ class DatasheetError(ValueError):
     pass
 
 
-# run folders
+# Run folders
 
 def run_folder(root, bench, corner, load=None):
     name = corner if load is None else f"{corner}_iload_{load}"
@@ -142,7 +142,7 @@ def read_codes(root, corner):
 
 
 def read_loop(root, bench, corner, load=None):
-    """Frequency and loop gain of a Tian probe run, formed as divot.measure forms it."""
+    """Frequency and loop gain of a Tian probe run, formed as benches.loop forms it."""
     path = run_folder(root, bench, corner, load) / "loop.txt"
     try:
         frequency, (driver_re, driver_im, load_re, load_im, probe_re, probe_im) = measure.read_columns(path, 6)
@@ -159,7 +159,7 @@ def loop_margin(frequency, gain):
         raise DatasheetError(str(error)) from None
 
 
-# figures
+# Datasheet figures
 
 def new_figure(rows=1):
     import matplotlib
@@ -328,7 +328,7 @@ def main(argv=None):
         lambda: plot_tc_histogram(args.record, out / "datasheet_tc_histogram.png"),
     ]
 
-    # every part is tried, and any that could not be made fails the run
+    # every plot tried, failures counted
     failures = 0
     for plot in plots:
         try:

@@ -68,6 +68,7 @@ def best_tilt(celsius, millivolts):
 
 
 def constants(found, celsius, millivolts):
+    # CTAT share from level change
     centre = found[(trim.SLOPE_CENTRE, 27)]
     steps = [code for code in CODES if code != trim.SLOPE_CENTRE]
     change = numpy.array([trim.conductance(code) - 1 for code in steps])
@@ -75,9 +76,12 @@ def constants(found, celsius, millivolts):
     difference = numpy.array([(found[(code, 85)] - found[(code, 27)])
                               - (found[(trim.SLOPE_CENTRE, 85)] - centre) for code in steps])
     share = float(change @ level / (change @ change))
-    # a quadratic in the code through the centre, fitted to the outer codes
+
+    # quadratic through the centre code
     offsets = numpy.array([code - trim.SLOPE_CENTRE for code in steps], dtype=float)
     per_code, curve = numpy.linalg.solve(numpy.column_stack([offsets, offsets ** 2]), difference)
+
+    # 500 mV scale, best difference
     scale = trim.TARGET_MV / centre
     best = found[(trim.SLOPE_CENTRE, 85)] - centre + best_tilt(celsius, millivolts) * SPAN_C
     return {"CTAT_SHARE": share, "DIFFERENCE_PER_CODE_MV": float(per_code * scale),

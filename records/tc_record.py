@@ -17,7 +17,7 @@ from sim.ngspice import ROOT
 
 BENCH = "tc_trimmed"
 SECOND_MODE = "tc_two_temperature"
-# both benches run divot.tc_trimmed, whose notes start with its name
+# tc_trimmed notes, both benches
 PREFIX = "tc_trimmed:"
 NEEDED = ("code", "vout_raw_mv", "vout_trim_mv", "tc_ppm")
 SECOND_NEEDED = NEEDED + ("slope_code", "vout_hot_mv", "total_error_pct")
@@ -42,7 +42,7 @@ class RecordError(RuntimeError):
     pass
 
 
-# run folders
+# Run folders
 
 def read_figures(path):
     """The `name = number` lines of a command log; a name printed twice is refused."""
@@ -77,7 +77,7 @@ def read_run(folder, samples, bench_name=BENCH, needed=NEEDED):
     return [read_sample(bench / name, needed) for name in expected]
 
 
-# statistics
+# Sample statistics
 
 def mean(values):
     if not values:
@@ -107,7 +107,7 @@ def count_above(values, limit):
     return sum(1 for v in values if v > limit)
 
 
-# stamps
+# Run stamps
 
 def git(*args):
     result = subprocess.run(["git", *args], cwd=ROOT, text=True, capture_output=True)
@@ -117,7 +117,7 @@ def git(*args):
 
 
 def write_stamp(path, jobs):
-    # the records themselves are left out, since the split is run while the mismatch record is new
+    # The records are left out, since the split runs while the mismatch record is still new.
     changes = git("status", "--porcelain", "--", ".", *[f":!{record}" for record in RECORDS])
     stamp = {"commit": git("rev-parse", "--short", "HEAD").strip(), "clean": not changes.strip(),
              "start": time.time(), "jobs": jobs}
@@ -141,7 +141,7 @@ def provenance(target, stamp_path):
                     f"The runs took {minutes} minute{'' if minutes == 1 else 's'} with ``-j {jobs}``.")
 
 
-# reStructuredText
+# reStructuredText tables
 
 def table(header, rows):
     cells = [header] + [[str(c) for c in row] for row in rows]
@@ -201,6 +201,7 @@ def mode_row(label, results):
 
 
 def mismatch_record(folder, samples, target="tc-mismatch"):
+    # both modes, nominal part
     results = read_run(Path(folder) / "mismatch", samples)
     second = read_run(Path(folder) / "two_temperature", samples, SECOND_MODE, SECOND_NEEDED)
     nominal, nominal_failure = read_sample(Path(folder) / "nominal" / "spec" / BENCH / "tt")
@@ -214,6 +215,7 @@ def mismatch_record(folder, samples, target="tc-mismatch"):
     nominal_text = (f"With nominal devices the first mode gives {nominal['tc_ppm']:.2f} ppm/C at code "
                     f"{nominal['code']:.0f}." if nominal else f"The nominal run failed ({nominal_failure}).")
 
+    # first-mode figures
     rows = []
     for label, name, unit, centre, digits, worst_digits in (
             ("Trim code", "code", "", 16, 1, 0),
@@ -227,6 +229,7 @@ def mismatch_record(folder, samples, target="tc-mismatch"):
     total = [abs(f["total_error_pct"]) for f in second_good]
     slopes = sorted(f["slope_code"] for f in second_good)
 
+    # sample table
     per_sample = []
     for k in range(1, samples + 1):
         first, _ = results[k - 1]
@@ -237,6 +240,7 @@ def mismatch_record(folder, samples, target="tc-mismatch"):
                  f"{hot['tc_ppm']:.1f}", f"{hot['total_error_pct']:.3f}"] if hot else ["failed", "", "", "", ""])
         per_sample.append(row)
 
+    # record text
     text = [
         title("Trimmed temperature coefficient under mismatch"),
         "A part is trimmed as in production and then read over temperature, by each of the two "
@@ -314,6 +318,8 @@ def split_record(folder, samples, target="tc-split"):
     if all_commit != commit:
         raise RecordError(f"the all-groups run is of commit {all_commit} and the split of {commit}; "
                           "run make tc-mismatch again")
+
+    # statistics by group
     all_groups = group_statistics(everything)
     groups = {}
     counts = {}
@@ -325,6 +331,7 @@ def split_record(folder, samples, target="tc-split"):
             raise RecordError(f"split_{group}: the runs do not all report the devices left with mismatch")
         counts[group] = int(on.pop())
 
+    # group table and verdict
     rows = [["All groups", "every kit device", f"{all_groups['mean']:.1f}", f"{all_groups['sigma']:.1f}",
              f"{all_groups['worst']:.1f}", all_groups["above"]]]
     for group, stats in groups.items():
@@ -342,6 +349,7 @@ def split_record(folder, samples, target="tc-split"):
         for name, items in failures)
     group_rows = [[group_words(g)[0], f"``{g}``", group_words(g)[1]] for g in GROUPS]
 
+    # record text
     text = [
         title("Temperature coefficient by mismatch group"),
         f"To see where the spread of the trimmed TC comes from, ``make tc-split`` runs the "

@@ -16,18 +16,16 @@ from sim.ngspice import ROOT, SPICEINIT, BenchError, read_figures, run_ngspice, 
 
 PARTS = 1000
 SEED = 1
-# the production reading's band, whose output noise the noise testbench prints
+# noise of a production reading
 READING_NOISE = "noise_01_10_uvrms"
 STRETCH_PPM = 25.0
 LIMIT_PPM = 60.0
 
-# The pair's offset is taken as PTAT, as a current-factor mismatch gives in weak inversion: a
-# constant offset is trimmed out with the output and leaves almost no slope. The mirror's ratio error follows its threshold mismatch through gm/Id, which falls from about
-# 29 to 18 per volt between -40 and 85 C in M_A and M_O; at 27 C it is about 23 per volt
+# gm/Id of M_A and M_O falls from about 29 to 18 per volt between -40 and 85 C.
 GM_ID_27C = 23.1
 GM_ID_SLOPE = -0.088
 
-# groups of doc/tc_split.rst, each with the model term that carries it and a first trial sigma
+# split groups, terms, trial sigmas
 GROUPS = {
     "npn13G2 units": ("bipolar area, relative error of the density ratio", 0.02),
     "core mirror": ("mirror threshold mismatch, V", 0.5e-3),
@@ -45,7 +43,7 @@ class YieldError(RuntimeError):
     pass
 
 
-# Inputs
+# Model inputs
 
 def model_parameters(path=VERILOG_A):
     names = re.findall(r"^\s*parameter\s+real\s+(\w+)", path.read_text(), re.MULTILINE)
@@ -125,7 +123,7 @@ def transistor_samples(path):
             columns["two_temperature_error"] = header.index("Error (%)", second)
         except ValueError:
             raise YieldError(f"{path}: the second mode's columns are incomplete") from None
-    # a failed mode leaves its figures blank
+    # failed modes' blanks skipped
     modes = [("raw", "tc"), tuple(name for name in columns if name not in ("raw", "tc"))]
     samples = {name: [] for name in columns}
     for row in rows:
@@ -144,13 +142,13 @@ def transistor_samples(path):
     if len(samples["tc"]) < 2:
         raise YieldError(f"{path}: fewer than two samples with a TC")
     found = {name: numpy.array(values) for name, values in samples.items()}
-    # the record gives the largest error with its sign, and the model's parts its size
+    # The record gives the largest error with its sign, and the model's parts give its size.
     if "two_temperature_error" in found:
         found["two_temperature_error"] = numpy.abs(found["two_temperature_error"])
     return found
 
 
-# Parts
+# Drawn parts
 
 def draw(nominal, scales, rng, parts=PARTS):
     """Parameter sets of `parts` parts, with each group's term scaled by `scales`."""
@@ -159,12 +157,15 @@ def draw(nominal, scales, rng, parts=PARTS):
     for k in range(parts):
         values = dict(nominal)
         values["density_ratio"] *= 1 + scales["npn13G2 units"] * draws["npn13G2 units"][k]
+        # The pair's offset is PTAT, as a current-factor mismatch gives in weak inversion, since a
+        # constant offset is trimmed out with the output and leaves almost no slope.
         offset = scales["error amplifier"] * draws["error amplifier"][k]
         values["amplifier_offset"] += offset
         values["amplifier_offset_tc1"] += offset / values["nominal_temperature"]
-        # the main units and the short ones are the same rhigh, so they move together
+        # main and short units together
         for name in ("r2_main", "r2_short"):
             values[name] *= 1 + scales["resistors"] * draws["resistors"][k]
+        # mirror ratio through gm/Id
         threshold = scales["core mirror"] * draws["core mirror"][k]
         ratio = 1 + threshold * GM_ID_27C
         values["mirror_ratio"] *= ratio
@@ -177,7 +178,7 @@ def box_tc(millivolts):
     return (millivolts.max() - millivolts.min()) / (millivolts.mean() * (TEMPERATURES[-1] - TEMPERATURES[0])) * 1e6
 
 
-# Simulation
+# Model runs
 
 def read_raw(path):
     """Every point of an ASCII raw file, as a dict of arrays."""
@@ -200,6 +201,8 @@ def read_raw(path):
 def simulate(folder, osdi, sets, settings, supply):
     """Each part's output at 27 C and over temperature, in mV, at its (ladder code, slope code)."""
     folder.mkdir(parents=True, exist_ok=True)
+
+    # one instance a part
     lines = ["divot model parts", f"Vdd vdd 0 {supply:g}", ".temp 27"]
     for k, (values, (code, slope)) in enumerate(zip(sets, settings)):
         pins = [code >> bit & 1 for bit in range(5)] + [0] + [slope >> bit & 1 for bit in range(4)]
@@ -209,6 +212,8 @@ def simulate(folder, osdi, sets, settings, supply):
               f"{TEMPERATURES[-1]:g} {TEMPERATURES[1] - TEMPERATURES[0]:g}", "write sweep.raw", ".endc", ".end", ""]
     deck = write_deck(folder, "parts.sp", "\n".join(lines))
     run_ngspice(deck, folder, "parts.log", spiceinit=SPICEINIT + f"osdi {osdi}\n")
+
+    # outputs in mV
     at_27 = read_raw(folder / "op.raw")
     sweep = read_raw(folder / "sweep.raw")
     outputs = [f"v(out{k})" for k in range(len(sets))]
@@ -264,12 +269,15 @@ def trimmed_parts(folder, osdi, sets, supply, noise_mv, rng, modes=tuple(TRIM_MO
     """Every part read at code 16 and slope code 8 at 27 C and 85 C, trimmed by each mode and read
     again at its codes. Each reading that the trim takes carries its own draw of `noise_mv` rms.
     Per mode: the settings (or refusals) and the figures of the parts kept."""
+    # untrimmed readings with noise
     untrimmed = [(trim.MIDDLE_CODE, trim.SLOPE_CENTRE)] * len(sets)
     raw, raw_curves = simulate(folder / "raw", osdi, sets, untrimmed, supply)
     hot = raw_curves[:, list(TEMPERATURES).index(trim.HOT_C)]
     results = {"raw": raw, "difference": hot - raw}
     read = raw + rng.normal(0.0, noise_mv, len(raw))
     read_hot = hot + rng.normal(0.0, noise_mv, len(hot))
+
+    # each trim mode
     for mode in modes:
         settings = trim_settings(mode, read, read_hot)
         kept = [k for k, setting in enumerate(settings) if isinstance(setting, tuple)]
@@ -313,9 +321,9 @@ def calibrate(folder, osdi, nominal, targets, supply):
     return scales, reached
 
 
-# Record
+# The record
 
-# three sigma either side, besides the median
+# median and three sigma
 POINTS = (0.135, 50, 99.865)
 
 
@@ -416,7 +424,7 @@ def main(argv=None):
     first, second = results["first"], results["second"]
     second_transistors = "two_temperature_tc" in transistors
 
-    # plots
+    # histogram plots
     series = [(first["tc"], f"model, {TRIM_MODES['first']}"), (second["tc"], f"model, {TRIM_MODES['second']}"),
               (transistors["tc"], f"transistors, {TRIM_MODES['first']}")]
     if second_transistors:
@@ -427,7 +435,7 @@ def main(argv=None):
               [(first["total"], f"model, {TRIM_MODES['first']}"), (second["total"], f"model, {TRIM_MODES['second']}")],
               "largest |V - 500 mV| over -40 to 85 C (%)", 40)
 
-    # tables
+    # record tables
     groups = [["Group", "Model term", "Sigma of the term", "TC sigma, split (ppm/C)", "TC sigma, model alone"]]
     groups += [[group, term, f"{scales[group]:.4g}", f"{targets[group]:.1f}", f"{reached[group]:.1f}"]
                for group, (term, _) in GROUPS.items()]
@@ -450,6 +458,7 @@ def main(argv=None):
                f"{(results[mode]['tc'] > LIMIT_PPM).mean() * 100:.1f}%",
                f"{(results[mode]['total'] > 0.4).mean() * 100:.1f}%"] for mode in TRIM_MODES]
 
+    # against the transistors
     compare = [["Figure", "Trim mode", "Model", "Transistors", "Sampling error"]]
     notes = []
     pairs = [("Box TC", "ppm/C", "first", first["tc"], transistors["tc"])]
@@ -464,6 +473,7 @@ def main(argv=None):
     if second_transistors:
         counts += f" and {len(transistors['two_temperature_tc'])} of the second"
 
+    # record text
     text = [
         "Trim yield from the model", "=========================", "",
         f"``make trim-yield`` on commit {commit}{'' if clean else ' with uncommitted changes'} drew {len(sets)} "

@@ -7,18 +7,20 @@ import re
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# kit's compiled models
 OSDI = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi"
 SPICEINIT = "\n".join(["set num_threads=1", "set ng_nomodcheck"]
                       + [f"osdi {os.path.expandvars(OSDI)}/{name}.osdi"
                          for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]) + "\n"
+
+# output lines
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?|[-+]?nan|[-+]?inf)\s*$")
-# a singular-matrix warning that ngspice recovers from is no error; the check of the first
-# operating point against the settled output still stands behind it
+# A singular-matrix warning that ngspice recovers from is not counted, since the settled check of
+# the first operating point still stands behind it.
 ERROR = re.compile(r"\berror\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
-# A transient that stops with a timestep too small is run again with these settings in turn:
-# options and the largest step. Every stop seen came in the cold supply ramp, as npn13G2 units
-# turned on, and a 0.1 us step got through each of them under either integration method
-# (doc/failures/startup-sense-diode-timestep.md).
+
+# retries of a stopped transient (doc/failures/startup-sense-diode-timestep.md)
 RETRIES = (("a step of at most 0.1 us", (), 0.1e-6),
            ("the trapezoidal rule and a step of at most 0.1 us", ("method=trap",), 0.1e-6),
            ("a step of at most 20 ns", (), 20e-9))
@@ -32,7 +34,7 @@ class BenchError(RuntimeError):
 
 
 def read_figures(path):
-    """The `name = number` lines of a bench's output file; a name printed twice is refused."""
+    """The `name = number` lines of a bench's output file, refusing a name printed twice."""
     try:
         lines = pathlib.Path(path).read_text().splitlines()
     except OSError as error:
@@ -145,8 +147,8 @@ def parameters(environ):
 def error_lines(lines):
     """The lines of ngspice output that void a run (the models' own OSDI notes aside).
 
-    A stop can be printed on the same line as an OSDI note, since both streams share the log,
-    so a line that names a stop counts whatever else it holds.
+    A stop can share its line with an OSDI note, so a line that names a stop always counts
+    (doc/failures/timestep-stop-on-a-model-note-line.md).
     """
     return [line.strip() for line in lines
             if ERROR.search(line) and ("OSDI" not in line or STOPPED.search(line))]
@@ -175,6 +177,8 @@ def run_ngspice(deck, folder, log_name, timeout=1800, spiceinit=SPICEINIT):
     """Run a deck; one that stops with a timestep too small is run again with each retry's options."""
     output, errors = run_once(deck, folder, log_name, timeout, spiceinit)
     text = deck.read_text() if stopped(errors) else ""
+
+    # retries after a stop
     for number, (name, options, largest) in enumerate(RETRIES, start=1):
         if not (errors and stopped(errors)):
             break
@@ -194,16 +198,15 @@ def figure_lines(output):
             if FIGURE.match(line) and not line.lstrip().startswith("divot_")]
 
 
+# interactive sessions
 MARK = "@@divot@@"
-# a start-up read at its end, as the tc bench reads each temperature
 STARTUP_READ = "tran 0.5u 150u 149u 0.5u"
 
 
 class Session:
     """One interactive ngspice, so that a mismatch sample stays the same between readings.
 
-    A start-up that stops with a timestep too small is run again with each setting of RETRIES
-    in turn, and `notes` says where.
+    A stopped start-up is run again with each setting of RETRIES, and `notes` says where.
     """
 
     def __init__(self, deck, folder, log_name="session.log"):
@@ -231,6 +234,8 @@ class Session:
         read = ("let last = v(vref)[length(v(vref)) - 1]", 'echo "vref_volts $&last"')
         output = self.command(*setup, "save v(vref)", STARTUP_READ, *read)
         errors = error_lines(output)
+
+        # retries after a stop
         for name, options, largest in RETRIES:
             if not (errors and stopped(errors)):
                 break
@@ -242,6 +247,8 @@ class Session:
             self.command(*(f"option {option}" for option in RESTORE))
         if errors:
             raise BenchError(f"the start-up {where} failed: {errors[0]}")
+
+        # the reading
         values = [line.split()[1] for line in output if line.startswith("vref_volts ")]
         if len(values) != 1:
             raise BenchError(f"no reading of vref {where}")

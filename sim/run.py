@@ -1,13 +1,4 @@
-"""Run a testbench deck with the corner's header and netlist, and print its figures.
-
-signoff runs this (or a testbench's own module, which calls it) as a command bench, with
-SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set:
-
-    python3 -m sim.run benches/NAME.sp [--settle] [--rshunt]
-
-A transient that stops with a timestep too small is run again with each setting of
-sim.ngspice.RETRIES in turn, since signoff voids a run at any ngspice error.
-"""
+"""Run a testbench deck with the corner's header and netlist, and print its figures."""
 
 import argparse
 import os

@@ -1,23 +1,18 @@
-"""The settling pass: a bench's analyses run from the state the macro settles in after its supply ramp.
-
-The macro has a zero-current state besides its working one, and ngspice's own search for an
-operating point does not reliably reach the working state. So the bench's circuit first runs a
-supply ramp to 300 us, every node voltage at its end becomes a .nodeset, and the bench's own
-control section then runs with those nodesets. Its first operating point must give the settled
-output within 1 mV.
-"""
+"""The settling pass, for testbenches that need an operating point in the working state."""
 
 import math
 import pathlib
 
 from sim.ngspice import BenchError, run_ngspice
 
+# settling transient and check
 SETTLE_END = "300u"
 SETTLE_FROM = "299u"
 TOLERANCE_MV = 1.0
-# 1 TOhm from every node to ground, for the buffer loop: at ss_cold with a 1 uA sink Newton does
-# not converge from the nodesets without it. It is left out elsewhere, since the start-up's hold
-# node runs on picoamperes when hot and a dc sweep at ss_cold jumped states with it
+
+# 1 TOhm shunts are for the buffer loop alone, since Newton needs them at ss_cold with a sink
+# and a supply sweep at ss_cold jumped states with them
+# (doc/failures/buffer-loop-operating-point-ss-cold.md).
 SHUNT = ".option rshunt=1e12"
 
 
@@ -53,7 +48,7 @@ def nodesets(voltages):
 
 
 def settle(folder, header, netlist, circuit):
-    """Run the settling pass and write nodeset.inc; returns the settled output in mV."""
+    """Run the supply ramp to 300 us, write its node voltages as nodeset.inc, and return the output in mV."""
     deck = folder / "settle.sp"
     deck.write_text("\n".join(
         ["divot settling pass: supply and trim pins ramp from 0 V", f".include {header}",
@@ -70,7 +65,10 @@ def settle(folder, header, netlist, circuit):
 
 
 def bench(folder, header, netlist, circuit, control, settled_mv, shunt=False):
-    """Run the bench's own control section from the settled state and return its output."""
+    """Run the bench's own control section from the settled state and return its output.
+
+    Its first operating point must give the settled output within 1 mV, or the run fails.
+    """
     deck = folder / "bench.sp"
     check = ["op", 'echo "divot_settled_check $&v(vref)"']
     deck.write_text("\n".join(

@@ -4,8 +4,8 @@
 Xassembly vdd vss trim0 trim1 trim2 trim3 trim4 trim_sink trim_slope0 trim_slope1 trim_slope2 trim_slope3 vref vg vg vref divot_loops
 .ends divot
 
-* The same assembly with both feedback nodes brought out, so that the loop benches can
-* place their probes. vg_drive is the error amplifier's output and fb the buffer's inverting input.
+* vg_drive (the error amplifier's output) and fb (the buffer's inverting input) are brought out
+* for the probes of the loop testbenches.
 .subckt divot_loops vdd vss trim0 trim1 trim2 trim3 trim4 trim_sink trim_slope0 trim_slope1 trim_slope2 trim_slope3
 + vref vg_drive vg fb
 
@@ -17,7 +17,7 @@ Xcore vdd vss va vb vg_drive nbias
 Xmirror vdd vss vg va vb top nbias ibuf divot_mirror
 Xstartup vdd vss vg vb divot_startup
 
-* slope trim: one switch a branch closes a tap of the R2 strings to vss
+* slope switches on R2's taps
 Xslope vss
 + slope_sel15 slope_sel14 slope_sel13 slope_sel12 slope_sel11 slope_sel10 slope_sel9 slope_sel8 slope_sel7 slope_sel6 slope_sel5 slope_sel4 slope_sel3 slope_sel2 slope_sel1 slope_sel0
 + slope_a15 slope_a14 slope_a13 slope_a12 slope_a11 slope_a10 slope_a9 slope_a8 slope_a7 slope_a6 slope_a5 slope_a4 slope_a3 slope_a2 slope_a1 slope_a0
@@ -37,6 +37,7 @@ Xladder vdd vss top tap
 Xbuffer vdd vss tap vref fb ibuf va divot_buffer
 
 * estimated wire loads between blocks
+
 * vg runs the length of the mirror row and on to the start-up and the amplifier
 Xwire_vg vg vss cparasitic c=25f
 Xwire_va va vss cparasitic c=8f
