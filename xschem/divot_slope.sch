@@ -20,10 +20,9 @@ N 220 0 280 0 {lab=vss}
 N 280 0 280 100 {lab=vss}
 N 220 100 280 100 {lab=vss}
 C {lab_pin.sym} 220 100 0 0 {name=l3 lab=vss}
-T {thick-oxide devices: an open lv switch
-leaked 7 nA from a 40 mV tap at ff and
-85 C, which tilted the output 1 mV at
-the hot end; these leak 9 pA. 2/0.45 um
+T {thick-oxide, so an open switch leaks
+9 pA from a 40 mV tap at ff and 85 C,
+where an lv device leaks 7 nA. 2/0.45 um
 gives 2.4 kOhm at ss_cold, 0.08% of R2,
 the same in both branches} 300 -60 0 0 0.2 0.2 {}
 T {branch B} 640 -160 0 0 0.35 0.35 {}

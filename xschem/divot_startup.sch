@@ -108,5 +108,6 @@ high. An error at the amplifier's input is one
 the amplifier cannot hold against, so no low-
 current state that a few mV of offset allows
 survives the start-up, as one on vg alone could.
-60 um long, because 10 um lifted the output to
-620 mV before the release at ff, 1.32 V, -40 C} 1440 220 0 0 0.2 0.2 {}
+60 um long, so that the draw lifts the output
+little before the release at ff, 1.32 V, -40 C
+(doc/failures/startup-limit-cycle-fast-cold.md)} 1440 220 0 0 0.2 0.2 {}

@@ -13,7 +13,8 @@ own bias went with it, and the start-up caught the core again.
 
 Fix. A floor of 40 rhigh units (12 MOhm) from vdd into nbias keeps the amplifier biased near zero
 core current, MP_HOLD is gone, and MN_PULL is 0.15/10, a pull of a few hundred nA that the second
-stage outweighs (commit 6178525). Scratch runs of the startup testbench on that circuit rose
-without overshoot at this crossing and at 16 others. The start-up's draw from vb, added after
-review (commit 07beb59), brings a first peak of about 530 mV here before the output settles at
-499 mV, with no dip below 465 mV. doc/crossings.rst gives the start-up at every crossing.
+stage outweighs (commit 6178525). Scratch runs of the startup testbench on that circuit rose without
+overshoot at this crossing and at 16 others. The start-up's draw from vb, added after review (commit
+07beb59), brings a first peak of about 530 mV here before the output settles at 499 mV, with no dip
+below 465 mV. MN_KICK, which makes that draw, is 60 um long, since at 10 um it lifted the output to
+620 mV before the release here. doc/crossings.rst gives the start-up at every crossing.
