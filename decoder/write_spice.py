@@ -366,7 +366,7 @@ def main(argv=None):
         cells = read_cell_ports(args.cells or default_cells_path())
         text = write_subckt(Path(args.mapped).read_text(), cells, args.top, Path(args.mapped).name)
     except (NetlistError, OSError) as error:
-        print(f"write_decoder_spice: error: {error}", file=sys.stderr)
+        print(f"write_spice: error: {error}", file=sys.stderr)
         return 1
     # atomic write for make
     output = Path(args.output)

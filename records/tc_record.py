@@ -356,7 +356,7 @@ def split_record(folder, samples, target="tc-split"):
         f"{samples} samples of ``make tc-mismatch`` again for each group below, with the kit's "
         f"mismatch on for that group alone. The tc_trimmed bench reads the group from "
         f"DIVOT_MISMATCH_GROUP and gives every other kit device mm_ok=0 in a copy of its netlist "
-        f"(``divot.mismatch``). {origin}",
+        f"(``sim.mismatch``). {origin}",
         "",
         table(["Group", "Name", "Devices with mismatch"], group_rows),
         "The groups are picked by cell and device kind, and the mirror's copies by name, so they "
