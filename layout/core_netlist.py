@@ -5,16 +5,19 @@ import sys
 
 
 RESISTORS = ("rhigh", "rppd", "rsil")
+TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
 def dummy(words):
-    """An npn13G2 with every terminal on one net, or a resistor with both ends on one.
+    """An npn13G2 or a MOS with every terminal on one net, or a resistor with both ends on one.
 
     LVS drops these too. A shorted npn13G2 makes the operating point singular
     (doc/failures/extracted-dummies-operating-point.md).
     """
     if len(words) > 5 and words[5].lower() == "npn13g2":
         return len(set(words[1:4])) == 1
+    if len(words) > 5 and words[5].lower() in TRANSISTORS:
+        return len(set(words[1:5])) == 1
     if len(words) > 4 and words[4].lower() in RESISTORS:
         return words[1] == words[2]
     return False
