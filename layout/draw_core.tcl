@@ -19,8 +19,8 @@ set trim_size {0.5 5.94}
 set mn_bias {1 4 1}
 set mn_tail {0.5 4 1}
 set mn_sink {2 4 2}
-set mp_load {1 8 1}
-set mn_input {8 2}    ;# each device drawn as two halves
+set mp_load {1 8 2}
+set mn_input {8 2 2}
 set mp_stage2 {8 8 8}
 
 # Miller capacitor width and length in um, drawn in parts of at most 5625 um2 (MIM.g)
@@ -309,26 +309,43 @@ proc fingers {source drain gate count} {
     return [list $gates $diffusions]
 }
 
-# A device is {gates diffusions finger_width length}. Gates are contacted below the diffusion,
+# Two matched devices, each {gate source drain}, in fingers A B B A repeated on one diffusion.
+# Neighbours of two devices share the common source, so the row ends on A's drain.
+proc interleave {first second count} {
+    if {$count % 2} {
+        error "matched devices need an even count of fingers"
+    }
+    set gates {}
+    set diffusions [list [lindex $first 2]]
+    for {set k 0} {$k < $count / 2} {incr k} {
+        foreach device [list $first $second $second $first] {
+            lassign $device gate source drain
+            lappend gates $gate
+            lappend diffusions [expr {[lindex $diffusions end] eq $source ? $drain : $source}]
+        }
+    }
+    return [list $gates $diffusions]
+}
+
+# A device is {gates diffusions finger_width length end space}: end is bare diffusion beyond both
+# end columns, and space the gap to the next diffusion. Gates are contacted below the diffusion,
 # and each diffusion column is lifted to Metal2 above it.
 proc mos_row {kind devices y0} {
     global block_left
     set diffusion [dict get {n ndiff p pdiff} $kind]
     set contact [dict get {n ndc p pdc} $kind]
-    set widest 0
-    foreach device $devices {
-        set widest [expr {max($widest, [lindex $device 2])}]
-    }
 
     # extent and gate nets first, to size the ring and the track bands
+    set widest 0
     set x [expr {$block_left + 1.2}]
     set gate_nets {}
     foreach device $devices {
-        lassign $device gates diffusions width length
-        set x [expr {$x + 0.6 * [llength $diffusions] + $length * [llength $gates] + 1.2}]
+        lassign $device gates diffusions width length end space
+        set widest [expr {max($widest, $width)}]
+        set x [expr {$x + 0.6 * [llength $diffusions] + $length * [llength $gates] + 2 * $end + $space}]
         lappend gate_nets {*}$gates
     }
-    set right [expr {$x - 1.2 + 0.8}]
+    set right [expr {$x - [lindex $devices end 5] + 0.8}]
     set ring_bottom [expr {$y0 + $::track_pitch * ([llength [lsort -unique $gate_nets]] + 1)}]
     set base [expr {$ring_bottom + 0.4 + 0.8 + 0.65}]
     set ring_top [expr {$base + $widest + 0.5 + 0.8}]
@@ -340,8 +357,9 @@ proc mos_row {kind devices y0} {
     set tops {}
     set gate_ends {}
     foreach device $devices {
-        lassign $device gates diffusions width length
+        lassign $device gates diffusions width length end space
         set start $x
+        set x [expr {$x + $end}]
         set top [expr {$base + $width}]
         foreach net $diffusions gate [concat $gates {{}}] {
             set middle [expr {$x + 0.3}]
@@ -361,8 +379,9 @@ proc mos_row {kind devices y0} {
             lappend gate_ends [list [expr {$x + $length / 2}] [expr {$base - 0.45}] $gate $gate]
             set x [expr {$x + $length}]
         }
+        set x [expr {$x + $end}]
         rect $diffusion $start $base $x $top
-        set x [expr {$x + 1.2}]
+        set x [expr {$x + $space}]
     }
 
     ring [dict get {n psd p nsd} $kind] [expr {$block_left + 0.4}] [expr {$ring_bottom + 0.4}] $right $ring_top
@@ -376,7 +395,22 @@ proc mos_row {kind devices y0} {
 proc transistors {size source drain gate} {
     lassign $size width length count
     lassign [fingers $source $drain $gate $count] gates diffusions
-    return [list $gates $diffusions [expr {double($width) / $count}] $length]
+    return [list $gates $diffusions [expr {double($width) / $count}] $length 0 1.2]
+}
+
+# Matched devices between two dummy fingers of their size. Each dummy stands on a diffusion of its
+# own with every terminal on the rail, so that extraction and LVS drop it. On the matched diffusion
+# it would leave an off device between the row's end net and the rail, which LVS would not drop.
+# The matched diffusion runs one finger pitch past its end columns instead, so that the outer
+# fingers lie as far from its edge as a dummy gate on it would put them.
+proc matched {size first second rail} {
+    lassign $size width length count
+    set finger [expr {double($width) / $count}]
+    lassign [interleave $first $second $count] gates diffusions
+    set dummy [list [list $rail] [list $rail $rail] $finger $length 0]
+    return [list [concat $dummy 0.3] \
+        [list $gates $diffusions $finger $length [expr {$length + 0.6}] 0.3] \
+        [concat $dummy 1.2]]
 }
 
 # Layout
@@ -424,18 +458,20 @@ set y [strip_array rhigh $trim_size $pattern $strings [expr {$y + 1.0}]]
 set pattern [concat [dummies] [lrepeat $r1_ppd_units r1] [dummies]]
 set y [strip_array rppd $rppd_size $pattern [dict create r1 {r1_mid emitter2}] [expr {$y + 1.0}]]
 
-# Input pair as a common-centroid quad (A B B A) on one diffusion, then the matched sinks
-lassign $mn_input input_width input_length
-set quad [list {va vb vb va} {stage1_a tail stage1 tail stage1_a} [expr {$input_width / 2.0}] $input_length]
-set y [mos_row n [list $quad \
-    [transistors $mn_bias vss nbias nbias] \
-    [transistors $mn_tail vss tail nbias] \
-    [transistors $mn_sink vss vg nbias]] [expr {$y + 1.0}]]
+# Input pair between dummies, then the matched sinks
+set y [mos_row n [concat \
+    [matched $mn_input {va tail stage1_a} {vb tail stage1} vss] \
+    [list [transistors $mn_bias vss nbias nbias] \
+        [transistors $mn_tail vss tail nbias] \
+        [transistors $mn_sink vss vg nbias]]] [expr {$y + 1.0}]]
 
-set y [mos_row p [list \
-    [transistors $mp_load vdd stage1_a stage1_a] \
-    [transistors $mp_load vdd stage1 stage1_a] \
-    [transistors $mp_stage2 vdd vg stage1]] [expr {$y + 1.0}]]
+# Loads between dummies, in the middle of the well between the halves of MP_STAGE2
+lassign $mp_stage2 stage2_width stage2_length stage2_count
+set stage2_half [list [expr {$stage2_width / 2.0}] $stage2_length [expr {$stage2_count / 2}]]
+set y [mos_row p [concat \
+    [list [transistors $stage2_half vdd vg stage1]] \
+    [matched $mp_load {stage1_a vdd stage1_a} {stage1_a vdd stage1} vdd] \
+    [list [transistors $stage2_half vdd vg stage1]]] [expr {$y + 1.0}]]
 
 # Rz
 set pattern [concat [dummies] [lrepeat $rz_units rz] [dummies]]
