@@ -467,6 +467,9 @@ set y [mos_row n [concat \
 
 # Loads between dummies, in the middle of the well between the halves of MP_STAGE2
 lassign $mp_stage2 stage2_width stage2_length stage2_count
+if {$stage2_count % 2} {
+    error "MP_STAGE2 needs an even count of fingers to sit in two halves"
+}
 set stage2_half [list [expr {$stage2_width / 2.0}] $stage2_length [expr {$stage2_count / 2}]]
 set y [mos_row p [concat \
     [list [transistors $stage2_half vdd vg stage1]] \
