@@ -422,14 +422,15 @@ Layout
 ------
 
 divot_core, which holds the bipolar array, R1, R2A and R2B with their slope strings, and the error
-amplifier, is drawn in Magic by layout/draw_core.tcl. Its bounding box in build/layout/divot_core.gds,
-written by ``make all`` on 9202e1e and read with KLayout's Python module, is 160.77 by 284.61 um
-(45757 um2). The short units of the slope strings sit in a row of their own, A and B interleaved
-with dummies at both ends, and every tap is a pin. The drawing is shown in
-doc/divot_core_layout.png. The decoder is placed and routed on its own by the stock OpenROAD flow
-(decoder/flow.py, a 60 um square core). The mirror, start-up, ladder, buffer and slope
-switches are not laid out, and the macro is not assembled, so the area of the whole macro is not
-known yet.
+amplifier, is drawn in Magic by layout/draw_core.tcl. Its bounding box in
+build/layout/divot_core.gds, written by ``make layout`` on 5399264 and read with KLayout's Python
+module, is 168.50 by 286.21 um (48226 um2). The short units of the slope strings sit in a row of
+their own, A and B interleaved with dummies at both ends, and every tap is a pin. The error
+amplifier's input pair and its loads are drawn in fingers A B B A with a dummy finger at both ends,
+and the loads sit in the middle of their n-well. The drawing is shown in doc/divot_core_layout.png.
+The decoder is placed and routed on its own by the stock OpenROAD flow (decoder/flow.py, a 60 um
+square core). The mirror, start-up, ladder, buffer and slope switches are not laid out, and the
+macro is not assembled, so the area of the whole macro is not known yet.
 
 Misses and open items
 ---------------------

@@ -26,14 +26,31 @@ temperature grid that the tc testbenches and the model share.
 Layout
 ------
 
-``make layout`` draws divot_core with Magic from layout/draw_core.tcl
-(build/layout/divot_core.gds), adds the layers that Magic leaves out of rhigh and rppd
-(layout/mark_resistors.py), and writes the netlist that the testbenches simulate
-(layout/core_netlist.py). Magic gives an extracted npn13G2 only its size, so that step adds the
-schematic's selft=0 to every unit, and it drops the shorted dummy units and strips, which LVS drops
-too. ``make layout-plot`` redraws doc/divot_core_layout.png. layout/check_rules.py measures two
-kit rules again on the GDS (LU.b and the wide-metal spacing), for own rows of
-signoff/divot_core.toml.
+``make layout`` draws divot_core with Magic from layout/draw_core.tcl (build/layout/divot_core.gds),
+adds the layers that Magic leaves out of rhigh and rppd (layout/mark_resistors.py), and writes the
+netlist that the testbenches simulate (layout/core_netlist.py). Magic gives an extracted npn13G2
+only its size, so that step adds the schematic's selft=0 to every unit, and it drops the shorted
+dummy units, strips and transistors, which LVS drops too. ``make layout-plot`` redraws
+doc/divot_core_layout.png. layout/check_rules.py measures two kit rules again on the GDS (LU.b and
+the wide-metal spacing), for own rows of signoff/divot_core.toml.
+
+The error amplifier's sizes are the parameters at the top of layout/draw_core.tcl, each a total
+width and a length in um and a count of fingers, and they must agree with the schematic, which LVS
+checks. The input pair and the two loads are drawn in fingers A B B A, repeated for every two
+fingers of a device, so both counts must be even. Each matched diffusion runs one finger pitch past
+its end contacts and has a dummy finger at both ends, on a diffusion of its own with every terminal
+on the rail. A dummy on the matched diffusion would share a terminal with the pair or a load, and
+LVS would keep it as an extra device. The loads sit in the middle of the n-well, between the two
+halves of MP_STAGE2, so the well's two sides are equally far from them, and its top and bottom edges
+are the same distance from every load finger.
+
+MP_STAGE2 copies the loads' current density, so its units and the load fingers should have the same
+width. The present loads are 1 um wide and drawn in two fingers of 0.5 um, beside 1 um units. In
+operating points of the kit's tt model from 25 to 200 nA, two 0.5 um fingers sit 4 to 9 mV lower in
+source-gate voltage than one 1 um finger at the same current, and the vref testbench at tt on the
+extracted core gives 500.36 mV with va - vb = -0.28 mV on commit c77d2d0, against 499.62 mV and
+-0.14 mV on the drawing of commit 4680bc2, whose loads were single 1 um fingers. The trim takes up
+this shift, and the resized amplifier can avoid it by giving both the same finger width.
 
 Trim decoder
 ------------

@@ -154,10 +154,10 @@ start-up and hands its node voltages to the operating point as nodesets
 `make layout` draws divot_core with Magic (build/layout/divot_core.gds), adds the layers that Magic
 leaves out of rhigh and rppd, and writes the netlist that the benches simulate with
 layout/core_netlist.py. Magic gives an extracted npn13G2 only its size, so that step adds the
-schematic's selft=0 to every unit, and it drops the shorted dummy units and strips, which LVS drops
-too. `make layout-plot` redraws doc/divot_core_layout.png. layout/check_rules.py measures two kit
-rules again on the GDS (LU.b, measured to the contact cuts of the substrate ties, and the
-wide-metal spacing), for own rows of signoff/divot_core.toml.
+schematic's selft=0 to every unit, and it drops the shorted dummy units, strips and transistors,
+which LVS drops too. `make layout-plot` redraws doc/divot_core_layout.png. layout/check_rules.py
+measures two kit rules again on the GDS (LU.b, measured to the contact cuts of the substrate ties,
+and the wide-metal spacing), for own rows of signoff/divot_core.toml.
 
 ### Trim decoder
 
