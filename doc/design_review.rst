@@ -1,15 +1,13 @@
 Design review
 =============
 
-Findings 1 to 11 come from the review of the plan, each with a failing case worked by arithmetic
-and from the kit's model cards; a second reading of the plan added findings 12 to 14. Findings 15
-to 22 come from runs of the first circuit at crossings of the specification's ranges and under
-mismatch over temperature, and 23 to 27 from a fresh reading of the plan as changed after them.
-Findings 28 to 31 come from one fresh reader who got only the specification, the plan and the
-change to the core (start-up, amplifier bias, compensation, mirror degeneration and bipolar count),
-and who worked by arithmetic from the kit's model cards without simulating.
-The table keeps each finding, the fix in the design, and the row or run of ``signoff run
-signoff/divot.toml`` that covers it. Rows marked open are on ``signoff/pending``.
+Each row below is a fault found in the design, with its failing case, the fix and the row, test
+or run that covers it. Findings 1 to 14 were worked by arithmetic from the plan and the kit's model
+cards before the first circuit. Findings 15 to 22 come from runs of the first circuit at crossings
+of the specification's ranges and under mismatch over temperature, 23 to 27 from the plan as
+changed after them, and 28 to 31 from the change to the core (start-up, amplifier bias,
+compensation, mirror degeneration and bipolar count), read against the specification and the plan
+alone. Rows marked open are on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
