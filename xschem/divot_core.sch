@@ -144,6 +144,11 @@ N 880 700 840 700 {lab=va}
 C {lab_pin.sym} 840 700 0 0 {name=l23 lab=va}
 N 1160 700 1200 700 {lab=vb}
 C {lab_pin.sym} 1200 700 0 1 {name=l24 lab=vb}
+T {loads 1/8, each one unit of MP_STAGE2's
+eight, so the second stage runs at their
+current density. Long and narrow for a gm
+of 0.6 of the pair's, yet their flicker
+noise leads the output noise below 10 Hz} 820 340 0 0 0.2 0.2 {}
 T {8/2 each, weak inversion, about 1 mV of offset.
 vb drives the output side, so vg rises with vb - va} 800 820 0 0 0.2 0.2 {}
 T {second stage and Miller network} 1360 440 0 0 0.35 0.35 {}

@@ -78,7 +78,11 @@ N 900 -30 900 -60 {lab=vdd}
 C {lab_pin.sym} 900 -60 0 0 {name=l17 lab=vdd}
 N 900 30 900 60 {lab=hold}
 C {lab_pin.sym} 900 60 0 0 {name=l18 lab=hold}
-T {lifts hold with the supply ramp} 940 0 0 0 0.2 0.2 {}
+T {18 um square, 0.49 pF: about a
+hundred times the collector capacitance
+of the two Q_T units, so the supply ramp
+lifts hold with vdd rather than Q_T
+coupling it below ground} 940 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 80 0 0 {name=MN_PULL l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1220 50 1220 0 {lab=vg}
 C {lab_pin.sym} 1220 0 0 1 {name=l19 lab=vg}
