@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := divot_core divot_mirror divot_startup divot_ladder divot_buffer divot_slope
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 DECODER := build/decoder/divot_decoder.spice
-BENCHES := vref tc psrr bgr_loop buf_loop startup supply trim codes
+BENCHES := vref tc psrr noise bgr_loop buf_loop startup supply trim codes
 CONFIG := signoff/divot.toml
 CORE_CONFIG := signoff/divot_core.toml
 # trimmed tempco under mismatch by both trim modes, outside CI

@@ -145,9 +145,23 @@ one corner, on the extracted core, and `--schematic` runs it on the core's schem
 The macro has a zero-current state beside its working one, and ngspice's own operating-point
 search does not reliably reach the working state. So the benches read DC figures at the end of a
 start-up from a 10 us supply ramp (vref, tc, codes, trim), and the benches that need an operating
-point (psrr, bgr_loop, buf_loop) run through `python3 -m divot.settled`, which first runs that
+point (psrr, noise, bgr_loop, buf_loop) run through `python3 -m divot.settled`, which first runs that
 start-up and hands its node voltages to the operating point as nodesets
 (doc/failures/operating-point-false-state.md).
+
+### Output noise
+
+benches/noise.sp runs two noise analyses from the settled state at code 16 with the 10 pF load,
+one from 0.1 to 10 Hz and one from 10 Hz to 100 kHz. It prints the integrated output noise of
+each band (noise_01_10_uvrms, noise_10_100k_uvrms) and the density at 1 kHz (noise_1k_nv_rthz).
+ngspice refuses a noise analysis under KLU, so the deck selects the sparse solver. On the
+schematic at tt the output has 101 uVrms from 0.1 to 10 Hz, 339 uVrms from 10 Hz to 100 kHz and
+2.0 uV/rtHz at 1 kHz. The own row noise_low_band (30 uVrms) is pending. The amplifier's loads and
+pair give most of the noise, but the mirror and the buffer alone leave about 35 uVrms
+(doc/failures/noise-floor-mirror-and-buffer.md). A run takes about 20 s, except at ff_hot, where
+each of its three operating points goes through gmin stepping and a run takes about 3 minutes.
+tests/test_resistor_noise.py checks that the kit's rhigh and rppd units make their thermal noise
+in a noise analysis (4kTR within 3%).
 
 ### Layout
 
