@@ -29,7 +29,7 @@ The fallback then lands in a low state: vref at 51 mV, va and vb at 3 and 8 mV, 
 hold at 0.96 V. With its inputs near 0 V the NMOS pair has no common-mode range, leakage leaves vb
 a few mV above va, stage1 falls to 0.71 V, and MP_STAGE2 holds vg high against MN_PULL, which is
 weak on purpose. This state is a DC solution. With the 16 times amplifier a transient with DC
-supplies, started from it, stayed at 51.2 mV for 600 us. With the committed amplifier a transient
+supplies, started from it, stayed at 51.2 mV for 3 ms. With the committed amplifier a transient
 started from the same node voltages (uic) stayed at 51.3 to 51.4 mV for 400 us and had reached
 499.8 mV by 1 ms, and there the fallback (true gmin stepping after the dynamic one fails) happens
 to reach the working state. So the statement beside MP_LIFT, that the zero-current state is no DC
