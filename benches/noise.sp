@@ -15,11 +15,13 @@ alter vdd ac = 1
 noise v(vref) vdd dec 20 0.1 10
 let noise_01_10_uvrms = noise2.onoise_total*1e6
 echo "noise_01_10_uvrms = $&noise_01_10_uvrms"
+wrdata noise_low.txt noise1.onoise_spectrum
 
 * high band, 10 Hz to 100 kHz, and the density at 1 kHz on its grid
 noise v(vref) vdd dec 20 10 100k
 let noise_10_100k_uvrms = noise4.onoise_total*1e6
 echo "noise_10_100k_uvrms = $&noise_10_100k_uvrms"
+wrdata noise_high.txt noise3.onoise_spectrum
 let frequency = real(noise3.frequency)
 let off = abs(frequency[40]/1k - 1)
 if off > 1e-6

@@ -381,3 +381,90 @@ tail room with a 1 uA sink at ss_cold (0.114 V), the buffer loop (no sink is the
 bandgap loop with about 30 fF more on va, the switches' on-resistance (0.74 to 1.0 kOhm at 1 by
 0.13 um) and leakage, the short units' end resistance (code 8 gives 67.03 units), the second
 mode's signs, and the decoder's sequences.
+
+Review of the noise, the matching and the repository
+----------------------------------------------------
+
+These cases come from a .noise run from the settled state at tt (code 16, 10 pF), from reading
+the core's drawing and the rule script, and from reading the repository as a new colleague would.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 45
+     - The output noise had no testbench: 101.5 uVrms from 0.1 to 10 Hz and 342 uVrms from 10 Hz
+       to 100 kHz at tt, with the amplifier's PMOS loads ranked first and its pair second.
+     - serious
+     - A noise testbench from the settled state at every corner, under its own row of 30 uVrms,
+       and a check that the kit's rhigh and rppd give 4kTR in .noise. The row is not met. With
+       each device's generators summed, the core mirror gives about 31 uVrms and the buffer about
+       15 uVrms, so the output stays near 35 uVrms however large the amplifier is made, and the
+       amplifier at 9 and 16 times its gate area gave 47.9 and 42.9 uVrms at tt.
+     - noise_low_band (open); tests/test_resistor_noise.py;
+       doc/failures/noise-floor-mirror-and-buffer.md
+   * - 46
+     - Every amplifier larger than the present one sent the ff_hot operating points of the
+       settled testbenches to a DC state with vref near 51 mV. Newton never converges at ff_hot
+       from nodesets below about 0.5 V on an npn13G2 base, and the fallback of gmin stepping can
+       land in that state, which with DC supplies holds for up to 1 ms with the present amplifier.
+     - serious
+     - None yet. The supply-ramp start-up does not meet the state (C_HOLD keeps the start-up on
+       through the ramp), and the amplifier keeps its size.
+     - fast_hot_low_state (open); doc/failures/fast-hot-operating-point-low-state.md
+   * - 47
+     - The input pair's outer fingers sat 0.6 um from the diffusion's end, and the loads were
+       single fingers side by side at 1.5 and 11.9 um from the n-well's edge. The kit's models
+       leave out stress and well proximity, so no testbench sees the offset this gives, which
+       reaches vref about 4.2 times over.
+     - moderate
+     - The pair is A B B A between dummies on their own diffusion, its outer fingers 3.2 um from
+       the ends. The loads are A B B A in 0.5 um fingers between dummies, in the middle of the
+       well, every finger 2.15 and 2.50 um from its bottom and top edges. MP_STAGE2 is split into
+       0.5 um fingers too, so that it runs at the loads' current density (vref 499.59 mV at tt,
+       against 499.62 mV before and 500.36 mV with 1 um fingers).
+     - the drawing and LVS (signoff/divot_core.toml); no model term sees it
+   * - 48
+     - The rule script took a merged pSD Activ strip that touches one contact for a tie. The
+       array's row strips were contacted only at their ends, so collectors lay up to 48 um from
+       a contact.
+     - serious
+     - The script measures to the contact cuts, and every joint of each row strip has a contact
+       onto the emitter rail. The worst N+ is 3.5 um from a contact.
+     - latchup_tie_distance; tests/test_rules.py (a long strip contacted at its ends); the
+       planted fault array_strip_contacts_left_out
+   * - 49
+     - A trim reading taken over about 1 kHz carries about 150 uVrms, 0.45 mV at 3 sigma, and
+       neither the trim testbench nor trim-yield included it.
+     - minor
+     - The procedure reads the mean over one second through at most 10 Hz, and make trim-yield
+       draws each reading's noise from the noise testbench's 0.1 to 10 Hz figure at tt.
+     - make trim-yield (doc/trim_yield.rst); tests of records/trim_yield.py
+   * - 50
+     - The datasheet gave neither the supply rejection over frequency nor the start-up overshoot
+       away from its three corners, which reaches 76 mV at ff_wcs_cold and more under mismatch.
+     - minor
+     - A psrr_ac testbench from 100 Hz to 10 MHz, and 30 start-up samples at every corner of the
+       configuration, both run by make datasheet-plots.
+     - make datasheet-plots (doc/datasheet.rst)
+   * - 51
+     - The repository was grouped by file type: one testbench lay in four folders, the
+       interactive ngspice lived in the trim testbench, the ladder's ratio and the temperature
+       grid were typed in four files each, and the README carried the datasheet's tables again.
+     - minor
+     - Folders by job (divot/ the trim alone, sim/ the runner, benches/ each deck beside its
+       Python, model/, layout/, decoder/, records/), each shared fact written once, and a README
+       of about two screens.
+     - pytest, and the planted faults after the move
+   * - 52
+     - C_HOLD and the loads had no reason given for their sizes, and the comments and failure
+       notes carried fix histories and runs that the repository does not hold.
+     - minor
+     - Reasons beside the devices; failure notes in one form (symptom, cause, fix) naming the
+       testbench or target and the commit.
+     - reading the schematics and doc/failures/

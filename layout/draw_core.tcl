@@ -21,7 +21,7 @@ set mn_tail {0.5 4 1}
 set mn_sink {2 4 2}
 set mp_load {1 8 2}
 set mn_input {8 2 2}
-set mp_stage2 {8 8 8}
+set mp_stage2 {8 8 16}
 
 # Miller capacitor width and length in um, drawn in parts of at most 5625 um2 (MIM.g)
 set cc_size {45 45}

@@ -255,7 +255,10 @@ def plot_psrr(root, path):
 def plot_noise(root, path):
     figure, (axis,) = new_figure()
     for corner in CORNERS:
-        frequency, density = read_spectrum(root, "noise", corner, "noise.txt")
+        low, low_density = read_spectrum(root, "noise", corner, "noise_low.txt")
+        high, high_density = read_spectrum(root, "noise", corner, "noise_high.txt")
+        frequency = numpy.concatenate([low, high[high > low[-1]]])
+        density = numpy.concatenate([low_density, high_density[high > low[-1]]])
         axis.loglog(frequency, density * 1e9, color=COLOURS[corner], label=corner)
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("Output noise density (nV/rtHz)")

@@ -64,7 +64,8 @@ def make_runs(root, corners=CORNERS):
         write_columns(spec_folder / "codes" / corner / "codes.txt", steps_of(units), 0.5 * units / 200)
         audio = numpy.logspace(2, 7, 101)
         write_columns(spec_folder / "psrr_ac" / corner / "psrr_ac.txt", audio, 50 - 10 * numpy.log10(audio / 100))
-        write_columns(spec_folder / "noise" / corner / "noise.txt", audio, 300e-9 * (1 + 1e3 / audio) ** 0.5)
+        for name, band in (("noise_low.txt", numpy.logspace(-1, 1, 41)), ("noise_high.txt", numpy.logspace(1, 5, 81))):
+            write_columns(spec_folder / "noise" / corner / name, band, 300e-9 * (1 + 1e3 / band) ** 0.5)
 
 
 RECORD = """\
@@ -125,9 +126,9 @@ def test_spectrum_read_as_written(tmp_path):
 
 @pytest.mark.parametrize("frequency", [numpy.array([100.0, 50.0, 200.0]), numpy.array([0.0, 10.0, 100.0])])
 def test_spectrum_refuses_bad_frequencies(tmp_path, frequency):
-    write_columns(tmp_path / "spec" / "noise" / "tt" / "noise.txt", frequency, numpy.ones(3))
+    write_columns(tmp_path / "spec" / "noise" / "tt" / "noise_low.txt", frequency, numpy.ones(3))
     with pytest.raises(plot.DatasheetError):
-        plot.read_spectrum(tmp_path, "noise", "tt", "noise.txt")
+        plot.read_spectrum(tmp_path, "noise", "tt", "noise_low.txt")
 
 
 def test_codes_sorted_whatever_the_file_order(tmp_path):
