@@ -94,10 +94,11 @@ datasheet-plots: all
 	$(PYTHON) -m records.plot_datasheet $(DATASHEET_OUT)
 
 # 1000 parts drawn from the model fitted at tt, beside the records of tc-mismatch and tc-split, with
-# the reading noise of the noise testbench at tt
+# the reading noise of the noise testbench at tt. signoff sim exits non-zero while the noise row is
+# unmet, so the target's status is the script's, which fails on a missing figure.
 YIELD_OUT ?= build/yield
 trim-yield: all
-	signoff sim $(CONFIG) model noise --corner tt --samples 0 -j 2 --out $(YIELD_OUT)/model
+	-signoff sim $(CONFIG) model noise --corner tt --samples 0 -j 2 --out $(YIELD_OUT)/model
 	$(PYTHON) -m records.trim_yield $(YIELD_OUT)/model/spec/model/tt/command.log $(YIELD_OUT)/parts \
 	  doc/trim_yield.rst --noise $(YIELD_OUT)/model/spec/noise/tt/command.log
 

@@ -144,15 +144,16 @@ Three things changed on the way from this note to the circuit.
   (doc/failures/slope-switch-leakage.md). The thick-oxide switches leak 9 pA there and have 2.0 to
   2.4 kOhm when closed.
 * The slope code's effect on V(85 C) - V(27 C) is taken as a quadratic in the code about code 8,
-  fitted to nominal runs at codes 0, 8 and 15 by ``make slope-constants``. On fc4fe7b that gave
+  fitted to nominal runs at codes 0, 8 and 15 by ``make slope-constants``. On the circuit of 87c1325
+  that gave
   0.274 mV a code at a 500 mV output (about 9.4 ppm/C), a share of 0.505 of the 27 C output in the
   R2 term, and a best difference of 0.063 mV at tt. Codes 4 and 12 fell within 0.03 mV of the
   quadratic.
 * The sink trim reads the part at taps 190 and 174. With 1 uA at tt the nominal part reads 499.786
   and 460.162 mV, a level of 495.30 mV and a shift of 29.25 mV, and is trimmed to 499.786 mV.
 
-The rows that guard the change, measured with ``signoff sim signoff/divot.toml`` on 26269d1
-(divot_core extracted, the other leaves as schematics):
+The rows that guard the change, measured with ``signoff sim signoff/divot.toml`` on the circuit of
+87c1325 (divot_core extracted, the other leaves as schematics):
 
 ======================================  ==========================================================
 Row                                     Figure
@@ -164,4 +165,5 @@ trimmed_mismatch_sink                   -0.233% to +0.231% over 30 samples
 tempco_two_temperature_trim             3.1 to 7.2 ppm/C over 10 samples
 ======================================  ==========================================================
 
-The tc figures are of 4799855 and 109a925, whose circuit is that of 26269d1.
+The circuit's commits were rewritten before they landed, as the one commit 87c1325. doc/signoff.rst
+gives the same rows from the CI run of the present circuit.

@@ -11,8 +11,9 @@ its own supply ramp, in the same ngspice session so that the mismatch sample sta
 figure is the box temperature coefficient, (max - min) / (mean x 125 C).
 
 ``make tc-mismatch`` runs the bench on 30 fixed-seed mismatch samples of the schematic at tt, with
-the kit's mismatch on for every device. This record was written by ``make tc-mismatch`` on commit
-1c28c89 with a clean working tree. The runs took 11 minutes with ``-j 3``.
+the kit's mismatch on for every device. This record was written by ``make tc-mismatch`` on
+the first circuit, whose commit was rewritten before it landed; the record itself landed in
+commit 8960b44. The runs took 11 minutes with ``-j 3``.
 
 Results
 -------

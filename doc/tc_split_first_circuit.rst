@@ -8,7 +8,8 @@ To see where the spread of the trimmed TC comes from, ``make tc-split`` runs the
 ``make tc-mismatch`` again for each group below, with the kit's mismatch on for that group alone.
 The tc_trimmed bench reads the group from DIVOT_MISMATCH_GROUP and gives every other kit device
 mm_ok=0 in a copy of its netlist (``sim.mismatch``). This record was written by ``make tc-split``
-on commit 1c28c89 with a clean working tree. The runs took 37 minutes with ``-j 3``.
+on the first circuit, whose commit was rewritten before it landed; the record itself landed in
+commit 8960b44. The runs took 37 minutes with ``-j 3``.
 
 ===============  =============  ======================================================
 Group            Name           Devices with mismatch
