@@ -87,9 +87,9 @@ ff_hot   ff       1.32 V  85 C   bcs
 Electrical characteristics
 --------------------------
 
-Unless stated otherwise, every figure in this section comes from ``make datasheet-plots JOBS=8`` on
-commit 9a6953b, which runs ``signoff sim signoff/divot.toml tc startup bgr_loop buf_loop codes vref
-supply psrr --corner tt,ss_cold,ff_hot --samples 0`` and then records/plot_datasheet.py. The runs
+Unless stated otherwise, every figure in this section comes from ``make datasheet-plots JOBS=3`` on
+commit 5690cf7, which runs ``signoff sim signoff/divot.toml tc startup bgr_loop buf_loop codes vref
+supply psrr psrr_ac noise --corner tt,ss_cold,ff_hot --samples 0`` and then records/plot_datasheet.py. The runs
 use nominal devices, ladder code 16 and slope code 8. divot_core is simulated as extracted from its
 layout (build/layout/divot_core.spice, written by ``make all``), the mirror, start-up, ladder,
 buffer and slope switches as schematics, and the decoder as its netlist of kit cells. Typ is the tt
@@ -108,57 +108,88 @@ but the divot_core in each run's netlist is the extraction.
      - Unit
      - Specification's limit, and status
    * - Output at code 16, no sink, before trim
-     - 499.62
-     - 499.62
-     - 501.17
+     - 499.59
+     - 499.59
+     - 501.13
      - mV
      - inside the trim range, 465.2 to 543.4 mV. Met.
    * - Output after trim at 27 C, tt, no sink
      -
-     - 499.62
+     - 499.59
      -
      - mV
      - 500 mV within 1.5 mV. Met (CI run, see below).
    * - Temperature coefficient, box method, -40 to 85 C, code 16, no sink
      - 3.6
      - 3.6
-     - 17.6
+     - 17.4
      - ppm/C
      - at most 60 ppm/C at every corner. Met. Stretch, at most 25 ppm/C. Met at these three corners.
    * - Temperature coefficient as above, 1 uA sink
-     - 6.8
-     - 8.8
-     - 8.8
+     - 6.7
+     - 8.9
+     - 8.9
      - ppm/C
      - the project's own row tempco_sink, at most 60 ppm/C at every corner. Met.
    * - DC supply rejection, vdd stepped 0.12 V about the corner's supply
-     - 46.3
-     - 50.7
-     - 60.3
+     - 46.5
+     - 50.9
+     - 60.9
      - dB
      - at least 40 dB at every corner. Met.
+   * - Supply rejection at 1 kHz
+     - 39.6
+     - 43.3
+     - 44.5
+     - dB
+     - none
+   * - Supply rejection, least from 100 Hz to 10 MHz
+     - 15.2
+     - 15.4
+     - 15.6
+     - dB
+     - none
+   * - Output noise, 0.1 to 10 Hz, code 16, 10 pF
+     - 99.0
+     - 104.0
+     - 105.7
+     - uVrms
+     - the project's own row noise_low_band, at most 30 uVrms at every corner. Missed, on the
+       pending list.
+   * - Output noise, 10 Hz to 100 kHz
+     - 332.5
+     - 345.1
+     - 345.1
+     - uVrms
+     - none
+   * - Output noise density at 1 kHz
+     - 1864
+     - 2059
+     - 2211
+     - nV/rtHz
+     - none
    * - Output with a 1 uA sink, code 16
-     - 518.73
-     - 524.57
-     - 531.94
+     - 518.71
+     - 524.54
+     - 531.91
      - mV
      - inside the trim range. Met.
    * - Load regulation, no sink to 1 uA sink (output rises)
      - 18.9
-     - 24.9
+     - 25.0
      - 30.8
      - mV
      - none
    * - Supply current, load excluded
-     - 2.19
+     - 2.18
      - 3.53
      - 6.34
      - uA
      - at most 4 uA at typical. Met at tt. Stretch, at most 1.5 uA. Missed.
    * - Start-up, output within 1% of its final value after the start of a 10 us supply ramp
      - 16.7
-     - 28.5
-     - 44.5
+     - 28.0
+     - 43.0
      - us
      - at most 100 us at every corner. Met.
    * - Start-up overshoot above the final value
@@ -168,15 +199,15 @@ but the divot_core in each run's netlist is the extraction.
      - mV
      - none
    * - Phase margin of the bandgap loop
-     - 76.8
-     - 80.2
-     - 82.9
+     - 76.3
+     - 79.8
+     - 82.5
      - deg
      - at least 50 degrees at every corner. Met.
    * - Unity-gain frequency of the bandgap loop
-     - 16.1
-     - 26.9
-     - 44.4
+     - 16.2
+     - 27.1
+     - 44.7
      - kHz
      - none
    * - Phase margin of the buffer, no sink
@@ -198,9 +229,9 @@ but the divot_core in each run's netlist is the extraction.
      - kHz
      - none
    * - Trim span, code 0 to code 31
-     - 76.84
+     - 76.83
      - 76.92
-     - 77.16
+     - 77.15
      - mV
      - none (77.5 mV by the ratio form at 500 mV)
    * - Largest error of a tap against V(16) (184 - 10 w + code) / 200, 42 taps
@@ -252,7 +283,50 @@ millivolts, which the ratio form takes to scale with the tap, puts them furthest
 at tt and 0.57 mV at ff_hot at unit 174. The sink mode's two readings take the offset into S, so
 its trim does not rely on the ratio form.
 
-Output noise has no bench yet and is not given.
+Noise and supply rejection over frequency
+-----------------------------------------
+
+The output noise comes from ngspice's .noise analysis, run by the noise testbench from the settled
+state (benches/noise.sp, sparse solver, since KLU stops .noise) with code 16 and 10 pF. ngspice
+integrates the output density over each band. The kit's rhigh and rppd give 4kTR in .noise
+(tests/test_resistor_noise.py), so the resistors' thermal noise is included.
+
+=============================================  =========  =========  =========  =======
+Output noise, code 16, 10 pF                   tt         ss_cold    ff_hot     Unit
+=============================================  =========  =========  =========  =======
+0.1 to 10 Hz                                   104.0      105.7      99.0       uVrms
+10 Hz to 100 kHz                               345.1      332.5      337.7      uVrms
+Density at 1 kHz                               2059       2211       1864       nV/rtHz
+=============================================  =========  =========  =========  =======
+
+The project's own row noise_low_band asks for at most 30 uVrms from 0.1 to 10 Hz, and it is
+missed by about three times. Flicker noise dominates below about 1 kHz. With each device's
+generators summed at tt on the schematic, the error amplifier's PMOS loads give 56 and 59 uVrms, its input pair 34
+each, the core mirror 31 (M_B 25, M_O 16, M_A 9) and the buffer about 15. So the mirror and buffer
+leave about 35 uVrms even with a silent amplifier, and the row needs those blocks larger as well
+(doc/failures/noise-floor-mirror-and-buffer.md). A production reading taken over 1 kHz would carry
+about 150 uVrms, which is why divot.trim takes its reading through at most 10 Hz.
+
+.. figure:: datasheet_noise.png
+
+   Output noise density at code 16 with 10 pF, noise testbench at the three corners,
+   ``make datasheet-plots`` on 5690cf7, divot_core extracted.
+
+The supply rejection falls from its DC value between the bandgap loop's unity-gain frequency and
+the buffer's, where neither loop holds vref against vdd.
+
+=============================================  =========  =========  =========  =======
+Supply rejection, code 16, 10 pF               tt         ss_cold    ff_hot     Unit
+=============================================  =========  =========  =========  =======
+at 1 kHz                                       43.3       39.6       44.5       dB
+at 10 kHz                                      24.4       20.8       28.5       dB
+least from 100 Hz to 10 MHz                    15.4       15.6       15.2       dB
+=============================================  =========  =========  =========  =======
+
+.. figure:: datasheet_psrr.png
+
+   Supply rejection from 100 Hz to 10 MHz, psrr_ac testbench at the three corners from the
+   settled state, ``make datasheet-plots`` on 5690cf7, divot_core extracted.
 
 Mismatch and trim
 -----------------
@@ -379,7 +453,7 @@ since the slope code moves the level by up to 11 mV.
 .. figure:: datasheet_codes.png
 
    Output at every trim code (top) and its error against V(16) (184 - 10 w + code) / 200 (bottom),
-   codes bench at the three corners, ``make datasheet-plots`` on 9a6953b, divot_core extracted.
+   codes bench at the three corners, ``make datasheet-plots`` on 5690cf7, divot_core extracted.
 
 The codes bench starts the macro once, then steps the trim pins through the 32 codes of the first
 window and the ten lower taps of the sink window, a code every 20 us, and reads each code 0.5 us
@@ -391,7 +465,7 @@ Curves
 .. figure:: datasheet_tc.png
 
    Output at code 16 over temperature, each point at the end of its own start-up, tc bench at the
-   three corners, ``make datasheet-plots`` on 9a6953b, divot_core extracted.
+   three corners, ``make datasheet-plots`` on 5690cf7, divot_core extracted.
 
 The output at ss_cold sits 1.6 mV above the others and rises with temperature. The wcs npn13G2
 corner shifts VBE and tilts the CTAT term, and the wcs resistor corner moves rhigh and rppd unequally,
@@ -401,18 +475,18 @@ the second mode takes the slope back as well.
 .. figure:: datasheet_startup.png
 
    Output after a 10 us supply ramp from 0 V with the trim pins ramped with it, startup bench at
-   the three corners, ``make datasheet-plots`` on 9a6953b, divot_core extracted.
+   the three corners, ``make datasheet-plots`` on 5690cf7, divot_core extracted.
 
 .. figure:: datasheet_bgr_loop.png
 
    Loop gain of the bandgap loop, broken between the amplifier's output and vg by a Tian probe,
-   bgr_loop bench at the three corners, ``make datasheet-plots`` on 9a6953b, divot_core extracted.
+   bgr_loop bench at the three corners, ``make datasheet-plots`` on 5690cf7, divot_core extracted.
 
 .. figure:: datasheet_buf_loop.png
 
    Loop gain of the buffer, broken between vref and the amplifier's inverting input by a Tian
    probe, with 10 pF and with no sink and a 1 uA sink, buf_loop bench at the three corners,
-   ``make datasheet-plots`` on 9a6953b, divot_core extracted.
+   ``make datasheet-plots`` on 5690cf7, divot_core extracted.
 
 The specification asks for the phase margins on the schematic. These runs take divot_core
 extracted, which adds its wiring capacitance to the bandgap loop, and the margins still exceed
