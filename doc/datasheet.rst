@@ -269,9 +269,26 @@ every corner. The shift still differs from corner to corner and does not scale w
 a part used with a DC sink is trimmed under that sink (see Production trim).
 
 The start-up at ss_cold needs the longest, because the core can start only once vdd exceeds VBE
-plus the mirror's gate voltage, near the end of the ramp in the cold. The output approaches its
-final value from below at these three corners, after a short shelf between about 410 and 450 mV
-(see the plot below), so its overshoot is zero there.
+plus the mirror's gate voltage, near the end of the ramp in the cold. At tt, ss_cold and ff_hot
+the output approaches its final value from below, after a short shelf between about 410 and
+450 mV (see the plot below). At ff_wcs_cold, the fast MOS with the slow passives, it overshoots.
+``make datasheet-plots`` on 5690cf7 ran the start-up at every corner of the configuration on
+nominal devices and on 30 mismatch samples:
+
+===========  ====================  ==============================
+Corner       Overshoot, nominal    Largest overshoot, 30 samples
+             (mV)                  (mV)
+===========  ====================  ==============================
+tt           0                     0
+ss_cold      0                     0.004
+ff_hot       0                     0
+ff_wcs_cold  76.8                  163.0 (sample 23)
+===========  ====================  ==============================
+
+At ff_wcs_cold the output peaks at up to 667.2 mV (sample 23) and is within 1% of its final value
+after at most 27.5 us on these samples, well inside the 100 us of the start-up rows. A load that
+must not see more than the trimmed output during power-up should wait about 30 us after the supply
+ramp at that corner.
 
 The supply current at ff_hot is 6.34 uA. The specification sets its 4 uA limit at typical alone,
 which is met with 3.53 uA, but a part at the fast and hot corner draws more. The branch currents
@@ -359,21 +376,26 @@ first 10 of these samples to 25 ppm/C in CI.
 
 ``make trim-yield`` draws 1000 parts from the Verilog-A model, with one mismatch term a group sized
 on the split of doc/tc_split.rst (taken on 726edde, before the slope trim), and trims each by both
-modes (doc/trim_yield.rst, on commit 6aae745).
+modes, each reading carrying the 0.1 to 10 Hz output noise of 104 uVrms that the noise testbench
+gives at tt (doc/trim_yield.rst, on commit 5690cf7).
 
 =============================================  ==============  ==============  ===========
 1000 model parts                               First mode      Second mode     Unit
 =============================================  ==============  ==============  ===========
-Trimmed output - 500 mV, 27 C, 3 sigma         -1.25 to +1.25  -1.35 to +1.27  mV
-Box TC, -40 to 85 C, 99.865th percentile       77.8            6.7             ppm/C
-Largest error, -40 to 85 C, 99.865th pct.      0.64            0.30            % of 500 mV
-Parts above 60 ppm/C                           2.1%            0.0%
+Trimmed output - 500 mV, 27 C, 3 sigma         -1.39 to +1.37  -1.47 to +1.41  mV
+Box TC, -40 to 85 C, 99.865th percentile       78.1            18.2            ppm/C
+Largest error, -40 to 85 C, 99.865th pct.      0.69            0.34            % of 500 mV
+Parts above 60 ppm/C                           2.3%            0.0%
 Parts refused                                  0               4               of 1000
 =============================================  ==============  ==============  ===========
 
-With the second mode the total error over temperature is 0.30% at 3 sigma, against 0.64% with one
+With the second mode the total error over temperature is 0.34% at 3 sigma, against 0.69% with one
 reading at 27 C. The level trim's half step alone is up to 0.27% of 500 mV, which keeps it above
-+/-0.2%.
++/-0.2%. The reading noise matters more to the second mode than to the first. Its difference
+V(85 C) - V(27 C) moves 0.27 mV a slope code, and two readings of 104 uVrms each give the
+difference about 0.15 mV of noise, half a code, which widens its TC spread (mean 6.5 and sigma
+2.8 ppm/C on the model's parts, against 5.0 and 1.3 on the 30 transistor samples, which carry no
+reading noise). Averaging ten readings at each temperature would bring that to a sixth of a code.
 
 .. figure:: datasheet_tc_histogram.png
 
@@ -497,11 +519,16 @@ Layout
 
 divot_core, which holds the bipolar array, R1, R2A and R2B with their slope strings, and the error
 amplifier, is drawn in Magic by layout/draw_core.tcl. Its bounding box in
-build/layout/divot_core.gds, written by ``make layout`` on 5399264 and read with KLayout's Python
-module, is 168.50 by 286.21 um (48226 um2). The short units of the slope strings sit in a row of
-their own, A and B interleaved with dummies at both ends, and every tap is a pin. The error
-amplifier's input pair and its loads are drawn in fingers A B B A with a dummy finger at both ends,
-and the loads sit in the middle of their n-well. The drawing is shown in doc/divot_core_layout.png.
+build/layout/divot_core.gds, written by ``make layout`` on 5690cf7 and read with KLayout's Python
+module, is 237.30 by 285.71 um (67799 um2). The short units of the slope strings sit in a row of
+their own, A and B interleaved with dummies at both ends, and every tap is a pin. Every joint of
+the bipolar array's row strips has a substrate contact, so no N+ lies more than 3.5 um from one.
+The error amplifier's input pair and its loads are drawn in fingers A B B A between dummies on
+their own diffusion, and the loads sit in the middle of their n-well, every finger at the same
+distance from its edges. MP_STAGE2 is drawn in sixteen 0.5 um fingers, the loads' finger width,
+so that it runs at their current density, and its row sets the core's width. Folding it into a
+row of its own, not drawn yet, would bring the width to about 165 um by its finger count. The drawing is shown in
+doc/divot_core_layout.png.
 The decoder is placed and routed on its own by the stock OpenROAD flow (decoder/flow.py, a 60 um
 square core). The mirror, start-up, ladder, buffer and slope switches are not laid out, and the
 macro is not assembled, so the area of the whole macro is not known yet.
@@ -511,6 +538,15 @@ Misses and open items
 
 These figures miss a row or a stretch goal, or are not given.
 
+* The output noise from 0.1 to 10 Hz is 99 to 106 uVrms at the three corners, against the 30 uVrms
+  of the project's own row noise_low_band, which stays on the pending list. The amplifier at 9
+  and 16 times its gate area gave 47.9 and 42.9 uVrms at tt, and with the mirror and the buffer at
+  4 times their area as well 30.6 uVrms. The mirror and the buffer need resizing too, and every
+  larger amplifier so far sends the ff_hot operating points to the low state below.
+* At ff_hot the macro has a DC state with vref near 51 mV, from which a transient with the present
+  amplifier takes up to 1 ms to leave. The supply-ramp start-up does not meet it (C_HOLD keeps the
+  start-up on through the ramp), but nothing yet keeps a part out of it after a disturbance
+  (doc/failures/fast-hot-operating-point-low-state.md).
 * The supply current stretch of 1.5 uA is missed, with 3.53 uA at tt. The buffer alone needs its
   2 uA tail at typical, because a five-transistor follower sinks only up to its tail current and
   the tail falls by about 40% at ss_cold, where it must still carry the 1 uA sink. With a 1 uA sink
@@ -518,11 +554,12 @@ These figures miss a row or a stretch goal, or are not given.
 * The supply current at ff_hot is 6.34 uA, above the 4 uA that the specification sets at typical
   alone.
 * The temperature coefficient stretch of 25 ppm/C is met at tt, ss_cold and ff_hot on nominal
-  devices but missed at ff_wcs_cold (43.6 ppm/C with no sink in the CI run of fa0fa74). After
-  one trim at 27 C, 8 of 30 mismatch samples lie above it and 1 above 60 ppm/C; after the second
-  mode none does.
+  devices but missed at ff_wcs_cold (@@FWC@@ ppm/C with no sink in the CI run of @@CI@@). After one
+  trim at 27 C, @@ABOVE25@@ of 30 mismatch samples lie above it and @@ABOVE60@@ above 60 ppm/C; after the
+  second mode none does.
 * The second mode's constants are characterised at tt. At a process corner whose own slope is far
   from tt's (ff_wcs_cold), less of the slope code's reach is left on one side.
-* The total error over -40 to 85 C after the second mode is 0.30% at 3 sigma on the model's parts,
-  limited by the ladder's half step.
-* Output noise is not simulated.
+* The total error over -40 to 85 C after the second mode is 0.34% at 3 sigma on the model's parts,
+  limited by the ladder's half step and by the reading noise.
+* The mirror, start-up, ladder, buffer and slope switches are not laid out, and the macro is not
+  assembled, so the area of the whole macro is not known yet.
