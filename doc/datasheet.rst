@@ -241,11 +241,11 @@ but the divot_core in each run's netlist is the extraction.
      - mV
      - the project's own limit of 0.5 mV, set at tt. Met at tt, 0.07 mV over at ff_hot (see below).
 
-The trim bench was not among these runs. In the CI run of fa0fa74 (``.ci/run`` on a clean
-clone, divot_core extracted) it trims the nominal part at tt to 499.617 mV.
+The trim bench was not among these runs. In the CI run of 8583922 (``.ci/run`` on a clean
+clone, divot_core extracted) it trims the nominal part at tt to 499.587 mV.
 
 The fourth corner of the configuration, ff_wcs_cold (ff MOS with wcs passives, 1.32 V, -40 C), is
-not among these runs either. The CI run of fa0fa74 gives the temperature coefficient and the load
+not among these runs either. The CI run of 8583922 gives the temperature coefficient and the load
 regulation at all four corners:
 
 ===========  ============  ============  ============  ============  ============
@@ -253,10 +253,10 @@ Corner       TC, no sink   TC, 1 uA      Output, no    Output, 1 uA  Load
              (ppm/C)       sink (ppm/C)  sink (mV)     sink (mV)     regulation
                                                                      (mV)
 ===========  ============  ============  ============  ============  ============
-tt           3.59          8.77          499.62        524.57        24.95
-ss_cold      17.56         6.75          501.17        531.94        30.78
-ff_hot       3.75          7.51          499.80        518.73        18.93
-ff_wcs_cold  43.64         29.65         498.52        528.09        29.57
+tt           3.57          8.88          499.59        524.54        24.95
+ss_cold      17.42         6.68          501.13        531.91        30.78
+ff_hot       4.02          7.72          499.78        518.71        18.93
+ff_wcs_cold  43.24         29.29         498.52        528.09        29.57
 ===========  ============  ============  ============  ============  ============
 
 The output under a sink sits 19 to 31 mV above the output with no sink, because the buffer is a
@@ -349,13 +349,13 @@ Mismatch and trim
 -----------------
 
 The rows on mismatch take 30 fixed-seed samples of the kit's device mismatch at tt. In the CI run
-of fa0fa74 every sample read between 473.24 and 518.97 mV at code 16, inside the trim
-range, and every trimmed output lay between -0.238% and +0.208% of 500 mV, against the limit
-of 0.4%. Trimmed under a 1 uA sink by the sink mode, every sample lay between -0.233% and
-+0.231%.
+of 8583922 every sample read between 481.08 and 524.05 mV at code 16, inside the trim
+range, and every trimmed output lay between -0.250% and +0.275% of 500 mV, against the limit
+of 0.4%. Trimmed under a 1 uA sink by the sink mode, every sample lay between -0.278% and
++0.209%.
 
 No row of the specification combines temperature and mismatch, so ``make tc-mismatch`` records it
-outside CI, for both trim modes on the same 30 samples. On commit 26269d1 (doc/tc_mismatch.rst,
+outside CI, for both trim modes on the same 30 samples. On commit 5690cf7 (doc/tc_mismatch.rst,
 divot_core extracted, the other leaves as schematics) each sample was trimmed at 27 C by the first
 mode, and again by the second mode from its readings at 27 C and 85 C, and then read at 11
 temperatures from -40 to 85 C.
@@ -363,15 +363,15 @@ temperatures from -40 to 85 C.
 =============================================  =====  =====  =====  ========  ========
 Box TC after trim, -40 to 85 C, 30 samples     Mean   Sigma  Worst  Above 25  Above 60
 =============================================  =====  =====  =====  ========  ========
-one reading at 27 C (first mode)               21.4   14.5   62.8   8         1
-readings at 27 C and 85 C (second mode)        5.0    1.3    7.6    0         0
+one reading at 27 C (first mode)               21.0   17.2   69.4   8         1
+readings at 27 C and 85 C (second mode)        4.3    1.2    8.2    0         0
 =============================================  =====  =====  =====  ========  ========
 
 The first mode leaves each part's slope error, because the area error of the npn13G2 units is PTAT
 and a trim of the ladder at 27 C scales the PTAT and CTAT terms alike, so one sample of 30 lies
-above 60 ppm/C. The second mode takes the slope back with the slope code (codes 2 to 12 on these
-samples), and no sample lies above 7.6 ppm/C. Its largest error over -40 to 85 C is 0.348% of
-500 mV, with a mean of 0.169%. The own row tempco_two_temperature_trim holds every one of the
+above 60 ppm/C. The second mode takes the slope back with the slope code (codes 1 to 14 on these
+samples), and no sample lies above 8.2 ppm/C. Its largest error over -40 to 85 C is 0.297% of
+500 mV, with a mean of 0.151%. The own row tempco_two_temperature_trim holds every one of the
 first 10 of these samples to 25 ppm/C in CI.
 
 ``make trim-yield`` draws 1000 parts from the Verilog-A model, with one mismatch term a group sized
@@ -394,7 +394,7 @@ reading at 27 C. The level trim's half step alone is up to 0.27% of 500 mV, whic
 +/-0.2%. The reading noise matters more to the second mode than to the first. Its difference
 V(85 C) - V(27 C) moves 0.27 mV a slope code, and two readings of 104 uVrms each give the
 difference about 0.15 mV of noise, half a code, which widens its TC spread (mean 6.5 and sigma
-2.8 ppm/C on the model's parts, against 5.0 and 1.3 on the 30 transistor samples, which carry no
+2.8 ppm/C on the model's parts, against 4.3 and 1.2 on the 30 transistor samples, which carry no
 reading noise). Averaging ten readings at each temperature would bring that to a sixth of a code.
 
 .. figure:: datasheet_tc_histogram.png
@@ -413,9 +413,8 @@ model/divot.va computes the output from the circuit's equations, with every para
 the model bench to block runs of the transistors at the corner it is given, and takes the same
 pins as the macro, the sink window and the slope code among them. Against the whole macro on
 transistors, swept from -40 to 85 C at slope codes 1, 8 and 14, its largest difference is
-0.235 mV at tt, 0.381 mV at ss_cold, 0.172 mV at ff_hot and 0.379 mV at ff_wcs_cold, at slope
-code 1 each time; at code 8 it is 0.077 to 0.296 mV (the model bench in the CI run of fa0fa74,
-divot_core extracted).
+0.235 mV at tt, 0.395 mV at ss_cold, 0.172 mV at ff_hot and 0.380 mV at ff_wcs_cold; at code 8
+it is 0.077 to 0.309 mV (the model bench in the CI run of 8583922, divot_core extracted).
 
 The trim decoder turns trim[4:0] and trim_sink into one of 42 taps and trim_slope[3:0] into one
 of 16 slope switches. In the same CI run its self-checking bench and reset test found no failed
@@ -427,6 +426,12 @@ Production trim
 
 divot.trim has three modes. Each refuses a reading that is missing, not a number or outside its
 range with a non-zero exit, and that part is rejected rather than clamped to the nearest code.
+
+Every reading is the mean of vref over one second, taken at least 10 ms after the supply and the
+pins settle, through a bandwidth of at most 10 Hz (a 10 Hz filter, or an integrating meter over
+100 ms averaged ten times). Its noise is then the 0.1 to 10 Hz output noise, 104 uVrms at tt, or
+0.31 mV at 3 sigma against the 1.5 mV that the trimmed output may be off. A reading over 1 kHz
+would carry about 150 uVrms.
 
 **One reading at 27 C.** This is the specification's procedure. A part is powered at 1.2 V and
 27 C with code 16, trim_sink at 0, the slope code at 8 and no sink, and vref is read once. The code
@@ -448,10 +453,11 @@ a reading under a sink does not follow the ratio form. The part is read twice at
 sink applied and trim_sink at 1, at codes 16 and 0 (taps 190 and 174). The two readings give the
 part's level a, the reading at tap 200 it would give with no sink, and its shift S, from
 V = a tap / 200 + S, and the procedure picks the window and code whose tap is nearest to
-(500 mV - S) 200 / a. The nominal part at tt with a 1 uA sink reads 499.786 and 460.162 mV, so
-a = 495.30 mV and S = 29.25 mV, and it keeps code 16 in the sink window::
+(500 mV - S) 200 / a. The nominal part at tt with a 1 uA sink reads 499.759 and 460.138 mV (the
+trim_sink bench in the CI run of 8583922), so a = 495.26 mV and S = 29.26 mV, and it keeps code 16
+in the sink window::
 
-    python3 -m divot.trim --sink 499.786 460.162         # prints trim_sink=1 trim=16
+    python3 -m divot.trim --sink 499.759 460.138         # prints trim_sink=1 trim=16
 
 The procedure refuses a pair whose reading at code 0 is not below that at code 16, a level a
 outside 465.2 to 543.4 mV, and a tap outside both windows (174 to 215).
@@ -462,10 +468,10 @@ at 85 C. The slope code s is the one that brings the difference D = V(85 C) - V(
 (0.274 (s - 8) - 0.00154 (s - 8)^2) mV x reading / 500 mV. The ladder code then comes from the
 first mode's ratio form, for the 27 C level that slope code gives, reading x
 (1 - 0.505 + 0.505 x 67.03 / (64 + 0.379 s)). The constants come from ``make slope-constants``
-on fc4fe7b. Mismatch sample 3 at tt reads 511.065 and 511.651 mV, so D is 0.52 mV above the best
-and the part gets slope code 6, whose level is 514.02 mV, and then code 11::
+on the circuit of 87c1325. Mismatch sample 3 at tt (doc/tc_mismatch.rst) reads 505.65 and 506.44 mV, so D is 0.73 mV above
+the best and the part gets slope code 5, whose level is 510.06 mV, and then code 12::
 
-    python3 -m divot.trim --two-temperature 511.065 511.651   # prints trim_slope=6 trim=11
+    python3 -m divot.trim --two-temperature 505.65 506.44     # prints trim_slope=5 trim=12
 
 The procedure refuses a D that needs a slope code outside 0 to 15 (it takes back a slope error of
 about -63 to +79 ppm/C at tt) and a ladder code outside 0 to 31 after the slope code. Where the
@@ -554,8 +560,8 @@ These figures miss a row or a stretch goal, or are not given.
 * The supply current at ff_hot is 6.34 uA, above the 4 uA that the specification sets at typical
   alone.
 * The temperature coefficient stretch of 25 ppm/C is met at tt, ss_cold and ff_hot on nominal
-  devices but missed at ff_wcs_cold (@@FWC@@ ppm/C with no sink in the CI run of @@CI@@). After one
-  trim at 27 C, @@ABOVE25@@ of 30 mismatch samples lie above it and @@ABOVE60@@ above 60 ppm/C; after the
+  devices but missed at ff_wcs_cold (43.2 ppm/C with no sink in the CI run of 8583922). After one
+  trim at 27 C, 8 of 30 mismatch samples lie above it and 1 above 60 ppm/C; after the
   second mode none does.
 * The second mode's constants are characterised at tt. At a process corner whose own slope is far
   from tt's (ff_wcs_cold), less of the slope code's reach is left on one side.

@@ -13,8 +13,8 @@ temperature coefficient, (max - min) / (mean x 125 C).
 ``make tc-mismatch`` runs both benches on the same 30 fixed-seed mismatch samples of the macro at
 tt, as signoff/divot.toml simulates it (divot_core extracted from its layout where the configuration
 gives one, the other leaves as schematics), with the kit's mismatch on for every device. This record
-was written by ``make tc-mismatch`` on commit 26269d1 with a clean working tree. The runs took 28
-minutes with ``-j 8``.
+was written by ``make tc-mismatch`` on commit 5690cf7 with a clean working tree. The runs took 63
+minutes with ``-j 3``.
 
 Both modes
 ----------
@@ -25,12 +25,12 @@ deviation.
 =========================  ====  =====  =====  ========  ========  =========
 Trim mode                  Mean  Sigma  Worst  Above 25  Above 60  No figure
 =========================  ====  =====  =====  ========  ========  =========
-one reading at 27 C        21.4  14.5   62.8   8         1         0
-readings at 27 C and 85 C  5.0   1.3    7.6    0         0         0
+one reading at 27 C        21.0  17.2   69.4   8         1         0
+readings at 27 C and 85 C  4.3   1.2    8.2    0         0         0
 =========================  ====  =====  =====  ========  ========  =========
 
-With the second mode the largest error over -40 to 85 C is 0.348% of 500 mV (mean 0.169%), and the
-slope codes run from 2 to 12. With nominal devices the first mode gives 3.59 ppm/C at code 16.
+With the second mode the largest error over -40 to 85 C is 0.297% of 500 mV (mean 0.151%), and the
+slope codes run from 1 to 14. With nominal devices the first mode gives 3.57 ppm/C at code 16.
 
 One reading at 27 C
 -------------------
@@ -41,26 +41,18 @@ mV.
 =======================  =======  =====  =======  =====
 Figure                   Mean     Sigma  Worst    Unit
 =======================  =======  =====  =======  =====
-Trim code                14.7     4.2    27
-Output at code 16, 27 C  503.44   10.28  473.24   mV
-Trimmed output, 27 C     499.987  0.680  498.808  mV
-Box TC, -40 to 85 C      21.4     14.5   62.8     ppm/C
+Trim code                14.9     4.3    7
+Output at code 16, 27 C  502.83   10.86  524.05   mV
+Trimmed output, 27 C     499.959  0.737  501.376  mV
+Box TC, -40 to 85 C      21.0     17.2   69.4     ppm/C
 =======================  =======  =====  =======  =====
 
 
 
-Run again after a stop, with their figures kept: sample 19, the start-up at -2.5 C stopped with a
-timestep too small and was run again with a step of at most 0.1 us; sample 24, the start-up at -40 C
-stopped with a timestep too small and was run again with a step of at most 0.1 us; sample 28, the
-start-up at -40 C stopped with a timestep too small and was run again with a step of at most 0.1 us.
-
-
-Run again after a stop, with their figures kept: sample 2, the start-up at code 10, slope code 7,
-window 0, 27 C stopped with a timestep too small and was run again with a step of at most 0.1 us;
-sample 9, the start-up at code 8, slope code 6, window 0, 27 C stopped with a timestep too small and
-was run again with a step of at most 0.1 us; sample 14, the start-up at -40 C stopped with a
-timestep too small and was run again with a step of at most 0.1 us; sample 28, the start-up at -40 C
+Run again after a stop, with their figures kept: sample 12, the start-up at -27.5 C stopped with a
+timestep too small and was run again with a step of at most 0.1 us; sample 24, the start-up at 35 C
 stopped with a timestep too small and was run again with a step of at most 0.1 us.
+
 
 Samples
 -------
@@ -72,34 +64,34 @@ temperature.
 ======  ====  ===============  ==========  ==========  ====  ==============  ==========  =========
 Sample  Code  At code 16 (mV)  TC (ppm/C)  Slope code  Code  V85 - V27 (mV)  TC (ppm/C)  Error (%)
 ======  ====  ===============  ==========  ==========  ====  ==============  ==========  =========
-1       13    507.42           4.0         8           13    0.129           4.0         -0.049
-2       11    513.11           6.7         7           10    0.244           5.0         -0.187
-3       12    511.06           19.8        6           11    0.586           3.4         0.301
-4       10    514.25           3.1         8           10    0.056           3.1         -0.249
-5       16    500.90           14.9        9           16    -0.332          7.2         -0.128
-6       16    499.72           37.5        4           14    1.188           5.8         0.209
-7       15    502.91           4.0         8           15    0.145           4.0         0.107
-8       14    504.78           15.5        6           13    0.510           5.8         -0.048
-9       9     518.97           24.6        6           8     0.724           6.9         0.256
-10      17    497.09           39.6        12          19    -1.122          4.0         -0.348
-11      18    494.96           23.6        6           17    0.721           4.2         0.086
-12      15    502.20           43.9        3           12    1.339           7.2         -0.119
-13      16    500.19           33.8        4           14    1.055           6.8         0.254
-14      12    510.09           8.9         7           11    0.268           3.9         -0.285
-15      16    500.89           15.4        7           15    0.463           6.4         -0.069
-16      11    511.96           22.1        6           10    0.671           5.1         -0.190
-17      25    479.04           11.8        9           25    -0.148          3.9         -0.191
-18      11    512.82           3.2         8           11    0.037           3.2         0.027
-19      14    505.11           22.9        11          16    -0.695          4.1         0.221
-20      13    506.59           20.5        10          15    -0.534          3.4         0.198
-21      10    516.15           62.8        2           6     1.932           7.6         -0.247
-22      16    499.12           15.9        6           15    0.505           5.7         -0.150
-23      17    498.18           48.9        3           14    1.455           4.3         0.149
-24      12    509.65           31.1        12          14    -0.958          5.5         -0.244
-25      16    500.19           23.9        11          18    -0.676          4.2         0.216
-26      9     517.48           21.7        10          10    -0.634          5.7         -0.201
-27      19    493.44           27.3        5           17    0.838           5.3         0.105
-28      18    493.97           6.0         7           18    0.217           6.1         0.073
-29      13    507.77           15.5        10          14    -0.428          4.7         -0.080
-30      27    473.24           12.5        9           28    -0.215          4.8         -0.069
+1       17    498.75           15.7        9           17    -0.340          8.2         -0.058
+2       20    489.22           19.8        10          22    -0.412          4.0         0.244
+3       14    505.65           24.8        5           12    0.790           6.0         -0.080
+4       18    494.90           4.1         8           18    0.183           4.1         -0.043
+5       17    497.77           11.8        7           16    0.416           3.6         -0.151
+6       8     520.90           42.5        4           6     1.292           4.8         0.281
+7       14    503.99           5.9         9           15    -0.085          6.1         0.057
+8       13    508.30           8.0         7           12    0.281           4.7         -0.131
+9       13    506.96           3.4         8           13    0.105           3.4         -0.126
+10      10    514.57           43.0        4           8     1.295           3.6         0.065
+11      18    495.35           28.4        11          20    -0.787          3.4         0.108
+12      15    501.46           15.4        10          17    -0.374          5.1         0.200
+13      14    504.36           9.4         7           14    0.284           4.7         0.200
+14      19    492.92           30.7        5           17    0.902           3.2         -0.075
+15      11    512.07           3.3         8           11    0.029           3.3         -0.160
+16      12    511.37           18.4        10          13    -0.507          3.0         0.217
+17      13    506.69           69.4        1           9     2.111           3.9         -0.230
+18      21    488.53           56.7        14          24    -1.556          4.3         -0.192
+19      18    495.55           24.8        11          20    -0.662          4.3         0.227
+20      12    509.27           11.9        9           13    -0.303          5.0         0.073
+21      7     524.05           20.8        6           6     0.575           2.8         0.205
+22      19    491.73           11.2        9           20    -0.196          3.4         -0.031
+23      14    505.45           21.9        6           13    0.691           3.7         0.196
+24      24    481.08           39.5        4           21    1.216           4.0         -0.212
+25      18    493.92           7.0         8           18    -0.054          7.0         -0.297
+26      23    483.07           4.1         8           23    0.183           4.1         -0.040
+27      13    508.14           5.2         8           13    0.124           5.2         0.157
+28      8     520.96           3.9         8           8     -0.021          3.9         0.033
+29      11    512.38           47.9        3           8     1.443           3.3         -0.244
+30      14    505.52           21.1        6           13    0.672           3.4         0.211
 ======  ====  ===============  ==========  ==========  ====  ==============  ==========  =========
