@@ -34,13 +34,14 @@ readings at 27 C and 85 C. doc/datasheet.rst gives the figures, curves and trim 
 ## Specification
 
 The rows of the specification, from the CI run (.ci/run with an empty HOME on a clean clone) of
-commit 8583922. Least and greatest are over every corner, load and mismatch sample of the row,
-typical is the tt corner with no sink, and divot_core is simulated as extracted from its layout in
-every whole-circuit testbench. The same run signed off divot_core on its own (DRC, LVS, extraction,
-the bandgap loop on the extracted core and two kit rules measured again), with SIGNOFF PASS. The
-project's own rows, the corners and the run times are in doc/signoff.md, the datasheet is
-doc/datasheet.rst, and the records of the longer runs are in doc/records.md. The own row on output
-noise is missed and stands on signoff/pending, so the macro's configuration ends in SIGNOFF OPEN.
+commit bb5172e, 25.4 minutes on 8 cores. Least and greatest are over every corner, load and mismatch
+sample of the row, typical is the tt corner with no sink, and divot_core is simulated as extracted
+from its layout in every whole-circuit testbench. The same run signed off divot_core on its own
+(DRC, LVS, extraction, the bandgap loop on the extracted core and two kit rules measured again),
+with SIGNOFF PASS. The project's own rows, the corners and the run times are in doc/signoff.md, the
+datasheet is doc/datasheet.rst, and the records of the longer runs are in doc/records.md. The own
+row on output noise is missed and stands on signoff/pending, so the macro's configuration ends in
+SIGNOFF OPEN.
 
 | Row | Limit | Least | Typical | Greatest | Unit | Status |
 |---|---|---|---|---|---|---|

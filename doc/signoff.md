@@ -1,9 +1,9 @@
 # Sign-off
 
 Every row below is the table that `signoff run` wrote in the CI run (.ci/run with an empty HOME on a
-clean clone, with ../shared beside it) of commit 8583922, which took 2378 s on 8 cores while three
-record targets (make tc-mismatch, make datasheet-plots and make trim-yield) ran on the same
-machine. pytest passed 510 tests. signoff/divot.toml ended in SIGNOFF OPEN, with every failing
+clean clone, with ../shared beside it) of commit bb5172e, which took 1522 s (25.4 minutes) on 8
+cores. pytest passed 510 tests. The earlier CI run of 8583922, whose circuit and testbenches are
+the same, wrote the same table. signoff/divot.toml ended in SIGNOFF OPEN, with every failing
 item on signoff/pending, its four planted faults caught, and signoff/divot_core.toml in SIGNOFF
 PASS, with its planted fault caught. Only SIGNOFF PASS is signed off.
 
@@ -73,24 +73,25 @@ signoff/pending holds the noise row, missed at every corner with 86.0 to 105.7 u
 ## Run times
 
 Seconds a run in the same CI run, from the first to the last file of each run folder, with the
-runs sharing 8 cores with the record targets named above, so each is longer than it would be
-alone. The operating points at ff_hot go through gmin stepping, about a minute each, which makes
-the loop, supply-rejection and noise testbenches at ff_hot the longest runs.
+runs sharing 8 cores. The operating points at ff_hot go through gmin stepping, about a minute
+each, which makes the loop, supply-rejection and noise testbenches at ff_hot the longest runs. The
+spec check took 1355 s for 152 minutes of runs, the faults check 108 s, and the core's
+configuration, run beside the macro's, 313 s for its rows.
 
 | Testbench | Runs | Median | Longest | Sum (minutes) |
 |---|---|---|---|---|
-| bgr_loop | 6 | 51 | 662 | 24.1 |
-| buf_loop | 8 | 54 | 756 | 28.6 |
-| codes | 1 | 386 | 386 | 6.4 |
-| flow | 1 | 110 | 110 | 1.8 |
-| logic | 1 | 3 | 3 | 0.1 |
-| model | 4 | 198 | 208 | 13.1 |
-| noise | 4 | 31 | 294 | 6.4 |
-| psrr | 4 | 43 | 530 | 11.0 |
-| startup | 94 | 24 | 64 | 39.0 |
-| supply | 1 | 34 | 34 | 0.6 |
-| tc | 8 | 210 | 244 | 28.5 |
-| tc_two_temperature | 10 | 230 | 250 | 38.3 |
-| trim | 31 | 48 | 57 | 25.1 |
-| trim_sink | 31 | 54 | 71 | 27.2 |
-| vref | 8 | 58 | 69 | 7.8 |
+| bgr_loop | 6 | 25 | 350 | 12.7 |
+| buf_loop | 8 | 28 | 370 | 14.2 |
+| codes | 1 | 193 | 193 | 3.2 |
+| flow | 1 | 69 | 69 | 1.2 |
+| logic | 1 | 3 | 3 | 0.0 |
+| model | 4 | 126 | 131 | 8.5 |
+| noise | 4 | 20 | 251 | 5.2 |
+| psrr | 4 | 22 | 271 | 5.6 |
+| startup | 94 | 16 | 43 | 27.0 |
+| supply | 1 | 17 | 17 | 0.3 |
+| tc | 8 | 114 | 124 | 15.3 |
+| tc_two_temperature | 10 | 146 | 150 | 24.3 |
+| trim | 31 | 25 | 39 | 13.2 |
+| trim_sink | 31 | 32 | 36 | 16.6 |
+| vref | 8 | 39 | 46 | 5.2 |

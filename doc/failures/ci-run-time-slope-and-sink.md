@@ -27,3 +27,5 @@ started last, 13 and 16 minutes in. With the shorter start-up and the long rows 
 1826 s, and its last four minutes ran mostly the bandgap loop at ff_hot and 1.08 V (4.1 minutes,
 an operating point at 85 C found only by gmin stepping) and the codes testbench (3 minutes), both
 started 19 minutes in, which is why those two now start first.
+The core's configuration now runs beside the macro's in make test (commit 87b30e7), and the CI run
+of bb5172e, with the noise testbench added, took 1522 s (25.4 minutes).
