@@ -193,9 +193,8 @@ def run_ngspice(deck, folder, log_name, timeout=1800, spiceinit=SPICEINIT):
 
 
 def figure_lines(output):
-    """The "name = number" lines of a run's output, its own checks left out."""
-    return [line.strip() for line in output.splitlines()
-            if FIGURE.match(line) and not line.lstrip().startswith("divot_")]
+    """The "name = number" lines of a run's output."""
+    return [line.strip() for line in output.splitlines() if FIGURE.match(line)]
 
 
 # interactive sessions
