@@ -18,8 +18,7 @@ CHAIN_VOLTAGE = 0.1
 # Two ladder currents separate its resistance from the leakage into its taps, which follows the
 # supply, so both are run again at a raised supply.
 LADDER_CURRENTS = (0.2e-6, 0.4e-6)
-LADDER_TAPS = 42
-LADDER_WINDOW_STEP = 10
+LADDER_TAPS = trim.HIGHEST_TAP - trim.LOWEST_TAP + 1
 LADDER_RUNS = tuple((supply, current) for supply in ("vdd", "raised") for current in LADDER_CURRENTS)
 SINKS = (0.25e-6, 0.5e-6, 1e-6)
 
@@ -56,7 +55,7 @@ def chain_lines(name, chain):
 
 def ladder_pins(code, supply):
     """The ladder's select pins with the tap of `code` in the first window closed."""
-    tap = code + LADDER_WINDOW_STEP
+    tap = code + trim.WINDOW_UNITS
     return " ".join(supply if k == tap else "0" for k in range(LADDER_TAPS))
 
 
