@@ -35,7 +35,7 @@ set track_pitch 0.8
 
 # Ports, labelled on their spine or on their Metal3 run. The tap names hold brackets, so every
 # lookup of a net is lsearch -exact, never the default glob match.
-set pins {vdd vss va vb vg nbias}
+set pins {vdd vss va vb vg nbias stage1_a}
 foreach branch {a b} {
     for {set k 0} {$k <= $trim_units} {incr k} {
         lappend pins slope_$branch\[$k\]

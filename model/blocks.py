@@ -208,7 +208,7 @@ class Blocks:
             f".include {header}", f".include {netlist}", TIGHT]
             + harness_options() + amplifier_subcircuit(netlist, core) + [
             "Vdd vdd 0 dc {vdd}",
-            "Xamplifier vdd 0 va vb vg nbias divot_amplifier",
+            "Xamplifier vdd 0 va vb vg nbias stage1_a divot_amplifier",
             "Xmirror vdd 0 vg mirror_a mirror_b top nbias ibuf divot_mirror",
             "Xbuffer vdd 0 tap vref vref ibuf va divot_buffer",
             "Vva va 0 dc 0.5", "Vvb vb 0 dc 0.5", "Vmirror_a mirror_a 0 dc 0.5", "Vmirror_b mirror_b 0 dc 0.5",
@@ -329,7 +329,9 @@ def run_startup(folder, header, netlist, vdd, points):
     """
     lines = ["divot model: block run of the start-up", f".include {header}", f".include {netlist}", TIGHT]
     lines += harness_options()
-    lines += ["Vdd vdd 0 dc {vdd}", "Vvg vg 0 dc 0.6", "Vvb vb 0 dc 0.5", "Xstartup vdd 0 vg vb divot_startup",
+    # The wake path is off once hold is low, so stage1_a only needs a voltage near the load diode's.
+    lines += ["Vdd vdd 0 dc {vdd}", "Vvg vg 0 dc 0.6", "Vvb vb 0 dc 0.5", "Vstage1_a stage1_a 0 dc {vdd - 0.4}",
+              "Xstartup vdd 0 vg vb stage1_a divot_startup",
               ".control", "set numdgt=12"]
     for point in points:
         lines += [f"option temp = {point['celsius']:g}", f"alter vvg dc = {point['gate']:.12g}",

@@ -10,7 +10,7 @@ BIPOLAR = "npn13g2"
 RESISTORS = ("rhigh", "rppd")
 CAPACITORS = ("cap_cmim", "cap_rfcmim", "cparasitic")
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-AMPLIFIER_PORTS = ["vdd", "vss", "va", "vb", "vg", "nbias"]
+AMPLIFIER_PORTS = ["vdd", "vss", "va", "vb", "vg", "nbias", "stage1_a"]
 
 
 @dataclasses.dataclass

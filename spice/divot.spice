@@ -10,12 +10,12 @@ Xassembly vdd vss trim0 trim1 trim2 trim3 trim4 trim_sink trim_slope0 trim_slope
 + vref vg_drive vg fb
 
 * core loop
-Xcore vdd vss va vb vg_drive nbias
+Xcore vdd vss va vb vg_drive nbias stage1_a
 + slope_a15 slope_a14 slope_a13 slope_a12 slope_a11 slope_a10 slope_a9 slope_a8 slope_a7 slope_a6 slope_a5 slope_a4 slope_a3 slope_a2 slope_a1 slope_a0
 + slope_b15 slope_b14 slope_b13 slope_b12 slope_b11 slope_b10 slope_b9 slope_b8 slope_b7 slope_b6 slope_b5 slope_b4 slope_b3 slope_b2 slope_b1 slope_b0
 + divot_core
 Xmirror vdd vss vg va vb top nbias ibuf divot_mirror
-Xstartup vdd vss vg vb divot_startup
+Xstartup vdd vss vg vb stage1_a divot_startup
 
 * slope switches on R2's taps
 Xslope vss

@@ -73,7 +73,7 @@ def test_resistor_parts_split_r1_by_type():
 
 def test_amplifier_keeps_the_mos_devices():
     lines = netlist.amplifier_subcircuit(TINY, netlist.core_geometry(TINY))
-    assert lines[0] == ".subckt divot_amplifier vdd vss va vb vg nbias"
+    assert lines[0] == ".subckt divot_amplifier vdd vss va vb vg nbias stage1_a"
     assert [line.split()[0] for line in lines[1:-1]] == ["Xina", "Xinb"]
 
 

@@ -11,6 +11,7 @@ C {iopin.sym} -520 -560 0 0 {name=p3 lab=va}
 C {iopin.sym} -520 -520 0 0 {name=p4 lab=vb}
 C {iopin.sym} -520 -480 0 0 {name=p5 lab=vg}
 C {iopin.sym} -520 -440 0 0 {name=p6 lab=nbias}
+C {iopin.sym} -520 -320 0 0 {name=p9 lab=stage1_a}
 C {iopin.sym} -520 -400 0 0 {name=p7 lab=slope_a[15:0]}
 C {iopin.sym} -520 -360 0 0 {name=p8 lab=slope_b[15:0]}
 T {bipolar branch A} -40 -260 0 0 0.35 0.35 {}

@@ -9,6 +9,7 @@ C {iopin.sym} -520 -440 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -520 -400 0 0 {name=p2 lab=vss}
 C {iopin.sym} -520 -360 0 0 {name=p3 lab=vg}
 C {iopin.sym} -520 -320 0 0 {name=p4 lab=vb}
+C {iopin.sym} -520 -280 0 0 {name=p5 lab=stage1_a}
 T {copy of the core current} 40 -460 0 0 0.35 0.35 {}
 C {sg13g2_pr/rhigh.sym} 100 -300 0 0 {name=RCOPY[6:0] w=0.5e-6 l=47.49e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 100 -330 100 -360 {lab=vdd,rcopy[5:0]}
@@ -58,21 +59,21 @@ N 640 180 670 180 {lab=vss}
 C {lab_pin.sym} 640 180 0 0 {name=l12 lab=vss}
 T {two units against Q_S, so hold is
 emptied at twice the excess copy current} 560 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -240 0 0 {name=MP_LIFT[23:0] l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 920 -270 920 -300 {lab=vdd,lift[22:0]}
-C {lab_pin.sym} 920 -300 0 0 {name=l13 lab=vdd,lift[22:0]}
-N 920 -210 920 -180 {lab=lift[22:0],hold}
-C {lab_pin.sym} 920 -180 0 0 {name=l14 lab=lift[22:0],hold}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -240 0 0 {name=MP_LIFT[11:0] l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 920 -270 920 -300 {lab=vdd,lift[10:0]}
+C {lab_pin.sym} 920 -300 0 0 {name=l13 lab=vdd,lift[10:0]}
+N 920 -210 920 -180 {lab=lift[10:0],hold}
+C {lab_pin.sym} 920 -180 0 0 {name=l14 lab=lift[10:0],hold}
 N 880 -240 840 -240 {lab=sense}
 C {lab_pin.sym} 840 -240 0 0 {name=l15 lab=sense}
 N 920 -240 950 -240 {lab=vdd}
 C {lab_pin.sym} 950 -240 0 1 {name=l16 lab=vdd}
-T {24 long, narrow devices in series with
+T {12 long, narrow devices in series with
 their gates on sense. With no core current
-sense is at 0 V and the lift holds hold at
-vdd, so the zero-current state is no DC
-solution. In operation sense is a VBE and
-the lift passes a few nA, far below Q_T.} 980 -300 0 0 0.2 0.2 {}
+sense is near 0 V and the lift raises hold
+to vdd in about 10 us at ss_cold. In
+operation sense is a VBE and the lift
+passes a few nA, far below Q_T.} 980 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C_HOLD model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 N 900 -30 900 -60 {lab=vdd}
 C {lab_pin.sym} 900 -60 0 0 {name=l17 lab=vdd}
@@ -115,3 +116,39 @@ survives the start-up, as one on vg alone could.
 60 um long, so that the draw lifts the output
 little before the release at ff, 1.32 V, -40 C
 (doc/failures/startup-limit-cycle-fast-cold.md)} 1440 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -240 0 0 {name=MP_WAKE l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1820 -270 1820 -300 {lab=stage1_a}
+C {lab_pin.sym} 1820 -300 0 0 {name=l25 lab=stage1_a}
+N 1820 -210 1820 -180 {lab=wake}
+C {lab_pin.sym} 1820 -180 0 0 {name=l26 lab=wake}
+N 1780 -240 1740 -240 {lab=sense}
+C {lab_pin.sym} 1740 -240 0 0 {name=l27 lab=sense}
+N 1820 -240 1850 -240 {lab=stage1_a}
+C {lab_pin.sym} 1850 -240 0 1 {name=l28 lab=stage1_a}
+T {wake: a stopped core at full supply has
+both amplifier inputs near 0 V, so the pair
+cannot raise stage 1 and the second stage
+holds vg high. With hold high and sense low
+this path draws from the load diode, the
+load mirror lifts stage 1 and stage 2 lets
+vg fall. Body on its source, so that it
+still conducts at ss_cold with stage1_a
+near 0.65 V. Once sense rises to about
+stage1_a less a threshold it turns off by
+itself, so the supply-ramp start-up is
+left to the devices beside it.} 1740 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 80 0 0 {name=MN_WAKE l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1820 50 1820 0 {lab=wake}
+C {lab_pin.sym} 1820 0 0 1 {name=l29 lab=wake}
+N 1780 80 1740 80 {lab=hold}
+C {lab_pin.sym} 1740 80 0 0 {name=l30 lab=hold}
+N 1820 110 1820 180 {lab=vss}
+N 1820 80 1850 80 {lab=vss}
+N 1850 80 1850 180 {lab=vss}
+N 1820 180 1850 180 {lab=vss}
+C {lab_pin.sym} 1820 180 0 0 {name=l31 lab=vss}
+T {thick oxide: with hold at its low level
+of a few mV it leaks under a pA at ff_hot,
+where a thin-oxide switch of this size
+leaks nanoamperes out of the load diode
+and offsets the amplifier} 1740 220 0 0 0.2 0.2 {}

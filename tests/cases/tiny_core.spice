@@ -3,7 +3,7 @@
 X1 va va vss vss npn13g2 nx=1 selft=0
 .ends other
 
-.subckt divot_core vdd vss va vb vg nbias slope_a[3] slope_a[2] slope_a[1] slope_a[0]
+.subckt divot_core vdd vss va vb vg nbias stage1_a slope_a[3] slope_a[2] slope_a[1] slope_a[0]
 + slope_b[3] slope_b[2] slope_b[1] slope_b[0]
 Xq1a va va vss vss npn13g2 nx=1 selft=0
 Xq1b va va vss vss npn13g2 nx=1 selft=0
