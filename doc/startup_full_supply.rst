@@ -1,0 +1,75 @@
+Start-up at full supply
+=======================
+
+The start-up (xschem/divot_startup.sch) brings the core up on every supply ramp, because C_HOLD
+keeps hold high with vdd while the copy current is below its threshold, and MN_PULL and MN_KICK
+act while the amplifier's second stage still has control of vg. Once the supply is up, the core
+had a second operating state that the start-up could not leave. This note describes that state
+and the wake path that removes it.
+
+The stopped state
+-----------------
+
+A 5 us pulse of 20 uA into vg lifts vg above vdd and couples stage 1 down through the Miller
+network. When the pulse ends, vg falls back, va and vb have fallen to a few millivolts, and the
+NMOS pair has no common-mode range left. Stage 1 then stays at 0.5 to 0.7 V, since nothing but
+the pair can lift it, and MP_STAGE2 holds vg near vdd against MN_PULL, which carries 1.4 to 2.1 uA
+with hold high. The output sat at 20 to 52 mV for 1 to more than 5 ms depending on the corner,
+and the same state is a DC solution that the operating points at ff_hot fell into
+(doc/failures/fast-hot-operating-point-low-state.md). Supply ramps and supply dips recovered
+within 30 us, since the start-up wins while the supply is low.
+
+The wake path
+-------------
+
+The start-up now has a third path, from the amplifier's load diode (stage1_a, a port of
+divot_core) to vss:
+
+=========  ===================  =========================================================
+Device     Size                 Role
+=========  ===================  =========================================================
+MP_WAKE    sg13_lv_pmos 0.5/2   gate on sense, body on its source (stage1_a)
+MN_WAKE    sg13_hv_nmos 0.5/2   gate on hold, in series below MP_WAKE
+MP_LIFT    12 of 0.15/10        was 24, so that hold rises about three times faster
+=========  ===================  =========================================================
+
+While hold is high and sense is low (no copy current), the path draws current out of stage1_a.
+MP_LOADB copies it into stage 1, stage 1 rises, MP_STAGE2 turns off, and MN_PULL and MN_SINK pull
+vg down, so the core current starts. The path acts on stage 1, which the amplifier cannot hold
+against while its inputs are out of range. It stops by itself once the copy current raises sense
+to about stage1_a less a PMOS threshold, which happens when the core is at a fraction of its
+current, and hold then falls as before when the copy passes its threshold. During a supply ramp
+the path is on only while sense is low, so the ramp's start-up is still shaped by MN_PULL and
+MN_KICK against the second stage.
+
+MP_WAKE's body is on its source because stage1_a sits near 0.65 V at ss_cold, where a body on
+vdd raised its threshold so far that the path did not conduct. MN_WAKE is thick oxide because its
+gate sits at hold's low level of a few millivolts in operation: a thin-oxide switch of 0.15/10 um
+leaks 1.9 nA at ff_hot there (MN_PULL does), which out of the load diode's 31 nA would offset the
+amplifier by about a millivolt, while the thick-oxide one leaks under a picoampere.
+
+After a disturbance hold is low and must first rise through the lift. With 24 lift devices it took
+about 35 us at ss_cold, with 12 about 10 us. The lift's extra current in operation is sunk by Q_T,
+and it moved the output by 0.06 mV at ff_hot.
+
+Figures
+-------
+
+From `signoff sim signoff/divot.toml restart supply_dip slow_ramp startup --samples 0` at
+tt, ss_cold, ff_hot and ff_wcs_cold on the commit that adds the testbenches (divot_core
+extracted), times after the disturbance's end until the output stays within 1% of its value
+before:
+
+======================  ======  =======  ======  ===========
+Case                    tt      ss_cold  ff_hot  ff_wcs_cold
+======================  ======  =======  ======  ===========
+vg held at vdd, 5 us    22.3    29.4     5.3     18.5
+20 uA into vg, 5 us     32.7    73.0     15.1    24.8
+supply to 0 V, 50 us    16.6    30.5     10.2    20.4
+supply to 0.4 V, 50 us  21.2    29.4     8.2     9.9
+======================  ======  =======  ======  ===========
+
+Before the change the 20 uA case did not recover within 100 us at tt, ss_cold and ff_wcs_cold.
+A 1 ms supply ramp settles 150 to 391 us before its end. The 10 us ramp's start-up is unchanged
+at tt, ss_cold and ff_hot (27.8, 42.9 and 16.3 us), and its overshoot at ff_wcs_cold grew from
+77 to 110 mV with the faster lift, which holds hold high a little longer against Q_T.
