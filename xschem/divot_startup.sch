@@ -94,10 +94,13 @@ N 1220 80 1250 80 {lab=vss}
 N 1250 80 1250 180 {lab=vss}
 N 1220 180 1250 180 {lab=vss}
 C {lab_pin.sym} 1220 180 0 0 {name=l21 lab=vss}
-T {weak on purpose, a few hundred nA at
-most: it pulls vg down and lets the
-amplifier's second stage win, so the
-core rises without an overshoot} 1140 220 0 0 0.2 0.2 {}
+T {about 1.6 uA with hold at 1 V at tt,
+ss_cold and ff_hot: it pulls vg down
+while the second stage still controls
+vg, so the core rises without an
+overshoot. With the pair's inputs out of
+range it cannot win alone, which is why
+the wake path acts on stage 1} 1140 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 80 0 0 {name=MN_KICK l=60u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1520 50 1520 0 {lab=vb}
 C {lab_pin.sym} 1520 0 0 1 {name=l22 lab=vb}
