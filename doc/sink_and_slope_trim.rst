@@ -94,8 +94,8 @@ vss, one set for each branch, gated by a one-hot code. Slope code s closes switc
 branches, so R2 = 64 + 3s/8 units: code 8 gives today's 67 units, each code step is 0.56% of R2,
 about +9.1 ppm/C of slope and -1.4 mV of level, and the reach is -73 to +64 ppm/C around code 8.
 The level moves by -10 to +11 mV over the codes, against the ladder's 465.2 to 543.4 mV. A closed
-switch adds about 2 kOhm (0.07% of R2) and its positive TC, the same in both branches; the open
-switches leak from taps below 45 mV, so they are thick-oxide devices (see below).
+switch adds its own resistance and positive TC, the same in both branches; the open switches
+leak from taps below 45 mV, so they are thick-oxide devices (see below).
 
 The decoder gains trim_sink and trim_slope[3:0], with one-hot outputs for the ladder's 42 taps
 and the 16 slope switches, so the new pins are trim_sink and trim_slope[3:0] beside trim[4:0].
@@ -141,8 +141,8 @@ Three things changed on the way from this note to the circuit.
 
 * The slope switches are thick-oxide NMOS (sg13_hv_nmos, 2/0.45 um). Open lv switches leaked 7 nA
   from a 40 mV tap at ff and 85 C, which took the TC at ff_wcs_cold to 61.4 ppm/C
-  (doc/failures/slope-switch-leakage.md). The thick-oxide switches leak 9 pA there and have 2.0 to
-  2.4 kOhm when closed.
+  (doc/failures/slope-switch-leakage.md). The thick-oxide switches leak 9 pA there, and their
+  resistance when closed is in the table below.
 * The slope code's effect on V(85 C) - V(27 C) is taken as a quadratic in the code about code 8,
   fitted to nominal runs at codes 0, 8 and 15 by ``make slope-constants``. On the circuit of 87c1325
   that gave
@@ -151,6 +151,26 @@ Three things changed on the way from this note to the circuit.
   quadratic.
 * The sink trim reads the part at taps 190 and 174. With 1 uA at tt the nominal part reads 499.786
   and 460.162 mV, a level of 495.30 mV and a shift of 29.25 mV, and is trimmed to 499.786 mV.
+
+The slope_switch testbench measures a closed switch with its gate driven to vdd through a kit
+buffer, carrying R2's current (a Q1 unit's VBE across the 64 main units and code 8's short units).
+Since the switch ties the string's foot to vss, its drain sits only 0.2 to 0.4 mV above vss (124 to
+201 nA at 27 C). The temperature is swept from -40 to 85 C at each corner's process, passives and
+supply. One slope step is one short unit (rhigh 0.5 by 5.94 um), since code s leaves s of them in
+series. On commit 530b583:
+
+=============  =======  =======  =======  ================  ==============  ================
+Corner         -40 C    27 C     85 C     Change over       One step        Change as share
+               (kOhm)   (kOhm)   (kOhm)   -40 to 85 C       at 27 C (kOhm)  of one step
+=============  =======  =======  =======  ================  ==============  ================
+tt             1.565    2.180    2.736    1.171             19.55           0.060
+ss_cold        2.412    3.336    4.109    1.696             24.36           0.070
+ff_hot         1.171    1.618    2.035    0.864             14.75           0.059
+ff_wcs_cold    1.171    1.618    2.035    0.864             24.36           0.035
+=============  =======  =======  =======  ================  ==============  ================
+
+The switch's change over temperature stays under a tenth of a step at every corner, so the switches
+keep their size.
 
 The rows that guard the change, measured with ``signoff sim signoff/divot.toml`` on the circuit of
 87c1325 (divot_core extracted, the other leaves as schematics):

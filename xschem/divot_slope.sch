@@ -22,9 +22,14 @@ N 220 100 280 100 {lab=vss}
 C {lab_pin.sym} 220 100 0 0 {name=l3 lab=vss}
 T {thick-oxide, so an open switch leaks
 9 pA from a 40 mV tap at ff and 85 C,
-where an lv device leaks 7 nA. 2/0.45 um
-gives 2.4 kOhm at ss_cold, 0.08% of R2,
-the same in both branches} 300 -60 0 0 0.2 0.2 {}
+where an lv device leaks 7 nA. Closed at
+R2's current, 2/0.45 um has 2.41, 3.34 and
+4.11 kOhm at -40, 27 and 85 C at ss_cold,
+1.56 to 2.74 kOhm at tt and 1.17 to 2.04
+kOhm at ff_hot and ff_wcs_cold. The change
+over temperature is at most 0.07 of a slope
+step, the same in both branches (slope_switch
+testbench, commit 530b583).} 300 -60 0 0 0.2 0.2 {}
 T {branch B} 640 -160 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=MSB[15:0] l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 720 -30 720 -100 {lab=slope_b[15:0]}

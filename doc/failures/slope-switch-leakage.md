@@ -10,5 +10,6 @@ Cause. An open switch on a tap above the closed one sees up to 40 mV across it, 
 the short units it would pass, so R2 falls as the leakage grows, exponentially with temperature.
 
 Fix. The switches are thick-oxide NMOS (sg13_hv_nmos, 2/0.45 um), which leak 9 pA in the same case
-and have 2.0 to 2.4 kOhm when closed (commit 87c1325). The tc testbench on that circuit reads 3.6,
+(commit 87c1325). Closed, they have 1.17 to 4.11 kOhm over -40 to 85 C at the four corners
+(slope_switch testbench, commit 530b583). The tc testbench on that circuit reads 3.6,
 17.6, 3.7 and 43.6 ppm/C at tt, ss_cold, ff_hot and ff_wcs_cold.
