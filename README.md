@@ -7,7 +7,10 @@ npn13G2 units at 8:1 whose current-setting resistor mixes rhigh and rppd to canc
 VBE. A 5-bit ladder trims the output, a PMOS-input five-transistor amplifier buffers it, and a
 decoder of kit cells takes the trim codes from pins. The production trim (`python3 -m divot.trim`)
 picks the code from one reading at 27 C, and two more modes trim a part under its DC sink or from
-readings at 27 C and 85 C. doc/datasheet.rst gives the figures, curves and trim examples.
+readings at 27 C and 85 C. Only divot_core (the bipolar array, R1, R2A, R2B, the slope strings
+and the error amplifier) is laid out, while the mirror, start-up, slope switches, ladder and buffer
+stay schematics and the decoder is synthesised to kit cells and placed and routed in the OpenROAD
+flow. doc/datasheet.rst gives the figures, curves and trim examples.
 
 ```
  vdd ──┬───────────┬───────────┬────────────┬─────────────┐
