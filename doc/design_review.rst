@@ -23,8 +23,8 @@ alone. Rows marked open are on ``signoff/pending``.
        eight Q2 units gives about 13 mV of output sigma, and 30 samples leave the trim range about
        one time in three. The error is PTAT and tilts the temperature coefficient too.
      - serious
-     - Q1 is 8 and Q2 is 64 separate npn13G2 instances in divot_core, which brings the bipolar share
-       to about 4.9 mV.
+     - In the first circuit Q1 was 8 and Q2 64 separate npn13G2 instances, which brought the
+       bipolar share to about 4.9 mV. Q1 and Q2 are now 24 and 192 separate units (finding 18).
      - untrimmed_mismatch (30 samples, trim bench). The spread of the temperature coefficient under
        mismatch is recorded by make tc-mismatch, make tc-split and make trim-yield.
    * - 2
@@ -117,8 +117,9 @@ alone. Rows marked open are on ``signoff/pending``.
      - No row measures the trim span or its steps, so two switches exchanged between sel and the
        taps pass every row while a part is trimmed 70 mV off.
      - serious
-     - A codes bench steps all 32 codes on the transistor ladder, buffer and decoder at tt.
-     - trim_code_error (every code within 0.5 mV of V(16) (184 + code)/200)
+     - A codes bench steps through all 42 taps of the ladder's two windows on the transistor
+       ladder, buffer and decoder at tt.
+     - trim_code_error (every tap within 0.5 mV of V(16) (184 - 10 w + code)/200)
    * - 15
      - At ff MOS, 1.32 V, -40 C with wcs passives the first circuit's start-up became a limit cycle
        (33 to 370 mV, 10 us period), and the tc bench there read 190 to 290 mV from -40 to -15 C.
@@ -173,7 +174,8 @@ alone. Rows marked open are on ``signoff/pending``.
      - minor
      - They are drawn xschem schematics with instance arrays for the units. Only the ladder is
        generated, by its committed script.
-     - reading xschem/
+     - No check covers the drawn leaves. tests/test_ladder.py checks that the committed ladder is
+       the one its script writes.
    * - 22
      - Failure notes named run folders of the machine.
      - minor
@@ -190,8 +192,10 @@ alone. Rows marked open are on ``signoff/pending``.
      - With 24 and 192 units VBE falls to about 0.53 V and steepens, so R2/R1 must be refitted or
        the TC at tt reaches 100 ppm/C and the untrimmed reading 486 mV.
      - serious
-     - R2A and R2B are 67 units of 0.5 x 15.83 um, R1 7 such units and 2 rppd units of
-       0.5 x 13.5 um, fitted on temperature sweeps at tt, ss_cold and ff_hot.
+     - R2A and R2B were 67 units of 0.5 x 15.83 um, R1 7 such units and 2 rppd units of
+       0.5 x 13.5 um, fitted on temperature sweeps at tt, ss_cold and ff_hot. R2A and R2B are now
+       64 such units and a slope string, of which code 8 keeps the same 67 units
+       (doc/sink_and_slope_trim.rst).
      - tempco, output_in_trim_range, untrimmed_mismatch
    * - 25
      - Magic writes only le and we for an npn13G2, so the extracted units would run with the
@@ -205,8 +209,8 @@ alone. Rows marked open are on ``signoff/pending``.
    * - 26
      - The plan's count of CI runs was half of what the configuration runs.
      - minor
-     - Run times are kept bench by bench in the README.
-     - the README's table of run times
+     - Run times are kept bench by bench, from the CI run, in doc/signoff.md.
+     - No check covers it.
    * - 27
      - The accuracy budget assumed a better mirror and amplifier than the kit gives.
      - minor
