@@ -340,8 +340,9 @@ arithmetic from the kit's model cards.
      - None: the procedure refuses a ladder code outside the bus after the slope code.
      - tests of divot.trim (a part refused after its slope code)
    * - 39
-     - The slope code reaches -68 to +77 ppm/C about code 8. At a corner whose own slope is 36 to
-       43 ppm/C, only 1.0 to 1.4 sigma of reach is left on the short side.
+     - The slope code's reach about code 8 (doc/sink_and_slope_trim.rst, As built) is shorter on
+       one side. At a corner whose own slope is 36 to 43 ppm/C, only 1.0 to 1.4 sigma of reach is
+       left on the short side.
      - minor
      - None in the circuit: the second mode is a production trim at tt, whose constants are
        characterised there. The datasheet states the reach at tt and lists the corners as a miss.

@@ -92,10 +92,10 @@ of 15 units of three eighths of that length (0.5 by 5.94 um), at the vss end of 
 divot_core. A new schematic leaf, divot_slope, holds two sets of 16 NMOS switches from the taps to
 vss, one set for each branch, gated by a one-hot code. Slope code s closes switch s in both
 branches, so R2 = 64 + 3s/8 units: code 8 gives today's 67 units, each code step is 0.56% of R2,
-about +9.1 ppm/C of slope and -1.4 mV of level, and the reach is -73 to +64 ppm/C around code 8.
-The level moves by -10 to +11 mV over the codes, against the ladder's 465.2 to 543.4 mV. A closed
-switch adds its own resistance and positive TC, the same in both branches; the open switches
-leak from taps below 45 mV, so they are thick-oxide devices (see below).
+about +9.1 ppm/C of slope and -1.4 mV of level. The reach of the built circuit is given under As
+built. The level moves by -10 to +11 mV over the codes, against the ladder's 465.2 to 543.4 mV. A
+closed switch adds its own resistance and positive TC, the same in both branches; the open
+switches leak from taps below 45 mV, so they are thick-oxide devices (see below).
 
 The decoder gains trim_sink and trim_slope[3:0], with one-hot outputs for the ladder's 42 taps
 and the 16 slope switches, so the new pins are trim_sink and trim_slope[3:0] beside trim[4:0].
@@ -148,7 +148,8 @@ Three things changed on the way from this note to the circuit.
   that gave
   0.274 mV a code at a 500 mV output (about 9.4 ppm/C), a share of 0.505 of the 27 C output in the
   R2 term, and a best difference of 0.063 mV at tt. Codes 4 and 12 fell within 0.03 mV of the
-  quadratic.
+  quadratic. With these constants the codes take back a slope error of about -63 to +79 ppm/C
+  about code 8 at tt.
 * The sink trim reads the part at taps 190 and 174. With 1 uA at tt the nominal part reads 499.786
   and 460.162 mV, a level of 495.30 mV and a shift of 29.25 mV, and is trimmed to 499.786 mV.
 
