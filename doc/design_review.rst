@@ -82,7 +82,8 @@ alone. Rows marked open are on ``signoff/pending``.
        ratio drifts by more than the model's 1 mV unless the Early voltage is high.
      - minor
      - The model fits the mirror ratio against the drain-voltage difference.
-     - model_agreement (model bench, 0.030 to 0.088 mV at the four corners on 9afb012)
+     - model_agreement (model bench, 0.1719 to 0.3949 mV at the four corners in the CI run of
+       bb5172e)
    * - 10
      - A 1 uA sink moves the output by about 23 mV, and the plan did not say at which load the
        accuracy rows are taken.
