@@ -1,7 +1,7 @@
 Trim yield from the model
 =========================
 
-The steps of ``make trim-yield`` on commit 5690cf7 drew 1000 parts (its record script ran on its own, since the target stopped when ``signoff sim`` exited on the unmet noise row, which commit d9a41f3 mends; the uncommitted changes of that run were the records of make tc-mismatch and make datasheet-plots, so that the comparison below reads the new doc/tc_mismatch.rst) from the Verilog-A model (model/divot.va) with the parameters that the model bench fitted at tt (``signoff sim signoff/divot.toml model --corner tt``), at 1.2 V. Each part is read at ladder code 16 and slope code 8, at 27 C and at 85 C, and trimmed by both modes of ``divot.trim``: the first takes the ladder code from the reading at 27 C and keeps slope code 8, and the second takes the slope code from V(85 C) - V(27 C) and then the ladder code. Each reading that the trim takes carries a noise of 104.0 uVrms, drawn afresh for each reading, which is the 0.1 to 10 Hz output noise that the noise testbench gives at tt (``signoff sim signoff/divot.toml noise --corner tt``), the band of the production reading (doc/datasheet.rst). Each trimmed part is read again at 27 C and at the tc bench's 11 temperatures from -40 to 85 C. The box TC is (max - min) / (mean x 125 C), and the largest error is the largest |V - 500 mV| over those temperatures, in % of 500 mV.
+``make trim-yield`` on commit 5690cf7 with uncommitted changes drew 1000 parts from the Verilog-A model (model/divot.va) with the parameters that the model bench fitted at tt (``signoff sim signoff/divot.toml model --corner tt``), at 1.2 V. Each part is read at ladder code 16 and slope code 8, at 27 C and at 85 C, and trimmed by both modes of ``divot.trim``: the first takes the ladder code from the reading at 27 C and keeps slope code 8, and the second takes the slope code from V(85 C) - V(27 C) and then the ladder code. Each reading that the trim takes carries a noise of 104.0 uVrms, drawn afresh for each reading, which is the 0.1 to 10 Hz output noise that the noise testbench gives at tt (``signoff sim signoff/divot.toml noise --corner tt``), the band of the production reading (doc/datasheet.rst). Each trimmed part is read again at 27 C and at the tc bench's 11 temperatures from -40 to 85 C. The box TC is (max - min) / (mean x 125 C), and the largest error is the largest |V - 500 mV| over those temperatures, in % of 500 mV.
 
 Mismatch enters through one term a group, drawn from a normal distribution with a fixed seed. Each term's sigma is scaled until the model's TC sigma after the first mode with that group alone meets the group's sigma in doc/tc_split.rst, on 200 parts. The mirror's ratio error follows its threshold mismatch through gm/Id, 23.1 per volt at 27 C falling by 0.088 per volt and kelvin, a desk figure for M_A and M_O between -40 and 85 C rather than a fitted one. The amplifier's offset is taken as PTAT, as a current-factor mismatch of its pair gives in weak inversion, since a constant offset is trimmed out with the output and leaves almost no slope. The main and short units of R2 move together.
 

@@ -19,7 +19,7 @@ it. `JOBS` sets the cores a target uses. On commit 5690cf7, with three targets s
 |---|---|---|---|
 | Trimmed TC under mismatch at tt, 30 samples, first mode | mean 21.0, sigma 17.2, worst 69.4 ppm/C, 8 above 25, 1 above 60 | core extracted | `make tc-mismatch` on 5690cf7 (doc/tc_mismatch.rst) |
 | The same, second mode (27 C and 85 C) | mean 4.3, sigma 1.2, worst 8.2 ppm/C, none above 25; largest error over temperature 0.297% | core extracted | the same |
-| 1000 model parts, first mode, with the reading noise | box TC mean 22.3, sigma 15.5 ppm/C, 2.3% above 60; largest error over temperature 0.69% at 3 sigma | model | `make trim-yield` on 5690cf7 (doc/trim_yield.rst) |
+| 1000 model parts, first mode, with the reading noise | box TC mean 22.3, sigma 15.5 ppm/C, 2.3% above 60; largest error over temperature 0.69% at 3 sigma | model | `make trim-yield` on 5690cf7 (doc/trim_yield.rst), with the records of make tc-mismatch and make datasheet-plots uncommitted, so that it compares with the new doc/tc_mismatch.rst; its record step ran on its own (doc/failures/trim-yield-stop-on-unmet-row.md) |
 | 1000 model parts, second mode, with the reading noise | box TC mean 6.5, sigma 2.8 ppm/C, none above 25; largest error over temperature 0.34% at 3 sigma; 4 parts out of the slope code's reach | model | the same |
 | Datasheet curves and figures at tt, ss_cold and ff_hot; start-up overshoot at every corner on 30 samples | doc/datasheet.rst | core extracted | `make datasheet-plots` on 5690cf7 |
 | Trimmed TC sigma by group, first mode | npn13G2 13.0, mirror 2.1, amplifier 3.6, resistors 7.6 ppm/C | core extracted | `make tc-split` on 726edde (doc/tc_split.rst), before the slope trim, not run again since |
