@@ -1,1 +1,1 @@
-"""Divot voltage reference: trim procedure and bench measurements."""
+"""Divot voltage reference: the production trim procedure (divot.trim)."""
