@@ -6,6 +6,8 @@ import pathlib
 import subprocess
 import sys
 
+from divot import trim
+
 CONFIG = "records/crossings.toml"
 CROSSINGS = ["ss_hot_low", "ff_cold_high", "ff_cold_low", "ff_hot_low", "ss_cold_high", "ss_bcs_cold",
              "ss_bcs_hot", "ff_wcs_cold", "ff_wcs_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot"]
@@ -17,16 +19,15 @@ FAILED = []
 NOT_RUN = []
 
 # --record-only COMMIT rewrites the record from the run folders of COMMIT, without simulating.
-RECORD_ONLY = sys.argv[2] if len(sys.argv) == 3 and sys.argv[1] == "--record-only" else ""
-if len(sys.argv) > 1 and not RECORD_ONLY:
-    raise SystemExit("usage: python3 -m records.crossings [--record-only COMMIT]")
+RECORD_ONLY = ""
+USAGE = "usage: python3 -m records.crossings [--record-only COMMIT]"
 
 # record columns and headings
 COLUMNS = [
     ("output_in_trim_range", "iload=0", "vref, no sink (mV)"),
     ("output_in_trim_range", "iload=1u", "vref, 1 uA sink (mV)"),
     ("startup_time", "", "start-up (us)"),
-    ("startup_dip", "", "lowest after 465.2 mV (mV)"),
+    ("startup_dip", "", f"lowest after {trim.LOWEST_MV:g} mV (mV)"),
     ("bandgap_loop_phase_margin", "", "bandgap loop (deg)"),
     ("buffer_phase_margin", "iload=0", "buffer, no sink (deg)"),
     ("buffer_phase_margin", "iload=1u", "buffer, 1 uA sink (deg)"),
@@ -85,7 +86,27 @@ def table(headings, rows):
     return lines
 
 
-def main():
+def opening(commit, dirty):
+    """The record's first paragraph, for the runs of `commit`."""
+    if not commit or not commit.isalnum():
+        raise ValueError(f"not a commit: {commit!r}")
+    return (f"Made by ``make crossings`` on commit {commit}{' with uncommitted changes' if dirty else ''}, "
+            "on the schematic netlists. Each crossing ran vref, startup, bgr_loop, buf_loop and psrr once on "
+            "nominal devices, tc where the passives are crossed, and startup on 30 mismatch samples at the two "
+            f"crossings with the lowest output after first reaching {trim.LOWEST_MV:g} mV, at the crossing's "
+            "supply and, for the rows that name it, at 1.32 V. "
+            f"The limits are the specification's: {trim.LOWEST_MV:g} to {trim.HIGHEST_MV:g} mV for vref, 100 us "
+            "for the start-up, 50 degrees for either loop (55 kept for the bandgap loop), 40 dB of PSRR, "
+            "60 ppm/C, and 400 mV for the lowest output after first reaching the trim range. "
+            "An empty cell or 'not run' is a bench that gave no figure there.")
+
+
+def main(argv=None):
+    global RECORD_ONLY
+    argv = sys.argv[1:] if argv is None else argv
+    if argv and not (len(argv) == 2 and argv[0] == "--record-only"):
+        raise SystemExit(USAGE)
+    RECORD_ONLY = argv[1] if argv else ""
     commit = RECORD_ONLY or subprocess.run(["git", "rev-parse", "--short", "HEAD"],
                                            capture_output=True, text=True).stdout.strip()
     dirty = "" if RECORD_ONLY else subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
@@ -114,16 +135,10 @@ def main():
                                 f"{max(found):g}" if found else "none"])
 
     # record text
-    text = ["Crossings", "=========", "",
-            f"Made by ``make crossings`` on commit {commit}{' with uncommitted changes' if dirty else ''}, "
-            "on the schematic netlists. Each crossing ran vref, startup, bgr_loop, buf_loop and psrr once on "
-            "nominal devices, tc where the passives are crossed, and startup on 30 mismatch samples at the two "
-            "crossings with the lowest output after first reaching 465.2 mV, at the crossing's supply and, "
-            "for the rows that name it, at 1.32 V. "
-            "The limits are the specification's: 465.2 to 543.4 mV for vref, 100 us for the start-up, "
-            "50 degrees for either loop (55 kept for the bandgap loop), 40 dB of PSRR, 60 ppm/C, "
-            "and 400 mV for the lowest output after first reaching the trim range. "
-            "An empty cell or 'not run' is a bench that gave no figure there.", ""]
+    try:
+        text = ["Crossings", "=========", "", opening(commit, dirty), ""]
+    except ValueError as error:
+        raise SystemExit(f"crossings: {error}")
     if NOT_RUN:
         text += ["Not run in this record, so their figures are missing:", ""]
         text += [f"- {line}" for line in NOT_RUN] + [""]
