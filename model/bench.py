@@ -19,7 +19,7 @@ from sim.settle import bench, settle
 VERILOG_A = ROOT / "model" / "divot.va"
 
 # slope codes compared
-SLOPE_CODES = (1, trim.SLOPE_CENTRE, 14)
+COMPARED_SLOPE_CODES = (1, trim.SLOPE_CENTRE, 14)
 
 # The transistors settle at 22.5 C, a point of the sweep, since a settling pass at -40 C stops in a
 # trim pin's kit buffer (doc/failures/model-settle-cold-timestep.md).
@@ -157,7 +157,7 @@ def slope_pins(code):
     return " ".join(f"slope{code}_{bit}" for bit in range(4))
 
 
-def run_model(folder, header, osdi, parameters, codes=SLOPE_CODES):
+def run_model(folder, header, osdi, parameters, codes=COMPARED_SLOPE_CODES):
     """The model over temperature at each slope code, one instance a code, at ladder code 16."""
     card = [".model divot_fitted divot_model"] + [f"+ {name}={value:.10g}" for name, value in parameters.items()]
     parts = []
@@ -184,7 +184,7 @@ def transistor_control(code):
     return lines
 
 
-def run_transistors(folder, header, netlist, codes=SLOPE_CODES):
+def run_transistors(folder, header, netlist, codes=COMPARED_SLOPE_CODES):
     """The macro over temperature at each slope code: settled at that code in a folder of its own,
     then DC sweeps that carry the working state up and down from there
     (doc/failures/ci-run-time-slope-and-sink.md).
@@ -250,7 +250,7 @@ def main():
               f"{time.monotonic() - started:.0f} s")
         celsius_transistors, transistors = run_transistors(folder, header, netlist)
         errors = {code: model_fit.largest_difference(celsius, model[code], celsius_transistors, transistors[code])
-                  for code in SLOPE_CODES}
+                  for code in COMPARED_SLOPE_CODES}
     except (OSError, BenchError, model_fit.FitError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
