@@ -12,6 +12,10 @@ def box_tempco(temperature, value):
     """Box-method temperature coefficient in ppm/C: (max - min) / (mean x span)."""
     temperature = numpy.asarray(temperature, dtype=float)
     value = numpy.asarray(value, dtype=float)
+    if temperature.ndim != 1 or temperature.shape != value.shape or len(value) < 2:
+        raise MeasureError(f"{temperature.shape} temperatures against {value.shape} values")
+    if not (numpy.all(numpy.isfinite(temperature)) and numpy.all(numpy.isfinite(value))):
+        raise MeasureError("a temperature or value is not a finite number")
     span = float(temperature.max() - temperature.min())
     if span <= 0:
         raise MeasureError("no temperature span")

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy
 
+from benches.measure import MeasureError
+from benches.tc import box_tempco
 from divot import trim
 from model.bench import VERILOG_A, compile_model
 from sim.conditions import TEMPERATURES
@@ -174,10 +176,6 @@ def draw(nominal, scales, rng, parts=PARTS):
     return sets
 
 
-def box_tc(millivolts):
-    return (millivolts.max() - millivolts.min()) / (millivolts.mean() * (TEMPERATURES[-1] - TEMPERATURES[0])) * 1e6
-
-
 # Model runs
 
 def read_raw(path):
@@ -285,7 +283,7 @@ def trimmed_parts(folder, osdi, sets, supply, noise_mv, rng, modes=tuple(TRIM_MO
         if kept:
             at_27, curves = simulate(folder / mode, osdi, [sets[k] for k in kept], [settings[k] for k in kept],
                                      supply)
-            figures.update(error=at_27 - trim.TARGET_MV, tc=numpy.array([box_tc(curve) for curve in curves]),
+            figures.update(error=at_27 - trim.TARGET_MV, tc=numpy.array([box_tempco(TEMPERATURES, curve) for curve in curves]),
                            total=total_error(curves))
         results[mode] = figures
     return results
@@ -418,7 +416,7 @@ def main(argv=None):
         results = trimmed_parts(folder / "parts", osdi, sets, args.supply, noise_mv, rng)
         if any(len(results[mode]["kept"]) < 2 for mode in TRIM_MODES):
             raise YieldError("fewer than two parts trimmed by a mode")
-    except (OSError, BenchError, YieldError) as error:
+    except (OSError, BenchError, MeasureError, YieldError) as error:
         print(f"trim_yield: {error}", file=sys.stderr)
         return 1
     first, second = results["first"], results["second"]

@@ -96,6 +96,18 @@ def test_box_tempco_known_answer():
     assert tc.box_tempco(temperature[::-1], value[::-1]) == pytest.approx(expected)
 
 
+@pytest.mark.parametrize("temperature, value", [
+    ([-40.0, 27.0, 85.0], [0.5, 0.5]),
+    ([], []),
+    ([27.0], [0.5]),
+    ([-40.0, 85.0], [0.5, math.nan]),
+    ([[-40.0, 85.0]], [[0.5, 0.51]]),
+])
+def test_box_tempco_refuses_missing_or_garbled_curves(temperature, value):
+    with pytest.raises(measure.MeasureError):
+        tc.box_tempco(temperature, value)
+
+
 def test_box_tempco_of_a_slope():
     temperature = numpy.array([-40.0, 85.0])
     value = numpy.array([0.5, 0.5 + 0.5 * 125 * 20e-6])

@@ -151,7 +151,7 @@ def test_raw_file_points(tmp_path):
 
 def test_box_tc_known_answer():
     curve = numpy.array([499.0] + [500.0] * 9 + [501.0])
-    assert trim_yield.box_tc(curve) == pytest.approx(2.0 / (500.0 * 125.0) * 1e6)
+    assert trim_yield.box_tempco(trim_yield.TEMPERATURES, curve) == pytest.approx(2.0 / (500.0 * 125.0) * 1e6)
 
 
 def test_draw_moves_each_term_with_its_group():
