@@ -155,7 +155,7 @@ Three things changed on the way from this note to the circuit.
 
 The slope_switch testbench measures a closed switch with its gate driven to vdd through a kit
 buffer, carrying R2's current (a Q1 unit's VBE across the 64 main units and code 8's short units).
-Since the switch ties the string's foot to vss, its drain sits only 0.2 to 0.4 mV above vss (124 to
+Since the switch ties the string's foot to vss, its drain sits only 0.2 to 0.4 mV above vss (125 to
 201 nA at 27 C). The temperature is swept from -40 to 85 C at each corner's process, passives and
 supply. One slope step is one short unit (rhigh 0.5 by 5.94 um), since code s leaves s of them in
 series. On commit 530b583:
@@ -186,5 +186,5 @@ trimmed_mismatch_sink                   -0.233% to +0.231% over 30 samples
 tempco_two_temperature_trim             3.1 to 7.2 ppm/C over 10 samples
 ======================================  ==========================================================
 
-The circuit's commits were rewritten before they landed, as the one commit 87c1325. doc/signoff.rst
+The circuit's commits were rewritten before they landed, as the one commit 87c1325. doc/signoff.md
 gives the same rows from the CI run of the present circuit.
