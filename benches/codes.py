@@ -55,7 +55,7 @@ def print_codes(path):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     return run.main(["benches/codes.sp", *argv], lambda folder: print_codes(folder / "codes.txt"),
-                    "python3 -m benches.codes")
+                    "python3 -m benches.codes", given={"taps": len(TAP_UNITS)})
 
 
 if __name__ == "__main__":

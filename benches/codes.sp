@@ -2,6 +2,8 @@ Divot codes: every ladder tap on the transistor ladder, buffer and decoder, step
 .include spice/divot.spice
 .include benches/harness.inc
 .param settle=100u window=20u edge=10n
+* The tap count comes from benches/codes.py, which takes it from divot.trim.
+.csparam taps={taps} settle={settle} window={window} stop_time={settle+taps*window}
 
 * macro on the counter's pins
 Xdut vdd 0 count0 count1 count2 count3 count4 count_sink trim_slope0 trim_slope1 trim_slope2 trim_slope3
@@ -27,14 +29,14 @@ Xcount_sink count_sink step_sink drive 0 sg13g2_buf_1
 .control
 * one start-up, then every tap
 save v(vref)
-tran 0.5u 940u 0 0.5u
+tran 0.5u $&stop_time 0 0.5u
 shell rm -f codes.txt
 
-* Each tap is read 0.5 us before the next edge, at times that repeat settle and window above.
-* A failed meas would leave the previous reading in place, so each reading starts at 0 V and fails.
+* Each tap is read 0.5 us before the next edge. A failed meas would leave the previous reading in
+* place, so each reading starts at 0 V and fails.
 let k = 0
-while k < 42
-  let at = 100e-6 + (k + 1)*20e-6 - 0.5e-6
+while k < taps
+  let at = settle + (k + 1)*window - 0.5e-6
   let reading = 0
   meas tran reading find v(vref) at=$&at
   echo "$&k $&reading" >> codes.txt

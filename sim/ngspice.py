@@ -87,8 +87,11 @@ def limited_step(line, largest):
         raise BenchError(f"a tran line without its step and stop: {line.strip()!r}")
     step, stop = values[0], values[1]
     start = values[2] if len(values) > 2 else "0"
-    default = min(spice_number(step), (spice_number(stop) - spice_number(start)) / 50)
-    limit = min(spice_number(values[3]) if len(values) > 3 else default, largest)
+    # With its own largest step given, the stop can be a control vector ($&stop_time).
+    if len(values) > 3:
+        limit = min(spice_number(values[3]), largest)
+    else:
+        limit = min(spice_number(step), (spice_number(stop) - spice_number(start)) / 50, largest)
     indent = line[:len(line) - len(line.lstrip())]
     return f"{indent}tran {step} {stop} {start} {limit:.6g}" + (" uic" if "uic" in words[1:] else "")
 

@@ -1,7 +1,9 @@
 """Run a testbench deck with the corner's header and netlist, and print its figures."""
 
 import argparse
+import math
 import os
+import re
 import sys
 
 from sim import settle
@@ -15,10 +17,22 @@ def deck_text(title, header, netlist, circuit, control):
                      + [".control"] + control + [".endc", ".end", ""])
 
 
-def run(deck, header, netlist, folder, settled=False, shunt=False):
+def parameter_lines(values):
+    """.param lines for the parameters that a testbench's Python module gives its deck."""
+    lines = []
+    for name, value in values.items():
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", str(name)):
+            raise BenchError(f"not a parameter name: {name!r}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"parameter {name} is not a finite number: {value!r}")
+        lines.append(f".param {name}={value:g}")
+    return lines
+
+
+def run(deck, header, netlist, folder, settled=False, shunt=False, given=None):
     """The deck's output, from a supply ramp or, with `settled`, from the settled state."""
     circuit, control = split_deck((ROOT / deck).read_text())
-    circuit = absolute_includes(circuit) + parameters(os.environ)
+    circuit = absolute_includes(circuit) + parameters(os.environ) + parameter_lines(given or {})
     control = [temperature_list()] + control
     if settled:
         settled_mv = settle.settle(folder, header, netlist, circuit)
@@ -28,8 +42,11 @@ def run(deck, header, netlist, folder, settled=False, shunt=False):
     return run_ngspice(path, folder, "bench.log")
 
 
-def main(argv=None, measure=None, prog="python3 -m sim.run"):
-    """Run the deck and print its figures, then those of measure(folder) where one is given."""
+def main(argv=None, measure=None, prog="python3 -m sim.run", given=None):
+    """Run the deck and print its figures, then those of measure(folder) where one is given.
+
+    `given` holds parameters that the deck takes from the calling module rather than typing again.
+    """
     parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("deck")
     parser.add_argument("--settle", action="store_true", help="run the deck from the settled state")
@@ -42,7 +59,7 @@ def main(argv=None, measure=None, prog="python3 -m sim.run"):
         print(f"{prog}: {error}", file=sys.stderr)
         return 2
     try:
-        output = run(args.deck, header, netlist, folder, args.settle, args.rshunt)
+        output = run(args.deck, header, netlist, folder, args.settle, args.rshunt, given)
     except (OSError, BenchError) as error:
         print(f"{prog}: {error}", file=sys.stderr)
         return 1

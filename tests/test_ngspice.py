@@ -152,6 +152,15 @@ def test_step_limited_only_where_larger():
         ngspice.limited_step("tran 1u", 0.1e-6)
 
 
+def test_step_limit_with_a_control_vector_as_stop():
+    assert ngspice.limited_step("tran 0.5u $&stop_time 0 0.5u", 0.1e-6) == "tran 0.5u $&stop_time 0 1e-07"
+    # without its own largest step the stop must be a number
+    with pytest.raises(ngspice.BenchError):
+        ngspice.limited_step("tran 0.5u $&stop_time", 0.1e-6)
+    with pytest.raises(ngspice.BenchError):
+        ngspice.limited_step("tran 0.5u $&stop_time 0 fast", 0.1e-6)
+
+
 def test_retry_limits_steps_in_control_only():
     deck = "title\n* tran 1u 2u\n.control\ntran 0.5u 200u 199u 0.5u\n.endc\n.end\n"
     lines = ngspice.retry_text(deck, ("method=trap",), 0.1e-6).splitlines()
