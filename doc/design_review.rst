@@ -23,8 +23,8 @@ alone. Rows marked open are on ``signoff/pending``.
        eight Q2 units gives about 13 mV of output sigma, and 30 samples leave the trim range about
        one time in three. The error is PTAT and tilts the temperature coefficient too.
      - serious
-     - Q1 is 8 and Q2 is 64 separate npn13G2 instances in divot_core, which brings the bipolar share
-       to about 4.9 mV.
+     - In the first circuit Q1 was 8 and Q2 64 separate npn13G2 instances, which brought the
+       bipolar share to about 4.9 mV. Q1 and Q2 are now 24 and 192 separate units (finding 18).
      - untrimmed_mismatch (30 samples, trim bench). The spread of the temperature coefficient under
        mismatch is recorded by make tc-mismatch, make tc-split and make trim-yield.
    * - 2
@@ -82,7 +82,8 @@ alone. Rows marked open are on ``signoff/pending``.
        ratio drifts by more than the model's 1 mV unless the Early voltage is high.
      - minor
      - The model fits the mirror ratio against the drain-voltage difference.
-     - model_agreement (model bench, 0.030 to 0.088 mV at the four corners on 9afb012)
+     - model_agreement (model bench, 0.1719 to 0.3949 mV at the four corners in the CI run of
+       bb5172e)
    * - 10
      - A 1 uA sink moves the output by about 23 mV, and the plan did not say at which load the
        accuracy rows are taken.
@@ -117,8 +118,9 @@ alone. Rows marked open are on ``signoff/pending``.
      - No row measures the trim span or its steps, so two switches exchanged between sel and the
        taps pass every row while a part is trimmed 70 mV off.
      - serious
-     - A codes bench steps all 32 codes on the transistor ladder, buffer and decoder at tt.
-     - trim_code_error (every code within 0.5 mV of V(16) (184 + code)/200)
+     - A codes bench steps through all 42 taps of the ladder's two windows on the transistor
+       ladder, buffer and decoder at tt.
+     - trim_code_error (every tap within 0.5 mV of V(16) (184 - 10 w + code)/200)
    * - 15
      - At ff MOS, 1.32 V, -40 C with wcs passives the first circuit's start-up became a limit cycle
        (33 to 370 mV, 10 us period), and the tc bench there read 190 to 290 mV from -40 to -15 C.
@@ -173,7 +175,8 @@ alone. Rows marked open are on ``signoff/pending``.
      - minor
      - They are drawn xschem schematics with instance arrays for the units. Only the ladder is
        generated, by its committed script.
-     - reading xschem/
+     - No check covers the drawn leaves. tests/test_ladder.py checks that the committed ladder is
+       the one its script writes.
    * - 22
      - Failure notes named run folders of the machine.
      - minor
@@ -190,8 +193,10 @@ alone. Rows marked open are on ``signoff/pending``.
      - With 24 and 192 units VBE falls to about 0.53 V and steepens, so R2/R1 must be refitted or
        the TC at tt reaches 100 ppm/C and the untrimmed reading 486 mV.
      - serious
-     - R2A and R2B are 67 units of 0.5 x 15.83 um, R1 7 such units and 2 rppd units of
-       0.5 x 13.5 um, fitted on temperature sweeps at tt, ss_cold and ff_hot.
+     - R2A and R2B were 67 units of 0.5 x 15.83 um, R1 7 such units and 2 rppd units of
+       0.5 x 13.5 um, fitted on temperature sweeps at tt, ss_cold and ff_hot. R2A and R2B are now
+       64 such units and a slope string, of which code 8 keeps the same 67 units
+       (doc/sink_and_slope_trim.rst).
      - tempco, output_in_trim_range, untrimmed_mismatch
    * - 25
      - Magic writes only le and we for an npn13G2, so the extracted units would run with the
@@ -205,8 +210,8 @@ alone. Rows marked open are on ``signoff/pending``.
    * - 26
      - The plan's count of CI runs was half of what the configuration runs.
      - minor
-     - Run times are kept bench by bench in the README.
-     - the README's table of run times
+     - Run times are kept bench by bench, from the CI run, in doc/signoff.md.
+     - No check covers it.
    * - 27
      - The accuracy budget assumed a better mirror and amplifier than the kit gives.
      - minor
@@ -336,8 +341,9 @@ arithmetic from the kit's model cards.
      - None: the procedure refuses a ladder code outside the bus after the slope code.
      - tests of divot.trim (a part refused after its slope code)
    * - 39
-     - The slope code reaches -68 to +77 ppm/C about code 8. At a corner whose own slope is 36 to
-       43 ppm/C, only 1.0 to 1.4 sigma of reach is left on the short side.
+     - The slope code's reach about code 8 (doc/sink_and_slope_trim.rst, As built) is shorter on
+       one side. At a corner whose own slope is 36 to 43 ppm/C, only 1.0 to 1.4 sigma of reach is
+       left on the short side.
      - minor
      - None in the circuit: the second mode is a production trim at tt, whose constants are
        characterised there. The datasheet states the reach at tt and lists the corners as a miss.

@@ -92,9 +92,9 @@ of 15 units of three eighths of that length (0.5 by 5.94 um), at the vss end of 
 divot_core. A new schematic leaf, divot_slope, holds two sets of 16 NMOS switches from the taps to
 vss, one set for each branch, gated by a one-hot code. Slope code s closes switch s in both
 branches, so R2 = 64 + 3s/8 units: code 8 gives today's 67 units, each code step is 0.56% of R2,
-about +9.1 ppm/C of slope and -1.4 mV of level, and the reach is -73 to +64 ppm/C around code 8.
-The level moves by -10 to +11 mV over the codes, against the ladder's 465.2 to 543.4 mV. A closed
-switch adds about 2 kOhm (0.07% of R2) and its positive TC, the same in both branches; the open
+about +9.1 ppm/C of slope and -1.4 mV of level. The reach of the built circuit is given under As
+built. The level moves by -10 to +11 mV over the codes, against the ladder's 465.2 to 543.4 mV. A
+closed switch adds its own resistance and positive TC, the same in both branches; the open
 switches leak from taps below 45 mV, so they are thick-oxide devices (see below).
 
 The decoder gains trim_sink and trim_slope[3:0], with one-hot outputs for the ladder's 42 taps
@@ -141,16 +141,37 @@ Three things changed on the way from this note to the circuit.
 
 * The slope switches are thick-oxide NMOS (sg13_hv_nmos, 2/0.45 um). Open lv switches leaked 7 nA
   from a 40 mV tap at ff and 85 C, which took the TC at ff_wcs_cold to 61.4 ppm/C
-  (doc/failures/slope-switch-leakage.md). The thick-oxide switches leak 9 pA there and have 2.0 to
-  2.4 kOhm when closed.
+  (doc/failures/slope-switch-leakage.md). The thick-oxide switches leak 9 pA there, and their
+  resistance when closed is in the table below.
 * The slope code's effect on V(85 C) - V(27 C) is taken as a quadratic in the code about code 8,
   fitted to nominal runs at codes 0, 8 and 15 by ``make slope-constants``. On the circuit of 87c1325
   that gave
   0.274 mV a code at a 500 mV output (about 9.4 ppm/C), a share of 0.505 of the 27 C output in the
   R2 term, and a best difference of 0.063 mV at tt. Codes 4 and 12 fell within 0.03 mV of the
-  quadratic.
+  quadratic. With these constants the codes take back a slope error of about -63 to +79 ppm/C
+  about code 8 at tt.
 * The sink trim reads the part at taps 190 and 174. With 1 uA at tt the nominal part reads 499.786
   and 460.162 mV, a level of 495.30 mV and a shift of 29.25 mV, and is trimmed to 499.786 mV.
+
+The slope_switch testbench measures a closed switch with its gate driven to vdd through a kit
+buffer, carrying R2's current (a Q1 unit's VBE across the 64 main units and code 8's short units).
+Since the switch ties the string's foot to vss, its drain sits only 0.2 to 0.4 mV above vss (125 to
+201 nA at 27 C). The temperature is swept from -40 to 85 C at each corner's process, passives and
+supply. One slope step is one short unit (rhigh 0.5 by 5.94 um), since code s leaves s of them in
+series. On commit 530b583:
+
+=============  =======  =======  =======  ================  ==============  ================
+Corner         -40 C    27 C     85 C     Change over       One step        Change as share
+               (kOhm)   (kOhm)   (kOhm)   -40 to 85 C       at 27 C (kOhm)  of one step
+=============  =======  =======  =======  ================  ==============  ================
+tt             1.565    2.180    2.736    1.171             19.55           0.060
+ss_cold        2.412    3.336    4.109    1.696             24.36           0.070
+ff_hot         1.171    1.618    2.035    0.864             14.75           0.059
+ff_wcs_cold    1.171    1.618    2.035    0.864             24.36           0.035
+=============  =======  =======  =======  ================  ==============  ================
+
+The switch's change over temperature stays under a tenth of a step at every corner, so the switches
+keep their size.
 
 The rows that guard the change, measured with ``signoff sim signoff/divot.toml`` on the circuit of
 87c1325 (divot_core extracted, the other leaves as schematics):
@@ -165,5 +186,5 @@ trimmed_mismatch_sink                   -0.233% to +0.231% over 30 samples
 tempco_two_temperature_trim             3.1 to 7.2 ppm/C over 10 samples
 ======================================  ==========================================================
 
-The circuit's commits were rewritten before they landed, as the one commit 87c1325. doc/signoff.rst
+The circuit's commits were rewritten before they landed, as the one commit 87c1325. doc/signoff.md
 gives the same rows from the CI run of the present circuit.
