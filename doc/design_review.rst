@@ -474,3 +474,81 @@ the core's drawing and the rule script, and from reading the repository as a new
      - Reasons beside the devices; failure notes in one form (symptom, cause, fix) naming the
        testbench or target and the commit.
      - reading the schematics and doc/failures/
+
+Review of the start-up at full supply
+-------------------------------------
+
+The wake path of doc/startup_full_supply.rst was read against the specification and the plan
+alone, with cases worked by arithmetic. Its findings were then run on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 53
+     - At ss_cold, and at ss MOS, 1.32 V, -40 C, MP_WAKE turns off at 20 to 50% of the threshold
+       current, inside the range where a few mV of offset holds a false state. A sample whose
+       offset points the wrong way could then settle with hold high and the path regulating
+       stage 1 against the pair.
+     - serious
+     - None in the circuit. The path only adds current in the start direction, and while hold is
+       high MN_KICK's draw from vb still breaks the offset states as it did before. The restart on
+       30 samples at ss_cold came back in 59.3 to 91.1 us after 20 uA into vg and 21.5 to 34.9 us
+       after the PMOS pull, and at ff_hot in 13.9 to 17.0 and 5.3 to 11.8 us.
+     - restart_mismatch and kick_restart_mismatch (30 samples at ss_cold and ff_hot);
+       startup_time_mismatch_cold_high_supply and startup_dip_mismatch_cold_high_supply
+   * - 54
+     - At ff_hot sense is a VBE of 0.49 V against stage1_a near 1.0 V, so MP_WAKE is on in
+       operation and the path never ends by itself; the note said it did at every corner.
+     - moderate
+     - The note is corrected: MN_WAKE alone ends the path at ff_hot, and MN_WAKE passes 0.9 pA
+       there in operation (a 100 us start-up transient of the macro on be62493). The restart's
+       overshoot at ff_hot is given (peak 650 to 734 mV over 30 samples); the 10 us ramp shows
+       none.
+     - kick_restart_mismatch (its peak figure); startup_final_output and startup_dip at ff_hot
+   * - 55
+     - At ff_wcs_cold the ramp's overshoot grew from 77 to 110 mV, towards the peaks after which
+       the first circuit cycled, and the path's staying on through most of the rise was named as
+       the likelier cause than the lift.
+     - moderate
+     - Scratch runs of the startup testbench with the same wake path and 24, 12 and 8 lift
+       devices gave 77, 110 and 137 mV, so the lift sets the overshoot. Twelve devices are kept
+       for the restart time at ss_cold (finding 56).
+     - startup_dip_mismatch and startup_time_mismatch (30 samples at every corner, ff_wcs_cold
+       among them)
+   * - 56
+     - The restart at ss_cold after 20 uA into vg takes 73 us nominal, so a few sigma of the
+       path's current leaves little of the 100 us.
+     - moderate
+     - Measured on 30 samples: 59.3 to 91.1 us, sigma 7.4 us. Most of it is the wait for hold
+       through the lift (about 15 us) and the ordinary slow start at ss_cold, not the path's
+       current. The row holds on every sample, with its margin stated here.
+     - kick_restart_mismatch at ss_cold
+   * - 57
+     - The leakage of MN_PULL at ff_hot was doubted (a few mV on a 0.3 V threshold), and MN_WAKE
+       was estimated at 30 to 300 pA, up to 1.7 mV at vref at the hot end.
+     - minor
+     - Measured in operation at ff_hot: hold at 8.9 mV, MN_PULL 2.0 nA, MN_WAKE 0.88 pA; under
+       5 fA at tt, ss_cold and ff_wcs_cold. No offset of note comes from the path.
+     - tempco and model_agreement at ff_hot
+   * - 58
+     - The note's offset arithmetic for a thin-oxide switch was low: 1.9 nA out of 31 nA is
+       about 2.5 mV at the amplifier's input and 10 mV at vref, not a millivolt.
+     - minor
+     - The note is corrected.
+     - none needed
+   * - 59
+     - No overshoot after a restart, no settling time of the ramp at ff_wcs_cold, no run at ss MOS,
+       1.32 V, -40 C and no mismatch run were given.
+     - minor
+     - The restart and supply-dip testbenches print the peak after each disturbance, the startup
+       testbench gives the ramp's settling at every corner, and CI runs the restart on 30 samples
+       at ss_cold and ff_hot and the start-up on 30 samples at every corner and at ss_cold with
+       1.32 V.
+     - restart, kick_restart, supply_dip_zero, supply_dip_low, slow_ramp (every corner); the
+       mismatch rows above

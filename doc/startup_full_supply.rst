@@ -36,27 +36,32 @@ MP_LIFT    12 of 0.15/10        was 24, so that hold rises about three times fas
 While hold is high and sense is low (no copy current), the path draws current out of stage1_a.
 MP_LOADB copies it into stage 1, stage 1 rises, MP_STAGE2 turns off, and MN_PULL and MN_SINK pull
 vg down, so the core current starts. The path acts on stage 1, which the amplifier cannot hold
-against while its inputs are out of range. It stops by itself once the copy current raises sense
-to about stage1_a less a PMOS threshold, which happens when the core is at a fraction of its
-current, and hold then falls as before when the copy passes its threshold. During a supply ramp
-the path is on only while sense is low, so the ramp's start-up is still shaped by MN_PULL and
-MN_KICK against the second stage.
+against while its inputs are out of range, and it only ever pushes the core towards more current.
+At tt, ss_cold and ff_wcs_cold MP_WAKE turns off once the copy current raises sense to about
+stage1_a less a PMOS threshold, at a fraction of the working current. At ff_hot sense is a VBE of
+0.49 V against stage1_a near 1.0 V, so MP_WAKE stays on and MN_WAKE alone ends the path when hold
+falls. There the path can override the second stage until the release, which the restart and
+start-up testbenches at ff_hot show as an overshoot after a restart but none after a 10 us ramp.
 
 MP_WAKE's body is on its source because stage1_a sits near 0.65 V at ss_cold, where a body on
 vdd raised its threshold so far that the path did not conduct. MN_WAKE is thick oxide because its
-gate sits at hold's low level of a few millivolts in operation: a thin-oxide switch of 0.15/10 um
-leaks 1.9 nA at ff_hot there (MN_PULL does), which out of the load diode's 31 nA would offset the
-amplifier by about a millivolt, while the thick-oxide one leaks under a picoampere.
+gate sits at hold's low level of 6 to 12 mV in operation: a thin-oxide switch of 0.15/10 um
+passes 2.0 nA at ff_hot there (MN_PULL does, from vg), which out of the load diode's 31 nA would
+offset the amplifier by about 2.5 mV at its input and 10 mV at vref. MN_WAKE passes 0.9 pA at
+ff_hot and under 5 fA at the other corners, read at the end of a 100 us start-up transient of the
+macro on commit be62493.
 
 After a disturbance hold is low and must first rise through the lift. With 24 lift devices it took
-about 35 us at ss_cold, with 12 about 10 us. The lift's extra current in operation is sunk by Q_T,
-and it moved the output by 0.06 mV at ff_hot.
+about 35 us at ss_cold, with 12 about 15 us. The lift's extra current in operation is sunk by Q_T,
+and it moved the output by 0.06 mV at ff_hot. The shorter lift also keeps hold up a little longer
+against Q_T during a ramp: with the wake path and 24, 12 and 8 lift devices the 10 us ramp's
+overshoot at ff_wcs_cold was 77, 110 and 137 mV (scratch runs of the startup testbench).
 
 Figures
 -------
 
 From `signoff sim signoff/divot.toml restart supply_dip slow_ramp startup --samples 0` at
-tt, ss_cold, ff_hot and ff_wcs_cold on the commit that adds the testbenches (divot_core
+tt, ss_cold, ff_hot and ff_wcs_cold on commit 4571237 (divot_core
 extracted), times after the disturbance's end until the output stays within 1% of its value
 before:
 
@@ -72,4 +77,4 @@ supply to 0.4 V, 50 us  21.2    29.4     8.2     9.9
 Before the change the 20 uA case did not recover within 100 us at tt, ss_cold and ff_wcs_cold.
 A 1 ms supply ramp settles 150 to 391 us before its end. The 10 us ramp's start-up is unchanged
 at tt, ss_cold and ff_hot (27.8, 42.9 and 16.3 us), and its overshoot at ff_wcs_cold grew from
-77 to 110 mV with the faster lift, which holds hold high a little longer against Q_T.
+77 to 110 mV with the faster lift.
