@@ -36,7 +36,13 @@ to reach the working state. So the statement beside MP_LIFT, that the zero-curre
 solution, does not hold at ff_hot. The supply-ramp start-up does not meet the low state, since
 C_HOLD keeps the start-up on through the ramp.
 
-Fix: none found, so the amplifier keeps its sizes. These did not give the working state at ff_hot
+Fix: the start-up's wake path (commit be62493, doc/startup_full_supply.rst) draws from the
+amplifier's load diode while hold is high and sense is low, so the state is no DC solution any
+more. With it the ff_hot operating points of bgr_loop and noise land in the working state (499.86
+mV, `signoff sim signoff/divot.toml bgr_loop noise --corner ff_hot` on commit 4571237), still
+through gmin stepping, so each still takes minutes.
+
+Before that fix, none was found, so the amplifier kept its sizes. These did not give the working state at ff_hot
 with the 16 times amplifier: itl1=1000, reltol=1e-3, abstol, vntol and gmin changes, pivrel,
 1 TOhm shunts, KLU, spice3 gmin stepping from 1e-10 S, a gminfactor of 2 or 1e9, source
 stepping alone, copynodesets, nodedamping, ngspice's transient operating point over 300 us with
