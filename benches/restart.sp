@@ -12,7 +12,8 @@ Ikick 0 vg dc 0 PWL(0 0 190u 0 190.2u 20u 195u 20u 195.2u 0)
 
 .control
 save v(vref)
-tran 50n 300u 0 0.1u
+* A step of at most 0.2 us halves the points of 0.1 us, and ss_cold still runs without a retry
+tran 50n 300u 0 0.2u
 linearize v(vref)
 wrdata restart.txt v(vref)
 .endc

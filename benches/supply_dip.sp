@@ -6,7 +6,7 @@ Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim_sink trim_slope0 trim_slope1 trim_
 
 .control
 save v(vref)
-tran 50n 390u 0 0.1u
+tran 50n 390u 0 0.2u
 linearize v(vref)
 wrdata supply_dip.txt v(vref)
 .endc
