@@ -499,7 +499,9 @@ alone, with cases worked by arithmetic. Its findings were then run on the extrac
      - None in the circuit. The path only adds current in the start direction, and while hold is
        high MN_KICK's draw from vb still breaks the offset states as it did before. The restart on
        30 samples at ss_cold came back in 59.3 to 91.1 us after 20 uA into vg and 21.5 to 34.9 us
-       after the PMOS pull, and at ff_hot in 13.9 to 17.0 and 5.3 to 11.8 us.
+       after the PMOS pull, and at ff_hot in 13.9 to 17.0 and 5.3 to 11.8 us. At ss MOS, wcs
+       passives, 1.32 V, -40 C, 30 samples came back in 25.0 to 54.7 and 13.2 to 29.0 us (the
+       restart testbench at that crossing, run once on the circuit of 4571237).
      - restart_mismatch and kick_restart_mismatch (30 samples at ss_cold and ff_hot);
        startup_time_mismatch_cold_high_supply and startup_dip_mismatch_cold_high_supply
    * - 54
