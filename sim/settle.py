@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import re
 
 from sim.ngspice import BenchError, run_ngspice
 
@@ -14,6 +15,9 @@ TOLERANCE_MV = 1.0
 # and a supply sweep at ss_cold jumped states with them
 # (doc/failures/buffer-loop-operating-point-ss-cold.md).
 SHUNT = ".option rshunt=1e12"
+
+# a bipolar transistor's internal node in the raw file
+BIPOLAR_NODE = re.compile(r"v\((q\.[^#()]+)#")
 
 
 def read_last_point(path):
@@ -47,6 +51,19 @@ def nodesets(voltages):
     return "\n".join(lines) + "\n"
 
 
+def bipolars_off(voltages):
+    """Control lines that start every bipolar transistor off in an operating point's first iterations.
+
+    ngspice starts a VBIC transistor's junctions at its critical voltage, which it takes from the
+    saturation current at tnom: about 1.08 V at 85 C, against 0.36 to 0.49 V on the nodesets at ff_hot.
+    Newton does not converge from there and gmin stepping takes minutes
+    (doc/failures/fast-hot-operating-point-low-state.md). Started off, the junctions begin at 0 V while
+    the nodesets hold the nets, and the first free iteration takes them from the nets.
+    """
+    instances = sorted({match.group(1) for name in voltages if (match := BIPOLAR_NODE.match(name))})
+    return [f"alter {instance} off=1" for instance in instances]
+
+
 def settle(folder, header, netlist, circuit):
     """Run the supply ramp to 300 us, write its node voltages as nodeset.inc, and return the output in mV."""
     deck = folder / "settle.sp"
@@ -59,6 +76,7 @@ def settle(folder, header, netlist, circuit):
     voltages = read_last_point(folder / "settle.raw")
     (folder / "settle.raw").unlink()
     (folder / "nodeset.inc").write_text(nodesets(voltages))
+    (folder / "bipolars_off.txt").write_text("".join(line + "\n" for line in bipolars_off(voltages)))
     if "v(vref)" not in voltages:
         raise BenchError("the settling pass has no v(vref)")
     return voltages["v(vref)"] * 1e3
@@ -70,11 +88,12 @@ def bench(folder, header, netlist, circuit, control, settled_mv, shunt=False):
     Its first operating point must give the settled output within 1 mV, or the run fails.
     """
     deck = folder / "bench.sp"
+    start = (folder / "bipolars_off.txt").read_text().splitlines()
     check = ["op", 'echo "divot_settled_check $&v(vref)"']
     deck.write_text("\n".join(
         ["divot bench from the settled state", f".include {header}", f".include {netlist}"]
         + circuit + [".include nodeset.inc"] + ([SHUNT] if shunt else []) + [".control"]
-        + check + control + [".endc", ".end", ""]))
+        + start + check + control + [".endc", ".end", ""]))
     output = run_ngspice(deck, folder, "bench.log")
     checks = [line.split()[1] for line in output.splitlines() if line.startswith("divot_settled_check ")]
     if len(checks) != 1:

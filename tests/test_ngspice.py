@@ -62,6 +62,30 @@ def test_no_nets_fails():
         settle.nodesets({"time": 1.5e-4})
 
 
+def test_bipolars_off_once_each():
+    voltages = {"v(q.xdut.xcore.x221.qnpn13g2#collci)": 0.43, "v(q.xdut.xcore.x221.qnpn13g2#substrate)": 0.0,
+                "v(q.xdut.xstartup.xq_t[1].qnpn13g2#collci)": 0.01, "v(xdut.xcore.x221.s1)": 0.0,
+                "v(n.xdut.xcore.x30.nr1#i1)": 0.5, "v(vref)": 0.5, "time": 3e-4}
+    assert settle.bipolars_off(voltages) == ["alter q.xdut.xcore.x221.qnpn13g2 off=1",
+                                             "alter q.xdut.xstartup.xq_t[1].qnpn13g2 off=1"]
+    assert settle.bipolars_off({"v(vref)": 0.5}) == []
+
+
+def test_bench_starts_bipolars_off_before_its_check(tmp_path, monkeypatch):
+    (tmp_path / "bipolars_off.txt").write_text("alter q.xdut.xq1.qnpn13g2 off=1\n")
+
+    def fake_ngspice(deck, folder, log_name):
+        return "divot_settled_check 0.5004\n"
+
+    monkeypatch.setattr(settle, "run_ngspice", fake_ngspice)
+    settle.bench(tmp_path, "header.spice", "cells.spice", ["Xdut vdd 0 vref divot"], ["ac dec 20 1 1meg"], 500.0)
+    control = (tmp_path / "bench.sp").read_text().split(".control\n")[1].splitlines()
+    assert control[:4] == ["alter q.xdut.xq1.qnpn13g2 off=1", "op", 'echo "divot_settled_check $&v(vref)"',
+                           "ac dec 20 1 1meg"]
+    with pytest.raises(ngspice.BenchError):
+        settle.bench(tmp_path, "header.spice", "cells.spice", [], [], 501.5)
+
+
 def test_split_deck():
     deck = "title\n.include spice/divot.spice\nXdut a b divot\n.control\nop\n.endc\n.end\n"
     circuit, control = ngspice.split_deck(deck)

@@ -45,3 +45,29 @@ raised to 0.55 V (Newton then converges in 4 s, to the low state). Before the am
 either the settled benches need an operating point that does not rest on Newton from nodesets at
 ff_hot, or the start-up must leave no low DC state at ff_hot, for instance by holding vg down
 harder than the second stage can pull it up while hold is high.
+
+## Newton at ff_hot: cause and fix
+
+Cause: ngspice starts every VBIC transistor's junctions at the first iteration of an operating
+point (its junction initialisation) at a critical voltage that it computes from the model's
+saturation current at tnom, not at the temperature of the run. For one npn13G2 unit under hbt_bcs
+that start is 1.08 V at 85 C and 0.90 V at 27 C, while the settled junctions sit at 0.36 V
+(emitter2), 0.43 V (va) and 0.49 V (sense) at ff_hot, 0.48 to 0.58 V at tt and 0.60 to 0.68 V at
+ss_cold and ff_wcs_cold. The nodesets hold the terminals of each transistor during those first
+iterations, so its internal nodes have to come down from about 0.6 to 0.7 V above the terminals at
+ff_hot, and Newton does not converge from there. This was shown on the diode-connected unit with
+its terminal held by a voltage source and no nodeset: at 85 C Newton failed for 0.45 V and below
+and converged in 11 iterations at 0.5 V; at 27 C it failed at 0.3 V and converged at 0.4 V. The
+vbic_re scale and the temperature only move where the iterations happen to land; at 85 C with the
+nodeset fixed at 0.354 V, 40, 60, 75 and 80 C failed while 50, 70, 100 and 125 C converged.
+
+Fix: the bench deck of every settled testbench sets each bipolar transistor off (`alter ... off=1`,
+one line for each instance, taken by sim/settle.py from the internal nodes that the settling pass
+saves) ahead of its check. An instance that is off starts its junctions at 0 V and keeps them there
+while the nodesets hold the nets, and the first free iteration takes them from the nets, which are
+already the solution. The flag acts only in those first iterations, so it changes no solution: on
+the bgr_loop deck at ff_hot the operating point by Newton in 4 iterations (2.4 s) matched the one
+that gmin stepping reached after 2435 iterations (2 minutes 20 s) to 13 nV on every node. The check
+of the settled output within 1 mV is unchanged. The single unit with the 0.354 V nodeset converges
+in 4 iterations off, against 236 and gmin stepping without it.
+
