@@ -71,3 +71,12 @@ that gmin stepping reached after 2435 iterations (2 minutes 20 s) to 13 nV on ev
 of the settled output within 1 mV is unchanged. The single unit with the 0.354 V nodeset converges
 in 4 iterations off, against 236 and gmin stepping without it.
 
+
+Run times, `signoff sim signoff/divot.toml bgr_loop noise --corner tt,ss_cold,ff_hot,ff_wcs_cold
+--samples 0 -j 2`, seconds a run from its first to its last file: on b8d4d48 the bgr_loop runs at
+ff_hot took 411 s (351 s at temp=85, 383 s at vdd=1.08) and the noise run at ff_hot 345 s, each
+operating point through dynamic and then true gmin stepping, and every other run 22 to 29 s. On
+48e6141 every run took 21 to 26 s with no gmin stepping in any log, ff_hot included (bgr_loop
+23 s, of which 7 s from the settled state; noise 24 s), with the same figures as before. psrr,
+psrr_ac and buf_loop at the four corners took 19 to 27 s each on 48e6141 with no gmin stepping and
+their rows met, and the model testbench at ff_hot gave 0.1702 mV against its 1 mV limit.
