@@ -420,9 +420,11 @@ the core's drawing and the rule script, and from reading the repository as a new
        from nodesets below about 0.5 V on an npn13G2 base, and the fallback of gmin stepping can
        land in that state, which with DC supplies holds for up to 1 ms with the present amplifier.
      - serious
-     - None yet. The supply-ramp start-up does not meet the state (C_HOLD keeps the start-up on
-       through the ramp), and the amplifier keeps its size.
-     - fast_hot_low_state (open); doc/failures/fast-hot-operating-point-low-state.md
+     - The start-up's wake path leaves no low DC state (findings 53 to 59), and the settled
+       testbenches start every bipolar transistor off in their operating points' first
+       iterations, so Newton converges at ff_hot in seconds from the nodesets.
+     - restart and kick_restart at every corner; the settled check of every settled testbench
+       at ff_hot; doc/failures/fast-hot-operating-point-low-state.md
    * - 47
      - The input pair's outer fingers sat 0.6 um from the diffusion's end, and the loads were
        single fingers side by side at 1.5 and 11.9 um from the n-well's edge. The kit's models
