@@ -29,7 +29,7 @@ set cc_size {45 45}
 set magic_gds build/layout/divot_core_magic.gds
 
 # Nets that leave a block run on Metal4 spines in a channel at the left
-set spines {vss vdd va vb vg nbias emitter2 r1_mid stage1_a stage1 miller slope_a[0] slope_b[0]}
+set spines {vss vdd va vb vg nbias emitter2 r1_mid stage1_a stage1 miller slope_a[0] slope_b[0] tail}
 set block_left [expr {1.6 * [llength $spines] + 1.4}]
 set track_pitch 0.8
 
@@ -234,6 +234,7 @@ proc bipolar_array {y0} {
         }
     }
     ring psd [expr {$block_left + 0.4}] [expr {$y0 + 0.4}] [expr {$right + 1.0}] [expr {$top + 1.0}]
+    set ::array_right [expr {$right + 1.4}]
     return [expr {$top + 1.4}]
 }
 
@@ -309,51 +310,38 @@ proc fingers {source drain gate count} {
     return [list $gates $diffusions]
 }
 
-# Two matched devices, each {gate source drain}, in fingers A B B A repeated on one diffusion.
-# Neighbours of two devices share the common source, so the row ends on A's drain.
-proc interleave {first second count} {
-    if {$count % 2} {
-        error "matched devices need an even count of fingers"
-    }
-    set gates {}
-    set diffusions [list [lindex $first 2]]
-    for {set k 0} {$k < $count / 2} {incr k} {
-        foreach device [list $first $second $second $first] {
-            lassign $device gate source drain
-            lappend gates $gate
-            lappend diffusions [expr {[lindex $diffusions end] eq $source ? $drain : $source}]
-        }
-    }
-    return [list $gates $diffusions]
-}
-
 # A device is {gates diffusions finger_width length end space}: end is bare diffusion beyond both
-# end columns, and space the gap to the next diffusion. Gates are contacted below the diffusion,
-# and each diffusion column is lifted to Metal2 above it.
-proc mos_row {kind devices y0} {
-    global block_left
-    set diffusion [dict get {n ndiff p pdiff} $kind]
-    set contact [dict get {n ndc p pdc} $kind]
-
-    # extent and gate nets first, to size the ring and the track bands
-    set widest 0
-    set x [expr {$block_left + 1.2}]
-    set gate_nets {}
+# end columns, and space the gap to the next diffusion.
+proc extent {devices} {
+    set total 0
     foreach device $devices {
         lassign $device gates diffusions width length end space
-        set widest [expr {max($widest, $width)}]
-        set x [expr {$x + 0.6 * [llength $diffusions] + $length * [llength $gates] + 2 * $end + $space}]
-        lappend gate_nets {*}$gates
+        set total [expr {$total + 0.6 * [llength $diffusions] + $length * [llength $gates] + 2 * $end + $space}]
     }
-    set right [expr {$x - [lindex $devices end 5] + 0.8}]
+    return [expr {$total - [lindex $devices end 5]}]
+}
+
+# One row inside its tap ring, from x = left. Gates are contacted below the diffusion, and each
+# diffusion column is lifted to Metal2 above it. Returns the next free y, the ring's outer box
+# and the bottom edge of the diffusions.
+proc mos_row {kind devices y0 left} {
+    set diffusion [dict get {n ndiff p pdiff} $kind]
+    set contact [dict get {n ndc p pdc} $kind]
+    set rail [dict get {n vss p vdd} $kind]
+
+    # widest finger and gate nets first, to size the ring and the track bands
+    set widest 0
+    set gate_nets {}
+    foreach device $devices {
+        set widest [expr {max($widest, [lindex $device 2])}]
+        lappend gate_nets {*}[lindex $device 0]
+    }
+    set right [expr {$left + [extent $devices] + 0.8}]
     set ring_bottom [expr {$y0 + $::track_pitch * ([llength [lsort -unique $gate_nets]] + 1)}]
     set base [expr {$ring_bottom + 0.4 + 0.8 + 0.65}]
     set ring_top [expr {$base + $widest + 0.5 + 0.8}]
 
-    if {$kind eq "p"} {
-        rect nwell [expr {$block_left - 0.3}] [expr {$ring_bottom - 0.3}] [expr {$right + 0.7}] [expr {$ring_top + 0.7}]
-    }
-    set x [expr {$block_left + 1.2}]
+    set x $left
     set tops {}
     set gate_ends {}
     foreach device $devices {
@@ -384,12 +372,29 @@ proc mos_row {kind devices y0} {
         set x [expr {$x + $space}]
     }
 
-    ring [dict get {n psd p nsd} $kind] [expr {$block_left + 0.4}] [expr {$ring_bottom + 0.4}] $right $ring_top
-    via via1 [expr {$block_left + 0.2}] [expr {$ring_top + 0.2}]
-    lappend tops [list [expr {$block_left + 0.2}] [expr {$ring_top + 0.2}] \
-        [dict get {n vss p vdd} $kind] [dict get {n vss p vdd} $kind]]
+    ring [dict get {n psd p nsd} $kind] [expr {$left - 0.8}] [expr {$ring_bottom + 0.4}] $right $ring_top
+    via via1 [expr {$left - 1.0}] [expr {$ring_top + 0.2}]
+    lappend tops [list [expr {$left - 1.0}] [expr {$ring_top + 0.2}] $rail $rail]
     route $gate_ends -1 $ring_bottom
-    return [route $tops 1 [expr {$ring_top + 0.4}]]
+    set next [route $tops 1 [expr {$ring_top + 0.4}]]
+    return [list $next [list [expr {$left - 1.2}] $ring_bottom [expr {$right + 0.4}] [expr {$ring_top + 0.4}]] $base]
+}
+
+# Rows from y0 upwards, each centred on the widest, which starts where the blocks below do.
+# Returns the next free y, the centre line and each row's ring box and diffusion bottom.
+proc mos_rows {kind rows y0} {
+    global block_left
+    set widest 0
+    foreach row $rows {
+        set widest [expr {max($widest, [extent $row])}]
+    }
+    set centre [expr {$block_left + 1.2 + $widest / 2.0}]
+    set drawn {}
+    foreach row $rows {
+        lassign [mos_row $kind $row $y0 [expr {$centre - [extent $row] / 2.0}]] y0 box base
+        lappend drawn [list $box $base]
+    }
+    return [list $y0 $centre $drawn]
 }
 
 proc transistors {size source drain gate} {
@@ -398,19 +403,65 @@ proc transistors {size source drain gate} {
     return [list $gates $diffusions [expr {double($width) / $count}] $length 0 1.2]
 }
 
-# Matched devices between two dummy fingers of their size. Each dummy stands on a diffusion of its
-# own with every terminal on the rail, so that extraction and LVS drop it. On the matched diffusion
-# it would leave an off device between the row's end net and the rail, which LVS would not drop.
-# The matched diffusion runs one finger pitch past its end columns instead, so that the outer
-# fingers lie as far from its edge as a dummy gate on it would put them.
-proc matched {size first second rail} {
+# One finger of each of two matched devices ({gate source drain}, the source in common) on a
+# diffusion of their own, between dummy gates of the rail at the finger pitch. Both fingers then
+# lie one dummy and two columns from one end of their diffusion and one finger more from the
+# other. Each dummy joins the drain beside it to itself, so it stays in the netlist, and the
+# schematic has it (MN_DUMMYA and its kind).
+proc cross_unit {first second rail width length} {
+    lassign $first gate_a source drain_a
+    lassign $second gate_b - drain_b
+    return [list [list $rail $gate_a $gate_b $rail] [list $drain_a $drain_a $source $drain_b $drain_b] \
+        $width $length 0 0.3]
+}
+
+# Two fingers round their drain between dummy gates, the diffusion of a cross unit. Every terminal
+# of the dummies is on the rail, so LVS and layout/core_netlist.py drop them.
+proc twin_unit {source drain gate rail width length} {
+    return [list [list $rail $gate $gate $rail] [list $source $source $drain $source $source] \
+        $width $length 0 0.3]
+}
+
+# Two matched devices in cross units, AB and BA in turn along every row and column, in as few
+# rows as fit beside the bipolar array. Both devices are then at the same places in x and in y.
+# The loads take an even count of rows (even_rows), so that both orders meet in every column of
+# their well.
+proc matched_rows {size first second rail even_rows} {
+    global row_budget
     lassign $size width length count
+    if {$count % 2} {
+        error "matched devices need an even count of fingers"
+    }
     set finger [expr {double($width) / $count}]
-    lassign [interleave $first $second $count] gates diffusions
-    set dummy [list [list $rail] [list $rail $rail] $finger $length 0]
-    return [list [concat $dummy 0.3] \
-        [list $gates $diffusions $finger $length [expr {$length + 0.6}] 0.3] \
-        [concat $dummy 1.2]]
+    set unit [expr {3.0 + 4 * $length + 0.3}]
+    for {set columns $count} {$columns > 1} {incr columns -1} {
+        set rows [expr {$count / $columns}]
+        if {$count % $columns == 0 && ($rows % 2 == 0 || (!$even_rows && $columns % 2 == 0)) \
+                && $columns * $unit - 0.3 <= $row_budget} {
+            break
+        }
+    }
+    set drawn {}
+    for {set row 0} {$row < $count / $columns} {incr row} {
+        set units {}
+        for {set column 0} {$column < $columns} {incr column} {
+            set order [expr {($row + $column) % 2 ? [list $second $first] : [list $first $second]}]
+            lappend units [cross_unit {*}$order $rail $finger $length]
+        }
+        lappend drawn $units
+    }
+    return $drawn
+}
+
+# count units in rows of at most per_row each, the fuller rows first
+proc spread {count per_row unit} {
+    set rows {}
+    for {set left [expr {($count + $per_row - 1) / $per_row}]} {$left > 0} {incr left -1} {
+        set here [expr {($count + $left - 1) / $left}]
+        lappend rows [lrepeat $here $unit]
+        incr count -$here
+    }
+    return $rows
 }
 
 # Layout
@@ -424,6 +475,9 @@ set spine_low [dict create]
 set spine_high [dict create]
 
 set y [bipolar_array 0]
+
+# transistor rows, ring included, stay within the bipolar array's width
+set row_budget [expr {$array_right - $block_left - 2.4}]
 
 # R2A and R2B interleaved, R1's rhigh units spread evenly among them
 set strips [expr {2 * $r2_units + $r1_high_units}]
@@ -458,23 +512,56 @@ set y [strip_array rhigh $trim_size $pattern $strings [expr {$y + 1.0}]]
 set pattern [concat [dummies] [lrepeat $r1_ppd_units r1] [dummies]]
 set y [strip_array rppd $rppd_size $pattern [dict create r1 {r1_mid emitter2}] [expr {$y + 1.0}]]
 
-# Input pair between dummies, then the matched sinks
-set y [mos_row n [concat \
-    [matched $mn_input {va tail stage1_a} {vb tail stage1} vss] \
-    [list [transistors $mn_bias vss nbias nbias] \
-        [transistors $mn_tail vss tail nbias] \
-        [transistors $mn_sink vss vg nbias]]] [expr {$y + 1.0}]]
+# Input pair, and the tail, bias and sink mirror at the end of its last row where they fit
+set rows [matched_rows $mn_input {va tail stage1_a} {vb tail stage1} vss 0]
+set sinks [list [transistors $mn_bias vss nbias nbias] \
+    [transistors $mn_tail vss tail nbias] \
+    [transistors $mn_sink vss vg nbias]]
+if {[extent [concat [lindex $rows end] $sinks]] <= $row_budget} {
+    lset rows end [concat [lindex $rows end] $sinks]
+} else {
+    lappend rows $sinks
+}
+set y [lindex [mos_rows n $rows [expr {$y + 1.0}]] 0]
 
-# Loads between dummies, in the middle of the well between the halves of MP_STAGE2
+# Loads in the middle rows of the n-well, MP_STAGE2 beside them and in rows above and below
 lassign $mp_stage2 stage2_width stage2_length stage2_count
 if {$stage2_count % 2} {
-    error "MP_STAGE2 needs an even count of fingers to sit in two halves"
+    error "MP_STAGE2 needs an even count of fingers, two to a unit"
 }
-set stage2_half [list [expr {$stage2_width / 2.0}] $stage2_length [expr {$stage2_count / 2}]]
-set y [mos_row p [concat \
-    [list [transistors $stage2_half vdd vg stage1]] \
-    [matched $mp_load {stage1_a vdd stage1_a} {stage1_a vdd stage1} vdd] \
-    [list [transistors $stage2_half vdd vg stage1]]] [expr {$y + 1.0}]]
+set stage2 [twin_unit vdd vg stage1 vdd [expr {double($stage2_width) / $stage2_count}] $stage2_length]
+set stage2_extent [expr {[extent [list $stage2]] + 0.3}]
+set load_rows [matched_rows $mp_load {stage1_a vdd stage1_a} {stage1_a vdd stage1} vdd 1]
+set stage2_units [expr {$stage2_count / 2}]
+set beside [expr {int(($row_budget - [extent [lindex $load_rows 0]]) / (2 * $stage2_extent))}]
+set beside [expr {max(0, min($beside, $stage2_units / (2 * [llength $load_rows])))}]
+set rest [expr {$stage2_units - 2 * $beside * [llength $load_rows]}]
+set per_row [expr {max(1, int(($row_budget + 0.3) / $stage2_extent))}]
+set rows [lreverse [spread [expr {$rest / 2}] $per_row $stage2]]
+set first_load [llength $rows]
+foreach row $load_rows {
+    lappend rows [concat [lrepeat $beside $stage2] $row [lrepeat $beside $stage2]]
+}
+lappend rows {*}[spread [expr {$rest - $rest / 2}] $per_row $stage2]
+lassign [mos_rows p $rows [expr {$y + 1.0}]] y centre drawn
+
+# The well reaches as far on either side of the load rows' middle, so that every load finger has
+# the same distances to its edges.
+lassign [lindex $drawn 0 0] left bottom right top
+foreach row $drawn {
+    lassign [lindex $row 0] x1 y1 x2 y2
+    set left [expr {min($left, $x1)}]
+    set bottom [expr {min($bottom, $y1)}]
+    set right [expr {max($right, $x2)}]
+    set top [expr {max($top, $y2)}]
+}
+set load_finger [expr {double([lindex $mp_load 0]) / [lindex $mp_load 2]}]
+set last_load [expr {$first_load + [llength $load_rows] - 1}]
+set middle [expr {([lindex $drawn $first_load 1] + [lindex $drawn $last_load 1] + $load_finger) / 2}]
+set half_width [expr {max($centre - $left, $right - $centre) + 0.3}]
+set half_height [expr {max($middle - $bottom, $top - $middle) + 0.3}]
+rect nwell [expr {$centre - $half_width}] [expr {$middle - $half_height}] [expr {$centre + $half_width}] [expr {$middle + $half_height}]
+set y [expr {max($y, $middle + $half_height)}]
 
 # Rz
 set pattern [concat [dummies] [lrepeat $rz_units rz] [dummies]]

@@ -110,8 +110,8 @@ N 600 620 600 720 {lab=vss}
 T {long units of one length: tail half the
 bias diode, second-stage sink twice} -40 760 0 0 0.2 0.2 {}
 T {error amplifier: input pair and loads} 800 440 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 560 0 0 {name=MP_LOADA l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 560 0 1 {name=MP_LOADB l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 560 0 0 {name=MP_LOADA l=8u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 560 0 1 {name=MP_LOADB l=8u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 920 530 920 500 {lab=vdd}
 N 1120 530 1120 500 {lab=vdd}
 N 920 500 1120 500 {lab=vdd}
@@ -129,8 +129,8 @@ N 1180 560 1180 460 {lab=stage1_a}
 N 1180 460 860 460 {lab=stage1_a}
 N 860 460 860 560 {lab=stage1_a}
 N 1120 590 1120 620 {lab=stage1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 700 0 0 {name=MN_INA l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 700 0 1 {name=MN_INB l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 700 0 0 {name=MN_INA l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 700 0 1 {name=MN_INB l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 920 670 920 620 {lab=stage1_a}
 N 1120 670 1120 620 {lab=stage1}
 N 920 730 920 780 {lab=tail}
@@ -152,8 +152,49 @@ of 0.6 of the pair's, yet their flicker
 noise leads the output noise below 10 Hz} 820 340 0 0 0.2 0.2 {}
 T {8/2 each, weak inversion, about 1 mV of offset.
 vb drives the output side, so vg rises with vb - va} 800 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MN_DUMMYA l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 920 970 920 940 {lab=stage1_a}
+N 920 1030 920 1060 {lab=stage1_a}
+N 920 1000 950 1000 {lab=vss}
+N 880 1000 850 1000 {lab=vss}
+C {lab_pin.sym} 920 940 0 0 {name=l34 lab=stage1_a}
+C {lab_pin.sym} 920 1060 0 0 {name=l35 lab=stage1_a}
+C {lab_pin.sym} 950 1000 0 1 {name=l36 lab=vss}
+C {lab_pin.sym} 850 1000 0 0 {name=l37 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1000 0 1 {name=MN_DUMMYB l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1120 970 1120 940 {lab=stage1}
+N 1120 1030 1120 1060 {lab=stage1}
+N 1120 1000 1090 1000 {lab=vss}
+N 1160 1000 1190 1000 {lab=vss}
+C {lab_pin.sym} 1120 940 0 1 {name=l38 lab=stage1}
+C {lab_pin.sym} 1120 1060 0 1 {name=l39 lab=stage1}
+C {lab_pin.sym} 1090 1000 0 0 {name=l40 lab=vss}
+C {lab_pin.sym} 1190 1000 0 1 {name=l41 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1160 0 0 {name=MP_DUMMYA l=8u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 920 1130 920 1100 {lab=stage1_a}
+N 920 1190 920 1220 {lab=stage1_a}
+N 920 1160 950 1160 {lab=vdd}
+N 880 1160 850 1160 {lab=vdd}
+C {lab_pin.sym} 920 1100 0 0 {name=l42 lab=stage1_a}
+C {lab_pin.sym} 920 1220 0 0 {name=l43 lab=stage1_a}
+C {lab_pin.sym} 950 1160 0 1 {name=l44 lab=vdd}
+C {lab_pin.sym} 850 1160 0 0 {name=l45 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 1160 0 1 {name=MP_DUMMYB l=8u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1120 1130 1120 1100 {lab=stage1}
+N 1120 1190 1120 1220 {lab=stage1}
+N 1120 1160 1090 1160 {lab=vdd}
+N 1160 1160 1190 1160 {lab=vdd}
+C {lab_pin.sym} 1120 1100 0 1 {name=l46 lab=stage1}
+C {lab_pin.sym} 1120 1220 0 1 {name=l47 lab=stage1}
+C {lab_pin.sym} 1090 1160 0 0 {name=l48 lab=vdd}
+C {lab_pin.sym} 1190 1160 0 1 {name=l49 lab=vdd}
+T {dummy gates of the layout, one at each end of every
+unit of a pair finger and a load finger, so that each
+finger has the same diffusion on both sides. Each joins
+the drain beside it to itself, so it draws no current,
+and stays in the extracted netlist.} 1240 960 0 0 0.2 0.2 {}
 T {second stage and Miller network} 1360 440 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 560 0 0 {name=MP_STAGE2 l=8u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 560 0 0 {name=MP_STAGE2 l=8u w=8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1460 530 1460 500 {lab=vdd}
 N 1460 560 1490 560 {lab=vdd}
 N 1490 560 1490 500 {lab=vdd}
