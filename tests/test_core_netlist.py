@@ -41,6 +41,22 @@ def test_device_with_one_terminal_off_the_rail_kept(tmp_path):
     assert "X3 vdd vdd stage1 vdd" in target.read_text()
 
 
+def test_drain_dummy_takes_the_model_junctions(tmp_path):
+    dummy = "X4 stage1 vss stage1 vss sg13_lv_nmos ad=2.4p pd=9.2u as=37.7094p ps=0.31478m w=4u l=2u"
+    result, target = run(tmp_path, EXTRACTED.replace("X4 tail vss tail vss sg13_lv_nmos w=4u l=2u", dummy))
+    assert result.returncode == 0, result.stderr
+    text = target.read_text()
+    assert "X4 stage1 vss stage1 vss sg13_lv_nmos ad=0 pd=0 as=0 ps=0 w=4u l=2u" in text
+    assert "1 drain dummies" in result.stdout
+
+
+def test_matched_finger_keeps_its_junctions(tmp_path):
+    finger = "X1 stage1_a va tail vss sg13_lv_nmos ad=1.2p pd=4.6u as=1.2p ps=4.6u w=4u l=2u"
+    result, target = run(tmp_path, EXTRACTED.replace("X1 stage1_a va tail vss sg13_lv_nmos w=4u l=2u", finger))
+    assert result.returncode == 0, result.stderr
+    assert finger in target.read_text()
+
+
 def test_not_an_extracted_netlist(tmp_path):
     result, _ = run(tmp_path, "X1 a b c d sg13_lv_nmos\n")
     assert result.returncode != 0
