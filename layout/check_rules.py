@@ -27,6 +27,7 @@ TOPMETAL2 = (134, 0)
 LU_B_UM = 20.0
 CIRCLE_POINTS = 256
 RESOLUTION_UM = 0.001
+TILE_UM = 2.0
 
 # group, layer, space, width, parallel run (um), layer whose shapes are never the wide line
 SPACING_RULES = [("m1", METAL1, 0.22, 0.3, 1.0, None)]
@@ -126,10 +127,10 @@ def latchup(drawing):
     if ties.is_empty():
         return violations, math.inf
 
-    return violations, worst_distance(nplus, ties) * drawing.dbu
+    return violations, worst_distance(nplus, ties, drawing.units(TILE_UM)) * drawing.dbu
 
 
-def worst_distance(nplus, ties, step=20):
+def worst_distance(nplus, ties, tile, step=20):
     """Largest distance from a point of N+ to the nearest tie, in database units.
 
     The points are the vertices of every N+ polygon, points along its edges and a grid inside it,
@@ -142,7 +143,7 @@ def worst_distance(nplus, ties, step=20):
     for polygon in nplus.each():
         near = candidates(polygon.bbox(), edges)
         points = sample_points(polygon, step)
-        distances = point_to_edges(points, near)
+        distances = tiled_point_to_edges(points, near, tile)
         best = int(distances.argmax())
 
         # refine around the farthest sample
@@ -167,6 +168,21 @@ def candidates(box, edges):
     gap_y = numpy.maximum(0.0, numpy.maximum(numpy.minimum(edges[:, 1], edges[:, 3]) - box.top,
                                              box.bottom - numpy.maximum(edges[:, 1], edges[:, 3])))
     return edges[numpy.hypot(gap_x, gap_y) <= bound]
+
+
+def tiled_point_to_edges(points, edges, tile):
+    """point_to_edges, with the points taken in square tiles `tile` wide, each against its own
+    candidates. The distances are the same, and a large N+ area is not measured point by point
+    against every tie edge within reach of its whole box."""
+    nearest = numpy.empty(len(points))
+    cells = numpy.floor_divide(points, tile).astype(numpy.int64)
+    keys, which = numpy.unique(cells, axis=0, return_inverse=True)
+    which = which.reshape(-1)
+    for index, (column, row) in enumerate(keys):
+        inside = which == index
+        box = db.Box(int(column) * tile, int(row) * tile, (int(column) + 1) * tile, (int(row) + 1) * tile)
+        nearest[inside] = point_to_edges(points[inside], candidates(box, edges))
+    return nearest
 
 
 def sample_points(polygon, step):

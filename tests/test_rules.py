@@ -187,6 +187,26 @@ def test_lu_b_without_nplus(tmp_path):
     assert found["lu_b_worst_um"] == 0
 
 
+# Points measured tile by tile against each tile's own candidate edges, against all edges at once
+TILED = """
+import sys
+import numpy
+sys.path.insert(0, sys.argv[1])
+import check_rules
+generator = numpy.random.default_rng(7)
+starts = generator.integers(0, 20000, (300, 2))
+edges = numpy.hstack([starts, starts + generator.integers(-3000, 3000, (300, 2))]).astype(float)
+points = generator.integers(0, 20000, (5000, 2)).astype(float)
+tiled = check_rules.tiled_point_to_edges(points, edges, 2000)
+print(numpy.array_equal(tiled, check_rules.point_to_edges(points, edges)))
+"""
+
+
+def test_lu_b_tiles_change_no_distance():
+    result = subprocess.run([PYTHON, "-c", TILED, str(ROOT / "layout")], capture_output=True, text=True)
+    assert result.stdout.strip() == "True", result.stderr
+
+
 # Wide-metal spacing
 
 RULES = {
