@@ -15,7 +15,8 @@ set rhigh_size {0.5 15.83}
 set rppd_size {0.5 13.5}
 set trim_size {0.5 5.94}
 
-# Transistors: total width and length in um, and fingers
+# Transistors: total width and length in um, and fingers. The pair and the loads give one device's,
+# and the schematic's dummies beside them (MN_DUMMYA and its kind) take the same sizes.
 set mn_bias {1 4 1}
 set mn_tail {0.5 4 1}
 set mn_sink {2 4 2}
