@@ -525,16 +525,17 @@ Layout
 
 divot_core, which holds the bipolar array, R1, R2A and R2B with their slope strings, and the error
 amplifier, is drawn in Magic by layout/draw_core.tcl. Its bounding box in
-build/layout/divot_core.gds, written by ``make layout`` on 5690cf7 and read with KLayout's Python
-module, is 237.30 by 285.71 um (67799 um2). The short units of the slope strings sit in a row of
-their own, A and B interleaved with dummies at both ends, and every tap is a pin. Every joint of
-the bipolar array's row strips has a substrate contact, so no N+ lies more than 3.5 um from one.
-The error amplifier's input pair and its loads are drawn in fingers A B B A between dummies on
-their own diffusion, and the loads sit in the middle of their n-well, every finger at the same
-distance from its edges. MP_STAGE2 is drawn in sixteen 0.5 um fingers, the loads' finger width,
-so that it runs at their current density, and its row sets the core's width. Folding it into a
-row of its own, not drawn yet, would bring the width to about 165 um by its finger count. The drawing is shown in
-doc/divot_core_layout.png.
+build/layout/divot_core.gds, written by ``make layout`` on d5cb65f and read with KLayout's Python
+module, is 162.37 by 314.66 um (51091 um2). The strips of R2A and R2B, about as wide as the
+bipolar array below them, set its width. The short units
+of the slope strings sit in a row of their own, A and B interleaved with dummies at both ends, and
+every tap is a pin. Every joint of the bipolar array's row strips has a substrate contact, so no N+
+lies more than 3.5 um from one. The error amplifier's input pair and its loads are drawn in units
+of one finger of each device between two dummy gates, A B and B A in turn, so that every finger
+lies the same distance from the ends of its diffusion. The loads take two rows in the middle of
+their n-well, with MP_STAGE2 beside, above and below them in fingers of the loads' width and
+diffusion, and every load finger has the same distances to the well's edges. The drawing, from
+``make layout-plot`` on d5cb65f, is shown in doc/divot_core_layout.png.
 The decoder is placed and routed on its own by the stock OpenROAD flow (decoder/flow.py, a 60 um
 square core). The mirror, start-up, ladder, buffer and slope switches are not laid out, and the
 macro is not assembled, so the area of the whole macro is not known yet.

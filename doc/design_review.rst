@@ -468,3 +468,19 @@ the core's drawing and the rule script, and from reading the repository as a new
      - Reasons beside the devices; failure notes in one form (symptom, cause, fix) naming the
        testbench or target and the commit.
      - reading the schematics and doc/failures/
+   * - 53
+     - The fix of finding 47 left device A with both outer fingers of the pair and of the loads,
+       their dummies on separate diffusions, so A's fingers lay 4.1 um (pair) and 10.1 um (loads)
+       of poly from the next gate against 0.6 um inside, with 1/(SA+L/2) + 1/(SB+L/2) of 0.321
+       against 0.253 per um on the pair and 0.101 against 0.079 on the loads. The schematic also
+       gave the loads and the pair one finger and MP_STAGE2 eight, against the two, two and
+       sixteen drawn, so every run on the schematic simulated other finger widths.
+     - moderate
+     - Cross units: one finger of each device on its own diffusion between two dummy gates, A B
+       and B A in turn, so every finger of the pair lies 3.2 and 5.8 um from its diffusion's ends
+       and every load and MP_STAGE2 finger 9.2 and 17.8 um. The loads take two rows in the middle
+       of the n-well, MP_STAGE2 is folded round them, and the core is 162.37 um wide instead of
+       237.30. The schematic takes the drawn w and ng and the dummies that join a drain to
+       itself.
+     - LVS (signoff/divot_core.toml) for the dummies; the finger counts and distances by reading
+       the drawing (doc/working.rst); no model term sees the distances

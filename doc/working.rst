@@ -30,27 +30,70 @@ Layout
 adds the layers that Magic leaves out of rhigh and rppd (layout/mark_resistors.py), and writes the
 netlist that the testbenches simulate (layout/core_netlist.py). Magic gives an extracted npn13G2
 only its size, so that step adds the schematic's selft=0 to every unit, and it drops the shorted
-dummy units, strips and transistors, which LVS drops too. ``make layout-plot`` redraws
+dummy units, strips and transistors, which LVS drops too. It also clears the junction areas that
+Magic gives a dummy gate whose drain and source are one net, so that the kit's model computes them
+as in the schematic (doc/failures/drain-dummy-junction-areas.md). ``make layout-plot`` redraws
 doc/divot_core_layout.png. layout/check_rules.py measures two kit rules again on the GDS (LU.b and
 the wide-metal spacing), for own rows of signoff/divot_core.toml.
 
-The error amplifier's sizes are the parameters at the top of layout/draw_core.tcl, each a total
-width and a length in um and a count of fingers, and they must agree with the schematic, which LVS
-checks. The input pair and the two loads are drawn in fingers A B B A, repeated for every two
-fingers of a device, so both counts must be even. Each matched diffusion runs one finger pitch past
-its end contacts and has a dummy finger at both ends, on a diffusion of its own with every terminal
-on the rail. A dummy on the matched diffusion would share a terminal with the pair or a load, and
-LVS would keep it as an extra device. The loads sit in the middle of the n-well, between the two
-halves of MP_STAGE2, so the well's two sides are equally far from them, and its top and bottom edges
-are the same distance from every load finger.
+Error amplifier
+~~~~~~~~~~~~~~~
 
-MP_STAGE2 copies the loads' current density, so its units and the load fingers should have the same
-width. The present loads are 1 um wide and drawn in two fingers of 0.5 um, beside 1 um units. In
+The amplifier's sizes are the parameters at the top of layout/draw_core.tcl. Each is a total width
+and a length in um and a count of fingers, for one device of the pair and one load, and the script
+arranges its rows from these numbers alone. The schematic must give every device the same w, l and
+ng, with w/ng the drawn finger width. LVS compares only the total sizes, but the testbenches that
+simulate the schematic (``--schematic``) take ng, and narrow fingers shift the operating point. In
 operating points of the kit's tt model from 25 to 200 nA, two 0.5 um fingers sit 4 to 9 mV lower in
-source-gate voltage than one 1 um finger at the same current, and the vref testbench at tt on the
-extracted core gives 500.36 mV with va - vb = -0.28 mV on commit c77d2d0, against 499.62 mV and
--0.14 mV on the drawing of commit 4680bc2, whose loads were single 1 um fingers. The trim takes up
-this shift, and the resized amplifier can avoid it by giving both the same finger width.
+source-gate voltage than one 1 um finger at the same current.
+
+The pair and the loads are drawn in cross units. A unit holds one finger of each device on a
+diffusion of its own, the two sharing their source in the middle, with a dummy gate at the finger
+pitch at both ends. Every finger then lies one dummy from one end of its diffusion and one more
+finger from the other, which the kit's models would not show because they have no stress terms.
+The units take the orders A B and B A in turn along every row and up every column, so both devices
+have the same centroid. The pair takes as few rows as fit within the bipolar array's width. The
+loads take an even number of rows, so that both devices have fingers at the same places in the
+well. Each dummy joins the drain beside it to itself and has its gate on the rail, so it carries no
+current but stays in the netlist. The schematic has these as MN_DUMMYA, MN_DUMMYB, MP_DUMMYA and
+MP_DUMMYB, each with the size of the device whose drain it sits on, and a resized amplifier needs
+them resized too.
+
+MP_STAGE2 copies the loads' current density, so it is drawn in fingers of the loads' width and
+length, two to a unit round their drain (vg), between dummy gates whose every terminal is on vdd,
+which LVS and layout/core_netlist.py drop. These units have the cross units' diffusion. They sit
+beside the loads and in rows above and below them, as many to a row as fit, and the n-well is
+widened where needed so that it reaches equally far on both sides of the load rows. The drawing of
+commit d5cb65f measures as below, from each gate's edges to its diffusion's ends and to the n-well's
+edges. Every finger of the pair and of the loads has the same two figures in each column, in one
+order or the other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Fingers
+     - To the diffusion's ends (um)
+     - To the n-well's edges (um)
+   * - MN_INA, MN_INB
+     - 2 each
+     - 3.2 and 5.8
+     - 9.75 to the bottom edge, above the pair
+   * - MP_LOADA, MP_LOADB
+     - 2 each
+     - 9.2 and 17.8
+     - 46.0 and 54.6 to the sides, 12.45 and 23.7 to the bottom and top
+   * - MP_STAGE2
+     - 16
+     - 9.2 and 17.8
+     - 10.7 to 36.95 to the nearer side, 2.0 to 12.45 to the nearer of bottom and top
+
+The script was also tried on a copy of commit d5cb65f with the pair at 32/8 um in eight fingers a
+device, the loads at 4/32 um in eight fingers and MP_STAGE2 in 32 fingers of 0.5/32 um, the
+schematic resized to match. ``make layout`` and ``signoff run signoff/divot_core.toml --only
+drc,lvs,pex`` passed, the pair took four rows of two units and the loads eight rows of one, and
+the core grew to 162.37 by 537.48 um. layout/check_rules.py found no faults there, in 86 s since
+commit 58ca70e (doc/failures/rule-script-large-amplifier.md).
 
 Trim decoder
 ------------

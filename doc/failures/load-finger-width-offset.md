@@ -11,5 +11,6 @@ current density, but its fingers stayed 1 um wide. At the same current two 0.5 u
 the amplifier took a systematic offset.
 
 Fix. MP_STAGE2 is drawn in sixteen 0.5 um fingers, the loads' finger width (commit 5690cf7), and
-the vref testbench at tt reads 499.59 mV again. Its row is now the core's widest, 237.3 um, and
-folding it into a row of its own is left open.
+the vref testbench at tt reads 499.59 mV again. Its row was then the core's widest, 237.3 um,
+until the PMOS rows were folded round the loads (commit d5cb65f), which brought the core to
+162.37 um, the bipolar array's width.
