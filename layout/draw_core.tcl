@@ -406,8 +406,8 @@ proc transistors {size source drain gate} {
 
 # One finger of each of two matched devices ({gate source drain}, the source in common) on a
 # diffusion of their own, between dummy gates of the rail at the finger pitch. Both fingers then
-# lie one dummy and two columns from one end of their diffusion and one finger more from the
-# other. Each dummy joins the drain beside it to itself, so it stays in the netlist, and the
+# lie one dummy and two columns from one end of their diffusion, and a finger and a column more
+# from the other. Each dummy joins the drain beside it to itself, so it stays in the netlist, and the
 # schematic has it (MN_DUMMYA and its kind).
 proc cross_unit {first second rail width length} {
     lassign $first gate_a source drain_a
@@ -424,7 +424,7 @@ proc twin_unit {source drain gate rail width length} {
 }
 
 # Two matched devices in cross units, AB and BA in turn along every row and column, in as few
-# rows as fit beside the bipolar array. Both devices are then at the same places in x and in y.
+# rows as fit within the bipolar array's width. Both devices are then at the same places in x and in y.
 # The loads take an even count of rows (even_rows), so that both orders meet in every column of
 # their well.
 proc matched_rows {size first second rail even_rows} {
@@ -434,11 +434,11 @@ proc matched_rows {size first second rail even_rows} {
         error "matched devices need an even count of fingers"
     }
     set finger [expr {double($width) / $count}]
-    set unit [expr {3.0 + 4 * $length + 0.3}]
+    set pitch [expr {3.0 + 4 * $length + 0.3}]
     for {set columns $count} {$columns > 1} {incr columns -1} {
         set rows [expr {$count / $columns}]
         if {$count % $columns == 0 && ($rows % 2 == 0 || (!$even_rows && $columns % 2 == 0)) \
-                && $columns * $unit - 0.3 <= $row_budget} {
+                && $columns * $pitch - 0.3 <= $row_budget} {
             break
         }
     }
