@@ -420,7 +420,7 @@ the core's drawing and the rule script, and from reading the repository as a new
        from nodesets below about 0.5 V on an npn13G2 base, and the fallback of gmin stepping can
        land in that state, which with DC supplies holds for up to 1 ms with the present amplifier.
      - serious
-     - The start-up's wake path leaves no low DC state (findings 53 to 59), and the settled
+     - The start-up's wake path leaves no low DC state (findings 54 to 60), and the settled
        testbenches start every bipolar transistor off in their operating points' first
        iterations, so Newton converges at ff_hot in seconds from the nodesets.
      - restart and kick_restart at every corner; the settled check of every settled testbench
@@ -476,6 +476,22 @@ the core's drawing and the rule script, and from reading the repository as a new
      - Reasons beside the devices; failure notes in one form (symptom, cause, fix) naming the
        testbench or target and the commit.
      - reading the schematics and doc/failures/
+   * - 53
+     - The fix of finding 47 left device A with both outer fingers of the pair and of the loads,
+       their dummies on separate diffusions, so A's fingers lay 4.1 um (pair) and 10.1 um (loads)
+       of poly from the next gate against 0.6 um inside, with 1/(SA+L/2) + 1/(SB+L/2) of 0.321
+       against 0.253 per um on the pair and 0.101 against 0.079 on the loads. The schematic also
+       gave the loads and the pair one finger and MP_STAGE2 eight, against the two, two and
+       sixteen drawn, so every run on the schematic simulated other finger widths.
+     - moderate
+     - Cross units: one finger of each device on its own diffusion between two dummy gates, A B
+       and B A in turn, so every finger of the pair lies 3.2 and 5.8 um from its diffusion's ends
+       and every load and MP_STAGE2 finger 9.2 and 17.8 um. The loads take two rows in the middle
+       of the n-well, MP_STAGE2 is folded round them, and the core is 162.37 um wide instead of
+       237.30. The schematic takes the drawn w and ng and the dummies that join a drain to
+       itself.
+     - LVS (signoff/divot_core.toml) for the dummies; the finger counts and distances by reading
+       the drawing (doc/working.rst); no model term sees the distances
 
 Review of the start-up at full supply
 -------------------------------------
@@ -492,7 +508,7 @@ alone, with cases worked by arithmetic. Its findings were then run on the extrac
      - Severity
      - Fix, or reason for none
      - Covered by
-   * - 53
+   * - 54
      - At ss_cold, and at ss MOS, 1.32 V, -40 C, MP_WAKE turns off at 20 to 50% of the threshold
        current, inside the range where a few mV of offset holds a false state. A sample whose
        offset points the wrong way could then settle with hold high and the path regulating
@@ -506,7 +522,7 @@ alone, with cases worked by arithmetic. Its findings were then run on the extrac
        restart testbench at that crossing, run once on the circuit of 4571237).
      - restart_mismatch and kick_restart_mismatch (30 samples at ss_cold and ff_hot);
        startup_time_mismatch_cold_high_supply and startup_dip_mismatch_cold_high_supply
-   * - 54
+   * - 55
      - At ff_hot sense is a VBE of 0.49 V against stage1_a near 1.0 V, so MP_WAKE is on in
        operation and the path never ends by itself; the note said it did at every corner.
      - moderate
@@ -515,17 +531,17 @@ alone, with cases worked by arithmetic. Its findings were then run on the extrac
        overshoot at ff_hot is given (peak 650 to 734 mV over 30 samples); the 10 us ramp shows
        none.
      - kick_restart_mismatch (its peak figure); startup_final_output and startup_dip at ff_hot
-   * - 55
+   * - 56
      - At ff_wcs_cold the ramp's overshoot grew from 77 to 110 mV, towards the peaks after which
        the first circuit cycled, and the path's staying on through most of the rise was named as
        the likelier cause than the lift.
      - moderate
      - Scratch runs of the startup testbench with the same wake path and 24, 12 and 8 lift
        devices gave 77, 110 and 137 mV, so the lift sets the overshoot. Twelve devices are kept
-       for the restart time at ss_cold (finding 56).
+       for the restart time at ss_cold (finding 57).
      - startup_dip_mismatch and startup_time_mismatch (30 samples at every corner, ff_wcs_cold
        among them)
-   * - 56
+   * - 57
      - The restart at ss_cold after 20 uA into vg takes 73 us nominal, so a few sigma of the
        path's current leaves little of the 100 us.
      - moderate
@@ -533,20 +549,20 @@ alone, with cases worked by arithmetic. Its findings were then run on the extrac
        through the lift (about 15 us) and the ordinary slow start at ss_cold, not the path's
        current. The row holds on every sample, with its margin stated here.
      - kick_restart_mismatch at ss_cold
-   * - 57
+   * - 58
      - The leakage of MN_PULL at ff_hot was doubted (a few mV on a 0.3 V threshold), and MN_WAKE
        was estimated at 30 to 300 pA, up to 1.7 mV at vref at the hot end.
      - minor
      - Measured in operation at ff_hot: hold at 8.9 mV, MN_PULL 2.0 nA, MN_WAKE 0.88 pA; under
        5 fA at tt, ss_cold and ff_wcs_cold. No offset of note comes from the path.
      - tempco and model_agreement at ff_hot
-   * - 58
+   * - 59
      - The note's offset arithmetic for a thin-oxide switch was low: 1.9 nA out of 31 nA is
        about 2.5 mV at the amplifier's input and 10 mV at vref, not a millivolt.
      - minor
      - The note is corrected.
      - none needed
-   * - 59
+   * - 60
      - No overshoot after a restart, no settling time of the ramp at ff_wcs_cold, no run at ss MOS,
        1.32 V, -40 C and no mismatch run were given.
      - minor
