@@ -13,6 +13,7 @@ themselves add nonlinear devices on stage1 and stage1_a. A scratch netlist of th
 without them took 418 s, and one that kept Magic's junction figures on them 541 s, so the length
 of the stepping also swings with small changes.
 
-Fix. None. The dummies stay, since they keep every finger's diffusion alike. An operating point at
-ff_hot that does not rest on gmin stepping, which the low-state note asks for as well, would remove
-this cost.
+Fix. The dummies stay, since they keep every finger's diffusion alike. The settled testbenches
+now start every bipolar transistor off in their operating points' first iterations (commit
+48e6141, doc/failures/fast-hot-operating-point-low-state.md), so the ff_hot operating points
+converge by Newton and no longer go through gmin stepping, with the dummies or without them.
