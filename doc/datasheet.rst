@@ -290,6 +290,29 @@ after at most 27.5 us on these samples, well inside the 100 us of the start-up r
 must not see more than the trimmed output during power-up should wait about 30 us after the supply
 ramp at that corner.
 
+The macro has one operating state with the supply up. When the core stops (a disturbance that
+leaves va and vb near 0 V), the start-up's wake path draws from the amplifier's load diode while
+hold is high and the copy current is low, so the second stage lets vg fall and the core restarts
+(doc/startup_full_supply.rst). The restart, supply_dip and slow_ramp testbenches on commit 7623499
+give the time after the end of each disturbance until the output stays within 1% of its value
+before, and for the 1 ms ramp how long before the ramp's end the output is within 1% of its final
+value:
+
+===========  ============  ============  ============  ============  ============
+Corner       vg held at    20 uA into    Supply to     Supply to     1 ms ramp,
+             vdd 5 us      vg 5 us       0 V 50 us     0.4 V 50 us   before its end
+             (us)          (us)          (us)          (us)          (us)
+===========  ============  ============  ============  ============  ============
+tt           21.5          32.4          16.7          21.4          322
+ss_cold      14.3          69.7          30.8          30.4          151
+ff_hot       6.3           15.0          10.1          8.5           391
+ff_wcs_cold  18.2          24.4          20.3          11.2          350
+===========  ============  ============  ============  ============  ============
+
+After a restart the output peaks at up to 669 mV at ff_hot and 667 mV at ff_wcs_cold, and after
+the supply returns from 0 V at up to 711 mV at ff_wcs_cold, so a load that must not see more than
+the trimmed output should wait about 30 us after such an event as it does after power-up.
+
 The supply current at ff_hot is 6.34 uA. The specification sets its 4 uA limit at typical alone,
 which is met with 3.53 uA, but a part at the fast and hot corner draws more. The branch currents
 are set by voltages across rhigh, which is lower at bcs and at 85 C, so every branch carries more
@@ -545,15 +568,11 @@ Misses and open items
 
 These figures miss a row or a stretch goal, or are not given.
 
-* The output noise from 0.1 to 10 Hz is 99 to 106 uVrms at the three corners, against the 30 uVrms
-  of the project's own row noise_low_band, which stays on the pending list. The amplifier at 9
-  and 16 times its gate area gave 47.9 and 42.9 uVrms at tt, and with the mirror and the buffer at
-  4 times their area as well 30.6 uVrms. The mirror and the buffer need resizing too, and every
-  larger amplifier so far sends the ff_hot operating points to the low state below.
-* At ff_hot the macro has a DC state with vref near 51 mV, from which a transient with the present
-  amplifier takes up to 1 ms to leave. The supply-ramp start-up does not meet it (C_HOLD keeps the
-  start-up on through the ramp), but nothing yet keeps a part out of it after a disturbance
-  (doc/failures/fast-hot-operating-point-low-state.md).
+* The output noise from 0.1 to 10 Hz is 86.1 to 105.7 uVrms over the four corners (the noise
+  testbench on 7623499), against the 30 uVrms of the project's own row noise_low_band, which stays
+  on the pending list. A set of the amplifier, mirror and buffer drawn into the core met the row at
+  every corner (23.9 to 27.9 uVrms) but overshot at start-up and cycled after a restart at
+  ff_wcs_cold, so it was not taken (doc/failures/noise-sizing-startup-overshoot.md).
 * The supply current stretch of 1.5 uA is missed, with 3.53 uA at tt. The buffer alone needs its
   2 uA tail at typical, because a five-transistor follower sinks only up to its tail current and
   the tail falls by about 40% at ss_cold, where it must still carry the 1 uA sink. With a 1 uA sink

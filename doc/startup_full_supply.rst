@@ -61,20 +61,22 @@ Figures
 -------
 
 From `signoff sim signoff/divot.toml restart supply_dip slow_ramp startup --samples 0` at
-tt, ss_cold, ff_hot and ff_wcs_cold on commit 4571237 (divot_core
-extracted), times after the disturbance's end until the output stays within 1% of its value
+tt, ss_cold, ff_hot and ff_wcs_cold on commit 7623499 (divot_core extracted, with the redrawn
+amplifier), times after the disturbance's end until the output stays within 1% of its value
 before:
 
 ======================  ======  =======  ======  ===========
 Case                    tt      ss_cold  ff_hot  ff_wcs_cold
 ======================  ======  =======  ======  ===========
-vg held at vdd, 5 us    22.3    29.4     5.3     18.5
-20 uA into vg, 5 us     32.7    73.0     15.1    24.8
-supply to 0 V, 50 us    16.6    30.5     10.2    20.4
-supply to 0.4 V, 50 us  21.2    29.4     8.2     9.9
+vg held at vdd, 5 us    21.5    14.3     6.3     18.2
+20 uA into vg, 5 us     32.4    69.7     15.0    24.4
+supply to 0 V, 50 us    16.7    30.8     10.1    20.3
+supply to 0.4 V, 50 us  21.4    30.4     8.5     11.2
 ======================  ======  =======  ======  ===========
 
 Before the change the 20 uA case did not recover within 100 us at tt, ss_cold and ff_wcs_cold.
-A 1 ms supply ramp settles 150 to 391 us before its end. The 10 us ramp's start-up is unchanged
-at tt, ss_cold and ff_hot (27.8, 42.9 and 16.3 us), and its overshoot at ff_wcs_cold grew from
-77 to 110 mV with the faster lift.
+A 1 ms supply ramp settles 151 to 391 us before its end. The 10 us ramp's start-up is unchanged
+at tt, ss_cold and ff_hot (28.0, 42.9 and 16.8 us), and its overshoot at ff_wcs_cold grew from
+77 to 107 mV with the faster lift. On 30 mismatch samples of the circuit of 4571237 the 20 uA case
+came back in 59.3 to 91.1 us at ss_cold and 13.9 to 17.0 us at ff_hot (doc/design_review.rst,
+finding 54).
