@@ -58,9 +58,12 @@ def print_recoveries(path, events):
 
 
 def print_slow_ramp(path):
+    """Time after the ramp's end until the output stays within 1% of its final value, zero where it
+    already does at the end, and how long before the end it does so."""
     time, (vref,) = read_columns(path, 1)
     final, drift, settle = settle_time(time, vref)
-    print(f"ramp_settle_us = {(settle - RAMP_END) * 1e6:.2f}")
+    print(f"ramp_settle_us = {max(settle - RAMP_END, 0.0) * 1e6:.2f}")
+    print(f"ramp_lead_us = {max(RAMP_END - settle, 0.0) * 1e6:.2f}")
     print(f"ramp_final_mv = {final * 1e3:.3f}")
     print(f"ramp_final_drift_mv = {drift * 1e3:.4f}")
 

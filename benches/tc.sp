@@ -10,7 +10,7 @@ save v(vref)
 shell rm -f tc.txt
 foreach t $temperatures
   option temp = $t
-  tran 0.5u 150u 149u 0.5u
+  tran 0.5u 110u 109u 0.5u
   let last = v(vref)[length(v(vref)) - 1]
   echo "$t $&last" >> tc.txt
 end

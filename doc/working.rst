@@ -6,7 +6,7 @@ Testbenches
 
 Every testbench is a plain ngspice deck in benches/, and the ones whose figures need more than
 ngspice's own measures have a Python module of the same name beside them (tc, startup, codes, loop
-for bgr_loop and buf_loop, trim, tc_trimmed). signoff runs each as a command, which includes the
+for bgr_loop and buf_loop, trim, tc_trimmed, and recovery for restart, supply_dip and slow_ramp). signoff runs each as a command, which includes the
 corner's header and netlist and runs the deck through sim/ngspice.py. That runner also runs a
 transient that stopped with a timestep too small again with a smaller step, and drives the
 interactive sessions of the trim testbenches, which keep one mismatch sample between readings.
@@ -20,7 +20,12 @@ search does not reliably reach the working state. So the testbenches read DC fig
 of a start-up from a 10 us supply ramp (vref, tc, codes, trim), and the ones that need an
 operating point (psrr, bgr_loop, buf_loop, noise) first run that start-up and hand its node
 voltages to the operating point as nodesets (``python3 -m sim.run DECK --settle``, in
-sim/settle.py; doc/failures/operating-point-false-state.md). sim/conditions.py holds the
+sim/settle.py; doc/failures/operating-point-false-state.md). That operating point starts every
+npn13G2 off in its first iterations, since ngspice's own first guess for their junctions sends
+Newton astray at ff_hot (doc/failures/fast-hot-operating-point-low-state.md). The restart,
+supply_dip and slow_ramp testbenches disturb the macro after its start-up (vg held at vdd, 20 uA
+into vg, the supply and pins dipped to 0 V and 0.4 V, a 1 ms ramp) and time its recovery; the
+harness takes the two dips through its dip parameters. sim/conditions.py holds the
 temperature grid that the tc testbenches and the model share.
 
 Layout

@@ -202,7 +202,9 @@ def figure_lines(output):
 
 # interactive sessions
 MARK = "@@divot@@"
-STARTUP_READ = "tran 0.5u 150u 149u 0.5u"
+# Start-ups settle within 60 us at every corner and mismatch sample (the startup rows), so a
+# reading is the output at 110 us.
+STARTUP_READ = "tran 0.5u 110u 109u 0.5u"
 
 
 class Session:

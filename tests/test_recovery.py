@@ -94,3 +94,26 @@ def test_windows_follow_the_decks():
     assert "dip_hold=50u dip_edge=1u" in harness
     for _, start, release, _ in recovery.DIP:
         assert release == pytest.approx(start + 52e-6)
+
+
+def ramp_record(tmp_path, settle_at):
+    """A 1 ms ramp whose output reaches 0.5 V at `settle_at` and stays."""
+    time = numpy.arange(0, 1.13e-3 + 1e-9, 0.5e-6)
+    value = numpy.where(time < settle_at, 0.5 * time / settle_at * 0.9, 0.5)
+    path = tmp_path / "slow_ramp.txt"
+    numpy.savetxt(path, numpy.column_stack([time, value]))
+    return path
+
+
+def test_slow_ramp_settled_before_its_end(tmp_path, capsys):
+    recovery.print_slow_ramp(ramp_record(tmp_path, 0.7e-3))
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["ramp_settle_us"]) == 0.0
+    assert float(figures["ramp_lead_us"]) == pytest.approx(300, abs=1)
+
+
+def test_slow_ramp_settled_after_its_end(tmp_path, capsys):
+    recovery.print_slow_ramp(ramp_record(tmp_path, 1.05e-3))
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["ramp_settle_us"]) == pytest.approx(50, abs=1)
+    assert float(figures["ramp_lead_us"]) == 0.0

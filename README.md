@@ -37,31 +37,33 @@ flow. doc/datasheet.rst gives the figures, curves and trim examples.
 ## Specification
 
 The rows of the specification, from the CI run (.ci/run with an empty HOME on a clean clone) of
-commit bb5172e, 25.4 minutes on 8 cores. Least and greatest are over every corner, load and mismatch
+commit 15beb3f. Least and greatest are over every corner, load and mismatch
 sample of the row, typical is the tt corner with no sink, and divot_core is simulated as extracted
 from its layout in every whole-circuit testbench. The same run signed off divot_core on its own
 (DRC, LVS, extraction, the bandgap loop on the extracted core and two kit rules measured again),
 with SIGNOFF PASS. The project's own rows, the corners and the run times are in doc/signoff.md, the
 datasheet is doc/datasheet.rst, and the records of the longer runs are in doc/records.md. The own
 row on output noise is missed and stands on signoff/pending, so the macro's configuration ends in
-SIGNOFF OPEN.
+SIGNOFF OPEN. In the run of 15beb3f the own slow-ramp row also failed, because it printed a
+negative time for an output already settled before the ramp's end; the next commit prints zero
+there (doc/signoff.md).
 
 | Row | Limit | Least | Typical | Greatest | Unit | Status |
 |---|---|---|---|---|---|---|
-| Output after trim at 27 C, typical, 10 pF load | at least -1.5, at most 1.5 | -0.413 | -0.413 | -0.413 | mV | met |
-| Mid-code output, 10 pF with no sink and with a 1 uA sink, inside the trim range | at least 465.2, at most 543.4 | 498.52 | 499.587 | 531.91 | mV | met |
-| Temperature coefficient, box method, -40 to 85 C | at most 60 | 3.571 | 3.571 | 43.239 | ppm/C | met |
-| Temperature coefficient, box method, -40 to 85 C (stretch) | at most 25 | 3.571 | 3.571 | 43.239 | ppm/C | missed (stretch) |
-| Mid-code output before trim, every mismatch sample inside the trim range | at least 465.2, at most 543.4 | 481.08 | - | 524.05 | mV | met |
-| Output after trim at 27 C, every mismatch sample within 0.4% of 500 mV | at least -0.4, at most 0.4 | -0.25 | - | 0.2752 | % | met |
-| DC supply rejection | at least 40 | 46.513 | 50.942 | 60.926 | dB | met |
-| Phase margin of the bandgap loop | at least 50 | 76.27 | 79.75 | 84.59 | deg | met |
+| Output after trim at 27 C, typical, 10 pF load | at least -1.5, at most 1.5 | -0.412 | -0.412 | -0.412 | mV | met |
+| Mid-code output, 10 pF with no sink and with a 1 uA sink, inside the trim range | at least 465.2, at most 543.4 | 498.52 | 499.588 | 531.91 | mV | met |
+| Temperature coefficient, box method, -40 to 85 C | at most 60 | 3.538 | 3.699 | 46.324 | ppm/C | met |
+| Temperature coefficient, box method, -40 to 85 C (stretch) | at most 25 | 3.538 | 3.699 | 46.324 | ppm/C | missed (stretch) |
+| Mid-code output before trim, every mismatch sample inside the trim range | at least 465.2, at most 543.4 | 486.88 | - | 517.38 | mV | met |
+| Output after trim at 27 C, every mismatch sample within 0.4% of 500 mV | at least -0.4, at most 0.4 | -0.2014 | - | 0.2434 | % | met |
+| DC supply rejection | at least 40 | 45.951 | 50.908 | 60.916 | dB | met |
+| Phase margin of the bandgap loop | at least 50 | 75.76 | 79.34 | 84.11 | deg | met |
 | Phase margin of the output buffer, 10 pF load, with no sink and with a 1 uA sink | at least 50 | 80.02 | 81.63 | 83.7 | deg | met |
-| Output within 1% of its final value, from the start of a 10 us supply ramp | at most 100 | 16.69 | 27.95 | 42.95 | us | met |
-| Start-up as above on every mismatch sample, since offset decides whether a false state holds | at most 100 | 24.23 | - | 32.87 | us | met |
-| Supply current, load excluded | at most 4 | 3.5294 | 3.52944 | 3.5294 | uA | met |
-| Supply current, load excluded (stretch) | at most 1.5 | 3.5294 | 3.52944 | 3.5294 | uA | missed (stretch) |
-| Verilog-A model against the transistors, output over -40 to 85 C, largest difference | at most 1 | 0.1719 | 0.2353 | 0.3949 | mV | met |
+| Output within 1% of its final value, from the start of a 10 us supply ramp | at most 100 | 16.75 | 28.04 | 42.91 | us | met |
+| Start-up as above on every mismatch sample, since offset decides whether a false state holds | at most 100 | 25.3 | - | 32.55 | us | met |
+| Supply current, load excluded | at most 4 | 3.5321 | 3.53214 | 3.5321 | uA | met |
+| Supply current, load excluded (stretch) | at most 1.5 | 3.5321 | 3.53214 | 3.5321 | uA | missed (stretch) |
+| Verilog-A model against the transistors, output over -40 to 85 C, largest difference | at most 1 | 0.1702 | 0.232 | 0.3787 | mV | met |
 | Trim decoder, self-checking bench against its model, failed checks | at most 0 | 0 | 0 | 0 |  | met |
 | Trim decoder, outputs unknown after power-up with every input driven | at most 0 | 0 | 0 | 0 |  | met |
 | Trim decoder after routing, worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 1.6602 | 1.6602 | 1.6602 | ns | met |
