@@ -192,7 +192,7 @@ but the divot_core in each run's netlist is the extraction.
      - 43.0
      - us
      - at most 100 us at every corner. Met.
-   * - Start-up overshoot above the final value
+   * - Start-up overshoot above the final value, no sink
      - 0
      - 0
      - 0
@@ -271,9 +271,11 @@ a part used with a DC sink is trimmed under that sink (see Production trim).
 The start-up at ss_cold needs the longest, because the core can start only once vdd exceeds VBE
 plus the mirror's gate voltage, near the end of the ramp in the cold. At tt, ss_cold and ff_hot
 the output approaches its final value from below, after a short shelf between about 410 and
-450 mV (see the plot below). At ff_wcs_cold, the fast MOS with the slow passives, it overshoots.
-``make datasheet-plots`` on 5690cf7 ran the start-up at every corner of the configuration on
-nominal devices and on 30 mismatch samples:
+450 mV (see the plot below). A sink that draws from the supply while it ramps lifts vref toward
+vdd until the buffer starts, at every corner, so a load that must not see more than the trimmed
+output waits for the start-up time. At ff_wcs_cold, the fast MOS with the slow passives, the
+output overshoots with no sink as well. ``make datasheet-plots`` on 5690cf7 ran the start-up with
+no sink at every corner of the configuration on nominal devices and on 30 mismatch samples:
 
 ===========  ====================  ==============================
 Corner       Overshoot, nominal    Largest overshoot, 30 samples
@@ -285,18 +287,18 @@ ff_hot       0                     0
 ff_wcs_cold  76.8                  163.0 (sample 23)
 ===========  ====================  ==============================
 
-At ff_wcs_cold the output peaks at up to 667.2 mV (sample 23) and is within 1% of its final value
-after at most 27.5 us on these samples, well inside the 100 us of the start-up rows. A load that
-must not see more than the trimmed output during power-up should wait about 30 us after the supply
-ramp at that corner.
+At ff_wcs_cold with no sink the output peaks at up to 667.2 mV (sample 23) and is within 1% of its
+final value after at most 27.5 us on these samples, well inside the 100 us of the start-up rows. A
+load that must not see more than the trimmed output during power-up should wait about 30 us after
+the supply ramp at that corner with no sink.
 
 The macro has one operating state with the supply up. When the core stops (a disturbance that
 leaves va and vb near 0 V), the start-up's wake path draws from the amplifier's load diode while
 hold is high and the copy current is low, so the second stage lets vg fall and the core restarts
 (doc/startup_full_supply.rst). The restart, supply_dip and slow_ramp testbenches on commit 7623499
-give the time after the end of each disturbance until the output stays within 1% of its value
-before, and for the 1 ms ramp how long before the ramp's end the output is within 1% of its final
-value:
+give, with no sink, the time after the end of each disturbance until the output stays within 1% of
+its value before, and for the 1 ms ramp how long before the ramp's end the output is within 1% of
+its final value:
 
 ===========  ============  ============  ============  ============  ============
 Corner       vg held at    20 uA into    Supply to     Supply to     1 ms ramp,
@@ -309,9 +311,10 @@ ff_hot       6.3           15.0          10.1          8.5           391
 ff_wcs_cold  18.2          24.4          20.3          11.2          350
 ===========  ============  ============  ============  ============  ============
 
-After a restart the output peaks at up to 669 mV at ff_hot and 667 mV at ff_wcs_cold, and after
-the supply returns from 0 V at up to 711 mV at ff_wcs_cold, so a load that must not see more than
-the trimmed output should wait about 30 us after such an event as it does after power-up.
+With no sink, after a restart the output peaks at up to 669 mV at ff_hot and 667 mV at
+ff_wcs_cold, and after the supply returns from 0 V at up to 711 mV at ff_wcs_cold, so a load that
+must not see more than the trimmed output should wait about 30 us after such an event as it does
+after power-up.
 
 The supply current at ff_hot is 6.34 uA. The specification sets its 4 uA limit at typical alone,
 which is met with 3.53 uA, but a part at the fast and hot corner draws more. The branch currents
@@ -525,8 +528,8 @@ the second mode takes the slope back as well.
 
 .. figure:: datasheet_startup.png
 
-   Output after a 10 us supply ramp from 0 V with the trim pins ramped with it, startup bench at
-   the three corners, ``make datasheet-plots`` on 5690cf7, divot_core extracted.
+   Output after a 10 us supply ramp from 0 V with the trim pins ramped with it and no sink,
+   startup bench at the three corners, ``make datasheet-plots`` on 5690cf7, divot_core extracted.
 
 .. figure:: datasheet_bgr_loop.png
 

@@ -48,6 +48,13 @@ SIGNOFF OPEN. In the run of 15beb3f the own slow-ramp row also failed, because i
 negative time for an output already settled before the ramp's end; the next commit prints zero
 there (doc/signoff.md).
 
+The two trimmed-output rows (at 27 C, typical, and on every mismatch sample) are read with no sink.
+A part used under a DC sink is trimmed under it by the sink mode (`python3 -m divot.trim --sink`,
+whose own rows under a 1 uA sink are in doc/signoff.md). A sink that changes after trim moves the
+output by the load regulation that the datasheet gives, 24.95 mV at tt from no sink to a 1 uA sink
+in the CI run of 8583922: a part trimmed with no sink reads that much higher under the sink, and a
+part trimmed under the sink reads that much lower once it is removed.
+
 | Row | Limit | Least | Typical | Greatest | Unit | Status |
 |---|---|---|---|---|---|---|
 | Output after trim at 27 C, typical, 10 pF load | at least -1.5, at most 1.5 | -0.412 | -0.412 | -0.412 | mV | met |
